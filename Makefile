@@ -1,0 +1,37 @@
+# etaprint build and test entry points
+
+SHELL := /bin/bash
+PYTHON ?= python3
+BUILD := build
+RTL := rtl/etaprint_controller.sv rtl/etaprint_cosim.sv
+
+all: $(BUILD)/etaprint_cosim.vvp
+
+$(BUILD)/etaprint_cosim.vvp: $(RTL) | $(BUILD)
+	iverilog -g2012 -o $@ -s etaprint_cosim $(RTL)
+
+$(BUILD):
+	mkdir -p $@
+
+# one start-up of the whole circuit at typical, first die
+read: all
+	signoff sim signoff/etaprint.toml startup --corner tt > $(BUILD)/read.log 2>&1 || { tail -20 $(BUILD)/read.log; exit 1; }
+	$(PYTHON) -m etaprint.read_words build/signoff/etaprint.sim.startup/spec/startup/tt_sample_1
+
+# what CI runs: unit tests, then every configuration's sign-off, then the open items
+test: all
+	$(PYTHON) -m pytest -q tests
+	set -o pipefail; status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config | tee $$log || status=1; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)
+
+.PHONY: all read test clean

@@ -1,0 +1,184 @@
+etaprint array evaluation: the domain lit through the header, one release of the array
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/id_cell.spice
+.include ../spice/reset_driver.spice
+.include ../spice/row_driver.spice
+.include ../spice/column_buffer.spice
+.include ../spice/power_header.spice
+.include ../spice/power_control.spice
+.include ../spice/output_clamp.spice
+.include $ROOT/spice/id_array.spice
+.include $ROOT/spice/etaprint_analog.spice
+.param vdd=1.2
+
+* The run starts from power-up with the domain dark (uic). An operating point of the dark domain
+* does not converge, and a transient one would leave the latches wherever it stopped.
+.ic v(xip.vddi)=0 v(xip.hdr_gate)={vdd}
+
+XIP
++ vdd 0 clk rst_n enable id_word0 id_word1 id_word2 id_word3 id_word4
++ id_word5 id_word6 id_word7 id_word8 id_word9 id_word10 id_word11 id_word12 id_word13 id_word14
++ id_word15 id_mask0 id_mask1 id_mask2 id_mask3 id_mask4 id_mask5 id_mask6 id_mask7 id_mask8
++ id_mask9 id_mask10 id_mask11 id_mask12 id_mask13 id_mask14 id_mask15 id_row0 id_row1 id_row2
++ id_valid busy
++ ctl_clk ctl_rst_n ctl_ready ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_col4 ctl_col5 ctl_col6
++ ctl_col7 ctl_col8 ctl_col9 ctl_col10 ctl_col11 ctl_col12 ctl_col13 ctl_col14 ctl_col15
++ ctl_hold ctl_done ctl_cell_rst ctl_row_sel0 ctl_row_sel1 ctl_row_sel2 ctl_row_sel3 ctl_row_sel4 ctl_row_sel5 ctl_row_sel6
++ ctl_row_sel7 ctl_pre_n ctl_word0 ctl_word1 ctl_word2 ctl_word3 ctl_word4 ctl_word5 ctl_word6 ctl_word7
++ ctl_word8 ctl_word9 ctl_word10 ctl_word11 ctl_word12 ctl_word13 ctl_word14 ctl_word15 ctl_mask0 ctl_mask1
++ ctl_mask2 ctl_mask3 ctl_mask4 ctl_mask5 ctl_mask6 ctl_mask7 ctl_mask8 ctl_mask9 ctl_mask10 ctl_mask11
++ ctl_mask12 ctl_mask13 ctl_mask14 ctl_mask15 ctl_row0 ctl_row1 ctl_row2 ctl_valid ctl_busy
++ etaprint_analog
+
+* host
+VDD vdd 0 {vdd}
+VRST_N rst_n_src 0 pwl(0 0 200n 0 200.2n {vdd})
+RRST_N rst_n_src rst_n 2k
+VENABLE enable_src 0 pwl(0 0 300n 0 300.2n {vdd})
+RENABLE enable_src enable 2k
+VCLK clk 0 0
+
+* controller pins, held where the sequence leaves them
+* The domain is up by 1.5 us at every corner. Reset with every row raised, then one release at 2.1 us.
+VCELL_RST cell_rst_src 0 pwl(0 0 1.95u 0 1.9502u {vdd} 2.1u {vdd} 2.1001u 0)
+RCELL_RST cell_rst_src ctl_cell_rst 1k
+VROWS rows_src 0 pwl(0 0 1.95u 0 1.9502u {vdd} 2.0u {vdd} 2.0002u 0)
+RROW_SEL0 rows_src ctl_row_sel0 1k
+RROW_SEL1 rows_src ctl_row_sel1 1k
+RROW_SEL2 rows_src ctl_row_sel2 1k
+RROW_SEL3 rows_src ctl_row_sel3 1k
+RROW_SEL4 rows_src ctl_row_sel4 1k
+RROW_SEL5 rows_src ctl_row_sel5 1k
+RROW_SEL6 rows_src ctl_row_sel6 1k
+RROW_SEL7 rows_src ctl_row_sel7 1k
+VLOW low 0 0
+RCTL_HOLD low ctl_hold 1k
+RCTL_DONE low ctl_done 1k
+RCTL_PRE_N low ctl_pre_n 1k
+RCTL_WORD0 low ctl_word0 1k
+RCTL_WORD1 low ctl_word1 1k
+RCTL_WORD2 low ctl_word2 1k
+RCTL_WORD3 low ctl_word3 1k
+RCTL_WORD4 low ctl_word4 1k
+RCTL_WORD5 low ctl_word5 1k
+RCTL_WORD6 low ctl_word6 1k
+RCTL_WORD7 low ctl_word7 1k
+RCTL_WORD8 low ctl_word8 1k
+RCTL_WORD9 low ctl_word9 1k
+RCTL_WORD10 low ctl_word10 1k
+RCTL_WORD11 low ctl_word11 1k
+RCTL_WORD12 low ctl_word12 1k
+RCTL_WORD13 low ctl_word13 1k
+RCTL_WORD14 low ctl_word14 1k
+RCTL_WORD15 low ctl_word15 1k
+RCTL_MASK0 low ctl_mask0 1k
+RCTL_MASK1 low ctl_mask1 1k
+RCTL_MASK2 low ctl_mask2 1k
+RCTL_MASK3 low ctl_mask3 1k
+RCTL_MASK4 low ctl_mask4 1k
+RCTL_MASK5 low ctl_mask5 1k
+RCTL_MASK6 low ctl_mask6 1k
+RCTL_MASK7 low ctl_mask7 1k
+RCTL_MASK8 low ctl_mask8 1k
+RCTL_MASK9 low ctl_mask9 1k
+RCTL_MASK10 low ctl_mask10 1k
+RCTL_MASK11 low ctl_mask11 1k
+RCTL_MASK12 low ctl_mask12 1k
+RCTL_MASK13 low ctl_mask13 1k
+RCTL_MASK14 low ctl_mask14 1k
+RCTL_MASK15 low ctl_mask15 1k
+RCTL_ROW0 low ctl_row0 1k
+RCTL_ROW1 low ctl_row1 1k
+RCTL_ROW2 low ctl_row2 1k
+RCTL_VALID low ctl_valid 1k
+RCTL_BUSY low ctl_busy 1k
+
+* host inputs on every output
+XHOST_id_word0 host_id_word0 id_word0 vdd 0 sg13g2_buf_1
+XHOST_id_word1 host_id_word1 id_word1 vdd 0 sg13g2_buf_1
+XHOST_id_word2 host_id_word2 id_word2 vdd 0 sg13g2_buf_1
+XHOST_id_word3 host_id_word3 id_word3 vdd 0 sg13g2_buf_1
+XHOST_id_word4 host_id_word4 id_word4 vdd 0 sg13g2_buf_1
+XHOST_id_word5 host_id_word5 id_word5 vdd 0 sg13g2_buf_1
+XHOST_id_word6 host_id_word6 id_word6 vdd 0 sg13g2_buf_1
+XHOST_id_word7 host_id_word7 id_word7 vdd 0 sg13g2_buf_1
+XHOST_id_word8 host_id_word8 id_word8 vdd 0 sg13g2_buf_1
+XHOST_id_word9 host_id_word9 id_word9 vdd 0 sg13g2_buf_1
+XHOST_id_word10 host_id_word10 id_word10 vdd 0 sg13g2_buf_1
+XHOST_id_word11 host_id_word11 id_word11 vdd 0 sg13g2_buf_1
+XHOST_id_word12 host_id_word12 id_word12 vdd 0 sg13g2_buf_1
+XHOST_id_word13 host_id_word13 id_word13 vdd 0 sg13g2_buf_1
+XHOST_id_word14 host_id_word14 id_word14 vdd 0 sg13g2_buf_1
+XHOST_id_word15 host_id_word15 id_word15 vdd 0 sg13g2_buf_1
+XHOST_id_mask0 host_id_mask0 id_mask0 vdd 0 sg13g2_buf_1
+XHOST_id_mask1 host_id_mask1 id_mask1 vdd 0 sg13g2_buf_1
+XHOST_id_mask2 host_id_mask2 id_mask2 vdd 0 sg13g2_buf_1
+XHOST_id_mask3 host_id_mask3 id_mask3 vdd 0 sg13g2_buf_1
+XHOST_id_mask4 host_id_mask4 id_mask4 vdd 0 sg13g2_buf_1
+XHOST_id_mask5 host_id_mask5 id_mask5 vdd 0 sg13g2_buf_1
+XHOST_id_mask6 host_id_mask6 id_mask6 vdd 0 sg13g2_buf_1
+XHOST_id_mask7 host_id_mask7 id_mask7 vdd 0 sg13g2_buf_1
+XHOST_id_mask8 host_id_mask8 id_mask8 vdd 0 sg13g2_buf_1
+XHOST_id_mask9 host_id_mask9 id_mask9 vdd 0 sg13g2_buf_1
+XHOST_id_mask10 host_id_mask10 id_mask10 vdd 0 sg13g2_buf_1
+XHOST_id_mask11 host_id_mask11 id_mask11 vdd 0 sg13g2_buf_1
+XHOST_id_mask12 host_id_mask12 id_mask12 vdd 0 sg13g2_buf_1
+XHOST_id_mask13 host_id_mask13 id_mask13 vdd 0 sg13g2_buf_1
+XHOST_id_mask14 host_id_mask14 id_mask14 vdd 0 sg13g2_buf_1
+XHOST_id_mask15 host_id_mask15 id_mask15 vdd 0 sg13g2_buf_1
+XHOST_id_row0 host_id_row0 id_row0 vdd 0 sg13g2_buf_1
+XHOST_id_row1 host_id_row1 id_row1 vdd 0 sg13g2_buf_1
+XHOST_id_row2 host_id_row2 id_row2 vdd 0 sg13g2_buf_1
+XHOST_id_valid host_id_valid id_valid vdd 0 sg13g2_buf_1
+XHOST_busy host_busy busy vdd 0 sg13g2_buf_1
+
+.control
+save vdd xip.rst xip.vddi
+save xip.xarray.xr0c0.q xip.xarray.xr0c1.q xip.xarray.xr0c2.q xip.xarray.xr0c3.q xip.xarray.xr0c4.q xip.xarray.xr0c5.q xip.xarray.xr0c6.q xip.xarray.xr0c7.q xip.xarray.xr0c8.q xip.xarray.xr0c9.q xip.xarray.xr0c10.q xip.xarray.xr0c11.q xip.xarray.xr0c12.q xip.xarray.xr0c13.q xip.xarray.xr0c14.q xip.xarray.xr0c15.q
++ xip.xarray.xr0c0.qb xip.xarray.xr0c1.qb xip.xarray.xr0c2.qb xip.xarray.xr0c3.qb xip.xarray.xr0c4.qb xip.xarray.xr0c5.qb xip.xarray.xr0c6.qb xip.xarray.xr0c7.qb xip.xarray.xr0c8.qb xip.xarray.xr0c9.qb xip.xarray.xr0c10.qb xip.xarray.xr0c11.qb xip.xarray.xr0c12.qb xip.xarray.xr0c13.qb xip.xarray.xr0c14.qb xip.xarray.xr0c15.qb
++ xip.xarray.xr1c0.q xip.xarray.xr1c1.q xip.xarray.xr1c2.q xip.xarray.xr1c3.q xip.xarray.xr1c4.q xip.xarray.xr1c5.q xip.xarray.xr1c6.q xip.xarray.xr1c7.q xip.xarray.xr1c8.q xip.xarray.xr1c9.q xip.xarray.xr1c10.q xip.xarray.xr1c11.q xip.xarray.xr1c12.q xip.xarray.xr1c13.q xip.xarray.xr1c14.q xip.xarray.xr1c15.q
++ xip.xarray.xr1c0.qb xip.xarray.xr1c1.qb xip.xarray.xr1c2.qb xip.xarray.xr1c3.qb xip.xarray.xr1c4.qb xip.xarray.xr1c5.qb xip.xarray.xr1c6.qb xip.xarray.xr1c7.qb xip.xarray.xr1c8.qb xip.xarray.xr1c9.qb xip.xarray.xr1c10.qb xip.xarray.xr1c11.qb xip.xarray.xr1c12.qb xip.xarray.xr1c13.qb xip.xarray.xr1c14.qb xip.xarray.xr1c15.qb
++ xip.xarray.xr2c0.q xip.xarray.xr2c1.q xip.xarray.xr2c2.q xip.xarray.xr2c3.q xip.xarray.xr2c4.q xip.xarray.xr2c5.q xip.xarray.xr2c6.q xip.xarray.xr2c7.q xip.xarray.xr2c8.q xip.xarray.xr2c9.q xip.xarray.xr2c10.q xip.xarray.xr2c11.q xip.xarray.xr2c12.q xip.xarray.xr2c13.q xip.xarray.xr2c14.q xip.xarray.xr2c15.q
++ xip.xarray.xr2c0.qb xip.xarray.xr2c1.qb xip.xarray.xr2c2.qb xip.xarray.xr2c3.qb xip.xarray.xr2c4.qb xip.xarray.xr2c5.qb xip.xarray.xr2c6.qb xip.xarray.xr2c7.qb xip.xarray.xr2c8.qb xip.xarray.xr2c9.qb xip.xarray.xr2c10.qb xip.xarray.xr2c11.qb xip.xarray.xr2c12.qb xip.xarray.xr2c13.qb xip.xarray.xr2c14.qb xip.xarray.xr2c15.qb
++ xip.xarray.xr3c0.q xip.xarray.xr3c1.q xip.xarray.xr3c2.q xip.xarray.xr3c3.q xip.xarray.xr3c4.q xip.xarray.xr3c5.q xip.xarray.xr3c6.q xip.xarray.xr3c7.q xip.xarray.xr3c8.q xip.xarray.xr3c9.q xip.xarray.xr3c10.q xip.xarray.xr3c11.q xip.xarray.xr3c12.q xip.xarray.xr3c13.q xip.xarray.xr3c14.q xip.xarray.xr3c15.q
++ xip.xarray.xr3c0.qb xip.xarray.xr3c1.qb xip.xarray.xr3c2.qb xip.xarray.xr3c3.qb xip.xarray.xr3c4.qb xip.xarray.xr3c5.qb xip.xarray.xr3c6.qb xip.xarray.xr3c7.qb xip.xarray.xr3c8.qb xip.xarray.xr3c9.qb xip.xarray.xr3c10.qb xip.xarray.xr3c11.qb xip.xarray.xr3c12.qb xip.xarray.xr3c13.qb xip.xarray.xr3c14.qb xip.xarray.xr3c15.qb
++ xip.xarray.xr4c0.q xip.xarray.xr4c1.q xip.xarray.xr4c2.q xip.xarray.xr4c3.q xip.xarray.xr4c4.q xip.xarray.xr4c5.q xip.xarray.xr4c6.q xip.xarray.xr4c7.q xip.xarray.xr4c8.q xip.xarray.xr4c9.q xip.xarray.xr4c10.q xip.xarray.xr4c11.q xip.xarray.xr4c12.q xip.xarray.xr4c13.q xip.xarray.xr4c14.q xip.xarray.xr4c15.q
++ xip.xarray.xr4c0.qb xip.xarray.xr4c1.qb xip.xarray.xr4c2.qb xip.xarray.xr4c3.qb xip.xarray.xr4c4.qb xip.xarray.xr4c5.qb xip.xarray.xr4c6.qb xip.xarray.xr4c7.qb xip.xarray.xr4c8.qb xip.xarray.xr4c9.qb xip.xarray.xr4c10.qb xip.xarray.xr4c11.qb xip.xarray.xr4c12.qb xip.xarray.xr4c13.qb xip.xarray.xr4c14.qb xip.xarray.xr4c15.qb
++ xip.xarray.xr5c0.q xip.xarray.xr5c1.q xip.xarray.xr5c2.q xip.xarray.xr5c3.q xip.xarray.xr5c4.q xip.xarray.xr5c5.q xip.xarray.xr5c6.q xip.xarray.xr5c7.q xip.xarray.xr5c8.q xip.xarray.xr5c9.q xip.xarray.xr5c10.q xip.xarray.xr5c11.q xip.xarray.xr5c12.q xip.xarray.xr5c13.q xip.xarray.xr5c14.q xip.xarray.xr5c15.q
++ xip.xarray.xr5c0.qb xip.xarray.xr5c1.qb xip.xarray.xr5c2.qb xip.xarray.xr5c3.qb xip.xarray.xr5c4.qb xip.xarray.xr5c5.qb xip.xarray.xr5c6.qb xip.xarray.xr5c7.qb xip.xarray.xr5c8.qb xip.xarray.xr5c9.qb xip.xarray.xr5c10.qb xip.xarray.xr5c11.qb xip.xarray.xr5c12.qb xip.xarray.xr5c13.qb xip.xarray.xr5c14.qb xip.xarray.xr5c15.qb
++ xip.xarray.xr6c0.q xip.xarray.xr6c1.q xip.xarray.xr6c2.q xip.xarray.xr6c3.q xip.xarray.xr6c4.q xip.xarray.xr6c5.q xip.xarray.xr6c6.q xip.xarray.xr6c7.q xip.xarray.xr6c8.q xip.xarray.xr6c9.q xip.xarray.xr6c10.q xip.xarray.xr6c11.q xip.xarray.xr6c12.q xip.xarray.xr6c13.q xip.xarray.xr6c14.q xip.xarray.xr6c15.q
++ xip.xarray.xr6c0.qb xip.xarray.xr6c1.qb xip.xarray.xr6c2.qb xip.xarray.xr6c3.qb xip.xarray.xr6c4.qb xip.xarray.xr6c5.qb xip.xarray.xr6c6.qb xip.xarray.xr6c7.qb xip.xarray.xr6c8.qb xip.xarray.xr6c9.qb xip.xarray.xr6c10.qb xip.xarray.xr6c11.qb xip.xarray.xr6c12.qb xip.xarray.xr6c13.qb xip.xarray.xr6c14.qb xip.xarray.xr6c15.qb
++ xip.xarray.xr7c0.q xip.xarray.xr7c1.q xip.xarray.xr7c2.q xip.xarray.xr7c3.q xip.xarray.xr7c4.q xip.xarray.xr7c5.q xip.xarray.xr7c6.q xip.xarray.xr7c7.q xip.xarray.xr7c8.q xip.xarray.xr7c9.q xip.xarray.xr7c10.q xip.xarray.xr7c11.q xip.xarray.xr7c12.q xip.xarray.xr7c13.q xip.xarray.xr7c14.q xip.xarray.xr7c15.q
++ xip.xarray.xr7c0.qb xip.xarray.xr7c1.qb xip.xarray.xr7c2.qb xip.xarray.xr7c3.qb xip.xarray.xr7c4.qb xip.xarray.xr7c5.qb xip.xarray.xr7c6.qb xip.xarray.xr7c7.qb xip.xarray.xr7c8.qb xip.xarray.xr7c9.qb xip.xarray.xr7c10.qb xip.xarray.xr7c11.qb xip.xarray.xr7c12.qb xip.xarray.xr7c13.qb xip.xarray.xr7c14.qb xip.xarray.xr7c15.qb
+* a 10 ps grid around the release, with the step elsewhere held to 1 ns
+tran 10p 2.13u 2.09u 1n uic
+
+let half = v(vdd)[0] / 2
+meas tran vddi_at_release_v find v(xip.vddi) when v(xip.rst)=$&half fall=1
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata array.txt v(xip.rst) v(xip.vddi)
++ v(xip.xarray.xr0c0.q) v(xip.xarray.xr0c1.q) v(xip.xarray.xr0c2.q) v(xip.xarray.xr0c3.q) v(xip.xarray.xr0c4.q) v(xip.xarray.xr0c5.q) v(xip.xarray.xr0c6.q) v(xip.xarray.xr0c7.q) v(xip.xarray.xr0c8.q) v(xip.xarray.xr0c9.q) v(xip.xarray.xr0c10.q) v(xip.xarray.xr0c11.q) v(xip.xarray.xr0c12.q) v(xip.xarray.xr0c13.q) v(xip.xarray.xr0c14.q) v(xip.xarray.xr0c15.q)
++ v(xip.xarray.xr0c0.qb) v(xip.xarray.xr0c1.qb) v(xip.xarray.xr0c2.qb) v(xip.xarray.xr0c3.qb) v(xip.xarray.xr0c4.qb) v(xip.xarray.xr0c5.qb) v(xip.xarray.xr0c6.qb) v(xip.xarray.xr0c7.qb) v(xip.xarray.xr0c8.qb) v(xip.xarray.xr0c9.qb) v(xip.xarray.xr0c10.qb) v(xip.xarray.xr0c11.qb) v(xip.xarray.xr0c12.qb) v(xip.xarray.xr0c13.qb) v(xip.xarray.xr0c14.qb) v(xip.xarray.xr0c15.qb)
++ v(xip.xarray.xr1c0.q) v(xip.xarray.xr1c1.q) v(xip.xarray.xr1c2.q) v(xip.xarray.xr1c3.q) v(xip.xarray.xr1c4.q) v(xip.xarray.xr1c5.q) v(xip.xarray.xr1c6.q) v(xip.xarray.xr1c7.q) v(xip.xarray.xr1c8.q) v(xip.xarray.xr1c9.q) v(xip.xarray.xr1c10.q) v(xip.xarray.xr1c11.q) v(xip.xarray.xr1c12.q) v(xip.xarray.xr1c13.q) v(xip.xarray.xr1c14.q) v(xip.xarray.xr1c15.q)
++ v(xip.xarray.xr1c0.qb) v(xip.xarray.xr1c1.qb) v(xip.xarray.xr1c2.qb) v(xip.xarray.xr1c3.qb) v(xip.xarray.xr1c4.qb) v(xip.xarray.xr1c5.qb) v(xip.xarray.xr1c6.qb) v(xip.xarray.xr1c7.qb) v(xip.xarray.xr1c8.qb) v(xip.xarray.xr1c9.qb) v(xip.xarray.xr1c10.qb) v(xip.xarray.xr1c11.qb) v(xip.xarray.xr1c12.qb) v(xip.xarray.xr1c13.qb) v(xip.xarray.xr1c14.qb) v(xip.xarray.xr1c15.qb)
++ v(xip.xarray.xr2c0.q) v(xip.xarray.xr2c1.q) v(xip.xarray.xr2c2.q) v(xip.xarray.xr2c3.q) v(xip.xarray.xr2c4.q) v(xip.xarray.xr2c5.q) v(xip.xarray.xr2c6.q) v(xip.xarray.xr2c7.q) v(xip.xarray.xr2c8.q) v(xip.xarray.xr2c9.q) v(xip.xarray.xr2c10.q) v(xip.xarray.xr2c11.q) v(xip.xarray.xr2c12.q) v(xip.xarray.xr2c13.q) v(xip.xarray.xr2c14.q) v(xip.xarray.xr2c15.q)
++ v(xip.xarray.xr2c0.qb) v(xip.xarray.xr2c1.qb) v(xip.xarray.xr2c2.qb) v(xip.xarray.xr2c3.qb) v(xip.xarray.xr2c4.qb) v(xip.xarray.xr2c5.qb) v(xip.xarray.xr2c6.qb) v(xip.xarray.xr2c7.qb) v(xip.xarray.xr2c8.qb) v(xip.xarray.xr2c9.qb) v(xip.xarray.xr2c10.qb) v(xip.xarray.xr2c11.qb) v(xip.xarray.xr2c12.qb) v(xip.xarray.xr2c13.qb) v(xip.xarray.xr2c14.qb) v(xip.xarray.xr2c15.qb)
++ v(xip.xarray.xr3c0.q) v(xip.xarray.xr3c1.q) v(xip.xarray.xr3c2.q) v(xip.xarray.xr3c3.q) v(xip.xarray.xr3c4.q) v(xip.xarray.xr3c5.q) v(xip.xarray.xr3c6.q) v(xip.xarray.xr3c7.q) v(xip.xarray.xr3c8.q) v(xip.xarray.xr3c9.q) v(xip.xarray.xr3c10.q) v(xip.xarray.xr3c11.q) v(xip.xarray.xr3c12.q) v(xip.xarray.xr3c13.q) v(xip.xarray.xr3c14.q) v(xip.xarray.xr3c15.q)
++ v(xip.xarray.xr3c0.qb) v(xip.xarray.xr3c1.qb) v(xip.xarray.xr3c2.qb) v(xip.xarray.xr3c3.qb) v(xip.xarray.xr3c4.qb) v(xip.xarray.xr3c5.qb) v(xip.xarray.xr3c6.qb) v(xip.xarray.xr3c7.qb) v(xip.xarray.xr3c8.qb) v(xip.xarray.xr3c9.qb) v(xip.xarray.xr3c10.qb) v(xip.xarray.xr3c11.qb) v(xip.xarray.xr3c12.qb) v(xip.xarray.xr3c13.qb) v(xip.xarray.xr3c14.qb) v(xip.xarray.xr3c15.qb)
++ v(xip.xarray.xr4c0.q) v(xip.xarray.xr4c1.q) v(xip.xarray.xr4c2.q) v(xip.xarray.xr4c3.q) v(xip.xarray.xr4c4.q) v(xip.xarray.xr4c5.q) v(xip.xarray.xr4c6.q) v(xip.xarray.xr4c7.q) v(xip.xarray.xr4c8.q) v(xip.xarray.xr4c9.q) v(xip.xarray.xr4c10.q) v(xip.xarray.xr4c11.q) v(xip.xarray.xr4c12.q) v(xip.xarray.xr4c13.q) v(xip.xarray.xr4c14.q) v(xip.xarray.xr4c15.q)
++ v(xip.xarray.xr4c0.qb) v(xip.xarray.xr4c1.qb) v(xip.xarray.xr4c2.qb) v(xip.xarray.xr4c3.qb) v(xip.xarray.xr4c4.qb) v(xip.xarray.xr4c5.qb) v(xip.xarray.xr4c6.qb) v(xip.xarray.xr4c7.qb) v(xip.xarray.xr4c8.qb) v(xip.xarray.xr4c9.qb) v(xip.xarray.xr4c10.qb) v(xip.xarray.xr4c11.qb) v(xip.xarray.xr4c12.qb) v(xip.xarray.xr4c13.qb) v(xip.xarray.xr4c14.qb) v(xip.xarray.xr4c15.qb)
++ v(xip.xarray.xr5c0.q) v(xip.xarray.xr5c1.q) v(xip.xarray.xr5c2.q) v(xip.xarray.xr5c3.q) v(xip.xarray.xr5c4.q) v(xip.xarray.xr5c5.q) v(xip.xarray.xr5c6.q) v(xip.xarray.xr5c7.q) v(xip.xarray.xr5c8.q) v(xip.xarray.xr5c9.q) v(xip.xarray.xr5c10.q) v(xip.xarray.xr5c11.q) v(xip.xarray.xr5c12.q) v(xip.xarray.xr5c13.q) v(xip.xarray.xr5c14.q) v(xip.xarray.xr5c15.q)
++ v(xip.xarray.xr5c0.qb) v(xip.xarray.xr5c1.qb) v(xip.xarray.xr5c2.qb) v(xip.xarray.xr5c3.qb) v(xip.xarray.xr5c4.qb) v(xip.xarray.xr5c5.qb) v(xip.xarray.xr5c6.qb) v(xip.xarray.xr5c7.qb) v(xip.xarray.xr5c8.qb) v(xip.xarray.xr5c9.qb) v(xip.xarray.xr5c10.qb) v(xip.xarray.xr5c11.qb) v(xip.xarray.xr5c12.qb) v(xip.xarray.xr5c13.qb) v(xip.xarray.xr5c14.qb) v(xip.xarray.xr5c15.qb)
++ v(xip.xarray.xr6c0.q) v(xip.xarray.xr6c1.q) v(xip.xarray.xr6c2.q) v(xip.xarray.xr6c3.q) v(xip.xarray.xr6c4.q) v(xip.xarray.xr6c5.q) v(xip.xarray.xr6c6.q) v(xip.xarray.xr6c7.q) v(xip.xarray.xr6c8.q) v(xip.xarray.xr6c9.q) v(xip.xarray.xr6c10.q) v(xip.xarray.xr6c11.q) v(xip.xarray.xr6c12.q) v(xip.xarray.xr6c13.q) v(xip.xarray.xr6c14.q) v(xip.xarray.xr6c15.q)
++ v(xip.xarray.xr6c0.qb) v(xip.xarray.xr6c1.qb) v(xip.xarray.xr6c2.qb) v(xip.xarray.xr6c3.qb) v(xip.xarray.xr6c4.qb) v(xip.xarray.xr6c5.qb) v(xip.xarray.xr6c6.qb) v(xip.xarray.xr6c7.qb) v(xip.xarray.xr6c8.qb) v(xip.xarray.xr6c9.qb) v(xip.xarray.xr6c10.qb) v(xip.xarray.xr6c11.qb) v(xip.xarray.xr6c12.qb) v(xip.xarray.xr6c13.qb) v(xip.xarray.xr6c14.qb) v(xip.xarray.xr6c15.qb)
++ v(xip.xarray.xr7c0.q) v(xip.xarray.xr7c1.q) v(xip.xarray.xr7c2.q) v(xip.xarray.xr7c3.q) v(xip.xarray.xr7c4.q) v(xip.xarray.xr7c5.q) v(xip.xarray.xr7c6.q) v(xip.xarray.xr7c7.q) v(xip.xarray.xr7c8.q) v(xip.xarray.xr7c9.q) v(xip.xarray.xr7c10.q) v(xip.xarray.xr7c11.q) v(xip.xarray.xr7c12.q) v(xip.xarray.xr7c13.q) v(xip.xarray.xr7c14.q) v(xip.xarray.xr7c15.q)
++ v(xip.xarray.xr7c0.qb) v(xip.xarray.xr7c1.qb) v(xip.xarray.xr7c2.qb) v(xip.xarray.xr7c3.qb) v(xip.xarray.xr7c4.qb) v(xip.xarray.xr7c5.qb) v(xip.xarray.xr7c6.qb) v(xip.xarray.xr7c7.qb) v(xip.xarray.xr7c8.qb) v(xip.xarray.xr7c9.qb) v(xip.xarray.xr7c10.qb) v(xip.xarray.xr7c11.qb) v(xip.xarray.xr7c12.qb) v(xip.xarray.xr7c13.qb) v(xip.xarray.xr7c14.qb) v(xip.xarray.xr7c15.qb)
+.endc
+.end

@@ -1,0 +1,98 @@
+power_control, power_header and output_clamp block bench
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/power_header.spice
+.include ../spice/power_control.spice
+.include ../spice/output_clamp.spice
+
+.param vdd=1.2
+.temp 25
+.options method=gear reltol=1e-4
+
+* 1 for a 1 us enable pulse, 0 to leave enable high after boot
+.param enable_pulse=1
+
+* supplies
+Vdd vdd 0 {vdd}
+Vhost host_vdd 0 {vdd}
+
+* host inputs
+Venable enable_source 0 PWL(0 0 1u 0 1.002u {vdd} 2u {vdd} 2.002u {enable_pulse ? 0 : vdd})
+Renable enable_source enable 1k
+Vreset reset_source 0 PWL(0 0 0.5u 0 0.502u {vdd})
+Rreset reset_source rst_n 1k
+
+* device under test
+Xheader hdr_gate vdd vddi 0 power_header
+Xcontrol enable rst_n hold done hdr_gate ready vdd 0 power_control
+Xclamp in ready out vdd 0 output_clamp
+
+* stand-in for the rest of the domain
+Cdomain vddi 0 5p
+Rdomain vddi 0 40k
+* 1 pC in 2 ns at 7 us, as when all cells resolve
+Iburst vddi 0 PWL(0 0 7u 0 7.001u 1m 7.002u 0)
+
+* controller pins, buffered on VDDI
+* HOLD rises a few cycles after the worst-case READY, and DONE follows the end of HOLD.
+Vhold hold_source 0 PWL(0 0 3u 0 3.002u {vdd} 12u {vdd} 12.002u 0)
+Rhold hold_source hold_in 1k
+Xhold hold hold_in vddi 0 sg13g2_buf_2
+Vdone done_source 0 PWL(0 0 12.05u 0 12.052u {vdd})
+Rdone done_source done_in 1k
+Xdone done done_in vddi 0 sg13g2_buf_2
+Vword word_source 0 PWL(0 0 5u 0 5.002u {vdd} 6u {vdd} 6.002u 0 8u 0 8.002u {vdd})
+Rword word_source word_in 1k
+Xword in word_in vddi 0 sg13g2_buf_2
+Xready_buffer ready_in_domain ready vddi 0 sg13g2_buf_2
+
+* loads
+* READY pins of the other 36 clamps, about 3 fF each
+Cclamps ready 0 110f
+Xhost host_out out host_vdd 0 sg13g2_buf_1
+Chost out 0 20f
+
+.control
+save vddi ready enable hdr_gate in out vdd done
+tran 2n 18u
+
+meas tran supply find v(vdd) at=1u
+let low = 0.1*supply
+let half = 0.5*supply
+let high = 0.9*supply
+meas tran vddi_rise_s trig v(vddi) val=$&low rise=1 targ v(vddi) val=$&high rise=1
+let vddi_rise_ns = vddi_rise_s*1e9
+echo "vddi_rise_ns = $&vddi_rise_ns"
+
+meas tran ready_s trig v(enable) val=$&half rise=1 targ v(ready) val=$&half rise=1
+let ready_us = ready_s*1e6
+echo "ready_us = $&ready_us"
+
+meas tran vddi_at_ready_v find v(vddi) when v(ready)=$&half rise=1
+echo "vddi_at_ready_v = $&vddi_at_ready_v"
+
+meas tran clamp_rise_s trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+meas tran clamp_fall_s trig v(in) val=$&half fall=1 targ v(out) val=$&half fall=1
+let clamp_delay_ns = max(clamp_rise_s, clamp_fall_s)*1e9
+echo "clamp_delay_ns = $&clamp_delay_ns"
+
+meas tran vddi_before_burst find v(vddi) at=6.99u
+meas tran vddi_burst_min min v(vddi) from=7u to=7.2u
+let vddi_droop_pct = 100*(vddi_before_burst - vddi_burst_min)/supply
+echo "vddi_droop_pct = $&vddi_droop_pct"
+
+meas tran ready_off_s trig v(done) val=$&half rise=1 targ v(ready) val=$&half fall=1
+let ready_off_ns = ready_off_s*1e9
+echo "ready_off_ns = $&ready_off_ns"
+
+* five us after DONE, with the clamp input still high in the dark domain
+meas tran vddi_late find v(vddi) at=17u
+meas tran out_late find v(out) at=17u
+let dark_after_done = (vddi_late lt low) and (out_late lt low)
+echo "dark_after_done = $&dark_after_done"
+.endc
+
+.end

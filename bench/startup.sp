@@ -1,0 +1,205 @@
+etaprint start-up: whole circuit with the controller in d_cosim
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/id_cell.spice
+.include ../spice/reset_driver.spice
+.include ../spice/row_driver.spice
+.include ../spice/column_buffer.spice
+.include ../spice/power_header.spice
+.include ../spice/power_control.spice
+.include ../spice/output_clamp.spice
+.include $ROOT/spice/id_array.spice
+.include $ROOT/spice/etaprint_analog.spice
+.param vdd=1.2
+.options method=gear reltol=1e-4
+
+* The run starts from power-up with the domain dark (uic). An operating point of the dark domain
+* does not converge, and a transient one would leave the latches wherever it stopped.
+.ic v(xip.vddi)=0 v(xip.hdr_gate)={vdd}
+
+XIP
++ vdd 0 clk rst_n enable id_word0 id_word1 id_word2 id_word3 id_word4
++ id_word5 id_word6 id_word7 id_word8 id_word9 id_word10 id_word11 id_word12 id_word13 id_word14
++ id_word15 id_mask0 id_mask1 id_mask2 id_mask3 id_mask4 id_mask5 id_mask6 id_mask7 id_mask8
++ id_mask9 id_mask10 id_mask11 id_mask12 id_mask13 id_mask14 id_mask15 id_row0 id_row1 id_row2
++ id_valid busy
++ ctl_clk ctl_rst_n ctl_ready ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_col4 ctl_col5 ctl_col6
++ ctl_col7 ctl_col8 ctl_col9 ctl_col10 ctl_col11 ctl_col12 ctl_col13 ctl_col14 ctl_col15
++ ctl_hold ctl_done ctl_cell_rst ctl_row_sel0 ctl_row_sel1 ctl_row_sel2 ctl_row_sel3 ctl_row_sel4 ctl_row_sel5 ctl_row_sel6
++ ctl_row_sel7 ctl_pre_n ctl_word0 ctl_word1 ctl_word2 ctl_word3 ctl_word4 ctl_word5 ctl_word6 ctl_word7
++ ctl_word8 ctl_word9 ctl_word10 ctl_word11 ctl_word12 ctl_word13 ctl_word14 ctl_word15 ctl_mask0 ctl_mask1
++ ctl_mask2 ctl_mask3 ctl_mask4 ctl_mask5 ctl_mask6 ctl_mask7 ctl_mask8 ctl_mask9 ctl_mask10 ctl_mask11
++ ctl_mask12 ctl_mask13 ctl_mask14 ctl_mask15 ctl_row0 ctl_row1 ctl_row2 ctl_valid ctl_busy
++ etaprint_analog
+
+* host
+VDD vdd 0 {vdd}
+* the host's rst_n and enable come from logic with a few kilohms of output resistance
+VRST_N rst_n_src 0 pwl(0 0 200n 0 400n 0 400.2n {vdd})
+RRST_N rst_n_src rst_n 2k
+VENABLE enable_src 0 pwl(0 0 500n 0 500.2n {vdd})
+RENABLE enable_src enable 2k
+VCLK clk_src 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
+RCLK clk_src clk 500
+* host inputs on every output
+XHOST_id_word0 host_id_word0 id_word0 vdd 0 sg13g2_buf_1
+CHOST_id_word0 id_word0 0 20f
+XHOST_id_word1 host_id_word1 id_word1 vdd 0 sg13g2_buf_1
+CHOST_id_word1 id_word1 0 20f
+XHOST_id_word2 host_id_word2 id_word2 vdd 0 sg13g2_buf_1
+CHOST_id_word2 id_word2 0 20f
+XHOST_id_word3 host_id_word3 id_word3 vdd 0 sg13g2_buf_1
+CHOST_id_word3 id_word3 0 20f
+XHOST_id_word4 host_id_word4 id_word4 vdd 0 sg13g2_buf_1
+CHOST_id_word4 id_word4 0 20f
+XHOST_id_word5 host_id_word5 id_word5 vdd 0 sg13g2_buf_1
+CHOST_id_word5 id_word5 0 20f
+XHOST_id_word6 host_id_word6 id_word6 vdd 0 sg13g2_buf_1
+CHOST_id_word6 id_word6 0 20f
+XHOST_id_word7 host_id_word7 id_word7 vdd 0 sg13g2_buf_1
+CHOST_id_word7 id_word7 0 20f
+XHOST_id_word8 host_id_word8 id_word8 vdd 0 sg13g2_buf_1
+CHOST_id_word8 id_word8 0 20f
+XHOST_id_word9 host_id_word9 id_word9 vdd 0 sg13g2_buf_1
+CHOST_id_word9 id_word9 0 20f
+XHOST_id_word10 host_id_word10 id_word10 vdd 0 sg13g2_buf_1
+CHOST_id_word10 id_word10 0 20f
+XHOST_id_word11 host_id_word11 id_word11 vdd 0 sg13g2_buf_1
+CHOST_id_word11 id_word11 0 20f
+XHOST_id_word12 host_id_word12 id_word12 vdd 0 sg13g2_buf_1
+CHOST_id_word12 id_word12 0 20f
+XHOST_id_word13 host_id_word13 id_word13 vdd 0 sg13g2_buf_1
+CHOST_id_word13 id_word13 0 20f
+XHOST_id_word14 host_id_word14 id_word14 vdd 0 sg13g2_buf_1
+CHOST_id_word14 id_word14 0 20f
+XHOST_id_word15 host_id_word15 id_word15 vdd 0 sg13g2_buf_1
+CHOST_id_word15 id_word15 0 20f
+XHOST_id_mask0 host_id_mask0 id_mask0 vdd 0 sg13g2_buf_1
+CHOST_id_mask0 id_mask0 0 20f
+XHOST_id_mask1 host_id_mask1 id_mask1 vdd 0 sg13g2_buf_1
+CHOST_id_mask1 id_mask1 0 20f
+XHOST_id_mask2 host_id_mask2 id_mask2 vdd 0 sg13g2_buf_1
+CHOST_id_mask2 id_mask2 0 20f
+XHOST_id_mask3 host_id_mask3 id_mask3 vdd 0 sg13g2_buf_1
+CHOST_id_mask3 id_mask3 0 20f
+XHOST_id_mask4 host_id_mask4 id_mask4 vdd 0 sg13g2_buf_1
+CHOST_id_mask4 id_mask4 0 20f
+XHOST_id_mask5 host_id_mask5 id_mask5 vdd 0 sg13g2_buf_1
+CHOST_id_mask5 id_mask5 0 20f
+XHOST_id_mask6 host_id_mask6 id_mask6 vdd 0 sg13g2_buf_1
+CHOST_id_mask6 id_mask6 0 20f
+XHOST_id_mask7 host_id_mask7 id_mask7 vdd 0 sg13g2_buf_1
+CHOST_id_mask7 id_mask7 0 20f
+XHOST_id_mask8 host_id_mask8 id_mask8 vdd 0 sg13g2_buf_1
+CHOST_id_mask8 id_mask8 0 20f
+XHOST_id_mask9 host_id_mask9 id_mask9 vdd 0 sg13g2_buf_1
+CHOST_id_mask9 id_mask9 0 20f
+XHOST_id_mask10 host_id_mask10 id_mask10 vdd 0 sg13g2_buf_1
+CHOST_id_mask10 id_mask10 0 20f
+XHOST_id_mask11 host_id_mask11 id_mask11 vdd 0 sg13g2_buf_1
+CHOST_id_mask11 id_mask11 0 20f
+XHOST_id_mask12 host_id_mask12 id_mask12 vdd 0 sg13g2_buf_1
+CHOST_id_mask12 id_mask12 0 20f
+XHOST_id_mask13 host_id_mask13 id_mask13 vdd 0 sg13g2_buf_1
+CHOST_id_mask13 id_mask13 0 20f
+XHOST_id_mask14 host_id_mask14 id_mask14 vdd 0 sg13g2_buf_1
+CHOST_id_mask14 id_mask14 0 20f
+XHOST_id_mask15 host_id_mask15 id_mask15 vdd 0 sg13g2_buf_1
+CHOST_id_mask15 id_mask15 0 20f
+XHOST_id_row0 host_id_row0 id_row0 vdd 0 sg13g2_buf_1
+CHOST_id_row0 id_row0 0 20f
+XHOST_id_row1 host_id_row1 id_row1 vdd 0 sg13g2_buf_1
+CHOST_id_row1 id_row1 0 20f
+XHOST_id_row2 host_id_row2 id_row2 vdd 0 sg13g2_buf_1
+CHOST_id_row2 id_row2 0 20f
+XHOST_id_valid host_id_valid id_valid vdd 0 sg13g2_buf_1
+CHOST_id_valid id_valid 0 20f
+XHOST_busy host_busy busy vdd 0 sg13g2_buf_1
+CHOST_busy busy 0 20f
+
+* controller
+* The bridges follow the supply. The input bridge has no unknown band, because Verilog takes
+* 0 to x and x to 1 as two rising edges of the clock.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/etaprint_cosim.vvp"]
+AIN [ctl_clk ctl_rst_n ctl_ready ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_col4 ctl_col5 ctl_col6 ctl_col7 ctl_col8 ctl_col9 ctl_col10 ctl_col11 ctl_col12 ctl_col13 ctl_col14 ctl_col15]
++ [d_clk d_rst_n d_ready d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_col7 d_col8 d_col9 d_col10 d_col11 d_col12 d_col13 d_col14 d_col15] to_logic
+ACONTROLLER [d_clk d_rst_n d_ready d_col15 d_col14 d_col13 d_col12 d_col11 d_col10 d_col9 d_col8 d_col7 d_col6 d_col5 d_col4 d_col3 d_col2 d_col1 d_col0]
++ [d_hold d_done d_cell_rst d_row_sel7 d_row_sel6 d_row_sel5 d_row_sel4 d_row_sel3 d_row_sel2 d_row_sel1 d_row_sel0 d_pre_n d_row2 d_row1 d_row0 d_valid d_busy d_word15 d_word14 d_word13 d_word12 d_word11 d_word10 d_word9 d_word8 d_word7 d_word6 d_word5 d_word4 d_word3 d_word2 d_word1 d_word0 d_mask15 d_mask14 d_mask13 d_mask12 d_mask11 d_mask10 d_mask9 d_mask8 d_mask7 d_mask6 d_mask5 d_mask4 d_mask3 d_mask2 d_mask1 d_mask0] controller
+AOUT [d_hold d_done d_cell_rst d_row_sel7 d_row_sel6 d_row_sel5 d_row_sel4 d_row_sel3 d_row_sel2 d_row_sel1 d_row_sel0 d_pre_n d_row2 d_row1 d_row0 d_valid d_busy d_word15 d_word14 d_word13 d_word12 d_word11 d_word10 d_word9 d_word8 d_word7 d_word6 d_word5 d_word4 d_word3 d_word2 d_word1 d_word0 d_mask15 d_mask14 d_mask13 d_mask12 d_mask11 d_mask10 d_mask9 d_mask8 d_mask7 d_mask6 d_mask5 d_mask4 d_mask3 d_mask2 d_mask1 d_mask0]
++ [ctl_hold ctl_done ctl_cell_rst ctl_row_sel7 ctl_row_sel6 ctl_row_sel5 ctl_row_sel4 ctl_row_sel3 ctl_row_sel2 ctl_row_sel1 ctl_row_sel0 ctl_pre_n ctl_row2 ctl_row1 ctl_row0 ctl_valid ctl_busy ctl_word15 ctl_word14 ctl_word13 ctl_word12 ctl_word11 ctl_word10 ctl_word9 ctl_word8 ctl_word7 ctl_word6 ctl_word5 ctl_word4 ctl_word3 ctl_word2 ctl_word1 ctl_word0 ctl_mask15 ctl_mask14 ctl_mask13 ctl_mask12 ctl_mask11 ctl_mask10 ctl_mask9 ctl_mask8 ctl_mask7 ctl_mask6 ctl_mask5 ctl_mask4 ctl_mask3 ctl_mask2 ctl_mask1 ctl_mask0] to_analog
+
+.control
+save vdd vdd#branch xip.vddi xip.hdr_gate xip.ready xip.rst xip.bl0 xip.blb0 xip.pre_n ctl_cell_rst ctl_done
+save
++ enable clk id_valid busy id_row0 id_row1 id_row2 id_word0 id_word1 id_word2 id_word3 id_word4
++ id_word5 id_word6 id_word7 id_word8 id_word9 id_word10 id_word11 id_word12 id_word13 id_word14 id_word15 id_mask0
++ id_mask1 id_mask2 id_mask3 id_mask4 id_mask5 id_mask6 id_mask7 id_mask8 id_mask9 id_mask10 id_mask11 id_mask12
++ id_mask13 id_mask14 id_mask15
+save
++ xip.xarray.xr0c0.q xip.xarray.xr0c1.q xip.xarray.xr0c2.q xip.xarray.xr0c3.q xip.xarray.xr0c4.q xip.xarray.xr0c5.q xip.xarray.xr0c6.q xip.xarray.xr0c7.q xip.xarray.xr0c8.q xip.xarray.xr0c9.q xip.xarray.xr0c10.q xip.xarray.xr0c11.q xip.xarray.xr0c12.q xip.xarray.xr0c13.q xip.xarray.xr0c14.q xip.xarray.xr0c15.q
++ xip.xarray.xr0c0.qb xip.xarray.xr0c1.qb xip.xarray.xr0c2.qb xip.xarray.xr0c3.qb xip.xarray.xr0c4.qb xip.xarray.xr0c5.qb xip.xarray.xr0c6.qb xip.xarray.xr0c7.qb xip.xarray.xr0c8.qb xip.xarray.xr0c9.qb xip.xarray.xr0c10.qb xip.xarray.xr0c11.qb xip.xarray.xr0c12.qb xip.xarray.xr0c13.qb xip.xarray.xr0c14.qb xip.xarray.xr0c15.qb
++ xip.xarray.xr1c0.q xip.xarray.xr1c1.q xip.xarray.xr1c2.q xip.xarray.xr1c3.q xip.xarray.xr1c4.q xip.xarray.xr1c5.q xip.xarray.xr1c6.q xip.xarray.xr1c7.q xip.xarray.xr1c8.q xip.xarray.xr1c9.q xip.xarray.xr1c10.q xip.xarray.xr1c11.q xip.xarray.xr1c12.q xip.xarray.xr1c13.q xip.xarray.xr1c14.q xip.xarray.xr1c15.q
++ xip.xarray.xr1c0.qb xip.xarray.xr1c1.qb xip.xarray.xr1c2.qb xip.xarray.xr1c3.qb xip.xarray.xr1c4.qb xip.xarray.xr1c5.qb xip.xarray.xr1c6.qb xip.xarray.xr1c7.qb xip.xarray.xr1c8.qb xip.xarray.xr1c9.qb xip.xarray.xr1c10.qb xip.xarray.xr1c11.qb xip.xarray.xr1c12.qb xip.xarray.xr1c13.qb xip.xarray.xr1c14.qb xip.xarray.xr1c15.qb
++ xip.xarray.xr2c0.q xip.xarray.xr2c1.q xip.xarray.xr2c2.q xip.xarray.xr2c3.q xip.xarray.xr2c4.q xip.xarray.xr2c5.q xip.xarray.xr2c6.q xip.xarray.xr2c7.q xip.xarray.xr2c8.q xip.xarray.xr2c9.q xip.xarray.xr2c10.q xip.xarray.xr2c11.q xip.xarray.xr2c12.q xip.xarray.xr2c13.q xip.xarray.xr2c14.q xip.xarray.xr2c15.q
++ xip.xarray.xr2c0.qb xip.xarray.xr2c1.qb xip.xarray.xr2c2.qb xip.xarray.xr2c3.qb xip.xarray.xr2c4.qb xip.xarray.xr2c5.qb xip.xarray.xr2c6.qb xip.xarray.xr2c7.qb xip.xarray.xr2c8.qb xip.xarray.xr2c9.qb xip.xarray.xr2c10.qb xip.xarray.xr2c11.qb xip.xarray.xr2c12.qb xip.xarray.xr2c13.qb xip.xarray.xr2c14.qb xip.xarray.xr2c15.qb
++ xip.xarray.xr3c0.q xip.xarray.xr3c1.q xip.xarray.xr3c2.q xip.xarray.xr3c3.q xip.xarray.xr3c4.q xip.xarray.xr3c5.q xip.xarray.xr3c6.q xip.xarray.xr3c7.q xip.xarray.xr3c8.q xip.xarray.xr3c9.q xip.xarray.xr3c10.q xip.xarray.xr3c11.q xip.xarray.xr3c12.q xip.xarray.xr3c13.q xip.xarray.xr3c14.q xip.xarray.xr3c15.q
++ xip.xarray.xr3c0.qb xip.xarray.xr3c1.qb xip.xarray.xr3c2.qb xip.xarray.xr3c3.qb xip.xarray.xr3c4.qb xip.xarray.xr3c5.qb xip.xarray.xr3c6.qb xip.xarray.xr3c7.qb xip.xarray.xr3c8.qb xip.xarray.xr3c9.qb xip.xarray.xr3c10.qb xip.xarray.xr3c11.qb xip.xarray.xr3c12.qb xip.xarray.xr3c13.qb xip.xarray.xr3c14.qb xip.xarray.xr3c15.qb
++ xip.xarray.xr4c0.q xip.xarray.xr4c1.q xip.xarray.xr4c2.q xip.xarray.xr4c3.q xip.xarray.xr4c4.q xip.xarray.xr4c5.q xip.xarray.xr4c6.q xip.xarray.xr4c7.q xip.xarray.xr4c8.q xip.xarray.xr4c9.q xip.xarray.xr4c10.q xip.xarray.xr4c11.q xip.xarray.xr4c12.q xip.xarray.xr4c13.q xip.xarray.xr4c14.q xip.xarray.xr4c15.q
++ xip.xarray.xr4c0.qb xip.xarray.xr4c1.qb xip.xarray.xr4c2.qb xip.xarray.xr4c3.qb xip.xarray.xr4c4.qb xip.xarray.xr4c5.qb xip.xarray.xr4c6.qb xip.xarray.xr4c7.qb xip.xarray.xr4c8.qb xip.xarray.xr4c9.qb xip.xarray.xr4c10.qb xip.xarray.xr4c11.qb xip.xarray.xr4c12.qb xip.xarray.xr4c13.qb xip.xarray.xr4c14.qb xip.xarray.xr4c15.qb
++ xip.xarray.xr5c0.q xip.xarray.xr5c1.q xip.xarray.xr5c2.q xip.xarray.xr5c3.q xip.xarray.xr5c4.q xip.xarray.xr5c5.q xip.xarray.xr5c6.q xip.xarray.xr5c7.q xip.xarray.xr5c8.q xip.xarray.xr5c9.q xip.xarray.xr5c10.q xip.xarray.xr5c11.q xip.xarray.xr5c12.q xip.xarray.xr5c13.q xip.xarray.xr5c14.q xip.xarray.xr5c15.q
++ xip.xarray.xr5c0.qb xip.xarray.xr5c1.qb xip.xarray.xr5c2.qb xip.xarray.xr5c3.qb xip.xarray.xr5c4.qb xip.xarray.xr5c5.qb xip.xarray.xr5c6.qb xip.xarray.xr5c7.qb xip.xarray.xr5c8.qb xip.xarray.xr5c9.qb xip.xarray.xr5c10.qb xip.xarray.xr5c11.qb xip.xarray.xr5c12.qb xip.xarray.xr5c13.qb xip.xarray.xr5c14.qb xip.xarray.xr5c15.qb
++ xip.xarray.xr6c0.q xip.xarray.xr6c1.q xip.xarray.xr6c2.q xip.xarray.xr6c3.q xip.xarray.xr6c4.q xip.xarray.xr6c5.q xip.xarray.xr6c6.q xip.xarray.xr6c7.q xip.xarray.xr6c8.q xip.xarray.xr6c9.q xip.xarray.xr6c10.q xip.xarray.xr6c11.q xip.xarray.xr6c12.q xip.xarray.xr6c13.q xip.xarray.xr6c14.q xip.xarray.xr6c15.q
++ xip.xarray.xr6c0.qb xip.xarray.xr6c1.qb xip.xarray.xr6c2.qb xip.xarray.xr6c3.qb xip.xarray.xr6c4.qb xip.xarray.xr6c5.qb xip.xarray.xr6c6.qb xip.xarray.xr6c7.qb xip.xarray.xr6c8.qb xip.xarray.xr6c9.qb xip.xarray.xr6c10.qb xip.xarray.xr6c11.qb xip.xarray.xr6c12.qb xip.xarray.xr6c13.qb xip.xarray.xr6c14.qb xip.xarray.xr6c15.qb
++ xip.xarray.xr7c0.q xip.xarray.xr7c1.q xip.xarray.xr7c2.q xip.xarray.xr7c3.q xip.xarray.xr7c4.q xip.xarray.xr7c5.q xip.xarray.xr7c6.q xip.xarray.xr7c7.q xip.xarray.xr7c8.q xip.xarray.xr7c9.q xip.xarray.xr7c10.q xip.xarray.xr7c11.q xip.xarray.xr7c12.q xip.xarray.xr7c13.q xip.xarray.xr7c14.q xip.xarray.xr7c15.q
++ xip.xarray.xr7c0.qb xip.xarray.xr7c1.qb xip.xarray.xr7c2.qb xip.xarray.xr7c3.qb xip.xarray.xr7c4.qb xip.xarray.xr7c5.qb xip.xarray.xr7c6.qb xip.xarray.xr7c7.qb xip.xarray.xr7c8.qb xip.xarray.xr7c9.qb xip.xarray.xr7c10.qb xip.xarray.xr7c11.qb xip.xarray.xr7c12.qb xip.xarray.xr7c13.qb xip.xarray.xr7c14.qb xip.xarray.xr7c15.qb
+* ngspice lowers trtol to 1 whenever XSPICE devices are present. We keep the analog default,
+* since d_cosim sets its own breakpoints at every output event.
+set xtrtol=7
+tran 5n 12u uic
+
+* timing and energy
+let half = v(vdd)[0] / 2
+meas tran t_enable when v(enable)=$&half rise=1
+meas tran t_last when v(id_valid)=$&half fall=1
+meas tran t_done when v(ctl_done)=$&half rise=1
+meas tran vddi_at_release_v find v(xip.vddi) when v(ctl_cell_rst)=$&half fall=1
+meas tran supply_charge integ vdd#branch from=$&t_enable to=$&t_last
+let enable_to_valid_us = (t_last - t_enable) * 1e6
+let energy_nj = -supply_charge * v(vdd)[0] * 1e9
+let t_check = t_done + 1u
+meas tran header_gate_after_done_v find v(xip.hdr_gate) at=$&t_check
+print enable_to_valid_us energy_nj
+
+* waveforms for the read check, on a 5 ns grid
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(xip.vddi) v(ctl_cell_rst) v(xip.hdr_gate) v(xip.ready) v(xip.rst) v(xip.bl0) v(xip.blb0) v(xip.pre_n)
++ v(enable) v(clk) v(id_valid) v(busy) v(id_row0) v(id_row1) v(id_row2) v(id_word0) v(id_word1) v(id_word2) v(id_word3) v(id_word4)
++ v(id_word5) v(id_word6) v(id_word7) v(id_word8) v(id_word9) v(id_word10) v(id_word11) v(id_word12) v(id_word13) v(id_word14) v(id_word15) v(id_mask0)
++ v(id_mask1) v(id_mask2) v(id_mask3) v(id_mask4) v(id_mask5) v(id_mask6) v(id_mask7) v(id_mask8) v(id_mask9) v(id_mask10) v(id_mask11) v(id_mask12)
++ v(id_mask13) v(id_mask14) v(id_mask15)
++ v(xip.xarray.xr0c0.q) v(xip.xarray.xr0c1.q) v(xip.xarray.xr0c2.q) v(xip.xarray.xr0c3.q) v(xip.xarray.xr0c4.q) v(xip.xarray.xr0c5.q) v(xip.xarray.xr0c6.q) v(xip.xarray.xr0c7.q) v(xip.xarray.xr0c8.q) v(xip.xarray.xr0c9.q) v(xip.xarray.xr0c10.q) v(xip.xarray.xr0c11.q) v(xip.xarray.xr0c12.q) v(xip.xarray.xr0c13.q) v(xip.xarray.xr0c14.q) v(xip.xarray.xr0c15.q)
++ v(xip.xarray.xr0c0.qb) v(xip.xarray.xr0c1.qb) v(xip.xarray.xr0c2.qb) v(xip.xarray.xr0c3.qb) v(xip.xarray.xr0c4.qb) v(xip.xarray.xr0c5.qb) v(xip.xarray.xr0c6.qb) v(xip.xarray.xr0c7.qb) v(xip.xarray.xr0c8.qb) v(xip.xarray.xr0c9.qb) v(xip.xarray.xr0c10.qb) v(xip.xarray.xr0c11.qb) v(xip.xarray.xr0c12.qb) v(xip.xarray.xr0c13.qb) v(xip.xarray.xr0c14.qb) v(xip.xarray.xr0c15.qb)
++ v(xip.xarray.xr1c0.q) v(xip.xarray.xr1c1.q) v(xip.xarray.xr1c2.q) v(xip.xarray.xr1c3.q) v(xip.xarray.xr1c4.q) v(xip.xarray.xr1c5.q) v(xip.xarray.xr1c6.q) v(xip.xarray.xr1c7.q) v(xip.xarray.xr1c8.q) v(xip.xarray.xr1c9.q) v(xip.xarray.xr1c10.q) v(xip.xarray.xr1c11.q) v(xip.xarray.xr1c12.q) v(xip.xarray.xr1c13.q) v(xip.xarray.xr1c14.q) v(xip.xarray.xr1c15.q)
++ v(xip.xarray.xr1c0.qb) v(xip.xarray.xr1c1.qb) v(xip.xarray.xr1c2.qb) v(xip.xarray.xr1c3.qb) v(xip.xarray.xr1c4.qb) v(xip.xarray.xr1c5.qb) v(xip.xarray.xr1c6.qb) v(xip.xarray.xr1c7.qb) v(xip.xarray.xr1c8.qb) v(xip.xarray.xr1c9.qb) v(xip.xarray.xr1c10.qb) v(xip.xarray.xr1c11.qb) v(xip.xarray.xr1c12.qb) v(xip.xarray.xr1c13.qb) v(xip.xarray.xr1c14.qb) v(xip.xarray.xr1c15.qb)
++ v(xip.xarray.xr2c0.q) v(xip.xarray.xr2c1.q) v(xip.xarray.xr2c2.q) v(xip.xarray.xr2c3.q) v(xip.xarray.xr2c4.q) v(xip.xarray.xr2c5.q) v(xip.xarray.xr2c6.q) v(xip.xarray.xr2c7.q) v(xip.xarray.xr2c8.q) v(xip.xarray.xr2c9.q) v(xip.xarray.xr2c10.q) v(xip.xarray.xr2c11.q) v(xip.xarray.xr2c12.q) v(xip.xarray.xr2c13.q) v(xip.xarray.xr2c14.q) v(xip.xarray.xr2c15.q)
++ v(xip.xarray.xr2c0.qb) v(xip.xarray.xr2c1.qb) v(xip.xarray.xr2c2.qb) v(xip.xarray.xr2c3.qb) v(xip.xarray.xr2c4.qb) v(xip.xarray.xr2c5.qb) v(xip.xarray.xr2c6.qb) v(xip.xarray.xr2c7.qb) v(xip.xarray.xr2c8.qb) v(xip.xarray.xr2c9.qb) v(xip.xarray.xr2c10.qb) v(xip.xarray.xr2c11.qb) v(xip.xarray.xr2c12.qb) v(xip.xarray.xr2c13.qb) v(xip.xarray.xr2c14.qb) v(xip.xarray.xr2c15.qb)
++ v(xip.xarray.xr3c0.q) v(xip.xarray.xr3c1.q) v(xip.xarray.xr3c2.q) v(xip.xarray.xr3c3.q) v(xip.xarray.xr3c4.q) v(xip.xarray.xr3c5.q) v(xip.xarray.xr3c6.q) v(xip.xarray.xr3c7.q) v(xip.xarray.xr3c8.q) v(xip.xarray.xr3c9.q) v(xip.xarray.xr3c10.q) v(xip.xarray.xr3c11.q) v(xip.xarray.xr3c12.q) v(xip.xarray.xr3c13.q) v(xip.xarray.xr3c14.q) v(xip.xarray.xr3c15.q)
++ v(xip.xarray.xr3c0.qb) v(xip.xarray.xr3c1.qb) v(xip.xarray.xr3c2.qb) v(xip.xarray.xr3c3.qb) v(xip.xarray.xr3c4.qb) v(xip.xarray.xr3c5.qb) v(xip.xarray.xr3c6.qb) v(xip.xarray.xr3c7.qb) v(xip.xarray.xr3c8.qb) v(xip.xarray.xr3c9.qb) v(xip.xarray.xr3c10.qb) v(xip.xarray.xr3c11.qb) v(xip.xarray.xr3c12.qb) v(xip.xarray.xr3c13.qb) v(xip.xarray.xr3c14.qb) v(xip.xarray.xr3c15.qb)
++ v(xip.xarray.xr4c0.q) v(xip.xarray.xr4c1.q) v(xip.xarray.xr4c2.q) v(xip.xarray.xr4c3.q) v(xip.xarray.xr4c4.q) v(xip.xarray.xr4c5.q) v(xip.xarray.xr4c6.q) v(xip.xarray.xr4c7.q) v(xip.xarray.xr4c8.q) v(xip.xarray.xr4c9.q) v(xip.xarray.xr4c10.q) v(xip.xarray.xr4c11.q) v(xip.xarray.xr4c12.q) v(xip.xarray.xr4c13.q) v(xip.xarray.xr4c14.q) v(xip.xarray.xr4c15.q)
++ v(xip.xarray.xr4c0.qb) v(xip.xarray.xr4c1.qb) v(xip.xarray.xr4c2.qb) v(xip.xarray.xr4c3.qb) v(xip.xarray.xr4c4.qb) v(xip.xarray.xr4c5.qb) v(xip.xarray.xr4c6.qb) v(xip.xarray.xr4c7.qb) v(xip.xarray.xr4c8.qb) v(xip.xarray.xr4c9.qb) v(xip.xarray.xr4c10.qb) v(xip.xarray.xr4c11.qb) v(xip.xarray.xr4c12.qb) v(xip.xarray.xr4c13.qb) v(xip.xarray.xr4c14.qb) v(xip.xarray.xr4c15.qb)
++ v(xip.xarray.xr5c0.q) v(xip.xarray.xr5c1.q) v(xip.xarray.xr5c2.q) v(xip.xarray.xr5c3.q) v(xip.xarray.xr5c4.q) v(xip.xarray.xr5c5.q) v(xip.xarray.xr5c6.q) v(xip.xarray.xr5c7.q) v(xip.xarray.xr5c8.q) v(xip.xarray.xr5c9.q) v(xip.xarray.xr5c10.q) v(xip.xarray.xr5c11.q) v(xip.xarray.xr5c12.q) v(xip.xarray.xr5c13.q) v(xip.xarray.xr5c14.q) v(xip.xarray.xr5c15.q)
++ v(xip.xarray.xr5c0.qb) v(xip.xarray.xr5c1.qb) v(xip.xarray.xr5c2.qb) v(xip.xarray.xr5c3.qb) v(xip.xarray.xr5c4.qb) v(xip.xarray.xr5c5.qb) v(xip.xarray.xr5c6.qb) v(xip.xarray.xr5c7.qb) v(xip.xarray.xr5c8.qb) v(xip.xarray.xr5c9.qb) v(xip.xarray.xr5c10.qb) v(xip.xarray.xr5c11.qb) v(xip.xarray.xr5c12.qb) v(xip.xarray.xr5c13.qb) v(xip.xarray.xr5c14.qb) v(xip.xarray.xr5c15.qb)
++ v(xip.xarray.xr6c0.q) v(xip.xarray.xr6c1.q) v(xip.xarray.xr6c2.q) v(xip.xarray.xr6c3.q) v(xip.xarray.xr6c4.q) v(xip.xarray.xr6c5.q) v(xip.xarray.xr6c6.q) v(xip.xarray.xr6c7.q) v(xip.xarray.xr6c8.q) v(xip.xarray.xr6c9.q) v(xip.xarray.xr6c10.q) v(xip.xarray.xr6c11.q) v(xip.xarray.xr6c12.q) v(xip.xarray.xr6c13.q) v(xip.xarray.xr6c14.q) v(xip.xarray.xr6c15.q)
++ v(xip.xarray.xr6c0.qb) v(xip.xarray.xr6c1.qb) v(xip.xarray.xr6c2.qb) v(xip.xarray.xr6c3.qb) v(xip.xarray.xr6c4.qb) v(xip.xarray.xr6c5.qb) v(xip.xarray.xr6c6.qb) v(xip.xarray.xr6c7.qb) v(xip.xarray.xr6c8.qb) v(xip.xarray.xr6c9.qb) v(xip.xarray.xr6c10.qb) v(xip.xarray.xr6c11.qb) v(xip.xarray.xr6c12.qb) v(xip.xarray.xr6c13.qb) v(xip.xarray.xr6c14.qb) v(xip.xarray.xr6c15.qb)
++ v(xip.xarray.xr7c0.q) v(xip.xarray.xr7c1.q) v(xip.xarray.xr7c2.q) v(xip.xarray.xr7c3.q) v(xip.xarray.xr7c4.q) v(xip.xarray.xr7c5.q) v(xip.xarray.xr7c6.q) v(xip.xarray.xr7c7.q) v(xip.xarray.xr7c8.q) v(xip.xarray.xr7c9.q) v(xip.xarray.xr7c10.q) v(xip.xarray.xr7c11.q) v(xip.xarray.xr7c12.q) v(xip.xarray.xr7c13.q) v(xip.xarray.xr7c14.q) v(xip.xarray.xr7c15.q)
++ v(xip.xarray.xr7c0.qb) v(xip.xarray.xr7c1.qb) v(xip.xarray.xr7c2.qb) v(xip.xarray.xr7c3.qb) v(xip.xarray.xr7c4.qb) v(xip.xarray.xr7c5.qb) v(xip.xarray.xr7c6.qb) v(xip.xarray.xr7c7.qb) v(xip.xarray.xr7c8.qb) v(xip.xarray.xr7c9.qb) v(xip.xarray.xr7c10.qb) v(xip.xarray.xr7c11.qb) v(xip.xarray.xr7c12.qb) v(xip.xarray.xr7c13.qb) v(xip.xarray.xr7c14.qb) v(xip.xarray.xr7c15.qb)
+.endc
+.end

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was broken by reviewers who had no part in it, working concrete cases by hand. A second review of
+the plan and the specification added the cases SR1 to SR3. Each finding below names the case that fails,
+its severity, the fix that the design carries, and the run or test that covers it. "Pending" means that the
+part which covers the case is not built yet, and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - An always-on controller of 256 flops and its interface buffers leak several microamps at fast_hot,
+       many times the 200 nA standby limit, while a bench of the analog blocks alone would pass.
+     - The controller and its pin buffers sit in the switched domain. Only power_control, the 37 output
+       clamps and the header stay on VDD.
+     - ``standby`` bench: the whole of ``etaprint_analog`` with the domain dark, so every device on VDD is
+       in the deck by construction.
+   * - DR2
+     - high
+     - After a read, the read-stack node on the side that read 0 keeps its charge for microseconds, and its
+       discharge at the next release pushes the latch by several millivolts toward or against its last
+       result.
+     - Every evaluation raises all row lines once during reset with the bit lines precharged, and the bit
+       lines stay precharged through resolve, so both stacks of every cell start level.
+     - ``startup`` read_errors at every corner of ``id_read``. The memory run with the last result forced
+       both ways is pending with the offset finder.
+   * - DR3
+     - high
+     - A fixed hold after enable against a header ramp whose speed moves with the corner can release the
+       first evaluation into a dark domain.
+     - A ready detector on the header gate holds the controller in reset until the header is fully on,
+       then the controller waits 8 cycles.
+     - ``power_control`` block bench at the three corners and four crossings (VDDI rise 294 to 622 ns,
+       ready at most 1.46 us); ``startup`` prints ``vddi_at_release_v``.
+   * - DR4
+     - high
+     - The offset is referred to one gate input, but the decision sees the noise of both gates, so a model
+       with one gate's noise masks too few bits.
+     - The model takes the square root of 2 times one gate's input-referred noise, stated as an estimate.
+     - Pending with the model.
+   * - DR5
+     - high
+     - A systematic offset of up to 3 mV skews the ones fraction and flips 5 to 9% of bits between corners.
+     - The cell is symmetric to 1 mV at every corner, and the nMOS pair dominates the offset variance.
+     - ``array_eval`` and ``corner_flips`` at every corner of their rows. The cell_offset bench is pending
+       with the offset finder.
+   * - DR6
+     - high
+     - ``corner_flips`` at typical compares a die with itself and prints 0 for both seeds, which signoff
+       refuses; count-only figures also tie between two dies by chance.
+     - Typical is left out of the corner_flips rows, and every sampled bench prints an analog figure beside
+       its counts (``resolve_ps``, ``vddi_at_release_v``).
+     - ``signoff run signoff/etaprint.toml``.
+   * - DR7
+     - medium
+     - The planted faults rerun their row at every corner and seed after all other checks, so a fault on the
+       start-up bench costs tens of minutes of CI.
+     - The circuit fault aims at ``array_eval``, the shortest bench with a sampled row.
+     - CPU times per bench and the wall time of a CI pass in the README.
+   * - SR1
+     - medium
+     - Latch noise has no defined bandwidth. The integrated input noise of one gate grows with the stop
+       frequency, so the masked fraction can be reported far too low.
+     - The model is to integrate the input-referred noise density over a noise bandwidth of 1/(4 tau),
+       with tau the regeneration time constant measured at each corner, from a lower limit that it states.
+     - Pending with the model.
+   * - SR2
+     - high
+     - With a header driven by the level of enable, a 1 us enable pulse from dark at a slow corner turns the
+       header off before ready, and an enable left high keeps the domain lit after boot.
+     - power_control latches a rising edge of enable as the start-up request. RST_N or the controller's
+       DONE (taken only while READY is high) clears it, and the header is on while the request or HOLD is.
+     - ``power_control`` block bench: a 1 us pulse and an enable left high, at every corner, both complete a
+       start-up and leave the domain dark; ``startup`` leaves enable high and prints
+       ``header_gate_after_done_v``.
+   * - SR3
+     - high
+     - The specification holds ones fraction, corner flips and model agreement on the extracted array, but
+       the benches simulate the schematic, so a layout offset of a few millivolts would pass unseen.
+     - ``array_eval``, ``corner_flips``, the cell_offset bench and the model are to run again on the
+       extracted array in the drawn array's own configuration, with the same limits and corners.
+     - Pending with the layout; the three rows stay on ``signoff/pending`` until then.

@@ -1,0 +1,1 @@
+"""Measurements and the model of the etaprint ID array."""

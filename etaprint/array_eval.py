@@ -1,0 +1,73 @@
+"""Figures of one release of the array: fraction of ones and the slowest cell's resolution."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure
+from .measure import COLUMNS, ROWS, MeasureError
+from .waveforms import WaveformError, read
+
+
+def supply(waves):
+    vdd = os.environ.get("SIGNOFF_VDD")
+    return float(vdd) if vdd else float(np.max(waves["xip.vddi"]))
+
+
+def release_time(waves, vdd):
+    falls = measure.crossings(waves.time, waves["xip.rst"], vdd / 2, rising=False)
+    if falls.size != 1:
+        raise MeasureError(f"the array reset fell {falls.size} times in the table, once was expected")
+    return float(falls[0])
+
+
+def final_bits(waves):
+    """Latch states at the end of the table, row by row."""
+    bits = np.zeros((ROWS, COLUMNS), dtype=bool)
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            cell = f"xip.xarray.xr{row}c{column}"
+            bits[row, column] = measure.latch_bit(waves[f"{cell}.q"][-1], waves[f"{cell}.qb"][-1])
+    return bits
+
+
+def resolve_times(waves, release, vdd):
+    times = np.zeros((ROWS, COLUMNS))
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            cell = f"xip.xarray.xr{row}c{column}"
+            times[row, column] = measure.resolve_time(
+                waves.time, waves[f"{cell}.q"], waves[f"{cell}.qb"], release, vdd / 2)
+    return times
+
+
+def evaluate(path):
+    waves = read(path)
+    vdd = supply(waves)
+    release = release_time(waves, vdd)
+    return final_bits(waves), resolve_times(waves, release, vdd)
+
+
+def bits_as_text(bits):
+    return "".join("1" if bit else "0" for bit in np.asarray(bits).ravel())
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        bits, times = evaluate(os.path.join(folder, "array.txt"))
+    except (WaveformError, MeasureError) as error:
+        print(f"array evaluation failed: {error}", file=sys.stderr)
+        return 1
+    with open(os.path.join(folder, "bits.txt"), "w") as handle:
+        handle.write(bits_as_text(bits) + "\n")
+    print(f"ones_fraction = {measure.ones_fraction(bits):.6f}")
+    print(f"resolve_ps = {np.max(times) * 1e12:.2f}")
+    print(f"resolve_median_ps = {np.median(times) * 1e12:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

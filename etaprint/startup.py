@@ -1,0 +1,103 @@
+"""Read check of the start-up bench: streamed words against the latch states of every evaluation."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure
+from .measure import COLUMNS, EVALUATIONS_PER_START, ROWS, MeasureError
+from .waveforms import WaveformError, read
+
+# samples are taken this long before an edge, clear of the edge's own delay
+SETTLED_S = 10e-9
+
+
+def stream_captures(waves, half):
+    """Host capture edges: the rising clock edges that end each cycle of id_valid."""
+    time = waves.time
+    rises = measure.crossings(time, waves["id_valid"], half, rising=True)
+    falls = measure.crossings(time, waves["id_valid"], half, rising=False)
+    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+        raise MeasureError(f"id_valid rose {rises.size} and fell {falls.size} times; one strobe of eight words was expected")
+    clock = measure.crossings(time, waves["clk"], half, rising=True)
+    edges = clock[(clock > rises[0]) & (clock < falls[0] + 0.5 * np.median(np.diff(clock)))]
+    if edges.size != ROWS:
+        raise MeasureError(f"{edges.size} clock edges fall inside id_valid, {ROWS} were expected")
+    return edges
+
+
+def sample_bits(waves, prefix, count, when, half):
+    return np.array([measure.value_at(waves.time, waves[f"{prefix}{i}"], when) > half for i in range(count)])
+
+
+def streamed(waves, half):
+    words = np.zeros((ROWS, COLUMNS), dtype=bool)
+    masks = np.zeros((ROWS, COLUMNS), dtype=bool)
+    for expected_row, edge in enumerate(stream_captures(waves, half)):
+        when = edge - SETTLED_S
+        row_bits = sample_bits(waves, "id_row", 3, when, half)
+        row = int(sum(int(bit) << i for i, bit in enumerate(row_bits)))
+        if row != expected_row:
+            raise MeasureError(f"word {expected_row} was streamed as row {row}")
+        words[row] = sample_bits(waves, "id_word", COLUMNS, when, half)
+        masks[row] = sample_bits(waves, "id_mask", COLUMNS, when, half)
+    return words, masks
+
+
+def evaluation_ends(waves, half):
+    """Evaluation k ends where reset rises for evaluation k + 1; the last one ends where streaming starts."""
+    resets = measure.crossings(waves.time, waves["ctl_cell_rst"], half, rising=True)
+    if resets.size != EVALUATIONS_PER_START:
+        raise MeasureError(f"cell reset rose {resets.size} times, {EVALUATIONS_PER_START} evaluations were expected")
+    stream = measure.crossings(waves.time, waves["id_valid"], half, rising=True)
+    if stream.size == 0:
+        raise MeasureError("id_valid never rose")
+    return list(resets[1:]) + [stream[0]]
+
+
+def latch_states(waves, half):
+    states = np.zeros((EVALUATIONS_PER_START, ROWS, COLUMNS), dtype=bool)
+    for k, end in enumerate(evaluation_ends(waves, half)):
+        when = end - SETTLED_S
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                cell = f"xip.xarray.xr{row}c{column}"
+                q = measure.value_at(waves.time, waves[f"{cell}.q"], when)
+                qb = measure.value_at(waves.time, waves[f"{cell}.qb"], when)
+                states[k, row, column] = q > qb
+    return states
+
+
+def supply_half(waves):
+    vdd = os.environ.get("SIGNOFF_VDD")
+    return float(vdd) / 2 if vdd else float(np.max(waves["clk"])) / 2
+
+
+def as_hex(bits):
+    return f"{int(sum(int(bit) << i for i, bit in enumerate(bits))):04x}"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        waves = read(os.path.join(folder, "startup.txt"))
+        half = supply_half(waves)
+        words, masks = streamed(waves, half)
+        states = latch_states(waves, half)
+        errors = measure.read_errors(states, words, masks)
+    except (WaveformError, MeasureError) as error:
+        print(f"startup read check failed: {error}", file=sys.stderr)
+        return 1
+
+    for row in range(ROWS):
+        print(f"row {row}  word {as_hex(words[row])}  mask {as_hex(masks[row])}")
+    print(f"masked_bits = {int(np.sum(~masks))}")
+    print(f"ones_streamed = {int(np.sum(words))}")
+    print(f"read_errors = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

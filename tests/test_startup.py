@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from etaprint import measure, startup
+from etaprint.measure import COLUMNS, EVALUATIONS_PER_START, ROWS, MeasureError
+from etaprint.waveforms import Waveforms
+
+VDD = 1.2
+PERIOD = 50e-9
+EVALUATION_START = 100e-9
+EVALUATION = 20 * PERIOD
+STREAM_START = EVALUATION_START + EVALUATIONS_PER_START * EVALUATION + PERIOD
+
+
+def pattern():
+    rng = np.random.default_rng(7)
+    return rng.random((ROWS, COLUMNS)) < 0.5
+
+
+def start_table(states, words=None, masks=None, rows=None):
+    """A start-up as the host sees it; states is evaluations x rows x columns of latch bits."""
+    words = states[0] if words is None else words
+    masks = np.ones((ROWS, COLUMNS), dtype=bool) if masks is None else masks
+    rows = list(range(ROWS)) if rows is None else rows
+    time = np.arange(0.0, STREAM_START + 12 * PERIOD, 1e-9)
+    phase = np.mod(time, PERIOD)
+    clk = np.where(phase < PERIOD / 2, VDD, 0.0)
+
+    cell_rst = np.zeros_like(time)
+    for k in range(EVALUATIONS_PER_START):
+        start = EVALUATION_START + k * EVALUATION + 1e-9
+        cell_rst[(time >= start) & (time < start + 2 * PERIOD)] = VDD
+
+    # a word is driven from one clock edge to the next, 2 ns late
+    slot = np.floor((time - STREAM_START - 2e-9) / PERIOD).astype(int)
+    streaming = (slot >= 0) & (slot < ROWS)
+    names = ["time", "clk", "ctl_cell_rst", "id_valid"]
+    columns = [time, clk, cell_rst, np.where(streaming, VDD, 0.0)]
+    for i in range(3):
+        names.append(f"id_row{i}")
+        columns.append(np.array([VDD * ((rows[s] >> i) & 1) if 0 <= s < ROWS else 0.0 for s in slot]))
+    for prefix, table in (("id_word", words), ("id_mask", masks)):
+        for column in range(COLUMNS):
+            names.append(f"{prefix}{column}")
+            columns.append(np.array([VDD * table[s, column] if 0 <= s < ROWS else 0.0 for s in slot]))
+
+    # latch k holds from its release until the next evaluation's reset
+    ends = [EVALUATION_START + (k + 1) * EVALUATION for k in range(EVALUATIONS_PER_START - 1)] + [time[-1] + 1]
+    which = np.searchsorted(np.array(ends), time, side="right").clip(0, EVALUATIONS_PER_START - 1)
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            bit = states[which, row, column]
+            names += [f"xip.xarray.xr{row}c{column}.q", f"xip.xarray.xr{row}c{column}.qb"]
+            columns += [np.where(bit, VDD, 0.0), np.where(bit, 0.0, VDD)]
+    return Waveforms(names, np.column_stack(columns))
+
+
+def read_errors(waves):
+    half = VDD / 2
+    words, masks = startup.streamed(waves, half)
+    return measure.read_errors(startup.latch_states(waves, half), words, masks), words, masks
+
+
+def test_clean_start_up_has_no_error_and_streams_the_latches():
+    states = np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0)
+    errors, words, masks = read_errors(start_table(states))
+    assert errors == 0
+    assert np.array_equal(words, pattern())
+    assert masks.all()
+
+
+def test_a_cell_that_changes_its_mind_and_a_cleared_mask_bit_count():
+    states = np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0)
+    states[3, 2, 9] = ~states[3, 2, 9]
+    masks = np.ones((ROWS, COLUMNS), dtype=bool)
+    masks[2, 9] = False
+    errors, _, _ = read_errors(start_table(states, masks=masks))
+    assert errors == 2
+
+
+def test_a_streamed_bit_that_differs_from_every_evaluation_counts_seven_times():
+    states = np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0)
+    words = pattern().copy()
+    words[5, 0] = ~words[5, 0]
+    errors, _, _ = read_errors(start_table(states, words=words))
+    assert errors == EVALUATIONS_PER_START
+
+
+def test_rows_out_of_order_are_refused():
+    states = np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0)
+    with pytest.raises(MeasureError, match="streamed as row"):
+        read_errors(start_table(states, rows=[1, 0, 2, 3, 4, 5, 6, 7]))
+
+
+def test_missing_strobe_is_refused():
+    states = np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0)
+    waves = start_table(states)
+    waves.data[:, waves.index["id_valid"]] = 0.0
+    with pytest.raises(MeasureError, match="id_valid"):
+        read_errors(waves)

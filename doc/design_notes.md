@@ -1,0 +1,41 @@
+# Design notes
+
+Failures met while the design was built, each with its cause and the fix that the design now carries.
+
+## Controller outputs never reached the analog side
+
+The start-up bench ran its whole sequence in Icarus, yet every controller output stayed at 0 V in ngspice.
+The d_cosim wrapper had one output vector of 49 bits, and ngspice's Icarus bridge passed no change of a port
+wider than 32 bits (a 32-bit port in the same deck worked). The wrapper now has three output ports of 17, 16
+and 16 bits.
+
+## The controller skipped phases
+
+With 200 ps clock edges the controller advanced two phases on some clock edges, so the read of a row and its
+precharge slid against the row lines. The input bridge had an unknown band between 0.4 and 0.6 of the supply,
+and Verilog counts both 0 to x and x to 1 as rising edges, so any time point that landed inside the band gave a
+second edge. The input bridge now switches at half the supply with no unknown band.
+
+## The start-up bench hung after the last evaluation
+
+The same 49-bit output port made ngspice stall at the first clock edge of the word stream, where 35 outputs
+change at once. It went away with the split output ports.
+
+## Operating point of the dark domain
+
+Every bench with the whole IP failed its operating point (gmin and source stepping), and ngspice fell back to
+a transient operating point that took 90 s of CPU and left the latches wherever it stopped. The dark domain
+is a large net of off devices with no path to either rail. The benches now start from power-up (uic) with
+VDDI at 0 V and the header gate at the supply, which is the state the specification starts them in.
+
+## Decks overrode the corner's temperature and seed
+
+The first decks carried `.temp 25` and `.option seed=1` for stand-alone runs. signoff writes its corner
+header ahead of the deck and ngspice keeps the last `.temp`, so every corner ran at 25 C and both dies drew
+the same seed. The decks that signoff runs no longer set either.
+
+## Bit-line names collided at the top level
+
+The domain-side net of the busy output was named BUSY, the same as the host port, so the host pin was driven
+straight from the dark domain and the clamp's output fought the buffer. The domain-side nets of the host
+outputs are now DOM_*.
