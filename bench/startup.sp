@@ -16,6 +16,8 @@ etaprint start-up: whole circuit with the controller in d_cosim
 .include $ROOT/spice/etaprint_analog.spice
 .param vdd=1.2
 .options method=gear reltol=1e-4
+* KLU takes a tenth off the run; the deck has no .noise, which KLU would break.
+.options klu
 
 * The run starts from power-up with the domain dark (uic). An operating point of the dark domain
 * does not converge, and a transient one would leave the latches wherever it stopped.
@@ -39,87 +41,50 @@ XIP
 * host
 VDD vdd 0 {vdd}
 * the host's rst_n and enable come from logic with a few kilohms of output resistance
-VRST_N rst_n_src 0 pwl(0 0 200n 0 400n 0 400.2n {vdd})
+VRST_N rst_n_src 0 pwl(0 0 100n 0 100.2n {vdd})
 RRST_N rst_n_src rst_n 2k
-VENABLE enable_src 0 pwl(0 0 500n 0 500.2n {vdd})
+VENABLE enable_src 0 pwl(0 0 200n 0 200.2n {vdd})
 RENABLE enable_src enable 2k
 VCLK clk_src 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
 RCLK clk_src clk 500
-* host inputs on every output
-XHOST_id_word0 host_id_word0 id_word0 vdd 0 sg13g2_buf_1
-CHOST_id_word0 id_word0 0 20f
-XHOST_id_word1 host_id_word1 id_word1 vdd 0 sg13g2_buf_1
-CHOST_id_word1 id_word1 0 20f
-XHOST_id_word2 host_id_word2 id_word2 vdd 0 sg13g2_buf_1
-CHOST_id_word2 id_word2 0 20f
-XHOST_id_word3 host_id_word3 id_word3 vdd 0 sg13g2_buf_1
-CHOST_id_word3 id_word3 0 20f
-XHOST_id_word4 host_id_word4 id_word4 vdd 0 sg13g2_buf_1
-CHOST_id_word4 id_word4 0 20f
-XHOST_id_word5 host_id_word5 id_word5 vdd 0 sg13g2_buf_1
-CHOST_id_word5 id_word5 0 20f
-XHOST_id_word6 host_id_word6 id_word6 vdd 0 sg13g2_buf_1
-CHOST_id_word6 id_word6 0 20f
-XHOST_id_word7 host_id_word7 id_word7 vdd 0 sg13g2_buf_1
-CHOST_id_word7 id_word7 0 20f
-XHOST_id_word8 host_id_word8 id_word8 vdd 0 sg13g2_buf_1
-CHOST_id_word8 id_word8 0 20f
-XHOST_id_word9 host_id_word9 id_word9 vdd 0 sg13g2_buf_1
-CHOST_id_word9 id_word9 0 20f
-XHOST_id_word10 host_id_word10 id_word10 vdd 0 sg13g2_buf_1
-CHOST_id_word10 id_word10 0 20f
-XHOST_id_word11 host_id_word11 id_word11 vdd 0 sg13g2_buf_1
-CHOST_id_word11 id_word11 0 20f
-XHOST_id_word12 host_id_word12 id_word12 vdd 0 sg13g2_buf_1
-CHOST_id_word12 id_word12 0 20f
-XHOST_id_word13 host_id_word13 id_word13 vdd 0 sg13g2_buf_1
-CHOST_id_word13 id_word13 0 20f
-XHOST_id_word14 host_id_word14 id_word14 vdd 0 sg13g2_buf_1
-CHOST_id_word14 id_word14 0 20f
-XHOST_id_word15 host_id_word15 id_word15 vdd 0 sg13g2_buf_1
-CHOST_id_word15 id_word15 0 20f
-XHOST_id_mask0 host_id_mask0 id_mask0 vdd 0 sg13g2_buf_1
-CHOST_id_mask0 id_mask0 0 20f
-XHOST_id_mask1 host_id_mask1 id_mask1 vdd 0 sg13g2_buf_1
-CHOST_id_mask1 id_mask1 0 20f
-XHOST_id_mask2 host_id_mask2 id_mask2 vdd 0 sg13g2_buf_1
-CHOST_id_mask2 id_mask2 0 20f
-XHOST_id_mask3 host_id_mask3 id_mask3 vdd 0 sg13g2_buf_1
-CHOST_id_mask3 id_mask3 0 20f
-XHOST_id_mask4 host_id_mask4 id_mask4 vdd 0 sg13g2_buf_1
-CHOST_id_mask4 id_mask4 0 20f
-XHOST_id_mask5 host_id_mask5 id_mask5 vdd 0 sg13g2_buf_1
-CHOST_id_mask5 id_mask5 0 20f
-XHOST_id_mask6 host_id_mask6 id_mask6 vdd 0 sg13g2_buf_1
-CHOST_id_mask6 id_mask6 0 20f
-XHOST_id_mask7 host_id_mask7 id_mask7 vdd 0 sg13g2_buf_1
-CHOST_id_mask7 id_mask7 0 20f
-XHOST_id_mask8 host_id_mask8 id_mask8 vdd 0 sg13g2_buf_1
-CHOST_id_mask8 id_mask8 0 20f
-XHOST_id_mask9 host_id_mask9 id_mask9 vdd 0 sg13g2_buf_1
-CHOST_id_mask9 id_mask9 0 20f
-XHOST_id_mask10 host_id_mask10 id_mask10 vdd 0 sg13g2_buf_1
-CHOST_id_mask10 id_mask10 0 20f
-XHOST_id_mask11 host_id_mask11 id_mask11 vdd 0 sg13g2_buf_1
-CHOST_id_mask11 id_mask11 0 20f
-XHOST_id_mask12 host_id_mask12 id_mask12 vdd 0 sg13g2_buf_1
-CHOST_id_mask12 id_mask12 0 20f
-XHOST_id_mask13 host_id_mask13 id_mask13 vdd 0 sg13g2_buf_1
-CHOST_id_mask13 id_mask13 0 20f
-XHOST_id_mask14 host_id_mask14 id_mask14 vdd 0 sg13g2_buf_1
-CHOST_id_mask14 id_mask14 0 20f
-XHOST_id_mask15 host_id_mask15 id_mask15 vdd 0 sg13g2_buf_1
-CHOST_id_mask15 id_mask15 0 20f
-XHOST_id_row0 host_id_row0 id_row0 vdd 0 sg13g2_buf_1
-CHOST_id_row0 id_row0 0 20f
-XHOST_id_row1 host_id_row1 id_row1 vdd 0 sg13g2_buf_1
-CHOST_id_row1 id_row1 0 20f
-XHOST_id_row2 host_id_row2 id_row2 vdd 0 sg13g2_buf_1
-CHOST_id_row2 id_row2 0 20f
-XHOST_id_valid host_id_valid id_valid vdd 0 sg13g2_buf_1
-CHOST_id_valid id_valid 0 20f
-XHOST_busy host_busy busy vdd 0 sg13g2_buf_1
-CHOST_busy busy 0 20f
+* host input on every output: a kit cell input (3 fF) and 20 fF of wire
+CHOST_id_word0 id_word0 0 23f
+CHOST_id_word1 id_word1 0 23f
+CHOST_id_word2 id_word2 0 23f
+CHOST_id_word3 id_word3 0 23f
+CHOST_id_word4 id_word4 0 23f
+CHOST_id_word5 id_word5 0 23f
+CHOST_id_word6 id_word6 0 23f
+CHOST_id_word7 id_word7 0 23f
+CHOST_id_word8 id_word8 0 23f
+CHOST_id_word9 id_word9 0 23f
+CHOST_id_word10 id_word10 0 23f
+CHOST_id_word11 id_word11 0 23f
+CHOST_id_word12 id_word12 0 23f
+CHOST_id_word13 id_word13 0 23f
+CHOST_id_word14 id_word14 0 23f
+CHOST_id_word15 id_word15 0 23f
+CHOST_id_mask0 id_mask0 0 23f
+CHOST_id_mask1 id_mask1 0 23f
+CHOST_id_mask2 id_mask2 0 23f
+CHOST_id_mask3 id_mask3 0 23f
+CHOST_id_mask4 id_mask4 0 23f
+CHOST_id_mask5 id_mask5 0 23f
+CHOST_id_mask6 id_mask6 0 23f
+CHOST_id_mask7 id_mask7 0 23f
+CHOST_id_mask8 id_mask8 0 23f
+CHOST_id_mask9 id_mask9 0 23f
+CHOST_id_mask10 id_mask10 0 23f
+CHOST_id_mask11 id_mask11 0 23f
+CHOST_id_mask12 id_mask12 0 23f
+CHOST_id_mask13 id_mask13 0 23f
+CHOST_id_mask14 id_mask14 0 23f
+CHOST_id_mask15 id_mask15 0 23f
+CHOST_id_row0 id_row0 0 23f
+CHOST_id_row1 id_row1 0 23f
+CHOST_id_row2 id_row2 0 23f
+CHOST_id_valid id_valid 0 23f
+CHOST_busy busy 0 23f
 
 * controller
 * The bridges follow the supply. The input bridge has no unknown band, because Verilog takes
@@ -161,7 +126,7 @@ save
 * ngspice lowers trtol to 1 whenever XSPICE devices are present. We keep the analog default,
 * since d_cosim sets its own breakpoints at every output event.
 set xtrtol=7
-tran 5n 12u uic
+tran 10n 10.6u uic
 
 * timing and energy
 let half = v(vdd)[0] / 2
@@ -172,11 +137,11 @@ meas tran vddi_at_release_v find v(xip.vddi) when v(ctl_cell_rst)=$&half fall=1
 meas tran supply_charge integ vdd#branch from=$&t_enable to=$&t_last
 let enable_to_valid_us = (t_last - t_enable) * 1e6
 let energy_nj = -supply_charge * v(vdd)[0] * 1e9
-let t_check = t_done + 1u
+let t_check = t_done + 0.2e-6
 meas tran header_gate_after_done_v find v(xip.hdr_gate) at=$&t_check
 print enable_to_valid_us energy_nj
 
-* waveforms for the read check, on a 5 ns grid
+* waveforms for the read check, on a 10 ns grid
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -39,3 +39,33 @@ the same seed. The decks that signoff runs no longer set either.
 The domain-side net of the busy output was named BUSY, the same as the host port, so the host pin was driven
 straight from the dark domain and the clamp's output fought the buffer. The domain-side nets of the host
 outputs are now DOM_*.
+
+## Timestep too small while the domain lit at slow_cold
+
+The array bench at slow_cold stopped at 1.17 us, while VDDI rose, with "timestep too small" on VDDI. At
+-40 C the off devices of the half-lit domain leave nodes with almost no conductance to anything, and Newton's
+matrix goes singular. Smaller gmin steps and a looser reltol did not help; trapezoidal integration and a
+1 TOhm shunt on every node (rshunt) both did. The configuration sets rshunt=1e12 for every simulation, which
+draws at most 1.3 pA a node.
+
+## Order of the cell's pull-up stack
+
+With the RST pMOS at VDDI and the cross-coupled pMOS below it, the node between them kept the gate voltage
+of the reset phase, and the bisected offset came out about twice the pair's VT difference. With a long
+cross-coupled pMOS at VDDI, that pMOS decided the bit instead of the nMOS pair, which alone then gave only
+9 mV. The cell now has a wide, short cross-coupled pMOS at VDDI, working as a switch in triode, and a long
+RST pMOS below it that sets the charging current.
+
+## Offset shares of the first cell
+
+Bisecting 24 cells of one die at tt, with mismatch on one device group at a time, gave 33.6 mV for the nMOS
+pair alone and 39.4 mV for all devices. The RST pMOS adds 2.8% of the pair's variance, the cross-coupled
+pMOS 2.2%, the reset nMOS 0.8% and the read port 0.2%, about 6% in all against the design target of 5%. Each
+share carries about 30% of sampling error, and the shares were not measured at slow_cold or fast_hot. The next
+step is more area on both pMOS.
+
+## Reset line load
+
+RST carries about 31 fF of gate per cell, 4.1 pF in all with its wire, so the reset line takes about 6 pJ per
+evaluation, 40 pJ per start-up, against the 25 pJ that the energy budget gave the reset line, its driver and
+the preset. The start-up energy is still far under its limit.
