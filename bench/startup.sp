@@ -16,8 +16,6 @@ etaprint start-up: whole circuit with the controller in d_cosim
 .include $ROOT/spice/etaprint_analog.spice
 .param vdd=1.2
 .options method=gear reltol=1e-4
-* KLU takes a tenth off the run; the deck has no .noise, which KLU would break.
-.options klu
 
 * The run starts from power-up with the domain dark (uic). An operating point of the dark domain
 * does not converge, and a transient one would leave the latches wherever it stopped.
@@ -123,9 +121,6 @@ save
 + xip.xarray.xr6c0.qb xip.xarray.xr6c1.qb xip.xarray.xr6c2.qb xip.xarray.xr6c3.qb xip.xarray.xr6c4.qb xip.xarray.xr6c5.qb xip.xarray.xr6c6.qb xip.xarray.xr6c7.qb xip.xarray.xr6c8.qb xip.xarray.xr6c9.qb xip.xarray.xr6c10.qb xip.xarray.xr6c11.qb xip.xarray.xr6c12.qb xip.xarray.xr6c13.qb xip.xarray.xr6c14.qb xip.xarray.xr6c15.qb
 + xip.xarray.xr7c0.q xip.xarray.xr7c1.q xip.xarray.xr7c2.q xip.xarray.xr7c3.q xip.xarray.xr7c4.q xip.xarray.xr7c5.q xip.xarray.xr7c6.q xip.xarray.xr7c7.q xip.xarray.xr7c8.q xip.xarray.xr7c9.q xip.xarray.xr7c10.q xip.xarray.xr7c11.q xip.xarray.xr7c12.q xip.xarray.xr7c13.q xip.xarray.xr7c14.q xip.xarray.xr7c15.q
 + xip.xarray.xr7c0.qb xip.xarray.xr7c1.qb xip.xarray.xr7c2.qb xip.xarray.xr7c3.qb xip.xarray.xr7c4.qb xip.xarray.xr7c5.qb xip.xarray.xr7c6.qb xip.xarray.xr7c7.qb xip.xarray.xr7c8.qb xip.xarray.xr7c9.qb xip.xarray.xr7c10.qb xip.xarray.xr7c11.qb xip.xarray.xr7c12.qb xip.xarray.xr7c13.qb xip.xarray.xr7c14.qb xip.xarray.xr7c15.qb
-* ngspice lowers trtol to 1 whenever XSPICE devices are present. We keep the analog default,
-* since d_cosim sets its own breakpoints at every output event.
-set xtrtol=7
 tran 10n 10.6u uic
 
 * timing and energy

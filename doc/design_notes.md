@@ -69,3 +69,16 @@ step is more area on both pMOS.
 RST carries about 31 fF of gate per cell, 4.1 pF in all with its wire, so the reset line takes about 6 pJ per
 evaluation, 40 pJ per start-up, against the 25 pJ that the energy budget gave the reset line, its driver and
 the preset. The start-up energy is still far under its limit.
+
+## Timestep too small in the start-up bench at typical
+
+With the analog default of trtol kept (ngspice lowers it to 1 whenever XSPICE devices are present) and the
+1 TOhm node shunt, the start-up bench stopped at 0.57 us, as VDDI began to rise, with "timestep too small"
+and no node named. Either change alone ran through, and KLU in place of the sparse solver made no
+difference. The bench now runs with ngspice's trtol of 1, which cost about a third more CPU over the ramp.
+
+## A looser reltol left a latch undecided
+
+With reltol=1e-3 instead of 1e-4 the array bench ran twice as fast, but at typical one latch had not
+resolved 30 ns after the release, where every latch resolves within about 1 ns at 1e-4. Newton's tolerance
+then exceeds the push that the smallest offsets give, so every bench keeps reltol=1e-4.
