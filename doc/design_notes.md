@@ -74,7 +74,7 @@ the preset. The start-up energy is still far under its limit.
 
 With the analog default of trtol kept (ngspice lowers it to 1 whenever XSPICE devices are present) and the
 1 TOhm node shunt, the start-up bench stopped at 0.57 us, as VDDI began to rise, with "timestep too small"
-and no node named. Either change alone ran through, and KLU in place of the sparse solver made no
+and no node named. Either change alone ran past 0.8 us, and KLU in place of the sparse solver made no
 difference. The bench now runs with ngspice's trtol of 1, which cost about a third more CPU over the ramp.
 
 ## A looser reltol left a latch undecided
@@ -82,3 +82,15 @@ difference. The bench now runs with ngspice's trtol of 1, which cost about a thi
 With reltol=1e-3 instead of 1e-4 the array bench ran twice as fast, but at typical one latch had not
 resolved 30 ns after the release, where every latch resolves within about 1 ns at 1e-4. Newton's tolerance
 then exceeds the push that the smallest offsets give, so every bench keeps reltol=1e-4.
+
+## Waveforms of die 1 at typical
+
+Read from the CI pass on commit ff05e2a (array_eval and startup at tt, seed 1).
+
+- RST falls from 90 to 10% in 87 ps at the array. Its edge kicks Q and QB of every cell to about -0.3 V
+  through the gate overlap of the reset nMOS and the long RST pMOS. Both nodes then rise together, reach about
+  0.3 V at 0.4 ns, split from about 0.6 ns, and are resolved (one node above 0.95 V, the other near 0 V) by
+  1.2 ns. The kick is common to both nodes, but -0.3 V is not far from forward-biasing the drain junctions,
+  so a slower RST edge is worth trying when the cell is next revised.
+- VDDI droops from 1.200 V to 1.108 V (7.7%) while all cells resolve and is back within 1 mV 20 ns later,
+  inside the 10% that the domain decoupling was sized for.
