@@ -21,7 +21,11 @@ def stream_captures(waves, half):
     if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
         raise MeasureError(f"id_valid rose {rises.size} and fell {falls.size} times; one strobe of eight words was expected")
     clock = measure.crossings(time, waves["clk"], half, rising=True)
-    edges = clock[(clock > rises[0]) & (clock < falls[0] + 0.5 * np.median(np.diff(clock)))]
+    # The strobe follows the edges that launch it by a few ns, and the table's grid blurs that, so the
+    # window is shifted by half a period: it keeps the eight edges that end a valid cycle and drops the
+    # edge that launched the first word.
+    period = np.median(np.diff(clock))
+    edges = clock[(clock > rises[0] + period / 2) & (clock < falls[0] + period / 2)]
     if edges.size != ROWS:
         raise MeasureError(f"{edges.size} clock edges fall inside id_valid, {ROWS} were expected")
     return edges

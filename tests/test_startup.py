@@ -98,3 +98,14 @@ def test_missing_strobe_is_refused():
     waves.data[:, waves.index["id_valid"]] = 0.0
     with pytest.raises(MeasureError, match="id_valid"):
         read_errors(waves)
+
+
+def test_strobe_read_on_a_coarse_grid_still_gives_eight_words():
+    # a strobe that crosses a few ns early, as the interpolation of a 10 ns grid can make it
+    states = np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0)
+    waves = start_table(states)
+    valid = waves.index["id_valid"]
+    waves.data[:, valid] = np.roll(waves.data[:, valid], -5)
+    errors, words, _ = read_errors(waves)
+    assert errors == 0
+    assert np.array_equal(words, pattern())

@@ -32,7 +32,42 @@ no fuses and no trim, and the mask is the only correction.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one CI pass, `signoff run signoff/etaprint.toml` on commit ff05e2a, with every block
+simulated as its schematic (the kit's transistors, estimated wire loads, no layout yet). Die 1 and die 2 are
+the fixed mismatch seeds 1 and 2, and a seed draws the same die at every corner. Corners are tt (1.2 V, 25 C),
+slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C).
+
+| row | limit | tt, die 1 / die 2 | slow_cold, die 1 / die 2 | fast_hot, die 1 / die 2 | status |
+|---|---|---|---|---|---|
+| whole ID read at typical (id_read_tt), read errors | 0 | 0 / 0 | | | met |
+| read errors at every corner (id_read) | 0 | 0 / 0 | 0 / 0 (*) | 0 (*) / no figure | open: die 2 at fast_hot stops at 8.5 us |
+| enable to last valid word (startup_time) | 15 us at most | 8.65 / 8.70 us | 9.05 / 9.25 us | 8.35 us / no figure | open: same run |
+| energy per start-up from VDD (startup_energy) | 0.5 nJ at most | 0.219 / 0.219 nJ | | | met |
+| fraction of ones (array_eval) | 0.40 to 0.60 | 0.469 / 0.430 | 0.477 / 0.453 | 0.492 / 0.422 | met on the schematic |
+| bits differing from typical (corner_flips) | 10% at most | reference | 5.5% / 7.0% | 3.9% / 7.0% | met on the schematic; stretch 5% missed |
+| powered-down supply current (standby) | 200 nA at most | | | 28.4 nA | met |
+| masked fraction, model | 15% at most | | | | pending: the model is not built |
+| model flips against the transistors | 3 pp | | | | pending: the model is not built |
+
+(*) In that pass the start-up script miscounted the clock edges inside the word strobe at slow_cold and
+fast_hot and gave no read figure. These read errors were taken from the same pass's waveforms with the
+corrected script of the following commit; the run itself shows them as errors. The energy figure integrates
+the whole VDD current, so it also holds power_control's bias and is an upper bound of the share drawn
+through the header. Every mask bit was set in every start-up that finished, and the words streamed were
+equal to the latch states after each of the seven evaluations. The planted fault (a short reset device in
+the cell) drove the ones fraction to 0 and was caught.
+
+The specification holds the ones fraction and the corner flips on the extracted array, so both stay open
+until the drawn array's own configuration runs them. The project's own rows on the power control, from the
+same pass, with a 1 us enable pulse and with enable left high (both gave the same figures):
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| VDDI rise, 10 to 90% | 200 to 1000 ns | 412 ns | 622 ns | 294 ns |
+| enable to ready | 1.5 us at most | 0.89 us | 1.46 us | 0.59 us |
+| domain dark 5 us after done | yes | yes | yes | yes |
+
+Every open item, with its reason, is listed in `signoff/pending`.
 
 ## Ports
 
@@ -92,7 +127,20 @@ CI prints after each run.
 
 ## Testbenches
 
-BENCH_TABLE
+Each testbench is a plain ngspice deck in bench/, or a command that writes its own decks, and prints its
+figures as `name = number`. The CPU times below are per run, one ngspice thread each, on this machine.
+
+| testbench | what it runs | prints | CPU per run |
+|---|---|---|---|
+| startup | the whole circuit with the controller in d_cosim, 20 MHz clock, from power-up with rst_n asserted | read_errors, enable_to_valid_us, energy_nj, vddi_at_release_v, header_gate_after_done_v | 83 to 93 min |
+| array_eval | the whole analog circuit lit through the header, one release through the reset driver | ones_fraction, resolve_ps, vddi_at_release_v | 4.0 to 4.4 min (fast_hot, tt) |
+| corner_flips | command: array_eval's deck at the corner and again at typical with the same seed | flip_fraction, resolve_ps | 9.5 min (slow_cold) |
+| standby | the whole circuit with the domain dark from 0 V, supply current averaged over 10 us of a transient | supply_na | 2.4 min (fast_hot) |
+| power_control | header, power_control and one clamp with a stand-in for the domain, a 1 us enable pulse and an enable left high | vddi_rise_ns, ready_us, dark_after_done | 20 s |
+| id_cell, reset_driver, row_driver, column_buffer, standby_blocks | block benches for design work, run by hand and not by signoff | | 5 s to 15 min |
+
+A whole CI pass (`.ci/run` in a fresh clone, 8 cores) took 97 min on commit ff05e2a, far over the 30 minutes aimed at. The start-up runs dominate it: signoff
+starts all six at once, and each takes 83 to 93 min of CPU. The planted fault adds about 4 min.
 
 ## Files
 

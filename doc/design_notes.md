@@ -83,9 +83,10 @@ With reltol=1e-3 instead of 1e-4 the array bench ran twice as fast, but at typic
 resolved 30 ns after the release, where every latch resolves within about 1 ns at 1e-4. Newton's tolerance
 then exceeds the push that the smallest offsets give, so every bench keeps reltol=1e-4.
 
-## Waveforms of die 1 at typical
+## Waveforms at typical
 
-Read from the CI pass on commit ff05e2a (array_eval and startup at tt, seed 1).
+Read from the CI pass on commit ff05e2a: array_eval at tt for die 1 (seed 1), and startup at tt for die 2
+(seed 2), the first start-up run of that pass to finish.
 
 - RST falls from 90 to 10% in 87 ps at the array. Its edge kicks Q and QB of every cell to about -0.3 V
   through the gate overlap of the reset nMOS and the long RST pMOS. Both nodes then rise together, reach about
@@ -94,3 +95,24 @@ Read from the CI pass on commit ff05e2a (array_eval and startup at tt, seed 1).
   so a slower RST edge is worth trying when the cell is next revised.
 - VDDI droops from 1.200 V to 1.108 V (7.7%) while all cells resolve and is back within 1 mV 20 ns later,
   inside the 10% that the domain decoupling was sized for.
+- In the start-up of die 2, ready rises 0.84 us after enable, and VDDI stands at 1.1998 V when the first
+  evaluation releases the array. The header gate is back at the supply 0.2 us after done, with enable still
+  high, so the domain goes dark.
+- A bit line through precharge and read (column 0): BL0 stays at the supply through reset and resolve. In a
+  read of a 1 it falls to 0 V within the cycle, and in a read of a 0 it floats about 30 mV above VDDI, pushed
+  there by the row line's edge through the access device. BLB0 does the opposite, as the cell's QB says.
+- The eight streamed words equal the latch states after every one of the seven evaluations, and every mask
+  bit is set (read_errors = 0).
+
+## Timestep too small in an output clamp at fast_hot
+
+The start-up of die 2 at fast_hot stopped at 8.5 us, at the first word of the stream, with "timestep too
+small" on the NAND node of the clamp of id_word2 (thick-oxide devices at 125 C). Not fixed yet: the row
+stays open until the clamp, or the solver settings of the start-up bench, run through at every corner.
+
+## The read check counted nine words
+
+In the CI pass on ff05e2a the start-up script refused the runs at slow_cold and fast_hot: it found nine
+clock edges inside the word strobe. The waveforms are written on a 10 ns grid, so the interpolated rise of
+id_valid can land before the clock edge that launched it, and that edge was counted as a capture. The
+window now starts half a period after the strobe rises, and a unit test reads a strobe that crosses early.
