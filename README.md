@@ -32,7 +32,8 @@ no fuses and no trim, and the mask is the only correction.
 
 ## Results
 
-All figures come from one CI pass, `signoff run signoff/etaprint.toml` on commit ff05e2a, with every block
+The figures below come from one CI pass, `signoff run signoff/etaprint.toml` on commit ff05e2a, which
+ended SIGNOFF FAIL on the rows id_read and startup_time (see the note under the table). Every block was
 simulated as its schematic (the kit's transistors, estimated wire loads, no layout yet). Die 1 and die 2 are
 the fixed mismatch seeds 1 and 2, and a seed draws the same die at every corner. Corners are tt (1.2 V, 25 C),
 slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C).
@@ -128,7 +129,10 @@ CI prints after each run.
 ## Testbenches
 
 Each testbench is a plain ngspice deck in bench/, or a command that writes its own decks, and prints its
-figures as `name = number`. The CPU times below are per run, one ngspice thread each, on this machine.
+figures as `name = number`. The CPU times below are per run, one ngspice thread each, on this machine. The
+start-up times come from the CI pass on ff05e2a. The others come from `signoff sim signoff/etaprint.toml BENCH
+--corner CORNER` runs made while the design was built, at the corner named in the table, and the block benches'
+times from their stand-alone runs.
 
 | testbench | what it runs | prints | CPU per run |
 |---|---|---|---|
