@@ -5,10 +5,13 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/etaprint_controller.sv rtl/etaprint_cosim.sv
 
-all: $(BUILD)/etaprint_cosim.vvp
+all: $(BUILD)/etaprint_cosim.vvp $(BUILD)/gds/id_array.gds
 
 $(BUILD)/etaprint_cosim.vvp: $(RTL) | $(BUILD)
 	iverilog -g2012 -o $@ -s etaprint_cosim $(RTL)
+
+$(BUILD)/gds/id_array.gds: layout/id_array.py
+	$(PYTHON) layout/id_array.py $@
 
 $(BUILD):
 	mkdir -p $@

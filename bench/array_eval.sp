@@ -1,4 +1,4 @@
-etaprint array evaluation: the domain lit through the header, one release of the array
+etaprint array evaluation: one release of the array from the end of a reset
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
@@ -16,9 +16,12 @@ etaprint array evaluation: the domain lit through the header, one release of the
 .include $ROOT/spice/etaprint_analog.spice
 .param vdd=1.2
 
-* The run starts from power-up with the domain dark (uic). An operating point of the dark domain
-* does not converge, and a transient one would leave the latches wherever it stopped.
-.ic v(xip.vddi)=0 v(xip.hdr_gate)={vdd}
+* The operating point is solved in the state that the end of a reset leaves: domain lit, cells held
+* in reset, every row line high and the bit lines cleared. The header loop has a dark solution too,
+* and source stepping finds that one, so the header gate and the domain are held lit while the
+* operating point is solved (.ic without uic) and let go at the start of the transient. A failed
+* solve falls back to a transient operating point, and the post script refuses such a run.
+.ic v(xip.hdr_gate)=0 v(xip.vddi)={vdd}
 
 XIP
 + vdd 0 clk rst_n enable id_word0 id_word1 id_word2 id_word3 id_word4
@@ -37,17 +40,21 @@ XIP
 
 * host
 VDD vdd 0 {vdd}
-VRST_N rst_n_src 0 pwl(0 0 200n 0 200.2n {vdd})
+VRST_N rst_n_src 0 {vdd}
 RRST_N rst_n_src rst_n 2k
-VENABLE enable_src 0 pwl(0 0 300n 0 300.2n {vdd})
+VENABLE enable_src 0 0
 RENABLE enable_src enable 2k
 VCLK clk 0 0
 
-* controller pins, held where the sequence leaves them
-* The domain is up by 1.5 us at every corner. Reset with every row raised, then one release at 2.1 us.
-VCELL_RST cell_rst_src 0 pwl(0 0 1.95u 0 1.9502u {vdd} 2.1u {vdd} 2.1001u 0)
+* controller pins
+* Hold keeps the header on. The rows drop at 5 ns, and at 30 ns the cells are released while the
+* clear turns off and the precharge turns on, as at the end of the controller's reset cycle.
+VHOLD hold_src 0 {vdd}
+RCTL_HOLD hold_src ctl_hold 1k
+VCELL_RST cell_rst_src 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 RCELL_RST cell_rst_src ctl_cell_rst 1k
-VROWS rows_src 0 pwl(0 0 1.95u 0 1.9502u {vdd} 2.0u {vdd} 2.0002u 0)
+RCTL_PRE_N cell_rst_src ctl_pre_n 1k
+VROWS rows_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 RROW_SEL0 rows_src ctl_row_sel0 1k
 RROW_SEL1 rows_src ctl_row_sel1 1k
 RROW_SEL2 rows_src ctl_row_sel2 1k
@@ -57,9 +64,7 @@ RROW_SEL5 rows_src ctl_row_sel5 1k
 RROW_SEL6 rows_src ctl_row_sel6 1k
 RROW_SEL7 rows_src ctl_row_sel7 1k
 VLOW low 0 0
-RCTL_HOLD low ctl_hold 1k
 RCTL_DONE low ctl_done 1k
-RCTL_PRE_N low ctl_pre_n 1k
 RCTL_WORD0 low ctl_word0 1k
 RCTL_WORD1 low ctl_word1 1k
 RCTL_WORD2 low ctl_word2 1k
@@ -139,24 +144,24 @@ XHOST_busy host_busy busy vdd 0 sg13g2_buf_1
 
 .control
 save vdd xip.rst xip.vddi
-save xip.xarray.xr0c0.q xip.xarray.xr0c1.q xip.xarray.xr0c2.q xip.xarray.xr0c3.q xip.xarray.xr0c4.q xip.xarray.xr0c5.q xip.xarray.xr0c6.q xip.xarray.xr0c7.q xip.xarray.xr0c8.q xip.xarray.xr0c9.q xip.xarray.xr0c10.q xip.xarray.xr0c11.q xip.xarray.xr0c12.q xip.xarray.xr0c13.q xip.xarray.xr0c14.q xip.xarray.xr0c15.q
-+ xip.xarray.xr0c0.qb xip.xarray.xr0c1.qb xip.xarray.xr0c2.qb xip.xarray.xr0c3.qb xip.xarray.xr0c4.qb xip.xarray.xr0c5.qb xip.xarray.xr0c6.qb xip.xarray.xr0c7.qb xip.xarray.xr0c8.qb xip.xarray.xr0c9.qb xip.xarray.xr0c10.qb xip.xarray.xr0c11.qb xip.xarray.xr0c12.qb xip.xarray.xr0c13.qb xip.xarray.xr0c14.qb xip.xarray.xr0c15.qb
-+ xip.xarray.xr1c0.q xip.xarray.xr1c1.q xip.xarray.xr1c2.q xip.xarray.xr1c3.q xip.xarray.xr1c4.q xip.xarray.xr1c5.q xip.xarray.xr1c6.q xip.xarray.xr1c7.q xip.xarray.xr1c8.q xip.xarray.xr1c9.q xip.xarray.xr1c10.q xip.xarray.xr1c11.q xip.xarray.xr1c12.q xip.xarray.xr1c13.q xip.xarray.xr1c14.q xip.xarray.xr1c15.q
-+ xip.xarray.xr1c0.qb xip.xarray.xr1c1.qb xip.xarray.xr1c2.qb xip.xarray.xr1c3.qb xip.xarray.xr1c4.qb xip.xarray.xr1c5.qb xip.xarray.xr1c6.qb xip.xarray.xr1c7.qb xip.xarray.xr1c8.qb xip.xarray.xr1c9.qb xip.xarray.xr1c10.qb xip.xarray.xr1c11.qb xip.xarray.xr1c12.qb xip.xarray.xr1c13.qb xip.xarray.xr1c14.qb xip.xarray.xr1c15.qb
-+ xip.xarray.xr2c0.q xip.xarray.xr2c1.q xip.xarray.xr2c2.q xip.xarray.xr2c3.q xip.xarray.xr2c4.q xip.xarray.xr2c5.q xip.xarray.xr2c6.q xip.xarray.xr2c7.q xip.xarray.xr2c8.q xip.xarray.xr2c9.q xip.xarray.xr2c10.q xip.xarray.xr2c11.q xip.xarray.xr2c12.q xip.xarray.xr2c13.q xip.xarray.xr2c14.q xip.xarray.xr2c15.q
-+ xip.xarray.xr2c0.qb xip.xarray.xr2c1.qb xip.xarray.xr2c2.qb xip.xarray.xr2c3.qb xip.xarray.xr2c4.qb xip.xarray.xr2c5.qb xip.xarray.xr2c6.qb xip.xarray.xr2c7.qb xip.xarray.xr2c8.qb xip.xarray.xr2c9.qb xip.xarray.xr2c10.qb xip.xarray.xr2c11.qb xip.xarray.xr2c12.qb xip.xarray.xr2c13.qb xip.xarray.xr2c14.qb xip.xarray.xr2c15.qb
-+ xip.xarray.xr3c0.q xip.xarray.xr3c1.q xip.xarray.xr3c2.q xip.xarray.xr3c3.q xip.xarray.xr3c4.q xip.xarray.xr3c5.q xip.xarray.xr3c6.q xip.xarray.xr3c7.q xip.xarray.xr3c8.q xip.xarray.xr3c9.q xip.xarray.xr3c10.q xip.xarray.xr3c11.q xip.xarray.xr3c12.q xip.xarray.xr3c13.q xip.xarray.xr3c14.q xip.xarray.xr3c15.q
-+ xip.xarray.xr3c0.qb xip.xarray.xr3c1.qb xip.xarray.xr3c2.qb xip.xarray.xr3c3.qb xip.xarray.xr3c4.qb xip.xarray.xr3c5.qb xip.xarray.xr3c6.qb xip.xarray.xr3c7.qb xip.xarray.xr3c8.qb xip.xarray.xr3c9.qb xip.xarray.xr3c10.qb xip.xarray.xr3c11.qb xip.xarray.xr3c12.qb xip.xarray.xr3c13.qb xip.xarray.xr3c14.qb xip.xarray.xr3c15.qb
-+ xip.xarray.xr4c0.q xip.xarray.xr4c1.q xip.xarray.xr4c2.q xip.xarray.xr4c3.q xip.xarray.xr4c4.q xip.xarray.xr4c5.q xip.xarray.xr4c6.q xip.xarray.xr4c7.q xip.xarray.xr4c8.q xip.xarray.xr4c9.q xip.xarray.xr4c10.q xip.xarray.xr4c11.q xip.xarray.xr4c12.q xip.xarray.xr4c13.q xip.xarray.xr4c14.q xip.xarray.xr4c15.q
-+ xip.xarray.xr4c0.qb xip.xarray.xr4c1.qb xip.xarray.xr4c2.qb xip.xarray.xr4c3.qb xip.xarray.xr4c4.qb xip.xarray.xr4c5.qb xip.xarray.xr4c6.qb xip.xarray.xr4c7.qb xip.xarray.xr4c8.qb xip.xarray.xr4c9.qb xip.xarray.xr4c10.qb xip.xarray.xr4c11.qb xip.xarray.xr4c12.qb xip.xarray.xr4c13.qb xip.xarray.xr4c14.qb xip.xarray.xr4c15.qb
-+ xip.xarray.xr5c0.q xip.xarray.xr5c1.q xip.xarray.xr5c2.q xip.xarray.xr5c3.q xip.xarray.xr5c4.q xip.xarray.xr5c5.q xip.xarray.xr5c6.q xip.xarray.xr5c7.q xip.xarray.xr5c8.q xip.xarray.xr5c9.q xip.xarray.xr5c10.q xip.xarray.xr5c11.q xip.xarray.xr5c12.q xip.xarray.xr5c13.q xip.xarray.xr5c14.q xip.xarray.xr5c15.q
-+ xip.xarray.xr5c0.qb xip.xarray.xr5c1.qb xip.xarray.xr5c2.qb xip.xarray.xr5c3.qb xip.xarray.xr5c4.qb xip.xarray.xr5c5.qb xip.xarray.xr5c6.qb xip.xarray.xr5c7.qb xip.xarray.xr5c8.qb xip.xarray.xr5c9.qb xip.xarray.xr5c10.qb xip.xarray.xr5c11.qb xip.xarray.xr5c12.qb xip.xarray.xr5c13.qb xip.xarray.xr5c14.qb xip.xarray.xr5c15.qb
-+ xip.xarray.xr6c0.q xip.xarray.xr6c1.q xip.xarray.xr6c2.q xip.xarray.xr6c3.q xip.xarray.xr6c4.q xip.xarray.xr6c5.q xip.xarray.xr6c6.q xip.xarray.xr6c7.q xip.xarray.xr6c8.q xip.xarray.xr6c9.q xip.xarray.xr6c10.q xip.xarray.xr6c11.q xip.xarray.xr6c12.q xip.xarray.xr6c13.q xip.xarray.xr6c14.q xip.xarray.xr6c15.q
-+ xip.xarray.xr6c0.qb xip.xarray.xr6c1.qb xip.xarray.xr6c2.qb xip.xarray.xr6c3.qb xip.xarray.xr6c4.qb xip.xarray.xr6c5.qb xip.xarray.xr6c6.qb xip.xarray.xr6c7.qb xip.xarray.xr6c8.qb xip.xarray.xr6c9.qb xip.xarray.xr6c10.qb xip.xarray.xr6c11.qb xip.xarray.xr6c12.qb xip.xarray.xr6c13.qb xip.xarray.xr6c14.qb xip.xarray.xr6c15.qb
-+ xip.xarray.xr7c0.q xip.xarray.xr7c1.q xip.xarray.xr7c2.q xip.xarray.xr7c3.q xip.xarray.xr7c4.q xip.xarray.xr7c5.q xip.xarray.xr7c6.q xip.xarray.xr7c7.q xip.xarray.xr7c8.q xip.xarray.xr7c9.q xip.xarray.xr7c10.q xip.xarray.xr7c11.q xip.xarray.xr7c12.q xip.xarray.xr7c13.q xip.xarray.xr7c14.q xip.xarray.xr7c15.q
-+ xip.xarray.xr7c0.qb xip.xarray.xr7c1.qb xip.xarray.xr7c2.qb xip.xarray.xr7c3.qb xip.xarray.xr7c4.qb xip.xarray.xr7c5.qb xip.xarray.xr7c6.qb xip.xarray.xr7c7.qb xip.xarray.xr7c8.qb xip.xarray.xr7c9.qb xip.xarray.xr7c10.qb xip.xarray.xr7c11.qb xip.xarray.xr7c12.qb xip.xarray.xr7c13.qb xip.xarray.xr7c14.qb xip.xarray.xr7c15.qb
-* a 10 ps grid around the release, with the step elsewhere held to 1 ns
-tran 10p 2.13u 2.09u 1n uic
+save xip.xarray.xr0c0_q xip.xarray.xr0c1_q xip.xarray.xr0c2_q xip.xarray.xr0c3_q xip.xarray.xr0c4_q xip.xarray.xr0c5_q xip.xarray.xr0c6_q xip.xarray.xr0c7_q xip.xarray.xr0c8_q xip.xarray.xr0c9_q xip.xarray.xr0c10_q xip.xarray.xr0c11_q xip.xarray.xr0c12_q xip.xarray.xr0c13_q xip.xarray.xr0c14_q xip.xarray.xr0c15_q
++ xip.xarray.xr0c0_qb xip.xarray.xr0c1_qb xip.xarray.xr0c2_qb xip.xarray.xr0c3_qb xip.xarray.xr0c4_qb xip.xarray.xr0c5_qb xip.xarray.xr0c6_qb xip.xarray.xr0c7_qb xip.xarray.xr0c8_qb xip.xarray.xr0c9_qb xip.xarray.xr0c10_qb xip.xarray.xr0c11_qb xip.xarray.xr0c12_qb xip.xarray.xr0c13_qb xip.xarray.xr0c14_qb xip.xarray.xr0c15_qb
++ xip.xarray.xr1c0_q xip.xarray.xr1c1_q xip.xarray.xr1c2_q xip.xarray.xr1c3_q xip.xarray.xr1c4_q xip.xarray.xr1c5_q xip.xarray.xr1c6_q xip.xarray.xr1c7_q xip.xarray.xr1c8_q xip.xarray.xr1c9_q xip.xarray.xr1c10_q xip.xarray.xr1c11_q xip.xarray.xr1c12_q xip.xarray.xr1c13_q xip.xarray.xr1c14_q xip.xarray.xr1c15_q
++ xip.xarray.xr1c0_qb xip.xarray.xr1c1_qb xip.xarray.xr1c2_qb xip.xarray.xr1c3_qb xip.xarray.xr1c4_qb xip.xarray.xr1c5_qb xip.xarray.xr1c6_qb xip.xarray.xr1c7_qb xip.xarray.xr1c8_qb xip.xarray.xr1c9_qb xip.xarray.xr1c10_qb xip.xarray.xr1c11_qb xip.xarray.xr1c12_qb xip.xarray.xr1c13_qb xip.xarray.xr1c14_qb xip.xarray.xr1c15_qb
++ xip.xarray.xr2c0_q xip.xarray.xr2c1_q xip.xarray.xr2c2_q xip.xarray.xr2c3_q xip.xarray.xr2c4_q xip.xarray.xr2c5_q xip.xarray.xr2c6_q xip.xarray.xr2c7_q xip.xarray.xr2c8_q xip.xarray.xr2c9_q xip.xarray.xr2c10_q xip.xarray.xr2c11_q xip.xarray.xr2c12_q xip.xarray.xr2c13_q xip.xarray.xr2c14_q xip.xarray.xr2c15_q
++ xip.xarray.xr2c0_qb xip.xarray.xr2c1_qb xip.xarray.xr2c2_qb xip.xarray.xr2c3_qb xip.xarray.xr2c4_qb xip.xarray.xr2c5_qb xip.xarray.xr2c6_qb xip.xarray.xr2c7_qb xip.xarray.xr2c8_qb xip.xarray.xr2c9_qb xip.xarray.xr2c10_qb xip.xarray.xr2c11_qb xip.xarray.xr2c12_qb xip.xarray.xr2c13_qb xip.xarray.xr2c14_qb xip.xarray.xr2c15_qb
++ xip.xarray.xr3c0_q xip.xarray.xr3c1_q xip.xarray.xr3c2_q xip.xarray.xr3c3_q xip.xarray.xr3c4_q xip.xarray.xr3c5_q xip.xarray.xr3c6_q xip.xarray.xr3c7_q xip.xarray.xr3c8_q xip.xarray.xr3c9_q xip.xarray.xr3c10_q xip.xarray.xr3c11_q xip.xarray.xr3c12_q xip.xarray.xr3c13_q xip.xarray.xr3c14_q xip.xarray.xr3c15_q
++ xip.xarray.xr3c0_qb xip.xarray.xr3c1_qb xip.xarray.xr3c2_qb xip.xarray.xr3c3_qb xip.xarray.xr3c4_qb xip.xarray.xr3c5_qb xip.xarray.xr3c6_qb xip.xarray.xr3c7_qb xip.xarray.xr3c8_qb xip.xarray.xr3c9_qb xip.xarray.xr3c10_qb xip.xarray.xr3c11_qb xip.xarray.xr3c12_qb xip.xarray.xr3c13_qb xip.xarray.xr3c14_qb xip.xarray.xr3c15_qb
++ xip.xarray.xr4c0_q xip.xarray.xr4c1_q xip.xarray.xr4c2_q xip.xarray.xr4c3_q xip.xarray.xr4c4_q xip.xarray.xr4c5_q xip.xarray.xr4c6_q xip.xarray.xr4c7_q xip.xarray.xr4c8_q xip.xarray.xr4c9_q xip.xarray.xr4c10_q xip.xarray.xr4c11_q xip.xarray.xr4c12_q xip.xarray.xr4c13_q xip.xarray.xr4c14_q xip.xarray.xr4c15_q
++ xip.xarray.xr4c0_qb xip.xarray.xr4c1_qb xip.xarray.xr4c2_qb xip.xarray.xr4c3_qb xip.xarray.xr4c4_qb xip.xarray.xr4c5_qb xip.xarray.xr4c6_qb xip.xarray.xr4c7_qb xip.xarray.xr4c8_qb xip.xarray.xr4c9_qb xip.xarray.xr4c10_qb xip.xarray.xr4c11_qb xip.xarray.xr4c12_qb xip.xarray.xr4c13_qb xip.xarray.xr4c14_qb xip.xarray.xr4c15_qb
++ xip.xarray.xr5c0_q xip.xarray.xr5c1_q xip.xarray.xr5c2_q xip.xarray.xr5c3_q xip.xarray.xr5c4_q xip.xarray.xr5c5_q xip.xarray.xr5c6_q xip.xarray.xr5c7_q xip.xarray.xr5c8_q xip.xarray.xr5c9_q xip.xarray.xr5c10_q xip.xarray.xr5c11_q xip.xarray.xr5c12_q xip.xarray.xr5c13_q xip.xarray.xr5c14_q xip.xarray.xr5c15_q
++ xip.xarray.xr5c0_qb xip.xarray.xr5c1_qb xip.xarray.xr5c2_qb xip.xarray.xr5c3_qb xip.xarray.xr5c4_qb xip.xarray.xr5c5_qb xip.xarray.xr5c6_qb xip.xarray.xr5c7_qb xip.xarray.xr5c8_qb xip.xarray.xr5c9_qb xip.xarray.xr5c10_qb xip.xarray.xr5c11_qb xip.xarray.xr5c12_qb xip.xarray.xr5c13_qb xip.xarray.xr5c14_qb xip.xarray.xr5c15_qb
++ xip.xarray.xr6c0_q xip.xarray.xr6c1_q xip.xarray.xr6c2_q xip.xarray.xr6c3_q xip.xarray.xr6c4_q xip.xarray.xr6c5_q xip.xarray.xr6c6_q xip.xarray.xr6c7_q xip.xarray.xr6c8_q xip.xarray.xr6c9_q xip.xarray.xr6c10_q xip.xarray.xr6c11_q xip.xarray.xr6c12_q xip.xarray.xr6c13_q xip.xarray.xr6c14_q xip.xarray.xr6c15_q
++ xip.xarray.xr6c0_qb xip.xarray.xr6c1_qb xip.xarray.xr6c2_qb xip.xarray.xr6c3_qb xip.xarray.xr6c4_qb xip.xarray.xr6c5_qb xip.xarray.xr6c6_qb xip.xarray.xr6c7_qb xip.xarray.xr6c8_qb xip.xarray.xr6c9_qb xip.xarray.xr6c10_qb xip.xarray.xr6c11_qb xip.xarray.xr6c12_qb xip.xarray.xr6c13_qb xip.xarray.xr6c14_qb xip.xarray.xr6c15_qb
++ xip.xarray.xr7c0_q xip.xarray.xr7c1_q xip.xarray.xr7c2_q xip.xarray.xr7c3_q xip.xarray.xr7c4_q xip.xarray.xr7c5_q xip.xarray.xr7c6_q xip.xarray.xr7c7_q xip.xarray.xr7c8_q xip.xarray.xr7c9_q xip.xarray.xr7c10_q xip.xarray.xr7c11_q xip.xarray.xr7c12_q xip.xarray.xr7c13_q xip.xarray.xr7c14_q xip.xarray.xr7c15_q
++ xip.xarray.xr7c0_qb xip.xarray.xr7c1_qb xip.xarray.xr7c2_qb xip.xarray.xr7c3_qb xip.xarray.xr7c4_qb xip.xarray.xr7c5_qb xip.xarray.xr7c6_qb xip.xarray.xr7c7_qb xip.xarray.xr7c8_qb xip.xarray.xr7c9_qb xip.xarray.xr7c10_qb xip.xarray.xr7c11_qb xip.xarray.xr7c12_qb xip.xarray.xr7c13_qb xip.xarray.xr7c14_qb xip.xarray.xr7c15_qb
+* output on a 20 ps grid, internal steps of at most 1 ns
+tran 20p 45n 0 1n
 
 let half = v(vdd)[0] / 2
 meas tran vddi_at_release_v find v(xip.vddi) when v(xip.rst)=$&half fall=1
@@ -164,21 +169,21 @@ linearize
 set wr_singlescale
 set wr_vecnames
 wrdata array.txt v(xip.rst) v(xip.vddi)
-+ v(xip.xarray.xr0c0.q) v(xip.xarray.xr0c1.q) v(xip.xarray.xr0c2.q) v(xip.xarray.xr0c3.q) v(xip.xarray.xr0c4.q) v(xip.xarray.xr0c5.q) v(xip.xarray.xr0c6.q) v(xip.xarray.xr0c7.q) v(xip.xarray.xr0c8.q) v(xip.xarray.xr0c9.q) v(xip.xarray.xr0c10.q) v(xip.xarray.xr0c11.q) v(xip.xarray.xr0c12.q) v(xip.xarray.xr0c13.q) v(xip.xarray.xr0c14.q) v(xip.xarray.xr0c15.q)
-+ v(xip.xarray.xr0c0.qb) v(xip.xarray.xr0c1.qb) v(xip.xarray.xr0c2.qb) v(xip.xarray.xr0c3.qb) v(xip.xarray.xr0c4.qb) v(xip.xarray.xr0c5.qb) v(xip.xarray.xr0c6.qb) v(xip.xarray.xr0c7.qb) v(xip.xarray.xr0c8.qb) v(xip.xarray.xr0c9.qb) v(xip.xarray.xr0c10.qb) v(xip.xarray.xr0c11.qb) v(xip.xarray.xr0c12.qb) v(xip.xarray.xr0c13.qb) v(xip.xarray.xr0c14.qb) v(xip.xarray.xr0c15.qb)
-+ v(xip.xarray.xr1c0.q) v(xip.xarray.xr1c1.q) v(xip.xarray.xr1c2.q) v(xip.xarray.xr1c3.q) v(xip.xarray.xr1c4.q) v(xip.xarray.xr1c5.q) v(xip.xarray.xr1c6.q) v(xip.xarray.xr1c7.q) v(xip.xarray.xr1c8.q) v(xip.xarray.xr1c9.q) v(xip.xarray.xr1c10.q) v(xip.xarray.xr1c11.q) v(xip.xarray.xr1c12.q) v(xip.xarray.xr1c13.q) v(xip.xarray.xr1c14.q) v(xip.xarray.xr1c15.q)
-+ v(xip.xarray.xr1c0.qb) v(xip.xarray.xr1c1.qb) v(xip.xarray.xr1c2.qb) v(xip.xarray.xr1c3.qb) v(xip.xarray.xr1c4.qb) v(xip.xarray.xr1c5.qb) v(xip.xarray.xr1c6.qb) v(xip.xarray.xr1c7.qb) v(xip.xarray.xr1c8.qb) v(xip.xarray.xr1c9.qb) v(xip.xarray.xr1c10.qb) v(xip.xarray.xr1c11.qb) v(xip.xarray.xr1c12.qb) v(xip.xarray.xr1c13.qb) v(xip.xarray.xr1c14.qb) v(xip.xarray.xr1c15.qb)
-+ v(xip.xarray.xr2c0.q) v(xip.xarray.xr2c1.q) v(xip.xarray.xr2c2.q) v(xip.xarray.xr2c3.q) v(xip.xarray.xr2c4.q) v(xip.xarray.xr2c5.q) v(xip.xarray.xr2c6.q) v(xip.xarray.xr2c7.q) v(xip.xarray.xr2c8.q) v(xip.xarray.xr2c9.q) v(xip.xarray.xr2c10.q) v(xip.xarray.xr2c11.q) v(xip.xarray.xr2c12.q) v(xip.xarray.xr2c13.q) v(xip.xarray.xr2c14.q) v(xip.xarray.xr2c15.q)
-+ v(xip.xarray.xr2c0.qb) v(xip.xarray.xr2c1.qb) v(xip.xarray.xr2c2.qb) v(xip.xarray.xr2c3.qb) v(xip.xarray.xr2c4.qb) v(xip.xarray.xr2c5.qb) v(xip.xarray.xr2c6.qb) v(xip.xarray.xr2c7.qb) v(xip.xarray.xr2c8.qb) v(xip.xarray.xr2c9.qb) v(xip.xarray.xr2c10.qb) v(xip.xarray.xr2c11.qb) v(xip.xarray.xr2c12.qb) v(xip.xarray.xr2c13.qb) v(xip.xarray.xr2c14.qb) v(xip.xarray.xr2c15.qb)
-+ v(xip.xarray.xr3c0.q) v(xip.xarray.xr3c1.q) v(xip.xarray.xr3c2.q) v(xip.xarray.xr3c3.q) v(xip.xarray.xr3c4.q) v(xip.xarray.xr3c5.q) v(xip.xarray.xr3c6.q) v(xip.xarray.xr3c7.q) v(xip.xarray.xr3c8.q) v(xip.xarray.xr3c9.q) v(xip.xarray.xr3c10.q) v(xip.xarray.xr3c11.q) v(xip.xarray.xr3c12.q) v(xip.xarray.xr3c13.q) v(xip.xarray.xr3c14.q) v(xip.xarray.xr3c15.q)
-+ v(xip.xarray.xr3c0.qb) v(xip.xarray.xr3c1.qb) v(xip.xarray.xr3c2.qb) v(xip.xarray.xr3c3.qb) v(xip.xarray.xr3c4.qb) v(xip.xarray.xr3c5.qb) v(xip.xarray.xr3c6.qb) v(xip.xarray.xr3c7.qb) v(xip.xarray.xr3c8.qb) v(xip.xarray.xr3c9.qb) v(xip.xarray.xr3c10.qb) v(xip.xarray.xr3c11.qb) v(xip.xarray.xr3c12.qb) v(xip.xarray.xr3c13.qb) v(xip.xarray.xr3c14.qb) v(xip.xarray.xr3c15.qb)
-+ v(xip.xarray.xr4c0.q) v(xip.xarray.xr4c1.q) v(xip.xarray.xr4c2.q) v(xip.xarray.xr4c3.q) v(xip.xarray.xr4c4.q) v(xip.xarray.xr4c5.q) v(xip.xarray.xr4c6.q) v(xip.xarray.xr4c7.q) v(xip.xarray.xr4c8.q) v(xip.xarray.xr4c9.q) v(xip.xarray.xr4c10.q) v(xip.xarray.xr4c11.q) v(xip.xarray.xr4c12.q) v(xip.xarray.xr4c13.q) v(xip.xarray.xr4c14.q) v(xip.xarray.xr4c15.q)
-+ v(xip.xarray.xr4c0.qb) v(xip.xarray.xr4c1.qb) v(xip.xarray.xr4c2.qb) v(xip.xarray.xr4c3.qb) v(xip.xarray.xr4c4.qb) v(xip.xarray.xr4c5.qb) v(xip.xarray.xr4c6.qb) v(xip.xarray.xr4c7.qb) v(xip.xarray.xr4c8.qb) v(xip.xarray.xr4c9.qb) v(xip.xarray.xr4c10.qb) v(xip.xarray.xr4c11.qb) v(xip.xarray.xr4c12.qb) v(xip.xarray.xr4c13.qb) v(xip.xarray.xr4c14.qb) v(xip.xarray.xr4c15.qb)
-+ v(xip.xarray.xr5c0.q) v(xip.xarray.xr5c1.q) v(xip.xarray.xr5c2.q) v(xip.xarray.xr5c3.q) v(xip.xarray.xr5c4.q) v(xip.xarray.xr5c5.q) v(xip.xarray.xr5c6.q) v(xip.xarray.xr5c7.q) v(xip.xarray.xr5c8.q) v(xip.xarray.xr5c9.q) v(xip.xarray.xr5c10.q) v(xip.xarray.xr5c11.q) v(xip.xarray.xr5c12.q) v(xip.xarray.xr5c13.q) v(xip.xarray.xr5c14.q) v(xip.xarray.xr5c15.q)
-+ v(xip.xarray.xr5c0.qb) v(xip.xarray.xr5c1.qb) v(xip.xarray.xr5c2.qb) v(xip.xarray.xr5c3.qb) v(xip.xarray.xr5c4.qb) v(xip.xarray.xr5c5.qb) v(xip.xarray.xr5c6.qb) v(xip.xarray.xr5c7.qb) v(xip.xarray.xr5c8.qb) v(xip.xarray.xr5c9.qb) v(xip.xarray.xr5c10.qb) v(xip.xarray.xr5c11.qb) v(xip.xarray.xr5c12.qb) v(xip.xarray.xr5c13.qb) v(xip.xarray.xr5c14.qb) v(xip.xarray.xr5c15.qb)
-+ v(xip.xarray.xr6c0.q) v(xip.xarray.xr6c1.q) v(xip.xarray.xr6c2.q) v(xip.xarray.xr6c3.q) v(xip.xarray.xr6c4.q) v(xip.xarray.xr6c5.q) v(xip.xarray.xr6c6.q) v(xip.xarray.xr6c7.q) v(xip.xarray.xr6c8.q) v(xip.xarray.xr6c9.q) v(xip.xarray.xr6c10.q) v(xip.xarray.xr6c11.q) v(xip.xarray.xr6c12.q) v(xip.xarray.xr6c13.q) v(xip.xarray.xr6c14.q) v(xip.xarray.xr6c15.q)
-+ v(xip.xarray.xr6c0.qb) v(xip.xarray.xr6c1.qb) v(xip.xarray.xr6c2.qb) v(xip.xarray.xr6c3.qb) v(xip.xarray.xr6c4.qb) v(xip.xarray.xr6c5.qb) v(xip.xarray.xr6c6.qb) v(xip.xarray.xr6c7.qb) v(xip.xarray.xr6c8.qb) v(xip.xarray.xr6c9.qb) v(xip.xarray.xr6c10.qb) v(xip.xarray.xr6c11.qb) v(xip.xarray.xr6c12.qb) v(xip.xarray.xr6c13.qb) v(xip.xarray.xr6c14.qb) v(xip.xarray.xr6c15.qb)
-+ v(xip.xarray.xr7c0.q) v(xip.xarray.xr7c1.q) v(xip.xarray.xr7c2.q) v(xip.xarray.xr7c3.q) v(xip.xarray.xr7c4.q) v(xip.xarray.xr7c5.q) v(xip.xarray.xr7c6.q) v(xip.xarray.xr7c7.q) v(xip.xarray.xr7c8.q) v(xip.xarray.xr7c9.q) v(xip.xarray.xr7c10.q) v(xip.xarray.xr7c11.q) v(xip.xarray.xr7c12.q) v(xip.xarray.xr7c13.q) v(xip.xarray.xr7c14.q) v(xip.xarray.xr7c15.q)
-+ v(xip.xarray.xr7c0.qb) v(xip.xarray.xr7c1.qb) v(xip.xarray.xr7c2.qb) v(xip.xarray.xr7c3.qb) v(xip.xarray.xr7c4.qb) v(xip.xarray.xr7c5.qb) v(xip.xarray.xr7c6.qb) v(xip.xarray.xr7c7.qb) v(xip.xarray.xr7c8.qb) v(xip.xarray.xr7c9.qb) v(xip.xarray.xr7c10.qb) v(xip.xarray.xr7c11.qb) v(xip.xarray.xr7c12.qb) v(xip.xarray.xr7c13.qb) v(xip.xarray.xr7c14.qb) v(xip.xarray.xr7c15.qb)
++ v(xip.xarray.xr0c0_q) v(xip.xarray.xr0c1_q) v(xip.xarray.xr0c2_q) v(xip.xarray.xr0c3_q) v(xip.xarray.xr0c4_q) v(xip.xarray.xr0c5_q) v(xip.xarray.xr0c6_q) v(xip.xarray.xr0c7_q) v(xip.xarray.xr0c8_q) v(xip.xarray.xr0c9_q) v(xip.xarray.xr0c10_q) v(xip.xarray.xr0c11_q) v(xip.xarray.xr0c12_q) v(xip.xarray.xr0c13_q) v(xip.xarray.xr0c14_q) v(xip.xarray.xr0c15_q)
++ v(xip.xarray.xr0c0_qb) v(xip.xarray.xr0c1_qb) v(xip.xarray.xr0c2_qb) v(xip.xarray.xr0c3_qb) v(xip.xarray.xr0c4_qb) v(xip.xarray.xr0c5_qb) v(xip.xarray.xr0c6_qb) v(xip.xarray.xr0c7_qb) v(xip.xarray.xr0c8_qb) v(xip.xarray.xr0c9_qb) v(xip.xarray.xr0c10_qb) v(xip.xarray.xr0c11_qb) v(xip.xarray.xr0c12_qb) v(xip.xarray.xr0c13_qb) v(xip.xarray.xr0c14_qb) v(xip.xarray.xr0c15_qb)
++ v(xip.xarray.xr1c0_q) v(xip.xarray.xr1c1_q) v(xip.xarray.xr1c2_q) v(xip.xarray.xr1c3_q) v(xip.xarray.xr1c4_q) v(xip.xarray.xr1c5_q) v(xip.xarray.xr1c6_q) v(xip.xarray.xr1c7_q) v(xip.xarray.xr1c8_q) v(xip.xarray.xr1c9_q) v(xip.xarray.xr1c10_q) v(xip.xarray.xr1c11_q) v(xip.xarray.xr1c12_q) v(xip.xarray.xr1c13_q) v(xip.xarray.xr1c14_q) v(xip.xarray.xr1c15_q)
++ v(xip.xarray.xr1c0_qb) v(xip.xarray.xr1c1_qb) v(xip.xarray.xr1c2_qb) v(xip.xarray.xr1c3_qb) v(xip.xarray.xr1c4_qb) v(xip.xarray.xr1c5_qb) v(xip.xarray.xr1c6_qb) v(xip.xarray.xr1c7_qb) v(xip.xarray.xr1c8_qb) v(xip.xarray.xr1c9_qb) v(xip.xarray.xr1c10_qb) v(xip.xarray.xr1c11_qb) v(xip.xarray.xr1c12_qb) v(xip.xarray.xr1c13_qb) v(xip.xarray.xr1c14_qb) v(xip.xarray.xr1c15_qb)
++ v(xip.xarray.xr2c0_q) v(xip.xarray.xr2c1_q) v(xip.xarray.xr2c2_q) v(xip.xarray.xr2c3_q) v(xip.xarray.xr2c4_q) v(xip.xarray.xr2c5_q) v(xip.xarray.xr2c6_q) v(xip.xarray.xr2c7_q) v(xip.xarray.xr2c8_q) v(xip.xarray.xr2c9_q) v(xip.xarray.xr2c10_q) v(xip.xarray.xr2c11_q) v(xip.xarray.xr2c12_q) v(xip.xarray.xr2c13_q) v(xip.xarray.xr2c14_q) v(xip.xarray.xr2c15_q)
++ v(xip.xarray.xr2c0_qb) v(xip.xarray.xr2c1_qb) v(xip.xarray.xr2c2_qb) v(xip.xarray.xr2c3_qb) v(xip.xarray.xr2c4_qb) v(xip.xarray.xr2c5_qb) v(xip.xarray.xr2c6_qb) v(xip.xarray.xr2c7_qb) v(xip.xarray.xr2c8_qb) v(xip.xarray.xr2c9_qb) v(xip.xarray.xr2c10_qb) v(xip.xarray.xr2c11_qb) v(xip.xarray.xr2c12_qb) v(xip.xarray.xr2c13_qb) v(xip.xarray.xr2c14_qb) v(xip.xarray.xr2c15_qb)
++ v(xip.xarray.xr3c0_q) v(xip.xarray.xr3c1_q) v(xip.xarray.xr3c2_q) v(xip.xarray.xr3c3_q) v(xip.xarray.xr3c4_q) v(xip.xarray.xr3c5_q) v(xip.xarray.xr3c6_q) v(xip.xarray.xr3c7_q) v(xip.xarray.xr3c8_q) v(xip.xarray.xr3c9_q) v(xip.xarray.xr3c10_q) v(xip.xarray.xr3c11_q) v(xip.xarray.xr3c12_q) v(xip.xarray.xr3c13_q) v(xip.xarray.xr3c14_q) v(xip.xarray.xr3c15_q)
++ v(xip.xarray.xr3c0_qb) v(xip.xarray.xr3c1_qb) v(xip.xarray.xr3c2_qb) v(xip.xarray.xr3c3_qb) v(xip.xarray.xr3c4_qb) v(xip.xarray.xr3c5_qb) v(xip.xarray.xr3c6_qb) v(xip.xarray.xr3c7_qb) v(xip.xarray.xr3c8_qb) v(xip.xarray.xr3c9_qb) v(xip.xarray.xr3c10_qb) v(xip.xarray.xr3c11_qb) v(xip.xarray.xr3c12_qb) v(xip.xarray.xr3c13_qb) v(xip.xarray.xr3c14_qb) v(xip.xarray.xr3c15_qb)
++ v(xip.xarray.xr4c0_q) v(xip.xarray.xr4c1_q) v(xip.xarray.xr4c2_q) v(xip.xarray.xr4c3_q) v(xip.xarray.xr4c4_q) v(xip.xarray.xr4c5_q) v(xip.xarray.xr4c6_q) v(xip.xarray.xr4c7_q) v(xip.xarray.xr4c8_q) v(xip.xarray.xr4c9_q) v(xip.xarray.xr4c10_q) v(xip.xarray.xr4c11_q) v(xip.xarray.xr4c12_q) v(xip.xarray.xr4c13_q) v(xip.xarray.xr4c14_q) v(xip.xarray.xr4c15_q)
++ v(xip.xarray.xr4c0_qb) v(xip.xarray.xr4c1_qb) v(xip.xarray.xr4c2_qb) v(xip.xarray.xr4c3_qb) v(xip.xarray.xr4c4_qb) v(xip.xarray.xr4c5_qb) v(xip.xarray.xr4c6_qb) v(xip.xarray.xr4c7_qb) v(xip.xarray.xr4c8_qb) v(xip.xarray.xr4c9_qb) v(xip.xarray.xr4c10_qb) v(xip.xarray.xr4c11_qb) v(xip.xarray.xr4c12_qb) v(xip.xarray.xr4c13_qb) v(xip.xarray.xr4c14_qb) v(xip.xarray.xr4c15_qb)
++ v(xip.xarray.xr5c0_q) v(xip.xarray.xr5c1_q) v(xip.xarray.xr5c2_q) v(xip.xarray.xr5c3_q) v(xip.xarray.xr5c4_q) v(xip.xarray.xr5c5_q) v(xip.xarray.xr5c6_q) v(xip.xarray.xr5c7_q) v(xip.xarray.xr5c8_q) v(xip.xarray.xr5c9_q) v(xip.xarray.xr5c10_q) v(xip.xarray.xr5c11_q) v(xip.xarray.xr5c12_q) v(xip.xarray.xr5c13_q) v(xip.xarray.xr5c14_q) v(xip.xarray.xr5c15_q)
++ v(xip.xarray.xr5c0_qb) v(xip.xarray.xr5c1_qb) v(xip.xarray.xr5c2_qb) v(xip.xarray.xr5c3_qb) v(xip.xarray.xr5c4_qb) v(xip.xarray.xr5c5_qb) v(xip.xarray.xr5c6_qb) v(xip.xarray.xr5c7_qb) v(xip.xarray.xr5c8_qb) v(xip.xarray.xr5c9_qb) v(xip.xarray.xr5c10_qb) v(xip.xarray.xr5c11_qb) v(xip.xarray.xr5c12_qb) v(xip.xarray.xr5c13_qb) v(xip.xarray.xr5c14_qb) v(xip.xarray.xr5c15_qb)
++ v(xip.xarray.xr6c0_q) v(xip.xarray.xr6c1_q) v(xip.xarray.xr6c2_q) v(xip.xarray.xr6c3_q) v(xip.xarray.xr6c4_q) v(xip.xarray.xr6c5_q) v(xip.xarray.xr6c6_q) v(xip.xarray.xr6c7_q) v(xip.xarray.xr6c8_q) v(xip.xarray.xr6c9_q) v(xip.xarray.xr6c10_q) v(xip.xarray.xr6c11_q) v(xip.xarray.xr6c12_q) v(xip.xarray.xr6c13_q) v(xip.xarray.xr6c14_q) v(xip.xarray.xr6c15_q)
++ v(xip.xarray.xr6c0_qb) v(xip.xarray.xr6c1_qb) v(xip.xarray.xr6c2_qb) v(xip.xarray.xr6c3_qb) v(xip.xarray.xr6c4_qb) v(xip.xarray.xr6c5_qb) v(xip.xarray.xr6c6_qb) v(xip.xarray.xr6c7_qb) v(xip.xarray.xr6c8_qb) v(xip.xarray.xr6c9_qb) v(xip.xarray.xr6c10_qb) v(xip.xarray.xr6c11_qb) v(xip.xarray.xr6c12_qb) v(xip.xarray.xr6c13_qb) v(xip.xarray.xr6c14_qb) v(xip.xarray.xr6c15_qb)
++ v(xip.xarray.xr7c0_q) v(xip.xarray.xr7c1_q) v(xip.xarray.xr7c2_q) v(xip.xarray.xr7c3_q) v(xip.xarray.xr7c4_q) v(xip.xarray.xr7c5_q) v(xip.xarray.xr7c6_q) v(xip.xarray.xr7c7_q) v(xip.xarray.xr7c8_q) v(xip.xarray.xr7c9_q) v(xip.xarray.xr7c10_q) v(xip.xarray.xr7c11_q) v(xip.xarray.xr7c12_q) v(xip.xarray.xr7c13_q) v(xip.xarray.xr7c14_q) v(xip.xarray.xr7c15_q)
++ v(xip.xarray.xr7c0_qb) v(xip.xarray.xr7c1_qb) v(xip.xarray.xr7c2_qb) v(xip.xarray.xr7c3_qb) v(xip.xarray.xr7c4_qb) v(xip.xarray.xr7c5_qb) v(xip.xarray.xr7c6_qb) v(xip.xarray.xr7c7_qb) v(xip.xarray.xr7c8_qb) v(xip.xarray.xr7c9_qb) v(xip.xarray.xr7c10_qb) v(xip.xarray.xr7c11_qb) v(xip.xarray.xr7c12_qb) v(xip.xarray.xr7c13_qb) v(xip.xarray.xr7c14_qb) v(xip.xarray.xr7c15_qb)
 .endc
 .end

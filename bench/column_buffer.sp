@@ -20,7 +20,7 @@ XMBOTB read_qb QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.015p 
 * one of the other 15 columns, there only to load PRE_N
 * Its bit lines are lumped at 15 fF each (50 um of wire and ten idle cells).
 .subckt idle_column PRE_N VDDI VSS
-XBUFFER PRE_N bl blb col VDDI VSS column_buffer
+XBUFFER PRE_N VSS bl blb col VDDI VSS column_buffer
 CBL bl VSS 15f
 CBLB blb VSS 15f
 XNEXT col_next col VDDI VSS sg13g2_buf_1
@@ -69,7 +69,7 @@ XDUMMY1 vss bl blb vss vss vss read_port
 CBL bl vss 10f
 CBLB blb vss 10f
 
-XDUT pre_n bl blb col vddi vss column_buffer
+XDUT pre_n vss bl blb col vddi vss column_buffer
 XCOLNEXT col_next col vddi vss sg13g2_buf_1
 
 * PRE_N runs across all 16 columns, about 80 um of wire
@@ -92,7 +92,7 @@ XIDLE15 pre_n vddi vss idle_column
 
 * sense trip point
 * A spare copy with its input tied to its output and precharge off settles at the trip point of the sense inverter.
-XTRIP vddi trip vddi trip vddi vss column_buffer
+XTRIP vddi vss trip vddi trip vddi vss column_buffer
 
 .control
 save v(pre_n) v(rwl0) v(bl) v(blb) v(col) v(trip)

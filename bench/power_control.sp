@@ -9,7 +9,6 @@ power_control, power_header and output_clamp block bench
 .include ../spice/output_clamp.spice
 
 .param vdd=1.2
-.options method=gear reltol=1e-4
 
 * 1 for a 1 us enable pulse, 0 to leave enable high after boot
 .param enable_pulse=1

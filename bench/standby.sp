@@ -138,7 +138,8 @@ RCTL_BUSY low ctl_busy 1k
 
 .control
 save vdd#branch xip.vddi xip.hdr_gate xip.ready
-tran 10n 20u uic
+* internal steps of at most 100 ns once the edges have passed
+tran 10n 20u 0 100n uic
 meas tran supply_charge integ vdd#branch from=10u to=20u
 let supply_na = -supply_charge / 10e-6 * 1e9
 meas tran vddi_dark_v max v(xip.vddi) from=10u to=20u

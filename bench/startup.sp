@@ -15,7 +15,6 @@ etaprint start-up: whole circuit with the controller in d_cosim
 .include $ROOT/spice/id_array.spice
 .include $ROOT/spice/etaprint_analog.spice
 .param vdd=1.2
-.options method=gear reltol=1e-4
 
 * The run starts from power-up with the domain dark (uic). An operating point of the dark domain
 * does not converge, and a transient one would leave the latches wherever it stopped.
@@ -86,10 +85,12 @@ CHOST_busy busy 0 23f
 
 * controller
 * The bridges follow the supply. The input bridge has no unknown band, because Verilog takes
-* 0 to x and x to 1 as two rising edges of the clock.
-.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+* 0 to x and x to 1 as two rising edges of the clock. The bridges' own 1 ns delays would hide the
+* hold margin of the falling-edge capture, so the input bridge is made almost instant and the
+* controller's outputs follow a clock edge by a kit flop's clock-to-output time.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/etaprint_cosim.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/etaprint_cosim.vvp"] delay=200p
 AIN [ctl_clk ctl_rst_n ctl_ready ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_col4 ctl_col5 ctl_col6 ctl_col7 ctl_col8 ctl_col9 ctl_col10 ctl_col11 ctl_col12 ctl_col13 ctl_col14 ctl_col15]
 + [d_clk d_rst_n d_ready d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_col7 d_col8 d_col9 d_col10 d_col11 d_col12 d_col13 d_col14 d_col15] to_logic
 ACONTROLLER [d_clk d_rst_n d_ready d_col15 d_col14 d_col13 d_col12 d_col11 d_col10 d_col9 d_col8 d_col7 d_col6 d_col5 d_col4 d_col3 d_col2 d_col1 d_col0]
@@ -99,29 +100,31 @@ AOUT [d_hold d_done d_cell_rst d_row_sel7 d_row_sel6 d_row_sel5 d_row_sel4 d_row
 
 .control
 save vdd vdd#branch xip.vddi xip.hdr_gate xip.ready xip.rst xip.bl0 xip.blb0 xip.pre_n ctl_cell_rst ctl_done
+save ctl_clk ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_col4 ctl_col5 ctl_col6 ctl_col7 ctl_col8 ctl_col9 ctl_col10 ctl_col11 ctl_col12 ctl_col13 ctl_col14 ctl_col15
 save
 + enable clk id_valid busy id_row0 id_row1 id_row2 id_word0 id_word1 id_word2 id_word3 id_word4
 + id_word5 id_word6 id_word7 id_word8 id_word9 id_word10 id_word11 id_word12 id_word13 id_word14 id_word15 id_mask0
 + id_mask1 id_mask2 id_mask3 id_mask4 id_mask5 id_mask6 id_mask7 id_mask8 id_mask9 id_mask10 id_mask11 id_mask12
 + id_mask13 id_mask14 id_mask15
 save
-+ xip.xarray.xr0c0.q xip.xarray.xr0c1.q xip.xarray.xr0c2.q xip.xarray.xr0c3.q xip.xarray.xr0c4.q xip.xarray.xr0c5.q xip.xarray.xr0c6.q xip.xarray.xr0c7.q xip.xarray.xr0c8.q xip.xarray.xr0c9.q xip.xarray.xr0c10.q xip.xarray.xr0c11.q xip.xarray.xr0c12.q xip.xarray.xr0c13.q xip.xarray.xr0c14.q xip.xarray.xr0c15.q
-+ xip.xarray.xr0c0.qb xip.xarray.xr0c1.qb xip.xarray.xr0c2.qb xip.xarray.xr0c3.qb xip.xarray.xr0c4.qb xip.xarray.xr0c5.qb xip.xarray.xr0c6.qb xip.xarray.xr0c7.qb xip.xarray.xr0c8.qb xip.xarray.xr0c9.qb xip.xarray.xr0c10.qb xip.xarray.xr0c11.qb xip.xarray.xr0c12.qb xip.xarray.xr0c13.qb xip.xarray.xr0c14.qb xip.xarray.xr0c15.qb
-+ xip.xarray.xr1c0.q xip.xarray.xr1c1.q xip.xarray.xr1c2.q xip.xarray.xr1c3.q xip.xarray.xr1c4.q xip.xarray.xr1c5.q xip.xarray.xr1c6.q xip.xarray.xr1c7.q xip.xarray.xr1c8.q xip.xarray.xr1c9.q xip.xarray.xr1c10.q xip.xarray.xr1c11.q xip.xarray.xr1c12.q xip.xarray.xr1c13.q xip.xarray.xr1c14.q xip.xarray.xr1c15.q
-+ xip.xarray.xr1c0.qb xip.xarray.xr1c1.qb xip.xarray.xr1c2.qb xip.xarray.xr1c3.qb xip.xarray.xr1c4.qb xip.xarray.xr1c5.qb xip.xarray.xr1c6.qb xip.xarray.xr1c7.qb xip.xarray.xr1c8.qb xip.xarray.xr1c9.qb xip.xarray.xr1c10.qb xip.xarray.xr1c11.qb xip.xarray.xr1c12.qb xip.xarray.xr1c13.qb xip.xarray.xr1c14.qb xip.xarray.xr1c15.qb
-+ xip.xarray.xr2c0.q xip.xarray.xr2c1.q xip.xarray.xr2c2.q xip.xarray.xr2c3.q xip.xarray.xr2c4.q xip.xarray.xr2c5.q xip.xarray.xr2c6.q xip.xarray.xr2c7.q xip.xarray.xr2c8.q xip.xarray.xr2c9.q xip.xarray.xr2c10.q xip.xarray.xr2c11.q xip.xarray.xr2c12.q xip.xarray.xr2c13.q xip.xarray.xr2c14.q xip.xarray.xr2c15.q
-+ xip.xarray.xr2c0.qb xip.xarray.xr2c1.qb xip.xarray.xr2c2.qb xip.xarray.xr2c3.qb xip.xarray.xr2c4.qb xip.xarray.xr2c5.qb xip.xarray.xr2c6.qb xip.xarray.xr2c7.qb xip.xarray.xr2c8.qb xip.xarray.xr2c9.qb xip.xarray.xr2c10.qb xip.xarray.xr2c11.qb xip.xarray.xr2c12.qb xip.xarray.xr2c13.qb xip.xarray.xr2c14.qb xip.xarray.xr2c15.qb
-+ xip.xarray.xr3c0.q xip.xarray.xr3c1.q xip.xarray.xr3c2.q xip.xarray.xr3c3.q xip.xarray.xr3c4.q xip.xarray.xr3c5.q xip.xarray.xr3c6.q xip.xarray.xr3c7.q xip.xarray.xr3c8.q xip.xarray.xr3c9.q xip.xarray.xr3c10.q xip.xarray.xr3c11.q xip.xarray.xr3c12.q xip.xarray.xr3c13.q xip.xarray.xr3c14.q xip.xarray.xr3c15.q
-+ xip.xarray.xr3c0.qb xip.xarray.xr3c1.qb xip.xarray.xr3c2.qb xip.xarray.xr3c3.qb xip.xarray.xr3c4.qb xip.xarray.xr3c5.qb xip.xarray.xr3c6.qb xip.xarray.xr3c7.qb xip.xarray.xr3c8.qb xip.xarray.xr3c9.qb xip.xarray.xr3c10.qb xip.xarray.xr3c11.qb xip.xarray.xr3c12.qb xip.xarray.xr3c13.qb xip.xarray.xr3c14.qb xip.xarray.xr3c15.qb
-+ xip.xarray.xr4c0.q xip.xarray.xr4c1.q xip.xarray.xr4c2.q xip.xarray.xr4c3.q xip.xarray.xr4c4.q xip.xarray.xr4c5.q xip.xarray.xr4c6.q xip.xarray.xr4c7.q xip.xarray.xr4c8.q xip.xarray.xr4c9.q xip.xarray.xr4c10.q xip.xarray.xr4c11.q xip.xarray.xr4c12.q xip.xarray.xr4c13.q xip.xarray.xr4c14.q xip.xarray.xr4c15.q
-+ xip.xarray.xr4c0.qb xip.xarray.xr4c1.qb xip.xarray.xr4c2.qb xip.xarray.xr4c3.qb xip.xarray.xr4c4.qb xip.xarray.xr4c5.qb xip.xarray.xr4c6.qb xip.xarray.xr4c7.qb xip.xarray.xr4c8.qb xip.xarray.xr4c9.qb xip.xarray.xr4c10.qb xip.xarray.xr4c11.qb xip.xarray.xr4c12.qb xip.xarray.xr4c13.qb xip.xarray.xr4c14.qb xip.xarray.xr4c15.qb
-+ xip.xarray.xr5c0.q xip.xarray.xr5c1.q xip.xarray.xr5c2.q xip.xarray.xr5c3.q xip.xarray.xr5c4.q xip.xarray.xr5c5.q xip.xarray.xr5c6.q xip.xarray.xr5c7.q xip.xarray.xr5c8.q xip.xarray.xr5c9.q xip.xarray.xr5c10.q xip.xarray.xr5c11.q xip.xarray.xr5c12.q xip.xarray.xr5c13.q xip.xarray.xr5c14.q xip.xarray.xr5c15.q
-+ xip.xarray.xr5c0.qb xip.xarray.xr5c1.qb xip.xarray.xr5c2.qb xip.xarray.xr5c3.qb xip.xarray.xr5c4.qb xip.xarray.xr5c5.qb xip.xarray.xr5c6.qb xip.xarray.xr5c7.qb xip.xarray.xr5c8.qb xip.xarray.xr5c9.qb xip.xarray.xr5c10.qb xip.xarray.xr5c11.qb xip.xarray.xr5c12.qb xip.xarray.xr5c13.qb xip.xarray.xr5c14.qb xip.xarray.xr5c15.qb
-+ xip.xarray.xr6c0.q xip.xarray.xr6c1.q xip.xarray.xr6c2.q xip.xarray.xr6c3.q xip.xarray.xr6c4.q xip.xarray.xr6c5.q xip.xarray.xr6c6.q xip.xarray.xr6c7.q xip.xarray.xr6c8.q xip.xarray.xr6c9.q xip.xarray.xr6c10.q xip.xarray.xr6c11.q xip.xarray.xr6c12.q xip.xarray.xr6c13.q xip.xarray.xr6c14.q xip.xarray.xr6c15.q
-+ xip.xarray.xr6c0.qb xip.xarray.xr6c1.qb xip.xarray.xr6c2.qb xip.xarray.xr6c3.qb xip.xarray.xr6c4.qb xip.xarray.xr6c5.qb xip.xarray.xr6c6.qb xip.xarray.xr6c7.qb xip.xarray.xr6c8.qb xip.xarray.xr6c9.qb xip.xarray.xr6c10.qb xip.xarray.xr6c11.qb xip.xarray.xr6c12.qb xip.xarray.xr6c13.qb xip.xarray.xr6c14.qb xip.xarray.xr6c15.qb
-+ xip.xarray.xr7c0.q xip.xarray.xr7c1.q xip.xarray.xr7c2.q xip.xarray.xr7c3.q xip.xarray.xr7c4.q xip.xarray.xr7c5.q xip.xarray.xr7c6.q xip.xarray.xr7c7.q xip.xarray.xr7c8.q xip.xarray.xr7c9.q xip.xarray.xr7c10.q xip.xarray.xr7c11.q xip.xarray.xr7c12.q xip.xarray.xr7c13.q xip.xarray.xr7c14.q xip.xarray.xr7c15.q
-+ xip.xarray.xr7c0.qb xip.xarray.xr7c1.qb xip.xarray.xr7c2.qb xip.xarray.xr7c3.qb xip.xarray.xr7c4.qb xip.xarray.xr7c5.qb xip.xarray.xr7c6.qb xip.xarray.xr7c7.qb xip.xarray.xr7c8.qb xip.xarray.xr7c9.qb xip.xarray.xr7c10.qb xip.xarray.xr7c11.qb xip.xarray.xr7c12.qb xip.xarray.xr7c13.qb xip.xarray.xr7c14.qb xip.xarray.xr7c15.qb
-tran 10n 10.6u uic
++ xip.xarray.xr0c0_q xip.xarray.xr0c1_q xip.xarray.xr0c2_q xip.xarray.xr0c3_q xip.xarray.xr0c4_q xip.xarray.xr0c5_q xip.xarray.xr0c6_q xip.xarray.xr0c7_q xip.xarray.xr0c8_q xip.xarray.xr0c9_q xip.xarray.xr0c10_q xip.xarray.xr0c11_q xip.xarray.xr0c12_q xip.xarray.xr0c13_q xip.xarray.xr0c14_q xip.xarray.xr0c15_q
++ xip.xarray.xr0c0_qb xip.xarray.xr0c1_qb xip.xarray.xr0c2_qb xip.xarray.xr0c3_qb xip.xarray.xr0c4_qb xip.xarray.xr0c5_qb xip.xarray.xr0c6_qb xip.xarray.xr0c7_qb xip.xarray.xr0c8_qb xip.xarray.xr0c9_qb xip.xarray.xr0c10_qb xip.xarray.xr0c11_qb xip.xarray.xr0c12_qb xip.xarray.xr0c13_qb xip.xarray.xr0c14_qb xip.xarray.xr0c15_qb
++ xip.xarray.xr1c0_q xip.xarray.xr1c1_q xip.xarray.xr1c2_q xip.xarray.xr1c3_q xip.xarray.xr1c4_q xip.xarray.xr1c5_q xip.xarray.xr1c6_q xip.xarray.xr1c7_q xip.xarray.xr1c8_q xip.xarray.xr1c9_q xip.xarray.xr1c10_q xip.xarray.xr1c11_q xip.xarray.xr1c12_q xip.xarray.xr1c13_q xip.xarray.xr1c14_q xip.xarray.xr1c15_q
++ xip.xarray.xr1c0_qb xip.xarray.xr1c1_qb xip.xarray.xr1c2_qb xip.xarray.xr1c3_qb xip.xarray.xr1c4_qb xip.xarray.xr1c5_qb xip.xarray.xr1c6_qb xip.xarray.xr1c7_qb xip.xarray.xr1c8_qb xip.xarray.xr1c9_qb xip.xarray.xr1c10_qb xip.xarray.xr1c11_qb xip.xarray.xr1c12_qb xip.xarray.xr1c13_qb xip.xarray.xr1c14_qb xip.xarray.xr1c15_qb
++ xip.xarray.xr2c0_q xip.xarray.xr2c1_q xip.xarray.xr2c2_q xip.xarray.xr2c3_q xip.xarray.xr2c4_q xip.xarray.xr2c5_q xip.xarray.xr2c6_q xip.xarray.xr2c7_q xip.xarray.xr2c8_q xip.xarray.xr2c9_q xip.xarray.xr2c10_q xip.xarray.xr2c11_q xip.xarray.xr2c12_q xip.xarray.xr2c13_q xip.xarray.xr2c14_q xip.xarray.xr2c15_q
++ xip.xarray.xr2c0_qb xip.xarray.xr2c1_qb xip.xarray.xr2c2_qb xip.xarray.xr2c3_qb xip.xarray.xr2c4_qb xip.xarray.xr2c5_qb xip.xarray.xr2c6_qb xip.xarray.xr2c7_qb xip.xarray.xr2c8_qb xip.xarray.xr2c9_qb xip.xarray.xr2c10_qb xip.xarray.xr2c11_qb xip.xarray.xr2c12_qb xip.xarray.xr2c13_qb xip.xarray.xr2c14_qb xip.xarray.xr2c15_qb
++ xip.xarray.xr3c0_q xip.xarray.xr3c1_q xip.xarray.xr3c2_q xip.xarray.xr3c3_q xip.xarray.xr3c4_q xip.xarray.xr3c5_q xip.xarray.xr3c6_q xip.xarray.xr3c7_q xip.xarray.xr3c8_q xip.xarray.xr3c9_q xip.xarray.xr3c10_q xip.xarray.xr3c11_q xip.xarray.xr3c12_q xip.xarray.xr3c13_q xip.xarray.xr3c14_q xip.xarray.xr3c15_q
++ xip.xarray.xr3c0_qb xip.xarray.xr3c1_qb xip.xarray.xr3c2_qb xip.xarray.xr3c3_qb xip.xarray.xr3c4_qb xip.xarray.xr3c5_qb xip.xarray.xr3c6_qb xip.xarray.xr3c7_qb xip.xarray.xr3c8_qb xip.xarray.xr3c9_qb xip.xarray.xr3c10_qb xip.xarray.xr3c11_qb xip.xarray.xr3c12_qb xip.xarray.xr3c13_qb xip.xarray.xr3c14_qb xip.xarray.xr3c15_qb
++ xip.xarray.xr4c0_q xip.xarray.xr4c1_q xip.xarray.xr4c2_q xip.xarray.xr4c3_q xip.xarray.xr4c4_q xip.xarray.xr4c5_q xip.xarray.xr4c6_q xip.xarray.xr4c7_q xip.xarray.xr4c8_q xip.xarray.xr4c9_q xip.xarray.xr4c10_q xip.xarray.xr4c11_q xip.xarray.xr4c12_q xip.xarray.xr4c13_q xip.xarray.xr4c14_q xip.xarray.xr4c15_q
++ xip.xarray.xr4c0_qb xip.xarray.xr4c1_qb xip.xarray.xr4c2_qb xip.xarray.xr4c3_qb xip.xarray.xr4c4_qb xip.xarray.xr4c5_qb xip.xarray.xr4c6_qb xip.xarray.xr4c7_qb xip.xarray.xr4c8_qb xip.xarray.xr4c9_qb xip.xarray.xr4c10_qb xip.xarray.xr4c11_qb xip.xarray.xr4c12_qb xip.xarray.xr4c13_qb xip.xarray.xr4c14_qb xip.xarray.xr4c15_qb
++ xip.xarray.xr5c0_q xip.xarray.xr5c1_q xip.xarray.xr5c2_q xip.xarray.xr5c3_q xip.xarray.xr5c4_q xip.xarray.xr5c5_q xip.xarray.xr5c6_q xip.xarray.xr5c7_q xip.xarray.xr5c8_q xip.xarray.xr5c9_q xip.xarray.xr5c10_q xip.xarray.xr5c11_q xip.xarray.xr5c12_q xip.xarray.xr5c13_q xip.xarray.xr5c14_q xip.xarray.xr5c15_q
++ xip.xarray.xr5c0_qb xip.xarray.xr5c1_qb xip.xarray.xr5c2_qb xip.xarray.xr5c3_qb xip.xarray.xr5c4_qb xip.xarray.xr5c5_qb xip.xarray.xr5c6_qb xip.xarray.xr5c7_qb xip.xarray.xr5c8_qb xip.xarray.xr5c9_qb xip.xarray.xr5c10_qb xip.xarray.xr5c11_qb xip.xarray.xr5c12_qb xip.xarray.xr5c13_qb xip.xarray.xr5c14_qb xip.xarray.xr5c15_qb
++ xip.xarray.xr6c0_q xip.xarray.xr6c1_q xip.xarray.xr6c2_q xip.xarray.xr6c3_q xip.xarray.xr6c4_q xip.xarray.xr6c5_q xip.xarray.xr6c6_q xip.xarray.xr6c7_q xip.xarray.xr6c8_q xip.xarray.xr6c9_q xip.xarray.xr6c10_q xip.xarray.xr6c11_q xip.xarray.xr6c12_q xip.xarray.xr6c13_q xip.xarray.xr6c14_q xip.xarray.xr6c15_q
++ xip.xarray.xr6c0_qb xip.xarray.xr6c1_qb xip.xarray.xr6c2_qb xip.xarray.xr6c3_qb xip.xarray.xr6c4_qb xip.xarray.xr6c5_qb xip.xarray.xr6c6_qb xip.xarray.xr6c7_qb xip.xarray.xr6c8_qb xip.xarray.xr6c9_qb xip.xarray.xr6c10_qb xip.xarray.xr6c11_qb xip.xarray.xr6c12_qb xip.xarray.xr6c13_qb xip.xarray.xr6c14_qb xip.xarray.xr6c15_qb
++ xip.xarray.xr7c0_q xip.xarray.xr7c1_q xip.xarray.xr7c2_q xip.xarray.xr7c3_q xip.xarray.xr7c4_q xip.xarray.xr7c5_q xip.xarray.xr7c6_q xip.xarray.xr7c7_q xip.xarray.xr7c8_q xip.xarray.xr7c9_q xip.xarray.xr7c10_q xip.xarray.xr7c11_q xip.xarray.xr7c12_q xip.xarray.xr7c13_q xip.xarray.xr7c14_q xip.xarray.xr7c15_q
++ xip.xarray.xr7c0_qb xip.xarray.xr7c1_qb xip.xarray.xr7c2_qb xip.xarray.xr7c3_qb xip.xarray.xr7c4_qb xip.xarray.xr7c5_qb xip.xarray.xr7c6_qb xip.xarray.xr7c7_qb xip.xarray.xr7c8_qb xip.xarray.xr7c9_qb xip.xarray.xr7c10_qb xip.xarray.xr7c11_qb xip.xarray.xr7c12_qb xip.xarray.xr7c13_qb xip.xarray.xr7c14_qb xip.xarray.xr7c15_qb
+tran 10n 6.5u uic
+rusage trantime tranpoints
 
 * timing and energy
 let half = v(vdd)[0] / 2
@@ -136,6 +139,11 @@ let t_check = t_done + 0.2e-6
 meas tran header_gate_after_done_v find v(xip.hdr_gate) at=$&t_check
 print enable_to_valid_us energy_nj
 
+* column inputs at the simulator's own time points, for the capture margins
+set wr_singlescale
+set wr_vecnames
+wrdata capture.txt v(ctl_clk) v(ctl_col0) v(ctl_col1) v(ctl_col2) v(ctl_col3) v(ctl_col4) v(ctl_col5) v(ctl_col6) v(ctl_col7) v(ctl_col8) v(ctl_col9) v(ctl_col10) v(ctl_col11) v(ctl_col12) v(ctl_col13) v(ctl_col14) v(ctl_col15)
+
 * waveforms for the read check, on a 10 ns grid
 linearize
 set wr_singlescale
@@ -145,21 +153,21 @@ wrdata startup.txt v(xip.vddi) v(ctl_cell_rst) v(xip.hdr_gate) v(xip.ready) v(xi
 + v(id_word5) v(id_word6) v(id_word7) v(id_word8) v(id_word9) v(id_word10) v(id_word11) v(id_word12) v(id_word13) v(id_word14) v(id_word15) v(id_mask0)
 + v(id_mask1) v(id_mask2) v(id_mask3) v(id_mask4) v(id_mask5) v(id_mask6) v(id_mask7) v(id_mask8) v(id_mask9) v(id_mask10) v(id_mask11) v(id_mask12)
 + v(id_mask13) v(id_mask14) v(id_mask15)
-+ v(xip.xarray.xr0c0.q) v(xip.xarray.xr0c1.q) v(xip.xarray.xr0c2.q) v(xip.xarray.xr0c3.q) v(xip.xarray.xr0c4.q) v(xip.xarray.xr0c5.q) v(xip.xarray.xr0c6.q) v(xip.xarray.xr0c7.q) v(xip.xarray.xr0c8.q) v(xip.xarray.xr0c9.q) v(xip.xarray.xr0c10.q) v(xip.xarray.xr0c11.q) v(xip.xarray.xr0c12.q) v(xip.xarray.xr0c13.q) v(xip.xarray.xr0c14.q) v(xip.xarray.xr0c15.q)
-+ v(xip.xarray.xr0c0.qb) v(xip.xarray.xr0c1.qb) v(xip.xarray.xr0c2.qb) v(xip.xarray.xr0c3.qb) v(xip.xarray.xr0c4.qb) v(xip.xarray.xr0c5.qb) v(xip.xarray.xr0c6.qb) v(xip.xarray.xr0c7.qb) v(xip.xarray.xr0c8.qb) v(xip.xarray.xr0c9.qb) v(xip.xarray.xr0c10.qb) v(xip.xarray.xr0c11.qb) v(xip.xarray.xr0c12.qb) v(xip.xarray.xr0c13.qb) v(xip.xarray.xr0c14.qb) v(xip.xarray.xr0c15.qb)
-+ v(xip.xarray.xr1c0.q) v(xip.xarray.xr1c1.q) v(xip.xarray.xr1c2.q) v(xip.xarray.xr1c3.q) v(xip.xarray.xr1c4.q) v(xip.xarray.xr1c5.q) v(xip.xarray.xr1c6.q) v(xip.xarray.xr1c7.q) v(xip.xarray.xr1c8.q) v(xip.xarray.xr1c9.q) v(xip.xarray.xr1c10.q) v(xip.xarray.xr1c11.q) v(xip.xarray.xr1c12.q) v(xip.xarray.xr1c13.q) v(xip.xarray.xr1c14.q) v(xip.xarray.xr1c15.q)
-+ v(xip.xarray.xr1c0.qb) v(xip.xarray.xr1c1.qb) v(xip.xarray.xr1c2.qb) v(xip.xarray.xr1c3.qb) v(xip.xarray.xr1c4.qb) v(xip.xarray.xr1c5.qb) v(xip.xarray.xr1c6.qb) v(xip.xarray.xr1c7.qb) v(xip.xarray.xr1c8.qb) v(xip.xarray.xr1c9.qb) v(xip.xarray.xr1c10.qb) v(xip.xarray.xr1c11.qb) v(xip.xarray.xr1c12.qb) v(xip.xarray.xr1c13.qb) v(xip.xarray.xr1c14.qb) v(xip.xarray.xr1c15.qb)
-+ v(xip.xarray.xr2c0.q) v(xip.xarray.xr2c1.q) v(xip.xarray.xr2c2.q) v(xip.xarray.xr2c3.q) v(xip.xarray.xr2c4.q) v(xip.xarray.xr2c5.q) v(xip.xarray.xr2c6.q) v(xip.xarray.xr2c7.q) v(xip.xarray.xr2c8.q) v(xip.xarray.xr2c9.q) v(xip.xarray.xr2c10.q) v(xip.xarray.xr2c11.q) v(xip.xarray.xr2c12.q) v(xip.xarray.xr2c13.q) v(xip.xarray.xr2c14.q) v(xip.xarray.xr2c15.q)
-+ v(xip.xarray.xr2c0.qb) v(xip.xarray.xr2c1.qb) v(xip.xarray.xr2c2.qb) v(xip.xarray.xr2c3.qb) v(xip.xarray.xr2c4.qb) v(xip.xarray.xr2c5.qb) v(xip.xarray.xr2c6.qb) v(xip.xarray.xr2c7.qb) v(xip.xarray.xr2c8.qb) v(xip.xarray.xr2c9.qb) v(xip.xarray.xr2c10.qb) v(xip.xarray.xr2c11.qb) v(xip.xarray.xr2c12.qb) v(xip.xarray.xr2c13.qb) v(xip.xarray.xr2c14.qb) v(xip.xarray.xr2c15.qb)
-+ v(xip.xarray.xr3c0.q) v(xip.xarray.xr3c1.q) v(xip.xarray.xr3c2.q) v(xip.xarray.xr3c3.q) v(xip.xarray.xr3c4.q) v(xip.xarray.xr3c5.q) v(xip.xarray.xr3c6.q) v(xip.xarray.xr3c7.q) v(xip.xarray.xr3c8.q) v(xip.xarray.xr3c9.q) v(xip.xarray.xr3c10.q) v(xip.xarray.xr3c11.q) v(xip.xarray.xr3c12.q) v(xip.xarray.xr3c13.q) v(xip.xarray.xr3c14.q) v(xip.xarray.xr3c15.q)
-+ v(xip.xarray.xr3c0.qb) v(xip.xarray.xr3c1.qb) v(xip.xarray.xr3c2.qb) v(xip.xarray.xr3c3.qb) v(xip.xarray.xr3c4.qb) v(xip.xarray.xr3c5.qb) v(xip.xarray.xr3c6.qb) v(xip.xarray.xr3c7.qb) v(xip.xarray.xr3c8.qb) v(xip.xarray.xr3c9.qb) v(xip.xarray.xr3c10.qb) v(xip.xarray.xr3c11.qb) v(xip.xarray.xr3c12.qb) v(xip.xarray.xr3c13.qb) v(xip.xarray.xr3c14.qb) v(xip.xarray.xr3c15.qb)
-+ v(xip.xarray.xr4c0.q) v(xip.xarray.xr4c1.q) v(xip.xarray.xr4c2.q) v(xip.xarray.xr4c3.q) v(xip.xarray.xr4c4.q) v(xip.xarray.xr4c5.q) v(xip.xarray.xr4c6.q) v(xip.xarray.xr4c7.q) v(xip.xarray.xr4c8.q) v(xip.xarray.xr4c9.q) v(xip.xarray.xr4c10.q) v(xip.xarray.xr4c11.q) v(xip.xarray.xr4c12.q) v(xip.xarray.xr4c13.q) v(xip.xarray.xr4c14.q) v(xip.xarray.xr4c15.q)
-+ v(xip.xarray.xr4c0.qb) v(xip.xarray.xr4c1.qb) v(xip.xarray.xr4c2.qb) v(xip.xarray.xr4c3.qb) v(xip.xarray.xr4c4.qb) v(xip.xarray.xr4c5.qb) v(xip.xarray.xr4c6.qb) v(xip.xarray.xr4c7.qb) v(xip.xarray.xr4c8.qb) v(xip.xarray.xr4c9.qb) v(xip.xarray.xr4c10.qb) v(xip.xarray.xr4c11.qb) v(xip.xarray.xr4c12.qb) v(xip.xarray.xr4c13.qb) v(xip.xarray.xr4c14.qb) v(xip.xarray.xr4c15.qb)
-+ v(xip.xarray.xr5c0.q) v(xip.xarray.xr5c1.q) v(xip.xarray.xr5c2.q) v(xip.xarray.xr5c3.q) v(xip.xarray.xr5c4.q) v(xip.xarray.xr5c5.q) v(xip.xarray.xr5c6.q) v(xip.xarray.xr5c7.q) v(xip.xarray.xr5c8.q) v(xip.xarray.xr5c9.q) v(xip.xarray.xr5c10.q) v(xip.xarray.xr5c11.q) v(xip.xarray.xr5c12.q) v(xip.xarray.xr5c13.q) v(xip.xarray.xr5c14.q) v(xip.xarray.xr5c15.q)
-+ v(xip.xarray.xr5c0.qb) v(xip.xarray.xr5c1.qb) v(xip.xarray.xr5c2.qb) v(xip.xarray.xr5c3.qb) v(xip.xarray.xr5c4.qb) v(xip.xarray.xr5c5.qb) v(xip.xarray.xr5c6.qb) v(xip.xarray.xr5c7.qb) v(xip.xarray.xr5c8.qb) v(xip.xarray.xr5c9.qb) v(xip.xarray.xr5c10.qb) v(xip.xarray.xr5c11.qb) v(xip.xarray.xr5c12.qb) v(xip.xarray.xr5c13.qb) v(xip.xarray.xr5c14.qb) v(xip.xarray.xr5c15.qb)
-+ v(xip.xarray.xr6c0.q) v(xip.xarray.xr6c1.q) v(xip.xarray.xr6c2.q) v(xip.xarray.xr6c3.q) v(xip.xarray.xr6c4.q) v(xip.xarray.xr6c5.q) v(xip.xarray.xr6c6.q) v(xip.xarray.xr6c7.q) v(xip.xarray.xr6c8.q) v(xip.xarray.xr6c9.q) v(xip.xarray.xr6c10.q) v(xip.xarray.xr6c11.q) v(xip.xarray.xr6c12.q) v(xip.xarray.xr6c13.q) v(xip.xarray.xr6c14.q) v(xip.xarray.xr6c15.q)
-+ v(xip.xarray.xr6c0.qb) v(xip.xarray.xr6c1.qb) v(xip.xarray.xr6c2.qb) v(xip.xarray.xr6c3.qb) v(xip.xarray.xr6c4.qb) v(xip.xarray.xr6c5.qb) v(xip.xarray.xr6c6.qb) v(xip.xarray.xr6c7.qb) v(xip.xarray.xr6c8.qb) v(xip.xarray.xr6c9.qb) v(xip.xarray.xr6c10.qb) v(xip.xarray.xr6c11.qb) v(xip.xarray.xr6c12.qb) v(xip.xarray.xr6c13.qb) v(xip.xarray.xr6c14.qb) v(xip.xarray.xr6c15.qb)
-+ v(xip.xarray.xr7c0.q) v(xip.xarray.xr7c1.q) v(xip.xarray.xr7c2.q) v(xip.xarray.xr7c3.q) v(xip.xarray.xr7c4.q) v(xip.xarray.xr7c5.q) v(xip.xarray.xr7c6.q) v(xip.xarray.xr7c7.q) v(xip.xarray.xr7c8.q) v(xip.xarray.xr7c9.q) v(xip.xarray.xr7c10.q) v(xip.xarray.xr7c11.q) v(xip.xarray.xr7c12.q) v(xip.xarray.xr7c13.q) v(xip.xarray.xr7c14.q) v(xip.xarray.xr7c15.q)
-+ v(xip.xarray.xr7c0.qb) v(xip.xarray.xr7c1.qb) v(xip.xarray.xr7c2.qb) v(xip.xarray.xr7c3.qb) v(xip.xarray.xr7c4.qb) v(xip.xarray.xr7c5.qb) v(xip.xarray.xr7c6.qb) v(xip.xarray.xr7c7.qb) v(xip.xarray.xr7c8.qb) v(xip.xarray.xr7c9.qb) v(xip.xarray.xr7c10.qb) v(xip.xarray.xr7c11.qb) v(xip.xarray.xr7c12.qb) v(xip.xarray.xr7c13.qb) v(xip.xarray.xr7c14.qb) v(xip.xarray.xr7c15.qb)
++ v(xip.xarray.xr0c0_q) v(xip.xarray.xr0c1_q) v(xip.xarray.xr0c2_q) v(xip.xarray.xr0c3_q) v(xip.xarray.xr0c4_q) v(xip.xarray.xr0c5_q) v(xip.xarray.xr0c6_q) v(xip.xarray.xr0c7_q) v(xip.xarray.xr0c8_q) v(xip.xarray.xr0c9_q) v(xip.xarray.xr0c10_q) v(xip.xarray.xr0c11_q) v(xip.xarray.xr0c12_q) v(xip.xarray.xr0c13_q) v(xip.xarray.xr0c14_q) v(xip.xarray.xr0c15_q)
++ v(xip.xarray.xr0c0_qb) v(xip.xarray.xr0c1_qb) v(xip.xarray.xr0c2_qb) v(xip.xarray.xr0c3_qb) v(xip.xarray.xr0c4_qb) v(xip.xarray.xr0c5_qb) v(xip.xarray.xr0c6_qb) v(xip.xarray.xr0c7_qb) v(xip.xarray.xr0c8_qb) v(xip.xarray.xr0c9_qb) v(xip.xarray.xr0c10_qb) v(xip.xarray.xr0c11_qb) v(xip.xarray.xr0c12_qb) v(xip.xarray.xr0c13_qb) v(xip.xarray.xr0c14_qb) v(xip.xarray.xr0c15_qb)
++ v(xip.xarray.xr1c0_q) v(xip.xarray.xr1c1_q) v(xip.xarray.xr1c2_q) v(xip.xarray.xr1c3_q) v(xip.xarray.xr1c4_q) v(xip.xarray.xr1c5_q) v(xip.xarray.xr1c6_q) v(xip.xarray.xr1c7_q) v(xip.xarray.xr1c8_q) v(xip.xarray.xr1c9_q) v(xip.xarray.xr1c10_q) v(xip.xarray.xr1c11_q) v(xip.xarray.xr1c12_q) v(xip.xarray.xr1c13_q) v(xip.xarray.xr1c14_q) v(xip.xarray.xr1c15_q)
++ v(xip.xarray.xr1c0_qb) v(xip.xarray.xr1c1_qb) v(xip.xarray.xr1c2_qb) v(xip.xarray.xr1c3_qb) v(xip.xarray.xr1c4_qb) v(xip.xarray.xr1c5_qb) v(xip.xarray.xr1c6_qb) v(xip.xarray.xr1c7_qb) v(xip.xarray.xr1c8_qb) v(xip.xarray.xr1c9_qb) v(xip.xarray.xr1c10_qb) v(xip.xarray.xr1c11_qb) v(xip.xarray.xr1c12_qb) v(xip.xarray.xr1c13_qb) v(xip.xarray.xr1c14_qb) v(xip.xarray.xr1c15_qb)
++ v(xip.xarray.xr2c0_q) v(xip.xarray.xr2c1_q) v(xip.xarray.xr2c2_q) v(xip.xarray.xr2c3_q) v(xip.xarray.xr2c4_q) v(xip.xarray.xr2c5_q) v(xip.xarray.xr2c6_q) v(xip.xarray.xr2c7_q) v(xip.xarray.xr2c8_q) v(xip.xarray.xr2c9_q) v(xip.xarray.xr2c10_q) v(xip.xarray.xr2c11_q) v(xip.xarray.xr2c12_q) v(xip.xarray.xr2c13_q) v(xip.xarray.xr2c14_q) v(xip.xarray.xr2c15_q)
++ v(xip.xarray.xr2c0_qb) v(xip.xarray.xr2c1_qb) v(xip.xarray.xr2c2_qb) v(xip.xarray.xr2c3_qb) v(xip.xarray.xr2c4_qb) v(xip.xarray.xr2c5_qb) v(xip.xarray.xr2c6_qb) v(xip.xarray.xr2c7_qb) v(xip.xarray.xr2c8_qb) v(xip.xarray.xr2c9_qb) v(xip.xarray.xr2c10_qb) v(xip.xarray.xr2c11_qb) v(xip.xarray.xr2c12_qb) v(xip.xarray.xr2c13_qb) v(xip.xarray.xr2c14_qb) v(xip.xarray.xr2c15_qb)
++ v(xip.xarray.xr3c0_q) v(xip.xarray.xr3c1_q) v(xip.xarray.xr3c2_q) v(xip.xarray.xr3c3_q) v(xip.xarray.xr3c4_q) v(xip.xarray.xr3c5_q) v(xip.xarray.xr3c6_q) v(xip.xarray.xr3c7_q) v(xip.xarray.xr3c8_q) v(xip.xarray.xr3c9_q) v(xip.xarray.xr3c10_q) v(xip.xarray.xr3c11_q) v(xip.xarray.xr3c12_q) v(xip.xarray.xr3c13_q) v(xip.xarray.xr3c14_q) v(xip.xarray.xr3c15_q)
++ v(xip.xarray.xr3c0_qb) v(xip.xarray.xr3c1_qb) v(xip.xarray.xr3c2_qb) v(xip.xarray.xr3c3_qb) v(xip.xarray.xr3c4_qb) v(xip.xarray.xr3c5_qb) v(xip.xarray.xr3c6_qb) v(xip.xarray.xr3c7_qb) v(xip.xarray.xr3c8_qb) v(xip.xarray.xr3c9_qb) v(xip.xarray.xr3c10_qb) v(xip.xarray.xr3c11_qb) v(xip.xarray.xr3c12_qb) v(xip.xarray.xr3c13_qb) v(xip.xarray.xr3c14_qb) v(xip.xarray.xr3c15_qb)
++ v(xip.xarray.xr4c0_q) v(xip.xarray.xr4c1_q) v(xip.xarray.xr4c2_q) v(xip.xarray.xr4c3_q) v(xip.xarray.xr4c4_q) v(xip.xarray.xr4c5_q) v(xip.xarray.xr4c6_q) v(xip.xarray.xr4c7_q) v(xip.xarray.xr4c8_q) v(xip.xarray.xr4c9_q) v(xip.xarray.xr4c10_q) v(xip.xarray.xr4c11_q) v(xip.xarray.xr4c12_q) v(xip.xarray.xr4c13_q) v(xip.xarray.xr4c14_q) v(xip.xarray.xr4c15_q)
++ v(xip.xarray.xr4c0_qb) v(xip.xarray.xr4c1_qb) v(xip.xarray.xr4c2_qb) v(xip.xarray.xr4c3_qb) v(xip.xarray.xr4c4_qb) v(xip.xarray.xr4c5_qb) v(xip.xarray.xr4c6_qb) v(xip.xarray.xr4c7_qb) v(xip.xarray.xr4c8_qb) v(xip.xarray.xr4c9_qb) v(xip.xarray.xr4c10_qb) v(xip.xarray.xr4c11_qb) v(xip.xarray.xr4c12_qb) v(xip.xarray.xr4c13_qb) v(xip.xarray.xr4c14_qb) v(xip.xarray.xr4c15_qb)
++ v(xip.xarray.xr5c0_q) v(xip.xarray.xr5c1_q) v(xip.xarray.xr5c2_q) v(xip.xarray.xr5c3_q) v(xip.xarray.xr5c4_q) v(xip.xarray.xr5c5_q) v(xip.xarray.xr5c6_q) v(xip.xarray.xr5c7_q) v(xip.xarray.xr5c8_q) v(xip.xarray.xr5c9_q) v(xip.xarray.xr5c10_q) v(xip.xarray.xr5c11_q) v(xip.xarray.xr5c12_q) v(xip.xarray.xr5c13_q) v(xip.xarray.xr5c14_q) v(xip.xarray.xr5c15_q)
++ v(xip.xarray.xr5c0_qb) v(xip.xarray.xr5c1_qb) v(xip.xarray.xr5c2_qb) v(xip.xarray.xr5c3_qb) v(xip.xarray.xr5c4_qb) v(xip.xarray.xr5c5_qb) v(xip.xarray.xr5c6_qb) v(xip.xarray.xr5c7_qb) v(xip.xarray.xr5c8_qb) v(xip.xarray.xr5c9_qb) v(xip.xarray.xr5c10_qb) v(xip.xarray.xr5c11_qb) v(xip.xarray.xr5c12_qb) v(xip.xarray.xr5c13_qb) v(xip.xarray.xr5c14_qb) v(xip.xarray.xr5c15_qb)
++ v(xip.xarray.xr6c0_q) v(xip.xarray.xr6c1_q) v(xip.xarray.xr6c2_q) v(xip.xarray.xr6c3_q) v(xip.xarray.xr6c4_q) v(xip.xarray.xr6c5_q) v(xip.xarray.xr6c6_q) v(xip.xarray.xr6c7_q) v(xip.xarray.xr6c8_q) v(xip.xarray.xr6c9_q) v(xip.xarray.xr6c10_q) v(xip.xarray.xr6c11_q) v(xip.xarray.xr6c12_q) v(xip.xarray.xr6c13_q) v(xip.xarray.xr6c14_q) v(xip.xarray.xr6c15_q)
++ v(xip.xarray.xr6c0_qb) v(xip.xarray.xr6c1_qb) v(xip.xarray.xr6c2_qb) v(xip.xarray.xr6c3_qb) v(xip.xarray.xr6c4_qb) v(xip.xarray.xr6c5_qb) v(xip.xarray.xr6c6_qb) v(xip.xarray.xr6c7_qb) v(xip.xarray.xr6c8_qb) v(xip.xarray.xr6c9_qb) v(xip.xarray.xr6c10_qb) v(xip.xarray.xr6c11_qb) v(xip.xarray.xr6c12_qb) v(xip.xarray.xr6c13_qb) v(xip.xarray.xr6c14_qb) v(xip.xarray.xr6c15_qb)
++ v(xip.xarray.xr7c0_q) v(xip.xarray.xr7c1_q) v(xip.xarray.xr7c2_q) v(xip.xarray.xr7c3_q) v(xip.xarray.xr7c4_q) v(xip.xarray.xr7c5_q) v(xip.xarray.xr7c6_q) v(xip.xarray.xr7c7_q) v(xip.xarray.xr7c8_q) v(xip.xarray.xr7c9_q) v(xip.xarray.xr7c10_q) v(xip.xarray.xr7c11_q) v(xip.xarray.xr7c12_q) v(xip.xarray.xr7c13_q) v(xip.xarray.xr7c14_q) v(xip.xarray.xr7c15_q)
++ v(xip.xarray.xr7c0_qb) v(xip.xarray.xr7c1_qb) v(xip.xarray.xr7c2_qb) v(xip.xarray.xr7c3_qb) v(xip.xarray.xr7c4_qb) v(xip.xarray.xr7c5_qb) v(xip.xarray.xr7c6_qb) v(xip.xarray.xr7c7_qb) v(xip.xarray.xr7c8_qb) v(xip.xarray.xr7c9_qb) v(xip.xarray.xr7c10_qb) v(xip.xarray.xr7c11_qb) v(xip.xarray.xr7c12_qb) v(xip.xarray.xr7c13_qb) v(xip.xarray.xr7c14_qb) v(xip.xarray.xr7c15_qb)
 .endc
 .end

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was broken by reviewers who had no part in it, working concrete cases by hand. A second review of
-the plan and the specification added the cases SR1 to SR3. Each finding below names the case that fails,
+the plan and the specification added the cases SR1 to SR3, and a review of the revised plan after the first
+cut was measured added RV1 to RV5. Each finding below names the case that fails,
 its severity, the fix that the design carries, and the run or test that covers it. "Pending" means that the
 part which covers the case is not built yet, and the case stands in ``signoff/pending``.
 
@@ -28,8 +29,8 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - After a read, the read-stack node on the side that read 0 keeps its charge for microseconds, and its
        discharge at the next release pushes the latch by several millivolts toward or against its last
        result.
-     - Every evaluation raises all row lines once during reset with the bit lines precharged, and the bit
-       lines stay precharged through resolve, so both stacks of every cell start level.
+     - Every evaluation raises all row lines once during reset with the bit lines cleared to 0 V (see RV2),
+       and the bit lines are precharged during resolve, so both stacks of every cell start level.
      - ``startup`` read_errors at every corner of ``id_read``. The memory run with the last result forced
        both ways is pending with the offset finder.
    * - DR3
@@ -88,3 +89,44 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - ``array_eval``, ``corner_flips``, the cell_offset bench and the model are to run again on the
        extracted array in the drawn array's own configuration, with the same limits and corners.
      - Pending with the layout; the three rows stay on ``signoff/pending`` until then.
+   * - RV1
+     - high
+     - With the two-cycle read and trtol forced to 1, one start-up run took 83 to 93 CPU minutes, so a CI
+       pass could not land on a 2-core machine.
+     - One-cycle row read (10 cycles an evaluation), ``set xtrtol=7`` and trapezoidal integration in the
+       configuration's solver settings, cells held in reset while the domain ramps, ``minutes = 40`` on the
+       bench.
+     - ``startup`` prints ``transient_cpu_min`` and ``time_points`` in every run; the README gives them from
+       the CI pass.
+   * - RV2
+     - medium
+     - A read-port preset from precharged bit lines leaves the side that read 0 last about 20 mV higher, a
+       push of about 0.3 mV on the latch.
+     - The column buffers clear both bit lines while the cell reset is high, and every row line is raised in
+       the first half of the reset cycle, so both middle nodes of every cell go to 0 V. The precharge runs
+       during resolve.
+     - ``startup`` read_errors at every corner of ``id_read``; the memory run with the last result forced
+       both ways.
+   * - RV3
+     - high
+     - An offset source on the reset device never brackets, and one on the nMOS gate alone refers the offset
+       to another point than the gate's noise.
+     - The offset finder inserts its source between QB and both QB-gated devices of the gate that drives Q,
+       found by connectivity with drain and source unordered, exactly one nMOS and one pMOS a cell.
+     - The offset finder's tests at plus and minus 5 and 20 mV, and on netlists with the device missing or
+       doubled.
+   * - RV4
+     - medium
+     - Under a layout fault signoff reaches only nets labelled in the top cell, so a drawn-array bench that
+       probes an inner Q is voided rather than failed.
+     - ``array_release`` reads every bit through the array's own ports: bit lines precharged from the bench,
+       each row pulsed, BL and BLB sampled.
+     - The layout fault (a missing drain contact) caught by ``signoff run signoff/id_array.toml``.
+   * - RV5
+     - low
+     - With the rows low the read-stack middle nodes sit at a leakage balance that differs between sides, and a
+       failed DC solve silently becomes a transient operating point.
+     - The array benches solve their operating point in the state that the end of a reset leaves (rows high,
+       bit lines cleared, cells in reset), with the header gate and VDDI held lit while it is solved.
+     - ``array_eval``, ``corner_flips`` and ``array_release`` refuse a run whose log shows a transient
+       operating point (``etaprint.measure.check_operating_point`` and its tests).

@@ -11,15 +11,11 @@ from .waveforms import WaveformError, read
 
 
 def supply(waves):
-    vdd = os.environ.get("SIGNOFF_VDD")
-    return float(vdd) if vdd else float(np.max(waves["xip.vddi"]))
+    return measure.bench_supply(waves, "xip.vddi")
 
 
 def release_time(waves, vdd):
-    falls = measure.crossings(waves.time, waves["xip.rst"], vdd / 2, rising=False)
-    if falls.size != 1:
-        raise MeasureError(f"the array reset fell {falls.size} times in the table, once was expected")
-    return float(falls[0])
+    return measure.single_release(waves, "xip.rst", vdd)
 
 
 def final_bits(waves):
@@ -28,7 +24,7 @@ def final_bits(waves):
     for row in range(ROWS):
         for column in range(COLUMNS):
             cell = f"xip.xarray.xr{row}c{column}"
-            bits[row, column] = measure.latch_bit(waves[f"{cell}.q"][-1], waves[f"{cell}.qb"][-1])
+            bits[row, column] = measure.latch_bit(waves[f"{cell}_q"][-1], waves[f"{cell}_qb"][-1])
     return bits
 
 
@@ -38,8 +34,18 @@ def resolve_times(waves, release, vdd):
         for column in range(COLUMNS):
             cell = f"xip.xarray.xr{row}c{column}"
             times[row, column] = measure.resolve_time(
-                waves.time, waves[f"{cell}.q"], waves[f"{cell}.qb"], release, vdd / 2)
+                waves.time, waves[f"{cell}_q"], waves[f"{cell}_qb"], release, vdd / 2)
     return times
+
+
+def lowest_node(waves):
+    """The most negative voltage on any Q or QB, which the release edge kicks below ground."""
+    lowest = np.inf
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            cell = f"xip.xarray.xr{row}c{column}"
+            lowest = min(lowest, float(np.min(waves[f"{cell}_q"])), float(np.min(waves[f"{cell}_qb"])))
+    return lowest
 
 
 def evaluate(path):
@@ -57,7 +63,10 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        bits, times = evaluate(os.path.join(folder, "array.txt"))
+        measure.check_operating_point(os.path.join(folder, "run.log"))
+        path = os.path.join(folder, "array.txt")
+        bits, times = evaluate(path)
+        kick = lowest_node(read(path))
     except (WaveformError, MeasureError) as error:
         print(f"array evaluation failed: {error}", file=sys.stderr)
         return 1
@@ -66,6 +75,7 @@ def main(argv=None):
     print(f"ones_fraction = {measure.ones_fraction(bits):.6f}")
     print(f"resolve_ps = {np.max(times) * 1e12:.2f}")
     print(f"resolve_median_ps = {np.median(times) * 1e12:.2f}")
+    print(f"latch_kick_v = {kick:.4f}")
     return 0
 
 

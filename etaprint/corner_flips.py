@@ -19,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "bench", "array_eval.sp")
 LIMITS = os.path.join(ROOT, "signoff", "etaprint.limits.toml")
 STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEVELS = ["spice/id_array.spice", "spice/etaprint_analog.spice"]
+LEVELS = ["spice/etaprint_analog.spice"]
 
 # model section of each corner file at the typical corner
 TYPICAL_SECTIONS = {
@@ -101,6 +101,7 @@ def simulate(folder, deck):
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise FlipError(f"ngspice failed in {folder} with exit code {result.returncode}")
+    measure.check_operating_point(os.path.join(folder, "run.log"))
     return array_eval.evaluate(os.path.join(folder, "array.txt"))
 
 

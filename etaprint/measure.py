@@ -1,5 +1,7 @@
 """Figures of the ID array from sampled waveforms."""
 
+import os
+
 import numpy as np
 
 ROWS = 8
@@ -78,3 +80,31 @@ def read_errors(latch_states, words, masks):
     differing = int(np.sum(latch_states != words[np.newaxis, :, :]))
     cleared = int(np.sum(~masks))
     return differing + cleared
+
+
+def check_operating_point(log_path):
+    """Refuse a run whose operating point fell back to a transient one (or whose log is missing)."""
+    try:
+        with open(log_path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the simulation log {log_path}: {error.strerror}") from error
+    if not text.strip():
+        raise MeasureError(f"the simulation log {log_path} is empty")
+    for line in text.splitlines():
+        if "transient op" in line.lower():
+            raise MeasureError(f"the operating point was not solved ({line.strip()}) in {log_path}")
+
+
+def bench_supply(waves, node):
+    """The corner's supply from signoff, or else the highest value of the supply node."""
+    vdd = os.environ.get("SIGNOFF_VDD")
+    return float(vdd) if vdd else float(np.max(waves[node]))
+
+
+def single_release(waves, node, vdd):
+    """Time at which the array reset node falls, which it must do exactly once."""
+    falls = crossings(waves.time, waves[node], vdd / 2, rising=False)
+    if falls.size != 1:
+        raise MeasureError(f"the array reset fell {falls.size} times in the table, once was expected")
+    return float(falls[0])

@@ -50,14 +50,18 @@ def streamed(waves, half):
 
 
 def evaluation_ends(waves, half):
-    """Evaluation k ends where reset rises for evaluation k + 1; the last one ends where streaming starts."""
-    resets = measure.crossings(waves.time, waves["ctl_cell_rst"], half, rising=True)
-    if resets.size != EVALUATIONS_PER_START:
-        raise MeasureError(f"cell reset rose {resets.size} times, {EVALUATIONS_PER_START} evaluations were expected")
-    stream = measure.crossings(waves.time, waves["id_valid"], half, rising=True)
-    if stream.size == 0:
-        raise MeasureError("id_valid never rose")
-    return list(resets[1:]) + [stream[0]]
+    """Evaluation k starts where the cell reset falls and ends where it rises again."""
+    falls = measure.crossings(waves.time, waves["ctl_cell_rst"], half, rising=False)
+    if falls.size != EVALUATIONS_PER_START:
+        raise MeasureError(f"cell reset fell {falls.size} times, {EVALUATIONS_PER_START} evaluations were expected")
+    rises = measure.crossings(waves.time, waves["ctl_cell_rst"], half, rising=True)
+    ends = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if later.size == 0:
+            raise MeasureError(f"the cell reset never rose again after the release at {fall:.4g} s")
+        ends.append(later[0])
+    return ends
 
 
 def latch_states(waves, half):
@@ -67,10 +71,56 @@ def latch_states(waves, half):
         for row in range(ROWS):
             for column in range(COLUMNS):
                 cell = f"xip.xarray.xr{row}c{column}"
-                q = measure.value_at(waves.time, waves[f"{cell}.q"], when)
-                qb = measure.value_at(waves.time, waves[f"{cell}.qb"], when)
+                q = measure.value_at(waves.time, waves[f"{cell}_q"], when)
+                qb = measure.value_at(waves.time, waves[f"{cell}_qb"], when)
                 states[k, row, column] = q > qb
     return states
+
+
+def capture_margins(time, clock, columns, half):
+    """Setup and hold of the falling-edge capture of col, in seconds.
+
+    A column that changes in the first half of a cycle must settle before the falling edge that takes it
+    (setup); one that changes in the second half must wait until after that edge (hold).
+    """
+    falls = measure.crossings(time, clock, half, rising=False)
+    rises = measure.crossings(time, clock, half, rising=True)
+    if falls.size == 0 or rises.size == 0:
+        raise MeasureError("the controller clock has no edges in the capture table")
+    setups, holds = [], []
+    for column in columns:
+        changes = np.concatenate([measure.crossings(time, column, half, rising=True),
+                                  measure.crossings(time, column, half, rising=False)])
+        for change in changes:
+            last_fall = falls[falls <= change]
+            last_rise = rises[rises <= change]
+            if last_fall.size and (not last_rise.size or last_fall[-1] > last_rise[-1]):
+                holds.append(change - last_fall[-1])
+            else:
+                next_fall = falls[falls > change]
+                if next_fall.size:
+                    setups.append(next_fall[0] - change)
+    if not setups or not holds:
+        raise MeasureError(f"col changed {len(setups)} times before and {len(holds)} times after a capture edge")
+    return min(setups), min(holds)
+
+
+def run_cost(log_text):
+    """CPU minutes and time points of the transient, from ngspice's rusage lines in the log."""
+    seconds = points = None
+    for line in log_text.splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip().lower()
+        try:
+            if name == "transient analysis time":
+                seconds = float(value)
+            elif name == "transient timepoints":
+                points = int(value)
+        except ValueError as error:
+            raise MeasureError(f"unreadable rusage line: {line.strip()}") from error
+    if seconds is None or points is None:
+        raise MeasureError("the log has no transient analysis time or time point count from rusage")
+    return seconds / 60, points
 
 
 def supply_half(waves):
@@ -91,6 +141,14 @@ def main(argv=None):
         words, masks = streamed(waves, half)
         states = latch_states(waves, half)
         errors = measure.read_errors(states, words, masks)
+        capture = read(os.path.join(folder, "capture.txt"))
+        columns = [capture[f"ctl_col{i}"] for i in range(COLUMNS)]
+        setup, hold = capture_margins(capture.time, capture["ctl_clk"], columns, half)
+        with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+            cpu_minutes, points = run_cost(handle.read())
+    except OSError as error:
+        print(f"startup read check failed: {error}", file=sys.stderr)
+        return 1
     except (WaveformError, MeasureError) as error:
         print(f"startup read check failed: {error}", file=sys.stderr)
         return 1
@@ -100,6 +158,10 @@ def main(argv=None):
     print(f"masked_bits = {int(np.sum(~masks))}")
     print(f"ones_streamed = {int(np.sum(words))}")
     print(f"read_errors = {errors}")
+    print(f"setup_margin_ns = {setup * 1e9:.3f}")
+    print(f"hold_margin_ns = {hold * 1e9:.3f}")
+    print(f"transient_cpu_min = {cpu_minutes:.2f}")
+    print(f"time_points = {points}")
     return 0
 
 

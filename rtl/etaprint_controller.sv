@@ -1,8 +1,10 @@
 // Start-up controller of the etaprint ID array.
-// Once ready releases its reset, the controller holds the domain lit, waits eight cycles and then evaluates
-// the array seven times: reset with the read ports preset, resolve, and a precharge and a read of every row.
-// The first evaluation stores a reference word per row; every later read clears the agreement bits where it
-// differs. The eight words are then streamed with their masks, hold is dropped and done is raised.
+// Once ready releases its reset, the controller holds the domain lit, waits eight cycles and evaluates the
+// array seven times. An evaluation is one cycle of reset with the read ports preset, one of resolve and
+// one cycle for each row read: the row line is up for the first half and col is taken at the falling edge.
+// The first evaluation stores a reference word per row, every later read clears the agreement bits where
+// it differs, and the eight words are then streamed with their masks before hold drops and done rises.
+// The cells are held in reset at all other times, from reset on, so none of them resolves while VDDI ramps.
 
 `timescale 1ns / 1ps
 
@@ -29,8 +31,9 @@ module etaprint_controller #(
 );
 
   localparam int ROW_BITS = $clog2(ROWS);
-  // reset 2, resolve 2, then precharge and read for every row
-  localparam int PHASES = 4 + 2 * ROWS;
+  // reset and preset, resolve, one read for every row
+  localparam int PHASES = 2 + ROWS;
+  localparam int FIRST_READ = 2;
   localparam int PHASE_BITS = $clog2(PHASES);
   localparam int EVAL_BITS = $clog2(EVALUATIONS);
   localparam int COUNT_BITS = $clog2(SETTLE_CYCLES);
@@ -104,44 +107,96 @@ module etaprint_controller #(
     endcase
   end
 
-  // read of one row
-  // Phases 4, 6, ... precharge and phases 5, 7, ... read; col is taken at the edge that ends a read phase.
-  logic reading;
-  logic [ROW_BITS-1:0] read_row;
-
-  assign reading = (mode == EVALUATE) && (phase >= PHASE_BITS'(4)) && phase[0];
-  assign read_row = ROW_BITS'((phase - PHASE_BITS'(4)) >> 1);
-
-  // registered outputs, decoded from the next state
-  logic cell_rst_next, pre_n_next, id_valid_next, busy_next;
-  logic [ROWS-1:0] row_sel_next;
-  logic read_next;
+  // phase decode, registered with the state
+  logic preset_next, read_next, hold_cells_next;
   logic [ROW_BITS-1:0] read_row_next;
 
-  assign read_next = (mode_next == EVALUATE) && (phase_next >= PHASE_BITS'(4)) && phase_next[0];
-  assign read_row_next = ROW_BITS'((phase_next - PHASE_BITS'(4)) >> 1);
+  assign preset_next = (mode_next == EVALUATE) && (phase_next == '0);
+  assign read_next = (mode_next == EVALUATE) && (phase_next >= PHASE_BITS'(FIRST_READ));
+  assign read_row_next = ROW_BITS'(phase_next - PHASE_BITS'(FIRST_READ));
+  assign hold_cells_next = (mode_next != EVALUATE) || preset_next;
 
-  always_comb begin
-    cell_rst_next = 1'b0;
-    pre_n_next = 1'b0;
-    row_sel_next = '0;
-    id_valid_next = 1'b0;
-    busy_next = (mode_next != FINISHED);
+  logic preset, reading, first_evaluation;
+  logic [ROW_BITS-1:0] read_row;
+  logic [ROWS-1:0] read_rise;
 
-    if (mode_next == EVALUATE) begin
-      cell_rst_next = (phase_next < PHASE_BITS'(2));
-      // every row line is raised once during reset so that both read stacks of a cell start level
-      if (phase_next == '0) row_sel_next = '1;
-      if (read_next) begin
-        pre_n_next = 1'b1;
-        row_sel_next[read_row_next] = 1'b1;
-      end
+  always_ff @(posedge clk or negedge rst_int_n) begin
+    if (!rst_int_n) begin
+      mode <= SETTLE;
+      count <= '0;
+      evaluation <= '0;
+      phase <= '0;
+      row <= '0;
+      preset <= 1'b0;
+      reading <= 1'b0;
+      read_row <= '0;
+      read_rise <= '0;
+      first_evaluation <= 1'b0;
+      cell_rst <= 1'b1;
+      hold <= 1'b0;
+      done <= 1'b0;
+      busy <= 1'b0;
+    end else begin
+      mode <= mode_next;
+      count <= count_next;
+      evaluation <= evaluation_next;
+      phase <= phase_next;
+      row <= row_next;
+      preset <= preset_next;
+      reading <= read_next;
+      read_row <= read_row_next;
+      read_rise <= read_next ? ROWS'(1) << read_row_next : '0;
+      first_evaluation <= (evaluation_next == '0);
+      cell_rst <= hold_cells_next;
+      hold <= (mode_next != FINISHED);
+      done <= (mode_next == FINISHED);
+      busy <= (mode_next != FINISHED);
     end
-
-    id_valid_next = (mode_next == STREAM);
   end
 
-  // reference and agreement
+  // second half of each cycle
+  // Timing exception: these flops take the falling edge. The row line drops and the precharge returns
+  // half a cycle after they rose, and col is sampled at that same edge, so the read is a half-cycle path.
+  // Each output pulse is the AND of its own rising-edge flop and the falling-edge copy, so only one flop
+  // moves at each edge and no output glitches. A row is never read in two cycles in a row.
+  logic preset_late;
+  logic [ROWS-1:0] read_late;
+  logic sample_valid, sample_first;
+  logic [ROW_BITS-1:0] sample_row;
+  logic [COLUMNS-1:0] sample;
+
+  always_ff @(negedge clk or negedge rst_int_n) begin
+    if (!rst_int_n) begin
+      preset_late <= 1'b0;
+      read_late <= '0;
+      sample_valid <= 1'b0;
+      sample_first <= 1'b0;
+      sample_row <= '0;
+      sample <= '0;
+    end else begin
+      preset_late <= preset;
+      read_late <= read_rise;
+      sample_valid <= reading;
+      if (reading) begin
+        sample_first <= first_evaluation;
+        sample_row <= read_row;
+        sample <= col;
+      end
+    end
+  end
+
+  // array controls
+  // Every row line is raised in the first half of the reset cycle with the bit lines cleared, so both read
+  // stacks of every cell start each evaluation at 0 V. The precharge stays off while the clear is on.
+  logic [ROWS-1:0] row_up;
+  logic preset_up;
+
+  assign row_up = read_rise & ~read_late;
+  assign preset_up = preset & ~preset_late;
+  assign row_sel = row_up | {ROWS{preset_up}};
+  assign pre_n = cell_rst | (|row_up);
+
+  // reference and agreement, from the sample of the last falling edge
   logic [COLUMNS-1:0] reference [ROWS];
   logic [COLUMNS-1:0] agreement [ROWS];
 
@@ -151,47 +206,26 @@ module etaprint_controller #(
         reference[r] <= '0;
         agreement[r] <= '0;
       end
-    end else if (reading) begin
-      if (evaluation == '0) begin
-        reference[read_row] <= col;
-        agreement[read_row] <= '1;
+    end else if (sample_valid) begin
+      if (sample_first) begin
+        reference[sample_row] <= sample;
+        agreement[sample_row] <= '1;
       end else begin
-        agreement[read_row] <= agreement[read_row] & ~(col ^ reference[read_row]);
+        agreement[sample_row] <= agreement[sample_row] & ~(sample ^ reference[sample_row]);
       end
     end
   end
 
+  // word stream
   always_ff @(posedge clk or negedge rst_int_n) begin
     if (!rst_int_n) begin
-      mode <= SETTLE;
-      count <= '0;
-      evaluation <= '0;
-      phase <= '0;
-      row <= '0;
-      hold <= 1'b0;
-      done <= 1'b0;
-      busy <= 1'b0;
-      cell_rst <= 1'b0;
-      row_sel <= '0;
-      pre_n <= 1'b0;
       id_word <= '0;
       id_mask <= '0;
       id_row <= '0;
       id_valid <= 1'b0;
     end else begin
-      mode <= mode_next;
-      count <= count_next;
-      evaluation <= evaluation_next;
-      phase <= phase_next;
-      row <= row_next;
-      hold <= busy_next;
-      done <= ~busy_next;
-      busy <= busy_next;
-      cell_rst <= cell_rst_next;
-      row_sel <= row_sel_next;
-      pre_n <= pre_n_next;
-      id_valid <= id_valid_next;
-      if (id_valid_next) begin
+      id_valid <= (mode_next == STREAM);
+      if (mode_next == STREAM) begin
         id_word <= reference[row_next];
         id_mask <= agreement[row_next];
         id_row <= row_next;

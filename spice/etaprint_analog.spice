@@ -71,25 +71,27 @@ XROW4 ROW_SEL4 RWL4 VDDI VSS row_driver
 XROW5 ROW_SEL5 RWL5 VDDI VSS row_driver
 XROW6 ROW_SEL6 RWL6 VDDI VSS row_driver
 XROW7 ROW_SEL7 RWL7 VDDI VSS row_driver
-XCOLUMN0 PRE_N BL0 BLB0 COL0 VDDI VSS column_buffer
-XCOLUMN1 PRE_N BL1 BLB1 COL1 VDDI VSS column_buffer
-XCOLUMN2 PRE_N BL2 BLB2 COL2 VDDI VSS column_buffer
-XCOLUMN3 PRE_N BL3 BLB3 COL3 VDDI VSS column_buffer
-XCOLUMN4 PRE_N BL4 BLB4 COL4 VDDI VSS column_buffer
-XCOLUMN5 PRE_N BL5 BLB5 COL5 VDDI VSS column_buffer
-XCOLUMN6 PRE_N BL6 BLB6 COL6 VDDI VSS column_buffer
-XCOLUMN7 PRE_N BL7 BLB7 COL7 VDDI VSS column_buffer
-XCOLUMN8 PRE_N BL8 BLB8 COL8 VDDI VSS column_buffer
-XCOLUMN9 PRE_N BL9 BLB9 COL9 VDDI VSS column_buffer
-XCOLUMN10 PRE_N BL10 BLB10 COL10 VDDI VSS column_buffer
-XCOLUMN11 PRE_N BL11 BLB11 COL11 VDDI VSS column_buffer
-XCOLUMN12 PRE_N BL12 BLB12 COL12 VDDI VSS column_buffer
-XCOLUMN13 PRE_N BL13 BLB13 COL13 VDDI VSS column_buffer
-XCOLUMN14 PRE_N BL14 BLB14 COL14 VDDI VSS column_buffer
-XCOLUMN15 PRE_N BL15 BLB15 COL15 VDDI VSS column_buffer
+XCOLUMN0 PRE_N CELL_RST BL0 BLB0 COL0 VDDI VSS column_buffer
+XCOLUMN1 PRE_N CELL_RST BL1 BLB1 COL1 VDDI VSS column_buffer
+XCOLUMN2 PRE_N CELL_RST BL2 BLB2 COL2 VDDI VSS column_buffer
+XCOLUMN3 PRE_N CELL_RST BL3 BLB3 COL3 VDDI VSS column_buffer
+XCOLUMN4 PRE_N CELL_RST BL4 BLB4 COL4 VDDI VSS column_buffer
+XCOLUMN5 PRE_N CELL_RST BL5 BLB5 COL5 VDDI VSS column_buffer
+XCOLUMN6 PRE_N CELL_RST BL6 BLB6 COL6 VDDI VSS column_buffer
+XCOLUMN7 PRE_N CELL_RST BL7 BLB7 COL7 VDDI VSS column_buffer
+XCOLUMN8 PRE_N CELL_RST BL8 BLB8 COL8 VDDI VSS column_buffer
+XCOLUMN9 PRE_N CELL_RST BL9 BLB9 COL9 VDDI VSS column_buffer
+XCOLUMN10 PRE_N CELL_RST BL10 BLB10 COL10 VDDI VSS column_buffer
+XCOLUMN11 PRE_N CELL_RST BL11 BLB11 COL11 VDDI VSS column_buffer
+XCOLUMN12 PRE_N CELL_RST BL12 BLB12 COL12 VDDI VSS column_buffer
+XCOLUMN13 PRE_N CELL_RST BL13 BLB13 COL13 VDDI VSS column_buffer
+XCOLUMN14 PRE_N CELL_RST BL14 BLB14 COL14 VDDI VSS column_buffer
+XCOLUMN15 PRE_N CELL_RST BL15 BLB15 COL15 VDDI VSS column_buffer
 
 * controller inputs, kit cells on VDDI
-XIN_CLK CTL_CLK CLK VDDI VSS sg13g2_buf_2
+* The clock is held low until ready, so the controller sees no clock while VDDI ramps and its
+* input buffers swing only part of the way.
+XIN_CLK CTL_CLK CLK READY VDDI VSS sg13g2_and2_2
 XIN_RST_N CTL_RST_N RST_N VDDI VSS sg13g2_buf_2
 XIN_READY CTL_READY READY VDDI VSS sg13g2_buf_2
 XIN_COL0 CTL_COL0 COL0 VDDI VSS sg13g2_buf_1

@@ -200,51 +200,4 @@ XDR5 VDDI VSS VDDI VDDI VDDI VSS id_cell
 XDR6 VDDI VSS VDDI VDDI VDDI VSS id_cell
 XDR7 VDDI VSS VDDI VDDI VDDI VSS id_cell
 
-* Wire loads
-* Assumed cell pitch 4.0 um along a row and 3.0 um along a column, and
-* 0.2 fF/um for a minimum-width line between neighbours.
-* RST: eight 64 um row lines, 24 um spine and 20 um feed, about 556 um
-CRST RST VSS 111f
-* RWL: 64 um across the core and 10 um feed, about 74 um each
-CRWL0 RWL0 VSS 14.8f
-CRWL1 RWL1 VSS 14.8f
-CRWL2 RWL2 VSS 14.8f
-CRWL3 RWL3 VSS 14.8f
-CRWL4 RWL4 VSS 14.8f
-CRWL5 RWL5 VSS 14.8f
-CRWL6 RWL6 VSS 14.8f
-CRWL7 RWL7 VSS 14.8f
-* BL and BLB: ten cells of 3.0 um and 10 um feed, about 40 um each
-CBL0 BL0 VSS 8f
-CBLB0 BLB0 VSS 8f
-CBL1 BL1 VSS 8f
-CBLB1 BLB1 VSS 8f
-CBL2 BL2 VSS 8f
-CBLB2 BLB2 VSS 8f
-CBL3 BL3 VSS 8f
-CBLB3 BLB3 VSS 8f
-CBL4 BL4 VSS 8f
-CBLB4 BLB4 VSS 8f
-CBL5 BL5 VSS 8f
-CBLB5 BLB5 VSS 8f
-CBL6 BL6 VSS 8f
-CBLB6 BLB6 VSS 8f
-CBL7 BL7 VSS 8f
-CBLB7 BLB7 VSS 8f
-CBL8 BL8 VSS 8f
-CBLB8 BLB8 VSS 8f
-CBL9 BL9 VSS 8f
-CBLB9 BLB9 VSS 8f
-CBL10 BL10 VSS 8f
-CBLB10 BLB10 VSS 8f
-CBL11 BL11 VSS 8f
-CBLB11 BLB11 VSS 8f
-CBL12 BL12 VSS 8f
-CBLB12 BLB12 VSS 8f
-CBL13 BL13 VSS 8f
-CBLB13 BLB13 VSS 8f
-CBL14 BL14 VSS 8f
-CBLB14 BLB14 VSS 8f
-CBL15 BL15 VSS 8f
-CBLB15 BLB15 VSS 8f
 .ends

@@ -20,7 +20,7 @@ def array_table(ones, delays):
         for node in ("q", "qb"):
             for column in range(COLUMNS):
                 wins = ones[row, column] == (node == "q")
-                names.append(f"xip.xarray.xr{row}c{column}.{node}")
+                names.append(f"xip.xarray.xr{row}c{column}_{node}")
                 columns.append(high if wins else low)
     return Waveforms(names, np.column_stack(columns))
 
@@ -65,3 +65,16 @@ def test_missing_release_is_an_error(monkeypatch):
     waves.data[:, waves.index["xip.rst"]] = 0.0
     with pytest.raises(MeasureError, match="reset fell 0 times"):
         evaluate(waves, monkeypatch)
+
+
+def test_lowest_node_finds_the_kick_in_either_order():
+    ones = np.zeros((ROWS, COLUMNS), dtype=bool)
+    waves = array_table(ones, np.full(ROWS, 100e-12))
+    first = waves.index["xip.xarray.xr0c0_q"]
+    last = waves.index["xip.xarray.xr7c15_qb"]
+    waves.data[10, first] = -0.30
+    waves.data[20, last] = -0.12
+    assert array_eval.lowest_node(waves) == pytest.approx(-0.30)
+    waves.data[10, first] = -0.12
+    waves.data[20, last] = -0.30
+    assert array_eval.lowest_node(waves) == pytest.approx(-0.30)

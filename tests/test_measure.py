@@ -92,3 +92,25 @@ def test_value_outside_the_table_is_an_error():
     assert measure.value_at(time, signal, 0.5e-9) == pytest.approx(0.6)
     with pytest.raises(MeasureError):
         measure.value_at(time, signal, 2e-9)
+
+
+def test_operating_point_log_passes_a_solved_run(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: etaprint\nDoing analysis at TEMP = 25.000000\nNo. of Data Rows : 812\n")
+    measure.check_operating_point(str(log))
+
+
+def test_operating_point_log_refuses_a_transient_op(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(MeasureError, match="not solved"):
+        measure.check_operating_point(str(log))
+
+
+def test_operating_point_log_missing_or_empty_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.check_operating_point(str(tmp_path / "absent.log"))
+    empty = tmp_path / "empty.log"
+    empty.write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.check_operating_point(str(empty))

@@ -8,7 +8,7 @@ from etaprint.waveforms import Waveforms
 VDD = 1.2
 PERIOD = 50e-9
 EVALUATION_START = 100e-9
-EVALUATION = 20 * PERIOD
+EVALUATION = 10 * PERIOD
 STREAM_START = EVALUATION_START + EVALUATIONS_PER_START * EVALUATION + PERIOD
 
 
@@ -26,10 +26,11 @@ def start_table(states, words=None, masks=None, rows=None):
     phase = np.mod(time, PERIOD)
     clk = np.where(phase < PERIOD / 2, VDD, 0.0)
 
-    cell_rst = np.zeros_like(time)
+    # the cells are held in reset except while they resolve and are read
+    cell_rst = np.full_like(time, VDD)
     for k in range(EVALUATIONS_PER_START):
         start = EVALUATION_START + k * EVALUATION + 1e-9
-        cell_rst[(time >= start) & (time < start + 2 * PERIOD)] = VDD
+        cell_rst[(time >= start + PERIOD) & (time < start + EVALUATION)] = 0.0
 
     # a word is driven from one clock edge to the next, 2 ns late
     slot = np.floor((time - STREAM_START - 2e-9) / PERIOD).astype(int)
@@ -50,7 +51,7 @@ def start_table(states, words=None, masks=None, rows=None):
     for row in range(ROWS):
         for column in range(COLUMNS):
             bit = states[which, row, column]
-            names += [f"xip.xarray.xr{row}c{column}.q", f"xip.xarray.xr{row}c{column}.qb"]
+            names += [f"xip.xarray.xr{row}c{column}_q", f"xip.xarray.xr{row}c{column}_qb"]
             columns += [np.where(bit, VDD, 0.0), np.where(bit, 0.0, VDD)]
     return Waveforms(names, np.column_stack(columns))
 
@@ -109,3 +110,63 @@ def test_strobe_read_on_a_coarse_grid_still_gives_eight_words():
     errors, words, _ = read_errors(waves)
     assert errors == 0
     assert np.array_equal(words, pattern())
+
+
+def capture_table(settle, release):
+    """Clock with falling edges at 25, 75, ... ns; col rises settle after each rising edge and falls
+    release after the falling edge that takes it."""
+    time = np.arange(0.0, 400e-9, 0.05e-9)
+    phase = np.mod(time, PERIOD)
+    clock = np.where(phase < PERIOD / 2, VDD, 0.0)
+    read = (phase >= settle) & (phase < PERIOD / 2 + release)
+    return time, clock, np.where(read & (time > PERIOD), VDD, 0.0)
+
+
+def test_capture_margins_known_answer():
+    time, clock, column = capture_table(8e-9, 0.3e-9)
+    setup, hold = startup.capture_margins(time, clock, [column, np.zeros_like(time)], VDD / 2)
+    assert setup == pytest.approx(17e-9, abs=0.1e-9)
+    assert hold == pytest.approx(0.3e-9, abs=0.06e-9)
+
+
+def test_capture_margins_take_the_worst_column_in_either_order():
+    time, clock, slow = capture_table(12e-9, 0.3e-9)
+    _, _, early = capture_table(8e-9, 0.2e-9)
+    first = startup.capture_margins(time, clock, [slow, early], VDD / 2)
+    last = startup.capture_margins(time, clock, [early, slow], VDD / 2)
+    assert first == pytest.approx(last)
+    assert first[0] == pytest.approx(13e-9, abs=0.1e-9)
+    assert first[1] == pytest.approx(0.2e-9, abs=0.06e-9)
+
+
+def test_capture_margins_need_a_column_that_moves():
+    time, clock, _ = capture_table(8e-9, 0.3e-9)
+    with pytest.raises(MeasureError, match="col changed"):
+        startup.capture_margins(time, clock, [np.zeros_like(time)], VDD / 2)
+
+
+RUSAGE = """No. of Data Rows : 652
+Transient analysis time = 1234.5
+Transient timepoints = 15870
+"""
+
+
+def test_run_cost_reads_rusage():
+    minutes, points = startup.run_cost(RUSAGE)
+    assert minutes == pytest.approx(20.575)
+    assert points == 15870
+
+
+def test_run_cost_without_rusage_fails():
+    with pytest.raises(MeasureError, match="rusage"):
+        startup.run_cost("No. of Data Rows : 652\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        startup.run_cost("Transient analysis time = fast\nTransient timepoints = 3\n")
+
+
+def test_an_evaluation_that_never_ends_fails(monkeypatch):
+    waves = start_table(np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0))
+    column = waves.index["ctl_cell_rst"]
+    waves.data[waves.time > STREAM_START - 3 * PERIOD, column] = 0.0
+    with pytest.raises(MeasureError, match="never rose again"):
+        startup.evaluation_ends(waves, VDD / 2)

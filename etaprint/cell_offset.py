@@ -1,0 +1,84 @@
+"""Systematic offset of one ID cell without mismatch, from the offset finder."""
+
+import math
+import os
+import re
+import sys
+
+from . import measure, offset_finder
+from .measure import MeasureError
+from .offset_finder import OffsetError
+
+SPAN = 0.2
+RESOLUTION = 5e-6
+
+# distances from balance at which the regeneration time constant is taken
+DRIVES = (1e-3, 1e-4)
+
+
+def supply(header_text):
+    found = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
+    if not found:
+        raise OffsetError("the header sets no vdd")
+    return float(found[1])
+
+
+def release_figures(bench, offset, vdd):
+    """Resolution time at each drive toward 1, the time constant between them, and the RST fall time."""
+    times = []
+    for drive in DRIVES:
+        waves = bench.trace({"xr0c0": offset - drive})
+        falls = measure.crossings(waves.time, waves["rst"], vdd / 2, rising=False)
+        if falls.size != 1:
+            raise OffsetError(f"RST fell {falls.size} times in the trace, once was expected")
+        times.append(measure.resolve_time(waves.time, waves["xr0c0.q"], waves["xr0c0.qb"], falls[0], vdd / 2))
+        if waves["xr0c0.q"][-1] < waves["xr0c0.qb"][-1]:
+            raise OffsetError(f"the cell read 0 {drive * 1e3:g} mV below its offset")
+    upper = measure.crossings(waves.time, waves["rst"], 0.9 * vdd, rising=False)
+    lower = measure.crossings(waves.time, waves["rst"], 0.1 * vdd, rising=False)
+    if upper.size != 1 or lower.size != 1:
+        raise OffsetError("RST did not fall once through 90% and 10% of the supply")
+    tau = (times[1] - times[0]) / math.log(DRIVES[0] / DRIVES[1])
+    return times[0], tau, lower[0] - upper[0]
+
+
+def run(folder, header_text, netlist_text):
+    bench = offset_finder.Bench(folder, header_text, netlist_text, single=True)
+    offset = offset_finder.find(bench, span=SPAN, resolution=RESOLUTION)["xr0c0"]
+    resolve, tau, fall = release_figures(bench, offset.value, supply(header_text))
+    return offset, resolve, tau, fall, bench
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"cell offset needs {error.args[0]} from signoff", file=sys.stderr)
+        return 1
+
+    try:
+        with open(header_path) as handle:
+            header_text = handle.read()
+        with open(netlist_path) as handle:
+            netlist_text = handle.read()
+        if "_mismatch" in header_text:
+            raise OffsetError("the header loads mismatch models; this bench measures a cell without mismatch")
+        offset, resolve, tau, fall, bench = run(os.path.join(folder, "finder"), header_text, netlist_text)
+    except (OSError, OffsetError, MeasureError) as error:
+        print(f"cell offset failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"systematic_mv = {offset.value * 1e3:.5f}")
+    print(f"bracket_mv = {(offset.high - offset.low) * 1e3:.5f}")
+    print(f"resolve_ps = {resolve * 1e12:.2f}")
+    print(f"tau_ps = {tau * 1e12:.2f}")
+    print(f"rst_fall_ps = {fall * 1e12:.2f}")
+    print(f"runs = {bench.runs}")
+    print(f"retries = {bench.retries}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

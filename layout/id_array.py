@@ -1,0 +1,469 @@
+"""Layout of id_array, the 8 x 16 ID cells in their ring of dummies, written as GDS."""
+
+import argparse
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+# Device sizes of id_cell, (W, L) in um as in spice/id_cell.spice
+DEVICES = {
+    "pair": (0.15, 0.13),       # XMN1 XMN2
+    "reset_n": (0.30, 1.00),    # XMR1 XMR2
+    "switch_p": (1.00, 0.13),   # XMP1 XMP3
+    "reset_p": (0.50, 1.60),    # XMP2 XMP4
+    "sense": (0.15, 0.13),      # XMS1 XMS2
+    "access": (0.15, 0.13),     # XMA1 XMA2
+}
+
+ROWS, COLUMNS = 8, 16
+
+# GDS layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+METAL2 = (10, 0)
+METAL2_LABEL = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_LABEL = (30, 25)
+NWELL = (31, 0)
+
+# Rules of the kit's deck, in nm
+GRID = 5
+ACT_SPACE = 210
+ACT_EXTENSION = 230      # Act.c, also where a diffusion narrows beside a gate
+POLY_SPACE = 180
+ENDCAP = 180
+POLY_ACT = 70
+CONT_SIZE = 160
+CONT_SPACE = 180
+CONT_ACT = 70
+CONT_POLY = 70
+POLY_CONT_ACT = 140      # Cnt.e
+CONT_GATE = 110          # Cnt.f
+PAD = CONT_SIZE + 2 * CONT_ACT
+M1_SPACE = 180
+M1_END = 50
+M1_AREA = 90000
+VIA = 190
+METAL_VIA = 10
+VIA_APART = 300          # Magic reads vias closer than 0.22 um as one cut, so ours keep this gap
+M2_WIDTH = 200
+M2_SPACE = 210
+M2_AREA = 144000
+NW_ACT = 310             # NW.c and NW.d
+NW_TAP = 240             # NW.e
+PSD_GATE = 300           # pSD.i and pSD.j
+PSD_ACT = 180            # pSD.c
+PSD_TAP = 30             # pSD.c1 and pSD.d1
+
+# Cell frame
+TAP_HALF = 150
+RAIL_HALF = 110
+TAP_PITCH = 500
+HALF = CONT_SIZE // 2
+
+# Array edge, in nm from the outer cells
+BUS_WIDTH = 400
+GROUND_BUS = -1100
+SUPPLY_BUS = -1900
+ROW_PORT = -2600
+RESET_BUS = 1100
+EDGE_BELOW = -1000
+STRAP_ABOVE = 1000
+
+
+def to_nm(value):
+    return int(round(value * 1000))
+
+
+def on_grid(value):
+    return GRID * math.ceil(value / GRID)
+
+
+def gate_gap(width):
+    """Contact to gate. A device narrower than a contact pad keeps the pad's corner off its gate."""
+    return CONT_ACT + POLY_ACT if width < PAD else CONT_GATE
+
+
+def pad_length(length, width, area):
+    return max(length, on_grid(area / width))
+
+
+class CellPlan:
+    """Coordinates of the unit cell in nm.
+
+    u is the distance from the centre line and y the height above the VSS rail. Q is on the left and
+    QB on the right. Every shape of one side has its mirror image on the other, except where the two
+    nodes cross, which is point-symmetric instead.
+    """
+
+    def __init__(self, devices):
+        self.size = {role: (to_nm(w), to_nm(l)) for role, (w, l) in devices.items()}
+        w_pair, l_pair = self.size["pair"]
+        w_reset_n, l_reset_n = self.size["reset_n"]
+        w_switch, l_switch = self.size["switch_p"]
+        w_reset_p, l_reset_p = self.size["reset_p"]
+        w_sense, l_sense = self.size["sense"]
+        w_access, l_access = self.size["access"]
+
+        # cross-coupled lines: one poly column per side gates the sense device, the pair and the switch
+        self.line_in = HALF + max(gate_gap(w_pair), gate_gap(w_sense), gate_gap(w_switch))
+        self.line_lengths = {"sense": l_sense, "pair": l_pair, "switch_p": l_switch}
+        self.line_width = min(self.line_lengths.values())
+
+        # read strip, from the centre out
+        self.access_in = self.line_in + l_sense + POLY_SPACE
+        self.access_out = self.access_in + l_access
+        self.bit_u = self.access_out + gate_gap(w_access) + HALF
+        read_out = self.bit_u + HALF + CONT_ACT
+
+        # latch strip
+        self.node_u = self.line_in + l_pair + gate_gap(w_pair) + HALF
+        self.reset_n_in = max(self.node_u + HALF + gate_gap(w_reset_n), self.access_out + POLY_SPACE)
+        self.reset_n_out = self.reset_n_in + l_reset_n
+        self.ground_u = self.reset_n_out + gate_gap(w_reset_n) + HALF
+        self.latch_out = self.ground_u + HALF + CONT_ACT
+
+        # pMOS strip; where the two widths differ, the diffusion narrows between the gates
+        self.switch_out = self.line_in + l_switch
+        self.reset_p_in = self.switch_out + (POLY_SPACE if w_switch == w_reset_p else ACT_EXTENSION + POLY_ACT)
+        self.reset_p_out = self.reset_p_in + l_reset_p
+        self.drain_u = self.reset_p_out + gate_gap(w_reset_p) + HALF
+        self.p_out = self.drain_u + HALF + CONT_ACT
+
+        # A VDDI shield on the cell edge keeps the pMOS drains of neighbouring cells apart. Without it
+        # an edge cell's node coupled to the dummy beside it, which held that cell 3 mV off balance.
+        self.half_width = on_grid(max(read_out, self.latch_out, self.p_out + ACT_SPACE / 2,
+                                      self.drain_u + HALF + M1_SPACE + HALF))
+
+        # the crossing contacts sit toward the centre so that the far node's leg clears each run
+        self.cross_u = self.node_u - HALF - M1_SPACE - HALF - M1_END
+
+        # row line bar and its contacts above the tap
+        self.row_contact = TAP_HALF + POLY_CONT_ACT + HALF
+        bar_low = self.row_contact - HALF - CONT_POLY
+        self.row_bar = (bar_low, bar_low + l_access)
+        self.row_pad_top = self.row_contact + HALF + CONT_POLY
+        self.row_track = max(self.row_contact, M2_WIDTH + M2_SPACE)
+        self.row_contact_u = self.bit_u
+
+        # read strip height
+        self.line_bottom = self.row_bar[1] + POLY_SPACE
+        read_channel = max(self.line_bottom + ENDCAP, self.row_pad_top + POLY_ACT + (PAD - w_sense) // 2)
+        self.read_y = read_channel + max(w_sense, w_access) // 2
+        self.read_half = max(w_sense, w_access, PAD) // 2
+        self.read_out = read_out
+
+        # bit line stack above the row line pad
+        self.row_pad = (self.row_contact - HALF, self.row_track + VIA // 2 + METAL_VIA)
+        self.bit_via = max(self.row_track + M2_WIDTH + M2_SPACE, self.row_track + VIA + VIA_APART, self.read_y)
+        self.bit_pad = (min(self.read_y - HALF, self.bit_via - VIA // 2 - METAL_VIA),
+                        self.bit_via + VIA // 2 + METAL_VIA)
+        if self.bit_pad[0] < self.row_pad[1] + M1_SPACE:
+            raise ValueError("the row line pad and the bit line pad collide")
+
+        # latch strip height
+        read_top = self.read_y + self.read_half
+        access_top = self.read_y + w_access // 2 + ENDCAP
+        self.latch_half = max(w_reset_n, PAD) // 2
+        latch_bottom = max(read_top + ACT_SPACE, access_top + POLY_ACT,
+                           read_top + POLY_ACT + ENDCAP + self.latch_half - w_reset_n // 2)
+        self.latch_y = latch_bottom + self.latch_half
+        self.latch_top = self.latch_y + self.latch_half
+
+        # Q crosses to the far line below QB. From the VSS bar on the latch contacts up to the VDDI bar
+        # on the lowest pMOS contact, the wiring is point-symmetric about its centre, so that both runs
+        # see the same surroundings.
+        self.ground_bar = self.latch_y
+        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.ground_bar + CONT_SIZE + M1_SPACE)
+        pad_gap = 2 * (self.cross_u - PAD // 2)
+        rise = math.ceil(math.sqrt(max(POLY_SPACE ** 2 - pad_gap ** 2, 0)))
+        self.run_qb = self.run_q + max(PAD + rise, CONT_SIZE + M1_SPACE)
+        self.supply_bar = self.run_qb + self.run_q - self.ground_bar
+
+        # pMOS strip height
+        self.p_bottom = max(self.run_qb + HALF + POLY_CONT_ACT, self.run_qb + PAD // 2 + POLY_ACT,
+                            self.latch_top + 2 * NW_ACT, self.latch_top + 2 * PSD_GATE)
+        if self.supply_bar - HALF - CONT_ACT < self.p_bottom:
+            raise ValueError("the VDDI bar of the crossing falls below the pMOS diffusion")
+        self.switch_span = (self.p_bottom, self.p_bottom + w_switch)
+        self.reset_p_span = (self.p_bottom, self.p_bottom + w_reset_p)
+        self.drain_y = self.p_bottom + max(w_reset_p, PAD) // 2
+        p_top = self.p_bottom + max(w_switch, w_reset_p)
+        self.nwell_bottom = self.p_bottom - NW_ACT
+        self.psd_span = (self.p_bottom - max(PSD_GATE, PSD_ACT), p_top + PSD_GATE)
+
+        # reset contact above the reset pMOS, below the n-tap
+        self.reset_contact_u = (self.reset_p_in + self.reset_p_out) // 2
+        self.reset_contact = self.reset_p_span[1] + POLY_CONT_ACT + HALF
+        top = max(self.psd_span[1] + PSD_TAP, self.reset_contact + HALF + POLY_CONT_ACT)
+        self.height = on_grid(top + TAP_HALF)
+
+
+class Shapes:
+    """One cell's shapes. both() takes the left half in u and draws it on both sides of the centre line."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def both(self, layer, u1, y1, u2, y2):
+        self.box(layer, -u1, y1, -u2, y2)
+        self.box(layer, u1, y1, u2, y2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, x, y))
+
+    def contact(self, x, y):
+        self.box(CONT, x - HALF, y - HALF, x + HALF, y + HALF)
+
+    def via(self, layer, x, y):
+        self.box(layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+
+def draw_cell(layout, plan):
+    cell = Shapes(layout, "id_cell")
+    half_width, height = plan.half_width, plan.height
+    w_pair, _ = plan.size["pair"]
+    w_reset_n, _ = plan.size["reset_n"]
+    w_switch, _ = plan.size["switch_p"]
+    w_reset_p, _ = plan.size["reset_p"]
+    w_sense, _ = plan.size["sense"]
+    w_access, _ = plan.size["access"]
+
+    # wells, implant, taps and rails
+    cell.box(NWELL, -half_width, plan.nwell_bottom, half_width, height)
+    cell.box(PSD, -half_width, plan.psd_span[0], half_width, plan.psd_span[1])
+    cell.box(PSD, -half_width, -TAP_HALF - PSD_TAP, half_width, TAP_HALF + PSD_TAP)
+    for y in (0, height):
+        cell.box(ACTIV, -half_width, y - TAP_HALF, half_width, y + TAP_HALF)
+        cell.box(METAL1, -half_width, y - RAIL_HALF, half_width, y + RAIL_HALF)
+        for step in range(0, half_width - HALF - CONT_SPACE // 2 + 1, TAP_PITCH):
+            for x in {step, -step}:
+                cell.contact(x, y)
+    cell.both(METAL1, half_width - HALF, plan.nwell_bottom, half_width + HALF, height)
+
+    # read strip
+    y = plan.read_y
+    middle = (plan.line_in + plan.line_lengths["sense"] + plan.access_in) // 2
+    cell.box(ACTIV, -PAD // 2, y - plan.read_half, PAD // 2, y + plan.read_half)
+    cell.both(ACTIV, 0, y - w_sense // 2, middle, y + w_sense // 2)
+    cell.both(ACTIV, middle, y - w_access // 2, plan.bit_u, y + w_access // 2)
+    cell.both(ACTIV, plan.bit_u - PAD // 2, y - plan.read_half, plan.read_out, y + plan.read_half)
+    cell.contact(0, y)
+    for sign in (-1, 1):
+        cell.contact(sign * plan.bit_u, y)
+
+    # row line
+    bar_low, bar_high = plan.row_bar
+    pad_out = plan.row_contact_u + PAD // 2
+    cell.box(GATPOLY, -pad_out, bar_low, pad_out, bar_high)
+    cell.both(GATPOLY, plan.access_in, bar_low, pad_out, plan.row_pad_top)
+    cell.both(GATPOLY, plan.access_in, bar_low, plan.access_out, y + w_access // 2 + ENDCAP)
+    for sign in (-1, 1):
+        cell.contact(sign * plan.row_contact_u, plan.row_contact)
+    length = pad_length(CONT_SIZE + 2 * M1_END, plan.row_pad[1] - plan.row_pad[0], M1_AREA)
+    cell.both(METAL1, plan.row_contact_u - length // 2, plan.row_pad[0], plan.row_contact_u + length // 2,
+              plan.row_pad[1])
+
+    # bit line contacts, stacked up to the bit lines
+    length = pad_length(VIA + 2 * M1_END, plan.bit_pad[1] - plan.bit_pad[0], M1_AREA)
+    cell.both(METAL1, plan.bit_u - length // 2, plan.bit_pad[0], plan.bit_u + length // 2, plan.bit_pad[1])
+    length = pad_length(VIA + 2 * M1_END, M2_WIDTH, M2_AREA)
+    cell.both(METAL2, plan.bit_u - length // 2, plan.bit_via - M2_WIDTH // 2, plan.bit_u + length // 2,
+              plan.bit_via + M2_WIDTH // 2)
+    for sign in (-1, 1):
+        cell.via(VIA1, sign * plan.bit_u, plan.bit_via)
+        cell.via(VIA2, sign * plan.bit_u, plan.bit_via)
+    cell.both(METAL3, plan.bit_u - M2_WIDTH // 2, 0, plan.bit_u + M2_WIDTH // 2, height)
+
+    # latch strip
+    y = plan.latch_y
+    cell.box(ACTIV, -PAD // 2, y - plan.latch_half, PAD // 2, y + plan.latch_half)
+    cell.both(ACTIV, 0, y - w_pair // 2, plan.node_u, y + w_pair // 2)
+    cell.both(ACTIV, plan.node_u - PAD // 2, y - plan.latch_half, plan.node_u + PAD // 2, y + plan.latch_half)
+    cell.both(ACTIV, plan.node_u, y - w_reset_n // 2, plan.latch_out, y + w_reset_n // 2)
+    cell.both(ACTIV, plan.ground_u - PAD // 2, y - plan.latch_half, plan.latch_out, y + plan.latch_half)
+    cell.contact(0, y)
+    for u in (plan.node_u, plan.ground_u):
+        for sign in (-1, 1):
+            cell.contact(sign * u, y)
+
+    # ground columns; the centre one ends in the VSS bar of the crossing
+    bar = plan.cross_u + HALF + M1_END
+    cell.box(METAL1, -HALF, 0, HALF, y + HALF)
+    cell.box(METAL1, -bar, plan.ground_bar - HALF, bar, plan.ground_bar + HALF)
+    cell.both(METAL1, plan.ground_u - HALF, 0, plan.ground_u + HALF, y + HALF)
+    cell.both(METAL1, plan.ground_u - HALF - M1_END, y - HALF, plan.ground_u + HALF + M1_END, y + HALF)
+
+    # pMOS strip
+    switch_low, switch_high = plan.switch_span
+    reset_low, reset_high = plan.reset_p_span
+    narrows_at = plan.switch_out + ACT_EXTENSION if w_reset_p < w_switch else plan.reset_p_in
+    widens_at = plan.reset_p_in - ACT_EXTENSION if w_reset_p > w_switch else plan.switch_out
+    cell.both(ACTIV, 0, switch_low, narrows_at, switch_high)
+    cell.both(ACTIV, widens_at, reset_low, plan.p_out, reset_high)
+    cell.both(ACTIV, plan.drain_u - PAD // 2, reset_low, plan.p_out, reset_low + max(w_reset_p, PAD))
+    for sign in (-1, 1):
+        cell.contact(sign * plan.drain_u, plan.drain_y)
+    pitch = CONT_SIZE + CONT_SPACE
+    for i in range((switch_high - CONT_ACT - HALF - plan.supply_bar) // pitch + 1):
+        cell.contact(0, plan.supply_bar + i * pitch)
+    cell.box(METAL1, -bar, plan.supply_bar - HALF, bar, plan.supply_bar + HALF)
+    cell.box(METAL1, -HALF, plan.supply_bar, HALF, height)
+
+    # cross-coupled lines
+    cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width, switch_high + ENDCAP)
+    for role, low, high in (("sense", plan.read_y - w_sense // 2, plan.read_y + w_sense // 2),
+                            ("pair", plan.latch_y - w_pair // 2, plan.latch_y + w_pair // 2),
+                            ("switch_p", switch_low, switch_high)):
+        cell.both(GATPOLY, plan.line_in, low - ENDCAP, plan.line_in + plan.line_lengths[role], high + ENDCAP)
+
+    # reset gates, the nMOS below and the pMOS above in one shape
+    cell.both(GATPOLY, plan.reset_n_in, plan.latch_y - w_reset_n // 2 - ENDCAP, plan.reset_n_out,
+              plan.latch_top + POLY_ACT)
+    cell.both(GATPOLY, min(plan.reset_n_in, plan.reset_p_in), plan.latch_top + POLY_ACT,
+              max(plan.reset_n_out, plan.reset_p_out), reset_high + ENDCAP)
+    u = plan.reset_contact_u
+    cell.both(GATPOLY, u - PAD // 2, reset_high, u + PAD // 2, plan.reset_contact + HALF + CONT_POLY)
+    for sign in (-1, 1):
+        cell.contact(sign * u, plan.reset_contact)
+    low, high = plan.reset_contact - VIA // 2 - METAL_VIA, plan.reset_contact + VIA // 2 + METAL_VIA
+    length = pad_length(VIA + 2 * M1_END, high - low, M1_AREA)
+    cell.both(METAL1, u - length // 2, low, u + length // 2, high)
+
+    # Q and QB, each from its latch contact up to the pMOS drain row and across to the far line
+    for sign, node, run in ((-1, "Q", plan.run_q), (1, "QB", plan.run_qb)):
+        far = -sign * plan.cross_u
+        cell.box(GATPOLY, far - PAD // 2, run - PAD // 2, far + PAD // 2, run + PAD // 2)
+        cell.box(GATPOLY, far, run - PAD // 2, -sign * (plan.line_in + plan.line_width), run + PAD // 2)
+        cell.contact(far, run)
+        cell.box(METAL1, sign * (plan.node_u + HALF), run - HALF, far - sign * (HALF + M1_END), run + HALF)
+        cell.box(METAL1, sign * (plan.node_u - HALF), y - HALF - M1_END, sign * (plan.node_u + HALF),
+                 plan.drain_y + HALF)
+        cell.box(METAL1, sign * (plan.node_u - HALF), plan.drain_y - HALF, sign * (plan.drain_u + HALF),
+                 plan.drain_y + HALF)
+        cell.box(METAL1, sign * (plan.drain_u - HALF), plan.drain_y - HALF - M1_END, sign * (plan.drain_u + HALF),
+                 plan.drain_y + HALF + M1_END)
+        cell.label(METAL1_LABEL, node, sign * plan.node_u, y)
+
+    # row and reset tracks
+    for track in (plan.row_track, plan.reset_contact):
+        cell.box(METAL2, -half_width, track - M2_WIDTH // 2, half_width, track + M2_WIDTH // 2)
+    return cell.cell
+
+
+def draw_ties(layout, plan):
+    """Core cells reach the row and reset tracks through vias. Dummies tie their gates to the rails instead."""
+    core = Shapes(layout, "id_cell_tracks")
+    for sign in (-1, 1):
+        core.via(VIA1, sign * plan.row_contact_u, plan.row_track)
+        core.via(VIA1, sign * plan.reset_contact_u, plan.reset_contact)
+
+    held = Shapes(layout, "id_cell_held")
+    held.both(METAL1, plan.row_contact_u - HALF, 0, plan.row_contact_u + HALF, plan.row_contact)
+    held.both(METAL1, plan.reset_contact_u - HALF, plan.reset_contact, plan.reset_contact_u + HALF, plan.height)
+    return core.cell, held.cell
+
+
+def draw_array(layout, plan):
+    top = Shapes(layout, "id_array")
+    unit = draw_cell(layout, plan)
+    tracks, held = draw_ties(layout, plan)
+    width, height = 2 * plan.half_width, plan.height
+    grid_rows, grid_columns = ROWS + 2, COLUMNS + 2
+    right, above = grid_columns * width, grid_rows * height
+
+    # cells, odd rows flipped to share rails and odd columns mirrored
+    for row in range(grid_rows):
+        for column in range(grid_columns):
+            flipped, mirrored = row % 2 == 1, column % 2 == 1
+            trans = db.Trans(2 if mirrored else 0, flipped != mirrored, column * width + plan.half_width,
+                             (row + flipped) * height)
+            tie = held if column in (0, grid_columns - 1) else tracks
+            for child in (unit, tie):
+                top.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+    # wells and implant past the outer columns
+    well = height - plan.nwell_bottom
+    implant = (height - plan.psd_span[1], height - plan.psd_span[0])
+    for edge, outward in ((0, -1), (right, 1)):
+        for boundary in range(1, grid_rows, 2):
+            y = boundary * height
+            top.box(NWELL, edge, y - well, edge + outward * (NW_ACT + NW_TAP), y + well)
+            for side in (-1, 1):
+                top.box(PSD, edge, y + side * implant[0], edge + outward * PSD_ACT, y + side * implant[1])
+        for boundary in range(0, grid_rows + 1, 2):
+            y = boundary * height
+            top.box(PSD, edge, y - TAP_HALF - PSD_TAP, edge + outward * 2 * PSD_TAP, y + TAP_HALF + PSD_TAP)
+
+    # supply buses, each rail reaching its bus through a stack of vias
+    bottom, bus_top = EDGE_BELOW, above + STRAP_ABOVE + BUS_WIDTH // 4
+    stub = pad_length(VIA + 2 * M1_END, M2_WIDTH, M2_AREA)
+    for name, x in (("VSS", GROUND_BUS), ("VDDI", SUPPLY_BUS)):
+        top.box(METAL3, x - BUS_WIDTH // 2, bottom, x + BUS_WIDTH // 2, bus_top)
+        top.label(METAL3_LABEL, name, x, bottom + 100)
+    for boundary in range(grid_rows + 1):
+        x, y = (GROUND_BUS if boundary % 2 == 0 else SUPPLY_BUS), boundary * height
+        top.box(METAL1, x - BUS_WIDTH // 2, y - RAIL_HALF, 0, y + RAIL_HALF)
+        top.via(VIA1, x, y)
+        top.box(METAL2, x - stub // 2, y - M2_WIDTH // 2, x + stub // 2, y + M2_WIDTH // 2)
+        top.via(VIA2, x, y)
+
+    # row and reset tracks; the dummy rows hold theirs at VSS and VDDI
+    reset_x = right + RESET_BUS
+    top.box(METAL3, reset_x - BUS_WIDTH // 2, bottom, reset_x + BUS_WIDTH // 2, bus_top)
+    top.label(METAL3_LABEL, "RST", reset_x, bottom + 100)
+    for row in range(grid_rows):
+        base, sign = ((row + 1) * height, -1) if row % 2 else (row * height, 1)
+        row_y, reset_y = base + sign * plan.row_track, base + sign * plan.reset_contact
+        if 1 <= row <= ROWS:
+            top.box(METAL2, ROW_PORT, row_y - M2_WIDTH // 2, 0, row_y + M2_WIDTH // 2)
+            top.label(METAL2_LABEL, f"RWL{row - 1}", ROW_PORT + 100, row_y)
+            top.box(METAL2, right, reset_y - M2_WIDTH // 2, reset_x + BUS_WIDTH // 2, reset_y + M2_WIDTH // 2)
+            top.via(VIA2, reset_x, reset_y)
+        else:
+            for x, y in ((GROUND_BUS, row_y), (SUPPLY_BUS, reset_y)):
+                top.box(METAL2, x - BUS_WIDTH // 2, y - M2_WIDTH // 2, 0, y + M2_WIDTH // 2)
+                top.via(VIA2, x, y)
+
+    # bit lines: the core columns leave at the bottom, the dummy columns tie to VDDI at the top
+    strap_y = above + STRAP_ABOVE
+    top.box(METAL2, SUPPLY_BUS - BUS_WIDTH // 2, strap_y - M2_WIDTH // 2, right, strap_y + M2_WIDTH // 2)
+    top.via(VIA2, SUPPLY_BUS, strap_y)
+    for column in range(grid_columns):
+        centre = column * width + plan.half_width
+        for name, side in (("BL", 1), ("BLB", -1)):
+            x = centre + (-side if column % 2 else side) * plan.bit_u
+            if column in (0, grid_columns - 1):
+                top.box(METAL3, x - M2_WIDTH // 2, above, x + M2_WIDTH // 2, strap_y + VIA // 2 + M1_END)
+                top.via(VIA2, x, strap_y)
+            else:
+                top.box(METAL3, x - M2_WIDTH // 2, bottom, x + M2_WIDTH // 2, 0)
+                top.label(METAL3_LABEL, f"{name}{column - 1}", x, bottom + 100)
+    return top.cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the GDS of id_array.")
+    parser.add_argument("output", nargs="?", default="build/gds/id_array.gds")
+    args = parser.parse_args(argv)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_array(layout, CellPlan(DEVICES))
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.output)
+
+
+if __name__ == "__main__":
+    main()

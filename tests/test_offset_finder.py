@@ -1,0 +1,297 @@
+import math
+import os
+import re
+
+import numpy as np
+import pytest
+
+from etaprint import memory_run, offset_finder
+from etaprint.offset_finder import OffsetError
+from etaprint.waveforms import Waveforms
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIPHERY = offset_finder.CELL_FILES[1:]
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def cell_subcircuit(text):
+    return offset_finder.Netlist(text).subcircuits["id_cell"]
+
+
+def with_inserted_source(volts):
+    """The schematic with a known series offset at the gates of the NOR gate that drives QB.
+
+    Positive volts push QB down, so the cell leans to 1 and its offset rises by volts.
+    """
+    cell = offset_finder.with_series_source(offset_finder.schematic(["spice/id_cell.spice"]), "id_cell", "qb", "q", volts)
+    return cell + offset_finder.schematic(PERIPHERY)
+
+
+def known_offsets(offsets):
+    calls = []
+
+    def decide(values):
+        calls.append(dict(values))
+        return {key: values[key] < offsets[key] for key in values}
+
+    return decide, calls
+
+
+# connectivity
+
+def test_schematic_cell_gives_the_pair_and_switch_on_the_q_side():
+    cell = cell_subcircuit(offset_finder.schematic(["spice/id_cell.spice"]))
+    [(prefix, nmos, pmos, groups)] = offset_finder.cells_in(cell)
+    assert prefix == ""
+    assert (nmos.name, pmos.name) == ("xmn1", "xmp1")
+    assert groups["xmn1"] == groups["xmn2"] == "pair"
+    assert groups["xmr1"] == groups["xmr2"] == "reset_nmos"
+    assert groups["xmp1"] == groups["xmp3"] == "cross_pmos"
+    assert groups["xmp2"] == groups["xmp4"] == "reset_pmos"
+    assert {groups[name] for name in ("xma1", "xms1", "xma2", "xms2")} == {"read"}
+
+
+def test_flat_netlist_with_unordered_diffusions_gives_every_cell():
+    netlist = offset_finder.Netlist(case("offset_flat_array.spice"))
+    found = {prefix: (nmos.name, pmos.name) for prefix, nmos, pmos, _ in
+             offset_finder.cells_in(netlist.subcircuits["id_array"])}
+    assert found == {"xr0c0_": ("x0", "x4"), "xr0c1_": ("x12", "x16"), "xdt0_": ("x24", "x28")}
+
+
+def test_flat_copy_gets_a_source_per_cell_and_a_parameter_per_core_cell():
+    top = "XARRAY rst rwl0 bl0 bl1 blb0 blb1 vddi 0 id_array\n"
+    copy = offset_finder.BenchCopy(case("offset_flat_array.spice"), top)
+    text = copy.text().lower()
+    assert [cell.key for cell in copy.selected] == ["xr0c0", "xr0c1"]
+    assert "vtest_xr0c0 xr0c0_qb_test xr0c0_qb dc {offset_xr0c0}" in text
+    assert "vtest_xdt0 xdt0_qb_test xdt0_qb dc {0}" in text
+    assert "x0 vss xr0c0_qb_test xr0c0_q vss" in text
+    assert "x4 vddi xr0c0_qb_test xr0c0_pq vddi" in text
+    assert "x1 xr0c0_qb xr0c0_q vss vss" in text
+    assert copy.selected[0].probe("q") == "xarray.xr0c0_q"
+
+
+def test_hierarchical_copy_passes_each_core_cell_its_own_value():
+    netlist = offset_finder.schematic(offset_finder.CELL_FILES + [offset_finder.ARRAY_LEVEL])
+    copy = offset_finder.BenchCopy(netlist, offset_finder.array_top())
+    text = copy.text().lower()
+    assert len(copy.selected) == 128 and len(copy.cells) == 180
+    assert ".subckt id_cell rst rwl bl blb vddi vss offset_test=0" in text
+    assert "vtest qb_test qb dc {offset_test}" in text
+    assert "xr7c15 rst rwl7 bl15 blb15 vddi vss id_cell offset_test={offset_xr7c15}" in text
+    assert "xdt0 vddi vss bl0 blb0 vddi vss id_cell\n" in text
+    assert copy.selected[0].probe("qb") == "xarray.xr0c0.qb"
+
+
+def test_missing_nmos_fails_clearly():
+    with pytest.raises(OffsetError, match=r"found 0 QB-gated nMOS with a diffusion on Q \(none\)"):
+        offset_finder.cells_in(cell_subcircuit(case("offset_cell_missing_nmos.spice")))
+
+
+def test_doubled_pmos_fails_clearly():
+    with pytest.raises(OffsetError, match=r"2 QB-gated pMOS in the pull-up of Q \(xmp1, xmp1b\)"):
+        offset_finder.cells_in(cell_subcircuit(case("offset_cell_doubled_pmos.spice")))
+
+
+def test_netlist_without_cells_fails():
+    with pytest.raises(OffsetError, match="no subcircuit holds nodes Q and QB"):
+        offset_finder.BenchCopy(offset_finder.schematic(PERIPHERY), "XRESET a b c d reset_driver\n")
+
+
+def test_series_source_goes_on_the_other_gate():
+    text = with_inserted_source(0.005).lower()
+    assert "xmn2 qb q_series vss vss" in text and "xmp3 pqb q_series vddi vddi" in text
+    assert "xmn1 q qb vss vss" in text and "xms1 rq q vss vss" in text
+    assert "vseries q_series q dc 0.005" in text
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(OffsetError, match="has no .ends"):
+        offset_finder.Netlist(".subckt id_cell a b\nXMN1 a b 0 0 sg13_lv_nmos w=1u l=1u\n")
+
+
+# bisection
+
+@pytest.mark.parametrize("truth", [{"a": 0.0123, "b": -0.0456}, {"a": -0.0456, "b": 0.0123}])
+def test_bisection_finds_known_offsets_with_their_signs(truth):
+    decide, calls = known_offsets(truth)
+    found = offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
+    for key, volts in truth.items():
+        assert found[key].value == pytest.approx(volts, abs=5e-5)
+        assert found[key].high - found[key].low <= 1e-4
+    assert len(calls) == 1 + math.ceil(math.log2(0.128 / 1e-4))
+
+
+def test_bisection_around_a_centre():
+    decide, _ = known_offsets({"a": 0.0211})
+    found = offset_finder.bisect(decide, ["a"], centre={"a": 0.02}, span=0.004, resolution=1e-6)
+    assert found["a"].value == pytest.approx(0.0211, abs=1e-6)
+
+
+def test_offset_at_the_edge_of_the_span_is_confirmed_once():
+    decide, calls = known_offsets({"a": 0.1279999, "b": 0.001})
+    found = offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
+    assert found["a"].value == pytest.approx(0.128, abs=1e-4)
+    assert len(calls) == 2 + math.ceil(math.log2(0.128 / 1e-4))
+
+
+@pytest.mark.parametrize("outside", [0.2, -0.2])
+def test_bisection_that_never_brackets_fails(outside):
+    decide, _ = known_offsets({"a": 0.01, "b": outside})
+    with pytest.raises(OffsetError, match="never brackets b"):
+        offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
+
+
+def test_garbled_offset_table_fails():
+    with pytest.raises(OffsetError, match="line 3 is not a cell"):
+        offset_finder.read_offsets(os.path.join(CASES, "offset_table_garbled.txt"))
+
+
+def test_missing_offset_table_fails(tmp_path):
+    with pytest.raises(OffsetError, match="cannot read"):
+        offset_finder.read_offsets(str(tmp_path / "absent.txt"))
+
+
+# one cell in simulation, without mismatch
+
+@pytest.fixture(scope="module")
+def systematic(tmp_path_factory):
+    bench = offset_finder.Bench(str(tmp_path_factory.mktemp("systematic")), offset_finder.header("tt"),
+                                offset_finder.schematic(), single=True)
+    return offset_finder.find(bench, span=0.005, resolution=1e-5)["xr0c0"].value
+
+
+@pytest.mark.parametrize("inserted_mv", [5, -5, 20, -20])
+def test_inserted_offset_comes_back_within_ten_percent(inserted_mv, systematic, tmp_path):
+    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), with_inserted_source(inserted_mv * 1e-3),
+                                single=True)
+    found = offset_finder.find(bench, span=0.032, resolution=5e-5)["xr0c0"].value
+    assert (found - systematic) * 1e3 == pytest.approx(inserted_mv, rel=0.1)
+
+
+def test_cell_that_never_flips_inside_the_span_fails(tmp_path):
+    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), with_inserted_source(0.02), single=True)
+    with pytest.raises(OffsetError, match="never brackets xr0c0"):
+        offset_finder.find(bench, span=0.008, resolution=0.004)
+
+
+def test_pair_alone_keeps_the_pair_draw(tmp_path):
+    draws = {}
+    for keep in (offset_finder.GROUPS, ("pair",)):
+        bench = offset_finder.Bench(str(tmp_path / "_".join(keep)), offset_finder.header("tt", seed=3),
+                                    offset_finder.schematic(), single=True, keep=keep)
+        _, draws[len(keep)] = bench.decide({"xr0c0": 0.0}, draws=True)
+    every, pair = draws[len(offset_finder.GROUPS)], draws[1]
+    assert set(every) == set(pair) and len(every) == 12
+    for path, volts in every.items():
+        if ".xmn1." in path or ".xmn2." in path:
+            assert volts != 0 and pair[path] == volts
+        else:
+            assert volts != 0 and pair[path] == 0
+
+
+# shares and the memory run
+
+def test_share_of_a_known_split():
+    pair = {"a": 1.0, "b": -1.0, "c": 1.0, "d": -1.0}
+    every = {"a": 1.5, "b": -0.5, "c": 0.5, "d": -1.5}
+    assert offset_finder.share(every, pair) == pytest.approx(0.2)
+    assert offset_finder.share(pair, every) == pytest.approx(0.25)
+    assert offset_finder.share(pair, pair) == 0
+
+
+def test_share_of_different_cells_fails():
+    with pytest.raises(OffsetError, match="different cells"):
+        offset_finder.share({"a": 1.0, "b": 2.0, "c": 3.0}, {"a": 1.0, "b": 2.0, "x": 3.0})
+
+
+def test_controller_waves_follow_the_sequence():
+    waves = memory_run.controller_waves()
+    assert waves["cell_rst"] == [(50e-9, 0), (500e-9, "{vdd}"), (550e-9, 0)]
+    assert waves["rows"][3] == [(25e-9, 0), (250e-9, "{vdd}"), (275e-9, 0), (500e-9, "{vdd}"), (525e-9, 0)]
+    assert waves["pre_n"][:3] == [(50e-9, 0), (100e-9, "{vdd}"), (125e-9, 0)]
+    assert waves["pre_n"][-2:] == [(500e-9, "{vdd}"), (550e-9, 0)]
+
+
+def test_forced_source_switches_while_the_cell_is_in_reset():
+    text = memory_run.forced_source("offset_test")
+    assert text == "pwl(0 {force} 5.05e-07 {force} 5.052e-07 {offset_test})"
+    assert memory_run.RESET < memory_run.SWITCH < memory_run.RELEASE - 20e-9
+
+
+@pytest.mark.parametrize("force, first_q", [(-0.1, 0.0), (0.1, 1.2)])
+def test_memory_run_refuses_an_evaluation_that_was_not_forced(force, first_q, tmp_path, monkeypatch):
+    bench = memory_run.ForcedBench(str(tmp_path), offset_finder.header("tt"), offset_finder.schematic(), force)
+    time = np.array([0.0, 1e-9])
+    waves = Waveforms(["time", "xr0c0.q", "xr0c0.qb"],
+                      np.column_stack([time, [first_q, 1.2], [1.2 - first_q, 0.0]]))
+    monkeypatch.setattr(bench, "table", lambda values, start: (waves, ""))
+    with pytest.raises(OffsetError, match="not forced to"):
+        bench.decide({"xr0c0": 0.0})
+
+
+def test_log_with_a_transient_operating_point_fails(tmp_path):
+    deck = "* transient op\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho Transient op started\n.endc\n.end\n"
+    with pytest.raises(OffsetError, match="Transient op"):
+        offset_finder.run_ngspice(str(tmp_path), "op", deck)
+
+
+def test_log_with_an_error_fails(tmp_path):
+    deck = "* unknown model\nV1 a 0 1\nX1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(OffsetError, match="ngspice"):
+        offset_finder.run_ngspice(str(tmp_path), "bad", deck)
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def test_change_from_typical_of_known_tables(capsys):
+    typical, other = os.path.join(CASES, "offset_table_tt.txt"), os.path.join(CASES, "offset_table_corner.txt")
+    assert offset_finder.main(["change", typical, other]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["mean_change_mv"] == pytest.approx(0.2)
+    assert found["change_sigma_ratio"] == pytest.approx(0.5, rel=1e-3)
+    assert offset_finder.main(["change", other, typical]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["mean_change_mv"] == pytest.approx(-0.2)
+    assert found["change_sigma_ratio"] == pytest.approx(math.sqrt(0.2), rel=1e-3)
+
+
+def test_share_command_fails_on_a_garbled_table(capsys):
+    assert offset_finder.main(["share", os.path.join(CASES, "offset_table_tt.txt"),
+                               os.path.join(CASES, "offset_table_garbled.txt")]) == 1
+    assert "line 3 is not a cell" in capsys.readouterr().err
+
+
+def stalled_runs(failures, tmp_path, monkeypatch):
+    """A single-cell bench whose first runs stop with timestep too small; returns it and the step limits tried."""
+    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), offset_finder.schematic(), single=True)
+    steps = []
+
+    def run(folder, name, deck):
+        steps.append(float(re.search(r"(?m)^tran \S+ \S+ \S+ (\S+)$", deck)[1]))
+        if len(steps) <= failures:
+            raise offset_finder.TimestepError("ngspice: Timestep too small")
+        (tmp_path / "final.txt").write_text("time v(xr0c0.q) v(xr0c0.qb)\n4.05e-08 1.2 0.0\n4.1e-08 1.2 0.0\n")
+        return ""
+
+    monkeypatch.setattr(offset_finder, "run_ngspice", run)
+    return bench, steps
+
+
+def test_stalled_run_is_repeated_with_half_the_step(tmp_path, monkeypatch):
+    bench, steps = stalled_runs(2, tmp_path, monkeypatch)
+    assert bench.decide({"xr0c0": 0.0}) == {"xr0c0": True}
+    assert steps == [2e-10, 1e-10, 5e-11] and bench.retries == 2
+
+
+def test_run_that_stalls_three_times_fails(tmp_path, monkeypatch):
+    bench, steps = stalled_runs(3, tmp_path, monkeypatch)
+    with pytest.raises(offset_finder.TimestepError, match="Timestep too small"):
+        bench.decide({"xr0c0": 0.0})
+    assert len(steps) == 3

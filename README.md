@@ -92,16 +92,18 @@ clock edge that ends its cycle of id_valid.
 The host raises enable, and power_control latches the rising edge as a start-up request. Its ramp driver pulls
 the header gate down slowly through a Miller capacitor, so VDDI rises in 0.3 to 0.6 us at every corner. A
 ready detector on the header gate raises ready only once the header is fully on, and ready releases the
-controller's reset. The controller holds the domain lit, waits eight cycles and runs seven evaluations of 20
+controller's reset. The controller holds the domain lit, waits eight cycles and runs seven evaluations of 10
 cycles each:
 
-| cycles | cell_rst | row_sel | pre_n | what happens |
+| cycle | cell_rst | row_sel | pre_n | what happens |
 |---|---|---|---|---|
-| 0 | 1 | all rows | 0 | every cell held at Q = QB = 0, both read stacks preset from the precharged bit lines |
-| 1 | 1 | none | 0 | reset |
-| 2 to 3 | 0 | none | 0 | release, every cell resolves to the sign of its own offset |
-| 4, 6, ... 18 | 0 | none | 0 | precharge |
-| 5, 7, ... 19 | 0 | row r | 1 | read of row r, taken at the edge that ends the cycle |
+| 0 | 1 | all rows, first half | 1 | every cell held at Q = QB = 0; the column buffers clear both bit lines, so both read stacks of every cell go to 0 V |
+| 1 | 0 | none | 0 | release, every cell resolves to the sign of its own offset while the bit lines are precharged |
+| 2 to 9 | 0 | row r, first half | 1, then 0 | read of row r: col is taken at the falling edge, where the row line drops and the precharge turns back on |
+
+The falling-edge capture is the controller's one timing exception. The start-up bench measures its setup and
+hold margins from the column inputs at the controller, and the controller's outputs follow each clock edge
+by 200 ps in that bench, about a kit flop's clock-to-output time.
 
 The first evaluation stores a reference word per row and sets every mask bit; each later read clears the mask
 bits where it differs. The controller then streams the eight words, drops hold and raises done. Done clears
@@ -151,9 +153,10 @@ starts all six at once, and each takes 83 to 93 min of CPU. The planted fault ad
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and `etaprint_analog.spice`, which connects them with the kit cells that meet the controller's pins |
+| layout/ | the klayout.db script that draws the array; `make` writes build/gds/id_array.gds |
 | rtl/ | the start-up controller and its d_cosim wrapper |
 | bench/ | the testbenches, plain ngspice decks |
-| etaprint/ | measurements that turn waveforms into figures |
+| etaprint/ | measurements that turn waveforms into figures, and the offset finder |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurements, their input cases and the planted faults |
 | doc/ | the design review and the design notes |

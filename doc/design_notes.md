@@ -116,3 +116,56 @@ In the CI pass on ff05e2a the start-up script refused the runs at slow_cold and 
 clock edges inside the word strobe. The waveforms are written on a 10 ns grid, so the interpolated rise of
 id_valid can land before the clock edge that launched it, and that edge was counted as a capture. The
 window now starts half a period after the strobe rises, and a unit test reads a strobe that crosses early.
+
+## Rows 1 to 7 were never read
+
+The first one-cycle controller made each row pulse from one rising-edge flop for the read and its
+falling-edge copy. In consecutive read cycles both stayed high, so only row 0 was ever raised. An Icarus
+run of the controller alone showed it. Each row now has its own pair of flops, and the output pulse is the
+AND of the rising-edge flop and the inverse of its falling-edge copy. A row is never read in two cycles in
+a row, so only one flop moves at each edge and the outputs cannot glitch.
+
+## The array bench's operating point found the dark domain
+
+The array benches now start from an operating point in the state that the end of a reset leaves. With
+nodesets on the header gate and VDDI, gmin stepping failed and source stepping converged to the dark
+solution of the header loop (VDDI at 0.4 mV, ready low). The header gate and VDDI are now held lit while the
+operating point is solved (.ic without uic), and dynamic gmin stepping then converges in the lit state. The
+post scripts refuse any run whose log shows a transient operating point.
+
+## A 10 ps print step set the array bench's time step
+
+`tran 10p 55n` caps ngspice's internal step at the print step, so one release took 5,500 time points and
+4 min of CPU. With `tran 20p 45n 0 1n` the release of die 1 at tt took 204 accepted points and 23 s, and gave
+the same 128 bits.
+
+## The release kicked Q and QB to -0.63 V at fast_hot
+
+With the reset driver's output pull-down at 96 um, RST fell in under 0.1 ns at fast_hot. The channel charge
+of every reset device went onto Q and QB, which both dropped to -0.63 V, past the turn-on of the drain
+junctions at 125 C, and VDDI drooped by 10%. We cut the pull-down to 24 um. RST now falls in about 0.3 ns at
+fast_hot and 0.42 ns at slow_cold, the kick is -0.31 V at fast_hot and -0.29 V at slow_cold, and the droop
+is under 9%. The slower edge also lowered the corner flips of the two dies (slow_cold 3.9 and 6.3%, fast_hot
+2.3 and 3.9%, against 5.5 and 7.0%, 3.9 and 7.0% before). The plan's 200 ps fall at slow_cold is given up for
+this, and the reset devices' share of the offset is to be measured with the slower edge.
+
+## Time points of the start-up bench
+
+A run to 2.6 us of die 1 at tt, with the one-cycle read, took 882 s of CPU and 10,839 accepted time points
+with ngspice's trtol of 1, which it forces wherever XSPICE devices are present. `set xtrtol=7` gave 538 s and
+5,975 points, and trapezoidal integration with it 444 s and 4,755 points. The clock edges and the bridges'
+ramps are breakpoints, after which ngspice restarts at a tenth of the edge, so an idle cycle still costs
+about 48 points and a read or a reset about 145. A clock squared from a sine by kit inverters, which has no
+breakpoints, stopped with "timestep too small" while VDDI rose, and 200 ps ramps on the output bridge saved
+nothing.
+
+## Timestep too small with the larger truncation tolerance
+
+With gear integration and xtrtol=7, die 2 at tt stopped at 3.0022 us, as the controller raised every row
+line and the cell reset at once. The same run passed that point with 200 ps bridge ramps, without the node
+shunt, or with trapezoidal integration. With trapezoidal integration both dies passed at tt and fast_hot,
+but at slow_cold both stopped at about 0.94 us while VDDI rose through half the supply, with or without the
+shunt and with either integration method. With trtol of 1 they ran through. The cells were then out of
+reset while the domain ramped, so 180 latches resolved at a supply near their threshold. The controller
+now holds cell_rst from its own reset on, and releases the cells only to resolve and be read. The clock to
+the controller is also held low until ready, by a kit AND gate in place of the clock buffer.
