@@ -19,7 +19,7 @@ $(BUILD):
 # one start-up of the whole circuit at typical, first die
 read: all
 	signoff sim signoff/etaprint.toml startup --corner tt > $(BUILD)/read.log 2>&1 || { tail -20 $(BUILD)/read.log; exit 1; }
-	$(PYTHON) -m etaprint.read_words build/signoff/etaprint.sim.startup/spec/startup/tt_sample_1
+	$(PYTHON) -m etaprint.startup build/signoff/etaprint.sim.startup/spec/startup/tt_sample_1
 
 # what CI runs: unit tests, then every configuration's sign-off, then the open items
 test: all

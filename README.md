@@ -32,35 +32,51 @@ no fuses and no trim, and the mask is the only correction.
 
 ## Results
 
-The figures below come from one CI pass, `signoff run signoff/etaprint.toml` on commit ff05e2a, which
-ended SIGNOFF FAIL on the rows id_read and startup_time (see the note under the table). Every block was
-simulated as its schematic (the kit's transistors, estimated wire loads, no layout yet). Die 1 and die 2 are
-the fixed mismatch seeds 1 and 2, and a seed draws the same die at every corner. Corners are tt (1.2 V, 25 C),
+The figures below come from one CI pass on commit 84ac09c (`.ci/run` in a fresh clone), whose
+`signoff run signoff/etaprint.toml` ended SIGNOFF FAIL on one pending row that must be removed (the
+residual-error stretch row, which nothing measures yet, see the note under the table) and otherwise only on
+rows that stand in `signoff/pending`. The array is simulated as its extracted layout (Magic, capacitance
+only), and every other block as its schematic with estimated wire loads. Die 1 and die 2 are the fixed
+mismatch seeds 1 and 2, and a seed draws the same die at every corner. Corners are tt (1.2 V, 25 C),
 slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C).
 
 | row | limit | tt, die 1 / die 2 | slow_cold, die 1 / die 2 | fast_hot, die 1 / die 2 | status |
 |---|---|---|---|---|---|
 | whole ID read at typical (id_read_tt), read errors | 0 | 0 / 0 | | | met |
-| read errors at every corner (id_read) | 0 | 0 / 0 | 0 / 0 (*) | 0 (*) / no figure | open: die 2 at fast_hot stops at 8.5 us |
-| enable to last valid word (startup_time) | 15 us at most | 8.65 / 8.70 us | 9.05 / 9.25 us | 8.35 us / no figure | open: same run |
-| energy per start-up from VDD (startup_energy) | 0.5 nJ at most | 0.219 / 0.219 nJ | | | met |
-| fraction of ones (array_eval) | 0.40 to 0.60 | 0.469 / 0.430 | 0.477 / 0.453 | 0.492 / 0.422 | met on the schematic |
-| bits differing from typical (corner_flips) | 10% at most | reference | 5.5% / 7.0% | 3.9% / 7.0% | met on the schematic; stretch 5% missed |
-| powered-down supply current (standby) | 200 nA at most | | | 28.4 nA | met |
+| read errors at every corner (id_read) | 0 | 0 / 0 | 0 / 0 | 0 / 6 | open: one cell of die 2 near balance, see below |
+| enable to last valid word (startup_time) | 15 us at most | 5.15 / 5.20 us | 5.55 / 5.70 us | 4.85 / 4.85 us | met |
+| energy per start-up from VDD (startup_energy) | 0.5 nJ at most | 0.184 / 0.183 nJ | | | met |
+| fraction of ones, extracted array (ones_fraction) | 0.40 to 0.60 | 0.516 / 0.477 | 0.484 / 0.469 | 0.500 / 0.484 | met |
+| bits differing from typical, extracted array (corner_flips) | 10% at most, stretch 5% | reference | 4.7% / 2.3% | 4.7% / 3.9% | met, stretch met |
+| powered-down supply current (standby_current) | 200 nA at most | | | 28.5 nA | met |
+| offset of a cell without mismatch (project row) | 1 mV at most | -0.002 mV | 0.002 mV | 0.005 mV | met on the schematic cell |
 | masked fraction, model | 15% at most | | | | pending: the model is not built |
 | model flips against the transistors | 3 pp | | | | pending: the model is not built |
 
-(*) In that pass the start-up script miscounted the clock edges inside the word strobe at slow_cold and
-fast_hot and gave no read figure. These read errors were taken from the same pass's waveforms with the
-corrected script of the following commit; the run itself shows them as errors. The energy figure integrates
-the whole VDD current, so it also holds power_control's bias and is an upper bound of the share drawn
-through the header. Every mask bit was set in every start-up that finished, and the words streamed were
-equal to the latch states after each of the seven evaluations. The planted fault (a short reset device in
-the cell) drove the ones fraction to 0 and was caught.
+In the start-up of die 2 at fast_hot, cell r4c0 read 1 in evaluations 1 and 4 and 0 in the other five. It
+is that die's slowest cell to resolve (1.41 ns against a median of 0.84 ns), so within about 0.1 mV of
+balance, and the controller cleared its mask bit. Every other run streamed words equal to the latch states
+of all seven evaluations with every mask bit set. The energy figure integrates the whole VDD current, so it
+also holds power_control's bias and is an upper bound of the share drawn through the header. The
+residual-error stretch row stood in `signoff/pending` although nothing measures it yet, which signoff
+refuses, and that row was removed in the following commit. The planted circuit fault (a short reset device
+in the cell) moved the cell's offset to about -68 mV and was caught.
 
-The specification holds the ones fraction and the corner flips on the extracted array, so both stay open
-until the drawn array's own configuration runs them. The project's own rows on the power control, from the
-same pass, with a 1 us enable pulse and with enable left high (both gave the same figures):
+The drawn array has its own configuration, `signoff/id_array.toml`, which ended SIGNOFF PASS in the same
+pass: no DRC error, an LVS match, the layout fault caught, and a fraction of ones of 0.547 / 0.570 at tt,
+0.539 / 0.547 at slow_cold and 0.555 / 0.563 at fast_hot in its own bench, which drives the array alone from
+bench sources. The array takes 4252 um2 (id_array.area_um2), 33.2 um2 a bit with its share of the dummies
+and the edge wiring. The unit cell is 5.56 x 3.875 um.
+
+The start-up bench also measures the falling-edge capture of col at the controller:
+
+| margin | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| setup, col settled before the capture edge | 23.9 ns | 23.2 ns | 24.1 ns |
+| hold, col unchanged after the capture edge | 0.73 ns | 1.04 ns | 0.61 ns |
+
+The project's own rows on the power control, from the same pass, with a 1 us enable pulse and with enable
+left high (both gave the same figures):
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -117,11 +133,13 @@ it is gate-only a read never disturbs the latch.
 
 ## Set-up and use
 
-The tools come with the machine image: ngspice 45 with its Icarus bridge, Icarus Verilog, the IHP SG13G2 kit in
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. The Python measurements need numpy and scipy,
-and the tests need pytest; `.ci/run` installs them from PyPI.
+The tools come with the machine image: ngspice 45 with its Icarus bridge, Icarus Verilog, Magic, Netgen and
+KLayout, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. The Python
+measurements need numpy and scipy, the layout script the klayout module, and the tests pytest; `.ci/run`
+installs them from PyPI.
 
     make read     # one start-up of the whole circuit at typical, then the eight words and masks of die 1
+    make          # the controller for d_cosim and the array's GDS (build/gds/id_array.gds)
     make test     # what CI runs: unit tests, then `signoff run` on every configuration in signoff/
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only
@@ -131,22 +149,26 @@ CI prints after each run.
 ## Testbenches
 
 Each testbench is a plain ngspice deck in bench/, or a command that writes its own decks, and prints its
-figures as `name = number`. The CPU times below are per run, one ngspice thread each, on this machine. The
-start-up times come from the CI pass on ff05e2a. The others come from `signoff sim signoff/etaprint.toml BENCH
---corner CORNER` runs made while the design was built, at the corner named in the table, and the block benches'
-times from their stand-alone runs.
+figures as `name = number`. The solver settings (trapezoidal integration, reltol of 1e-4, a 1 TOhm node
+shunt and `set xtrtol=7`) are kept in the configuration alone. The start-up times below are the transient's
+CPU time that the bench prints itself in the CI pass on 84ac09c. The others come from `signoff sim` runs
+made while the design was built, at the corners named.
 
 | testbench | what it runs | prints | CPU per run |
 |---|---|---|---|
-| startup | the whole circuit with the controller in d_cosim, 20 MHz clock, from power-up with rst_n asserted | read_errors, enable_to_valid_us, energy_nj, vddi_at_release_v, header_gate_after_done_v | 83 to 93 min |
-| array_eval | the whole analog circuit lit through the header, one release through the reset driver | ones_fraction, resolve_ps, vddi_at_release_v | 4.0 to 4.4 min (fast_hot, tt) |
-| corner_flips | command: array_eval's deck at the corner and again at typical with the same seed | flip_fraction, resolve_ps | 9.5 min (slow_cold) |
-| standby | the whole circuit with the domain dark from 0 V, supply current averaged over 10 us of a transient | supply_na | 2.4 min (fast_hot) |
+| startup | the whole circuit with the controller in d_cosim, 20 MHz clock, from power-up with rst_n asserted | read_errors, enable_to_valid_us, energy_nj, vddi_at_release_v, setup_margin_ns, hold_margin_ns, transient_cpu_min | 24.4 to 26.3 min (all six runs) |
+| array_eval | the whole analog circuit from the end of a reset (operating point), one release through the reset driver | ones_fraction, resolve_ps, latch_kick_v | about 0.5 min (tt, fast_hot) |
+| corner_flips | command: array_eval's deck at the corner and again at typical with the same seed | flip_fraction, resolve_ps | about 1 min |
+| standby | the whole circuit with the domain dark from 0 V, supply current averaged over 10 us of a transient | supply_na | 0.4 min (fast_hot) |
+| cell_offset | command: one cell without mismatch, its offset bisected through the offset finder | systematic_mv, tau_ps | about 10 s |
 | power_control | header, power_control and one clamp with a stand-in for the domain, a 1 us enable pulse and an enable left high | vddi_rise_ns, ready_us, dark_after_done | 20 s |
+| array_release | the extracted array alone from the end of a reset, driven from bench sources, read row by row through its bit lines (signoff/id_array.toml) | ones_fraction, read_ps | 38 to 45 s |
 | id_cell, reset_driver, row_driver, column_buffer, standby_blocks | block benches for design work, run by hand and not by signoff | | 5 s to 15 min |
 
-A whole CI pass (`.ci/run` in a fresh clone, 8 cores) took 97 min on commit ff05e2a, far over the 30 minutes aimed at. The start-up runs dominate it: signoff
-starts all six at once, and each takes 83 to 93 min of CPU. The planted fault adds about 4 min.
+The whole CI pass (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,771 s (29.5 min) of wall
+time on 84ac09c, against 45 minutes at most, and at least 160 CPU minutes, against 200. The CPU figure
+sums every process of the pass sampled every 2 s, so processes shorter than that are missed and it is a
+lower bound. The six start-up runs dominate both.
 
 ## Files
 

@@ -169,3 +169,33 @@ shunt and with either integration method. With trtol of 1 they ran through. The 
 reset while the domain ramped, so 180 latches resolved at a supply near their threshold. The controller
 now holds cell_rst from its own reset on, and releases the cells only to resolve and be read. The clock to
 the controller is also held low until ready, by a kit AND gate in place of the clock buffer.
+
+## A near-balanced cell at fast_hot
+
+In the start-up of die 2 at fast_hot on the extracted array (run before the CI pass of commit 84ac09c,
+with the same settings), cell r4c0 read 1 in evaluations 1 and 4 and 0 in the other five, so id_read
+counted 6 errors and the controller cleared that mask bit. It is the die's slowest cell to resolve at tt
+and at fast_hot (1.41 ns against a median of 0.84 ns), which puts it within about 0.1 mV of balance. The
+memory budget of the read port is 0.1 mV, so a cell that close can go either way until the memory run
+separates the read port's memory from the solver's tolerance. The row stays open with this as its first
+attempt.
+
+## Start-up waveforms at slow_cold
+
+Read from the start-up of die 1 at slow_cold on the extracted array (10 ns grid) and from array_eval at
+slow_cold (20 ps grid), both from the run named above.
+
+- Enable rises at 0.2 us and ready at 1.39 us. The dark domain floats at about 0.25 V before the header
+  turns on, and VDDI is at 1.0797 V when the first evaluation releases the array at 1.905 us.
+- RST falls from 90 to 10% in 436 ps at slow_cold (323 ps at tt and fast_hot). Q and QB of every cell are
+  kicked to -0.275 V and rise together, and VDDI droops from 1.080 to 0.989 V (8.4%) at the release.
+- In a one-cycle read of a 1 (column 0, Q = 1), BL0 falls to 0 V within the first half of the cycle, while
+  BLB0 floats down from 1.080 to about 1.0 V. Both are back at the supply by the first sample after the falling
+  edge (10 ns), where the precharge turns on. During reset both bit lines sit at 0 V, as the clear holds them.
+- The capture margins of col at the controller were 23.2 ns (setup) and 1.04 ns (hold) at slow_cold, and
+  0.61 ns hold at fast_hot, where it is shortest.
+
+## `make read` named a module that did not exist
+
+The read target called etaprint.read_words, which the package never had. It now runs the start-up check
+itself (etaprint.startup), which prints the eight words and masks of the run.
