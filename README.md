@@ -59,7 +59,9 @@ balance, and the controller cleared its mask bit. Every other run streamed words
 of all seven evaluations with every mask bit set. The energy figure integrates the whole VDD current, so it
 also holds power_control's bias and is an upper bound of the share drawn through the header. The
 residual-error stretch row stood in `signoff/pending` although nothing measures it yet, which signoff
-refuses, and that row was removed in the following commit. The planted circuit fault (a short reset device
+refuses, and that row was removed in commit 97780b8. The CI pass on 97780b8 gave the same figures and
+ended SIGNOFF OPEN for signoff/etaprint.toml and SIGNOFF PASS for signoff/id_array.toml, with `.ci/run`
+exiting 0. The planted circuit fault (a short reset device
 in the cell) moved the cell's offset to about -68 mV and was caught.
 
 The drawn array has its own configuration, `signoff/id_array.toml`, which ended SIGNOFF PASS in the same
@@ -166,7 +168,8 @@ made while the design was built, at the corners named.
 | id_cell, reset_driver, row_driver, column_buffer, standby_blocks | block benches for design work, run by hand and not by signoff | | 5 s to 15 min |
 
 The whole CI pass (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,771 s (29.5 min) of wall
-time on 84ac09c, against 45 minutes at most, and at least 160 CPU minutes, against 200. The CPU figure
+time on 84ac09c and 1,587 s (26.5 min) on 97780b8, against 45 minutes at most, and at least 160 and 146
+CPU minutes, against 200. The CPU figure
 sums every process of the pass sampled every 2 s, so processes shorter than that are missed and it is a
 lower bound. The six start-up runs dominate both.
 
