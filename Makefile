@@ -34,7 +34,11 @@ test: all
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
+# memory of the last evaluation: one cell forced each way, at three corners (outside CI, about 3 CPU minutes)
+memory:
+	$(PYTHON) -m etaprint.memory_run $(BUILD)/memory
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all read test clean
+.PHONY: all read test memory clean

@@ -803,13 +803,14 @@ def share(every, pair):
 
 def run_die(args):
     netlist = schematic(args.cells or CELL_FILES) + schematic([args.array])
-    header_text = header(args.corner, args.seed)
+    header_text = header(args.corner, None if args.without_mismatch else args.seed)
     bench = Bench(args.folder, header_text, netlist, single=False, keep=args.keep.split(","))
     offsets = find(bench, span=args.span_mv * 1e-3, resolution=args.resolution_mv * 1e-3)
     write_offsets(os.path.join(args.folder, "offsets.txt"), bench, offsets)
-    _, draws = bench.decide({key: 0.0 for key in offsets}, draws=True)
-    with open(os.path.join(args.folder, "draws.txt"), "w") as handle:
-        handle.writelines(f"{path} {value:.9e}\n" for path, value in sorted(draws.items()))
+    if not args.without_mismatch:
+        _, draws = bench.decide({key: 0.0 for key in offsets}, draws=True)
+        with open(os.path.join(args.folder, "draws.txt"), "w") as handle:
+            handle.writelines(f"{path} {value:.9e}\n" for path, value in sorted(draws.items()))
     values = [offset.value for offset in offsets.values()]
     print(f"cells = {len(values)}")
     print(f"offset_mean_mv = {sum(values) / len(values) * 1e3:.4f}")
@@ -837,6 +838,7 @@ def main(argv=None):
     die.add_argument("--span-mv", type=float, default=256.0)
     die.add_argument("--resolution-mv", type=float, default=0.1)
     die.add_argument("--check-plain", action="store_true", help="compare each sign with the plain array")
+    die.add_argument("--without-mismatch", action="store_true", help="typical models, for each cell's systematic offset")
     compare = commands.add_parser("share", help="variance share of the devices outside the pair")
     compare.add_argument("every", help="offsets.txt with mismatch on every device")
     compare.add_argument("pair", help="offsets.txt of the same die with mismatch on the pair alone")

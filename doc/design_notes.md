@@ -199,3 +199,52 @@ slow_cold (20 ps grid), both from the run named above.
 
 The read target called etaprint.read_words, which the package never had. It now runs the start-up check
 itself (etaprint.startup), which prints the eight words and masks of the run.
+
+## Memory of the last evaluation
+
+`make memory` forces one cell without mismatch to 1 and then to 0 with 100 mV test sources for one
+evaluation, then bisects its offset again through the controller's reset and preset sequence (real row
+driver, column buffer and reset driver). The shift was 0.0000 mV at tt, slow_cold and fast_hot, at a
+resolution of 2 uV, in 186 s of CPU for all three (run on the design of commit 84ac09c). With the row
+preset taken out of the same run, the shift was 11.9 mV at tt, so the run does see memory. The run covers one
+cell and not the whole array.
+
+## Offset shares of the present cell
+
+Bisected with the offset finder on the schematic array, trapezoidal integration, each die once with
+mismatch on every device and once on the cross-coupled nMOS pair alone, with the same draws (the finder
+sets the other devices back to nominal after parsing, because mm_ok=0 moves every later device onto other
+random numbers). The share is the variance of each cell's difference over the offset variance, and each
+share carries about 12% of sampling error. These dies come from a bench without the header, the power
+control and the clamps, so they are not the two dies of the CI pass.
+
+| die, corner | offset sigma | pair alone | share of the other devices |
+|---|---|---|---|
+| 1, tt | 49.60 mV | 49.51 mV | 3.78% |
+| 1, slow_cold | 40.02 mV | 39.72 mV | 4.26% |
+| 1, fast_hot | 49.23 mV | 49.04 mV | 4.03% |
+| 2, tt | 40.29 mV | 40.29 mV | 5.28% |
+| 2, slow_cold | 32.46 mV | 32.43 mV | 5.78% |
+| 2, fast_hot | 39.89 mV | 39.78 mV | 5.51% |
+
+At tt the RST pMOS gives 2.5 and 2.7% on dies 1 and 2, the cross-coupled pMOS 1.0 and 1.8%, the reset nMOS
+0.4 and 0.6% and the read port under 0.1%. So die 2 misses the 5% design target at every corner. Every
+offset scales by about 0.80 from tt to slow_cold and 0.99 to fast_hot, and what remains after the scaling is
+0.06 to 0.09 of the offset sigma. Widening the cross-coupled pMOS to 2 um raised its own share to 3.0%,
+because its gain in the regeneration grew faster than its mismatch fell. A RST pMOS of 0.7 x 2.24 um
+(1.57 um2, the same W/L) brought the shares to 1.7 to 3.0% on both dies at every corner, on a copy of the
+cell. It is not adopted yet: it adds 9 fF of RST load a cell and slows the RST fall from about 280 to 440 ps
+at tt, and the layout, the array benches and the start-up would have to be run again with it.
+
+## Offsets move with the integration method
+
+Between gear and trapezoidal integration each cell's bisected offset moved by 0.29 mV rms (0.69 mV at most)
+on die 2 at tt, while a bisection repeats to about 1 uV within one setting. A cell within a few tenths of a
+millivolt of balance can therefore be decided by the solver, which is the likelier cause of the near-balanced
+cell at fast_hot than the read port's memory.
+
+## Systematic offset of the drawn array
+
+With mismatch off, the finder on the extracted array gave +0.33 mV in the inner cells and up to +0.86 mV in
+the edge columns 0 and 15 at tt (slow_cold +0.29 and +0.71 mV, fast_hot +0.34 and +0.86 mV). This is inside
+1 mV, but the cell_offset row bisects the schematic cell and cannot see it.
