@@ -48,15 +48,14 @@ def lowest_node(waves):
     return lowest
 
 
-def evaluate(path):
-    waves = read(path)
+def figures(waves):
     vdd = supply(waves)
     release = release_time(waves, vdd)
     return final_bits(waves), resolve_times(waves, release, vdd)
 
 
-def bits_as_text(bits):
-    return "".join("1" if bit else "0" for bit in np.asarray(bits).ravel())
+def evaluate(path):
+    return figures(read(path))
 
 
 def main(argv=None):
@@ -64,14 +63,14 @@ def main(argv=None):
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
         measure.check_operating_point(os.path.join(folder, "run.log"))
-        path = os.path.join(folder, "array.txt")
-        bits, times = evaluate(path)
-        kick = lowest_node(read(path))
+        waves = read(os.path.join(folder, "array.txt"))
+        bits, times = figures(waves)
+        kick = lowest_node(waves)
     except (WaveformError, MeasureError) as error:
         print(f"array evaluation failed: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(folder, "bits.txt"), "w") as handle:
-        handle.write(bits_as_text(bits) + "\n")
+        handle.write(measure.bits_as_text(bits) + "\n")
     print(f"ones_fraction = {measure.ones_fraction(bits):.6f}")
     print(f"resolve_ps = {np.max(times) * 1e12:.2f}")
     print(f"resolve_median_ps = {np.median(times) * 1e12:.2f}")

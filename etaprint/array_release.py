@@ -59,10 +59,6 @@ def evaluate(path):
     return bits, times
 
 
-def bits_as_text(bits):
-    return "".join("1" if bit else "0" for bit in np.asarray(bits).ravel())
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
@@ -73,7 +69,7 @@ def main(argv=None):
         print(f"array release failed: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(folder, "bits.txt"), "w") as handle:
-        handle.write(bits_as_text(bits) + "\n")
+        handle.write(measure.bits_as_text(bits) + "\n")
     print(f"ones_fraction = {measure.ones_fraction(bits):.6f}")
     print(f"read_ps = {np.max(times) * 1e12:.2f}")
     return 0

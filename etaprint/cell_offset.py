@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 
 from . import measure, offset_finder
@@ -14,13 +13,6 @@ RESOLUTION = 5e-6
 
 # distances from balance at which the regeneration time constant is taken
 DRIVES = (1e-3, 1e-4)
-
-
-def supply(header_text):
-    found = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
-    if not found:
-        raise OffsetError("the header sets no vdd")
-    return float(found[1])
 
 
 def release_figures(bench, offset, vdd):
@@ -45,7 +37,7 @@ def release_figures(bench, offset, vdd):
 def run(folder, header_text, netlist_text):
     bench = offset_finder.Bench(folder, header_text, netlist_text, single=True)
     offset = offset_finder.find(bench, span=SPAN, resolution=RESOLUTION)["xr0c0"]
-    resolve, tau, fall = release_figures(bench, offset.value, supply(header_text))
+    resolve, tau, fall = release_figures(bench, offset.value, offset_finder.header_supply(header_text))
     return offset, resolve, tau, fall, bench
 
 

@@ -47,6 +47,10 @@ def ones_fraction(bits):
     return float(bits.mean())
 
 
+def bits_as_text(bits):
+    return "".join("1" if bit else "0" for bit in np.asarray(bits).ravel())
+
+
 def flip_fraction(bits, reference):
     bits = np.asarray(bits, dtype=bool)
     reference = np.asarray(reference, dtype=bool)

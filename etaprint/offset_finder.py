@@ -437,6 +437,14 @@ def header(corner_name, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def header_supply(header_text):
+    """The supply that a corner header sets with .param vdd."""
+    found = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
+    if not found:
+        raise OffsetError("the header sets no vdd")
+    return float(found[1])
+
+
 def schematic(files=CELL_FILES):
     text = ""
     for name in files:
@@ -671,7 +679,7 @@ class Bench:
 
     def bits(self, waves, index=-1):
         """Each core cell's state at one sample of a table, which must be resolved."""
-        vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", self.header)[1])
+        vdd = header_supply(self.header)
         bits = {}
         for cell in self.cells:
             q, qb = waves[cell.probe("q")][index], waves[cell.probe("qb")][index]

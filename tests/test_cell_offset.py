@@ -54,9 +54,10 @@ def test_cell_that_reads_the_wrong_side_is_refused():
         cell_offset.release_figures(RecordedBench(reads_zero=True), 0.0, VDD)
 
 
-def test_header_without_supply_is_refused():
+def test_header_supply_is_read_and_a_missing_one_refused():
+    assert offset_finder.header_supply(".temp -40\n.param vdd=1.08\n") == pytest.approx(1.08)
     with pytest.raises(OffsetError, match="sets no vdd"):
-        cell_offset.supply(".temp 25\n")
+        offset_finder.header_supply(".temp 25\n")
 
 
 def signoff_environment(monkeypatch, tmp_path, header_text, netlist_text):
