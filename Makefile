@@ -5,13 +5,13 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/etaprint_controller.sv rtl/etaprint_cosim.sv
 
-all: $(BUILD)/etaprint_cosim.vvp $(BUILD)/gds/id_array.gds
+all: $(BUILD)/etaprint_cosim.vvp $(BUILD)/gds/id_array.gds $(BUILD)/gds/id_cell.gds
 
 $(BUILD)/etaprint_cosim.vvp: $(RTL) | $(BUILD)
 	iverilog -g2012 -o $@ -s etaprint_cosim $(RTL)
 
-$(BUILD)/gds/id_array.gds: layout/id_array.py
-	$(PYTHON) layout/id_array.py $@
+$(BUILD)/gds/id_array.gds $(BUILD)/gds/id_cell.gds &: layout/id_array.py
+	$(PYTHON) layout/id_array.py $(BUILD)/gds/id_array.gds --cell $(BUILD)/gds/id_cell.gds
 
 $(BUILD):
 	mkdir -p $@
@@ -38,7 +38,29 @@ test: all
 memory:
 	$(PYTHON) -m etaprint.memory_run $(BUILD)/memory
 
+# each block's shortest bench at the crossings of the supply and temperature ranges (outside CI, about 28 CPU minutes)
+# The runs are recorded in doc/crossings.md, failures too, so the loop goes on past a failed bench.
+CROSSINGS := $(BUILD)/signoff/crossings
+CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,sf,fs
+CROSSING_BENCHES := cell_offset reset_driver row_driver column_buffer power_control array_release
+
+crossings: all
+	rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
+	TIMEFORMAT='%U %S'; \
+	for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in \
+	    power_control) extra="--at enable_pulse=0,1" ;; \
+	    array_release) extra="-D method=gear" ;; \
+	    *) extra= ;; \
+	  esac; \
+	  command="signoff sim bench/crossings.toml $$bench --corner $(CROSSING_CORNERS) $$extra -j 3 --out $(CROSSINGS)/$$bench"; \
+	  echo "$$command" | tee $(CROSSINGS)/$$bench.cmd; \
+	  { time $$command > $(CROSSINGS)/$$bench.log 2>&1; } 2> $(CROSSINGS)/$$bench.cpu; \
+	  tail -n 1 $(CROSSINGS)/$$bench.log; \
+	done
+	$(PYTHON) -m etaprint.crossings bench/crossings.toml $(CROSSINGS) doc/crossings.md --corners $(CROSSING_CORNERS)
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all read test memory clean
+.PHONY: all read test memory crossings clean

@@ -47,13 +47,14 @@ RENABLE enable_src enable 2k
 VCLK clk 0 0
 
 * controller pins
-* Hold keeps the header on. The rows drop at 5 ns, and at 30 ns the cells are released while the
-* clear turns off and the precharge turns on, as at the end of the controller's reset cycle.
+* Hold keeps the header on. The rows drop at 5 ns, and at 30 ns the cells are released as the clear
+* turns off, as at the end of the controller's reset cycle. The precharge follows half a cycle later.
 VHOLD hold_src 0 {vdd}
 RCTL_HOLD hold_src ctl_hold 1k
 VCELL_RST cell_rst_src 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 RCELL_RST cell_rst_src ctl_cell_rst 1k
-RCTL_PRE_N cell_rst_src ctl_pre_n 1k
+VPRE_N pre_n_src 0 pwl(0 {vdd} 55n {vdd} 55.1n 0)
+RCTL_PRE_N pre_n_src ctl_pre_n 1k
 VROWS rows_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 RROW_SEL0 rows_src ctl_row_sel0 1k
 RROW_SEL1 rows_src ctl_row_sel1 1k

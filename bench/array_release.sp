@@ -34,12 +34,12 @@ RRWL6 rwl6_src rwl6 1k
 VRWL7 rwl7_src 0 pwl(0 {vdd} 2n {vdd} 2.2n 0 85n 0 85.2n {vdd} 90n {vdd} 90.2n 0)
 RRWL7 rwl7_src rwl7 1k
 
-* clear until the release, then precharge
+* clear until the release, precharge from halfway to the first read
 * The precharge turns off as a row rises and back on 0.5 ns after the row falls, so the bit lines
 * still hold their read levels when the post script samples them at the row's fall.
 VCLEAR clear_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 RCLEAR clear_src clear 1k
-VPRE pre_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0
+VPRE pre_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0
 + 15n 0 15.1n {vdd} 20.5n {vdd} 20.6n 0
 + 25n 0 25.1n {vdd} 30.5n {vdd} 30.6n 0
 + 35n 0 35.1n {vdd} 40.5n {vdd} 40.6n 0

@@ -1,12 +1,5 @@
-* column_buffer bench, one column read as a 1 and then as a 0
+column_buffer bench, one column read as a 1 and then as a 0
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../spice/row_driver.spice
-.include ../spice/column_buffer.spice
-
-.param vdd=1.2
-.temp 25
 .csparam vdd={vdd}
 
 * read port of one cell, bench-only stand-in with the sizes of id_cell
@@ -101,9 +94,6 @@ tran 50p 200n
 let half = vdd / 2
 let restored = 0.95 * vdd
 
-* A failed measure leaves its 1 s default, which shows up as a huge time.
-let read1_s = 1
-let precharge_s = 1
 meas tran read1_s trig v(rwl0) val=$&half rise=1 targ v(col) val=$&half rise=1
 meas tran precharge_s trig v(pre_n) val=$&half fall=1 targ v(bl) val=$&restored rise=1 td=100n
 meas tran bl_min min v(bl) from=150n to=200n

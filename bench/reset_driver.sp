@@ -1,15 +1,6 @@
 reset_driver testbench: one release of the whole array
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../spice/id_cell.spice
-.include ../spice/id_array.spice
-.include ../spice/reset_driver.spice
 
-.param vdd=1.2
 .csparam vdd={vdd}
-.temp 25
-.option seed=1
-.options method=gear reltol=1e-4
 
 * Supplies
 VSUP VDDI 0 dc {vdd}
@@ -69,32 +60,33 @@ XA RST RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + VDDI VSS id_array
 
-.tran 20p 12n
-
 .control
 save v(rst)
 foreach r 0 1 2 3 4 5 6 7
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xa.xr{$r}c{$c}.q) v(xa.xr{$r}c{$c}.qb)
+    save v(xa.xr{$r}c{$c}_q) v(xa.xr{$r}c{$c}_qb)
   end
 end
-run
+tran 20p 12n
 
 let half = vdd/2
-meas tran rst_fall trig v(rst) val=0.9*vdd fall=1 targ v(rst) val=0.1*vdd fall=1
-meas tran release when v(rst)=half fall=1
+let high = 0.9*vdd
+let low = 0.1*vdd
+meas tran rst_fall trig v(rst) val=$&high fall=1 targ v(rst) val=$&low fall=1
+meas tran release when v(rst)=$&half fall=1
 let rst_fall_ps = rst_fall*1e12
 
-* Ones and resolve time per cell
+* ones, slowest cell and the kick below ground
 * Resolve time is taken from the stored points rather than .meas, because a
 * cell that never resolves must show up as a huge time, not a stale value.
 let ones = 0
 let slowest = 0
+let lowest = vdd
 let after = time gt release
 foreach r 0 1 2 3 4 5 6 7
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let q = v(xa.xr{$r}c{$c}.q)
-    let qb = v(xa.xr{$r}c{$c}.qb)
+    let q = v(xa.xr{$r}c{$c}_q)
+    let qb = v(xa.xr{$r}c{$c}_qb)
     let ones = ones + (q[length(q)-1] gt half)
     let apart = (abs(q - qb) gt half)*after
     let crossing = time*apart + 1*(1 - apart)
@@ -102,13 +94,19 @@ foreach r 0 1 2 3 4 5 6 7
     if settle gt slowest
       let slowest = settle
     end
+    let deepest = min(vecmin(q), vecmin(qb))
+    if deepest lt lowest
+      let lowest = deepest
+    end
   end
 end
 let ones_fraction = ones/128
 let resolve_ps = slowest*1e12
+let latch_kick_v = lowest
 
 echo "rst_fall_ps = $&rst_fall_ps"
 echo "ones_fraction = $&ones_fraction"
 echo "resolve_ps = $&resolve_ps"
+echo "latch_kick_v = $&latch_kick_v"
 .endc
 .end

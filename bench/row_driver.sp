@@ -1,11 +1,5 @@
-* row_driver bench, one row line with its 16 cells
+row_driver bench, one row line with its 16 cells
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../spice/row_driver.spice
-
-.param vdd=1.2
-.temp 25
 .csparam vdd={vdd}
 
 * read port of one cell, bench-only stand-in with the sizes of id_cell
@@ -57,13 +51,14 @@ let half = vdd / 2
 let high = 0.9 * vdd
 let low = 0.1 * vdd
 
-* A failed measure leaves its 1 s default, which shows up as a huge settle time.
-let rise_s = 1
-let fall_s = 1
+* SEL to 90% of the row line on the rise and to 10% on the fall
 meas tran rise_s trig v(sel) val=$&half rise=1 targ v(rwl) val=$&high rise=1
 meas tran fall_s trig v(sel) val=$&half fall=1 targ v(rwl) val=$&low fall=1
-
-let rwl_settle_ns = 1e9 * max(rise_s, fall_s)
+let rwl_rise_ns = 1e9 * rise_s
+let rwl_fall_ns = 1e9 * fall_s
+let rwl_settle_ns = max(rwl_rise_ns, rwl_fall_ns)
+echo "rwl_rise_ns = $&rwl_rise_ns"
+echo "rwl_fall_ns = $&rwl_fall_ns"
 echo "rwl_settle_ns = $&rwl_settle_ns"
 .endc
 

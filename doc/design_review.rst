@@ -30,9 +30,10 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
        discharge at the next release pushes the latch by several millivolts toward or against its last
        result.
      - Every evaluation raises all row lines once during reset with the bit lines cleared to 0 V (see RV2),
-       and the bit lines are precharged during resolve, so both stacks of every cell start level.
-     - ``startup`` read_errors at every corner of ``id_read``. The memory run with the last result forced
-       both ways is pending with the offset finder.
+       and the bit lines are precharged in the second half of resolve, so both stacks of every cell start
+       level.
+     - ``startup`` read_errors at every corner of ``id_read``; ``make memory``, the last result forced
+       both ways (shift 0.0000 mV at tt, slow_cold and fast_hot, recorded in the design notes).
    * - DR3
      - high
      - A fixed hold after enable against a header ramp whose speed moves with the corner can release the
@@ -104,7 +105,7 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
        push of about 0.3 mV on the latch.
      - The column buffers clear both bit lines while the cell reset is high, and every row line is raised in
        the first half of the reset cycle, so both middle nodes of every cell go to 0 V. The precharge runs
-       during resolve.
+       in the second half of the resolve cycle, after every cell has decided.
      - ``startup`` read_errors at every corner of ``id_read``; the memory run with the last result forced
        both ways.
    * - RV3

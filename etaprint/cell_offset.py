@@ -1,4 +1,4 @@
-"""Systematic offset of one ID cell without mismatch, from the offset finder."""
+"""Systematic offset of one ID cell without mismatch, and the offset finder's error on known offsets."""
 
 import math
 import os
@@ -13,6 +13,14 @@ RESOLUTION = 5e-6
 
 # distances from balance at which the regeneration time constant is taken
 DRIVES = (1e-3, 1e-4)
+
+# Known series offsets on the gates of the NOR gate that drives QB. The span around the systematic
+# offset holds three times the largest, so a returned offset of twice the size or of the wrong sign
+# still gives a figure.
+INSERTED = (0.005, -0.005, 0.020, -0.020)
+INSERT_SPAN = 0.064
+INSERT_RESOLUTION = 5e-5
+CELL = "id_cell"
 
 
 def release_figures(bench, offset, vdd):
@@ -41,6 +49,43 @@ def run(folder, header_text, netlist_text):
     return offset, resolve, tau, fall, bench
 
 
+def insert_name(volts):
+    return f"{'plus' if volts > 0 else 'minus'}{abs(volts) * 1e3:g}"
+
+
+def returned_offsets(folder, header_text, netlist_text, systematic):
+    """The offset that the finder returns for each inserted one, less the systematic offset, and the benches used."""
+    returned, benches = {}, []
+    for volts in INSERTED:
+        text = offset_finder.with_series_source(netlist_text, CELL, "qb", "q", volts)
+        bench = offset_finder.Bench(os.path.join(folder, insert_name(volts)), header_text, text, single=True)
+        found = offset_finder.find(bench, centre={"xr0c0": systematic}, span=INSERT_SPAN, resolution=INSERT_RESOLUTION)
+        returned[volts] = found["xr0c0"].value - systematic
+        benches.append(bench)
+    return returned, benches
+
+
+def insert_error(returned):
+    """The largest error among the returned offsets, as a fraction of the offset inserted."""
+    if not returned:
+        raise OffsetError("no inserted offset came back from the finder")
+    errors = []
+    for inserted, found in returned.items():
+        try:
+            inserted, found = float(inserted), float(found)
+        except (TypeError, ValueError) as error:
+            raise OffsetError(f"inserted {inserted!r} and returned {found!r} are not both voltages") from error
+        if inserted == 0 or not math.isfinite(inserted) or not math.isfinite(found):
+            raise OffsetError(f"inserted {inserted!r} V and returned {found!r} V give no relative error")
+        errors.append(abs(found - inserted) / abs(inserted))
+    return max(errors)
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -58,6 +103,8 @@ def main():
         if "_mismatch" in header_text:
             raise OffsetError("the header loads mismatch models; this bench measures a cell without mismatch")
         offset, resolve, tau, fall, bench = run(os.path.join(folder, "finder"), header_text, netlist_text)
+        returned, inserts = returned_offsets(folder, header_text, netlist_text, offset.value)
+        error = insert_error(returned)
     except (OSError, OffsetError, MeasureError) as error:
         print(f"cell offset failed: {error}", file=sys.stderr)
         return 1
@@ -68,7 +115,12 @@ def main():
     print(f"tau_ps = {tau * 1e12:.2f}")
     print(f"rst_fall_ps = {fall * 1e12:.2f}")
     print(f"runs = {bench.runs}")
-    print(f"retries = {bench.retries}")
+    for volts, found in returned.items():
+        print(f"returned_{insert_name(volts)}_mv = {found * 1e3:.4f}")
+    print(f"insert_error_pct = {error * 100:.3f}")
+    print(f"insert_runs = {sum(each.runs for each in inserts)}")
+    print(f"retries = {bench.retries + sum(each.retries for each in inserts)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

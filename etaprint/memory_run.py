@@ -24,18 +24,18 @@ RESOLUTION = 2e-6
 def controller_waves():
     """Two evaluations from the reset state, as the controller drives cell_rst, pre_n and the row selects.
 
-    Each evaluation is reset and preset (every row high for the first half), resolve, then one read a row:
-    the row high and the precharge off for the first half of its cycle.
+    Each evaluation is reset and preset (every row high for the first half), resolve with the precharge on
+    for its second half, then one read a row: the row high and the precharge off for the first half.
     """
     high, half = "{vdd}", CYCLE / 2
     cell_rst = [(CYCLE, 0), (RESET, high), (RELEASE, 0)]
-    pre_n = [(CYCLE, 0)]
+    pre_n = [(CYCLE + half, 0)]
     rows = []
     for row in range(ROWS):
         read = (2 + row) * CYCLE
         pre_n += [(read, high), (read + half, 0)]
         rows.append([(half, 0), (read, high), (read + half, 0), (RESET, high), (RESET + half, 0)])
-    pre_n += [(RESET, high), (RELEASE, 0)]
+    pre_n += [(RESET, high), (RELEASE + half, 0)]
     return {"cell_rst": cell_rst, "pre_n": pre_n, "rows": rows}
 
 

@@ -38,6 +38,7 @@ EDGE = 0.2e-9
 ROWS_FALL = 1e-9
 RELEASE = 26e-9
 SETTLE = 15e-9
+HALF_CYCLE = 25e-9
 
 # other cells that the single-cell bench stands in for, as the charge each draws on its falling edge at tt
 CELL_RST_LOAD = 15.5e-15
@@ -325,9 +326,11 @@ def cells_in(subcircuit):
 def with_series_source(text, subcircuit_name, output, input_net, volts):
     """The netlist with a fixed source between input_net and both gates that it drives toward output.
 
-    Tests insert a known offset this way on the side that the finder does not touch.
+    A known offset goes in this way, on the side that the finder does not touch.
     """
     netlist = Netlist(text)
+    if subcircuit_name not in netlist.subcircuits:
+        raise OffsetError(f"the netlist defines no subcircuit {subcircuit_name} to insert an offset into")
     subcircuit = netlist.subcircuits[subcircuit_name]
     devices = the_input_devices(subcircuit, output, input_net, subcircuit_name)
     series = f"{input_net}_series"
@@ -465,7 +468,7 @@ def pwl(start, changes):
 
 RELEASE_WAVES = {
     "cell_rst": [(RELEASE, 0)],
-    "pre_n": [(RELEASE, 0)],
+    "pre_n": [(RELEASE + HALF_CYCLE, 0)],
     "rows": [[(ROWS_FALL, 0)]] * ROWS,
 }
 

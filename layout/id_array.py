@@ -231,8 +231,8 @@ class Shapes:
         self.box(layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
-def draw_cell(layout, plan):
-    cell = Shapes(layout, "id_cell")
+def draw_cell(layout, plan, cell=None):
+    cell = cell or Shapes(layout, "id_cell")
     half_width, height = plan.half_width, plan.height
     w_pair, _ = plan.size["pair"]
     w_reset_n, _ = plan.size["reset_n"]
@@ -363,23 +363,50 @@ def draw_cell(layout, plan):
     return cell.cell
 
 
-def draw_ties(layout, plan):
-    """Core cells reach the row and reset tracks through vias. Dummies tie their gates to the rails instead."""
+def draw_tracks(layout, plan):
+    """Core cells reach the row and reset tracks through vias."""
     core = Shapes(layout, "id_cell_tracks")
     for sign in (-1, 1):
         core.via(VIA1, sign * plan.row_contact_u, plan.row_track)
         core.via(VIA1, sign * plan.reset_contact_u, plan.reset_contact)
+    return core.cell
 
+
+def draw_held(layout, plan):
+    """Dummies tie their row and reset gates to the rails instead."""
     held = Shapes(layout, "id_cell_held")
     held.both(METAL1, plan.row_contact_u - HALF, 0, plan.row_contact_u + HALF, plan.row_contact)
     held.both(METAL1, plan.reset_contact_u - HALF, plan.reset_contact, plan.reset_contact_u + HALF, plan.height)
-    return core.cell, held.cell
+    return held.cell
+
+
+def draw_unit(layout, plan):
+    """id_cell alone as its own top cell, wired as a core cell of the array, with its ports labelled."""
+    unit = Shapes(layout, "id_cell")
+    draw_cell(layout, plan, unit)
+    unit.cell.insert(db.CellInstArray(draw_tracks(layout, plan).cell_index(), db.Trans()))
+    half_width, height = plan.half_width, plan.height
+
+    # well, implant and shield ends that the neighbouring cells give in the array
+    unit.box(NWELL, -half_width - NW_ACT - NW_TAP, plan.nwell_bottom, half_width + NW_ACT + NW_TAP,
+             height + TAP_HALF + NW_TAP)
+    unit.box(PSD, -half_width - 2 * PSD_TAP, -TAP_HALF - PSD_TAP, half_width + 2 * PSD_TAP, TAP_HALF + PSD_TAP)
+    unit.both(METAL1, half_width - HALF, height, half_width + HALF, height + RAIL_HALF)
+
+    # ports
+    unit.label(METAL1_LABEL, "VSS", 0, 0)
+    unit.label(METAL1_LABEL, "VDDI", 0, height)
+    unit.label(METAL2_LABEL, "RWL", 0, plan.row_track)
+    unit.label(METAL2_LABEL, "RST", 0, plan.reset_contact)
+    for name, sign in (("BL", 1), ("BLB", -1)):
+        unit.label(METAL3_LABEL, name, sign * plan.bit_u, height // 2)
+    return unit.cell
 
 
 def draw_array(layout, plan):
     top = Shapes(layout, "id_array")
     unit = draw_cell(layout, plan)
-    tracks, held = draw_ties(layout, plan)
+    tracks, held = draw_tracks(layout, plan), draw_held(layout, plan)
     width, height = 2 * plan.half_width, plan.height
     grid_rows, grid_columns = ROWS + 2, COLUMNS + 2
     right, above = grid_columns * width, grid_rows * height
@@ -454,15 +481,22 @@ def draw_array(layout, plan):
     return top.cell
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the GDS of id_array.")
-    parser.add_argument("output", nargs="?", default="build/gds/id_array.gds")
-    args = parser.parse_args(argv)
+def write(path, draw, plan):
     layout = db.Layout()
     layout.dbu = 0.001
-    draw_array(layout, CellPlan(DEVICES))
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(args.output)
+    draw(layout, plan)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the GDS of id_array and of id_cell alone.")
+    parser.add_argument("output", nargs="?", default="build/gds/id_array.gds")
+    parser.add_argument("--cell", help="GDS of id_cell alone (default: id_cell.gds beside the array's)")
+    args = parser.parse_args(argv)
+    plan = CellPlan(DEVICES)
+    write(args.output, draw_array, plan)
+    write(args.cell or Path(args.output).with_name("id_cell.gds"), draw_unit, plan)
 
 
 if __name__ == "__main__":

@@ -159,7 +159,7 @@ module etaprint_controller #(
   // half a cycle after they rose, and col is sampled at that same edge, so the read is a half-cycle path.
   // Each output pulse is the AND of its own rising-edge flop and the falling-edge copy, so only one flop
   // moves at each edge and no output glitches. A row is never read in two cycles in a row.
-  logic preset_late;
+  logic preset_late, reset_late;
   logic [ROWS-1:0] read_late;
   logic sample_valid, sample_first;
   logic [ROW_BITS-1:0] sample_row;
@@ -168,6 +168,7 @@ module etaprint_controller #(
   always_ff @(negedge clk or negedge rst_int_n) begin
     if (!rst_int_n) begin
       preset_late <= 1'b0;
+      reset_late <= 1'b1;
       read_late <= '0;
       sample_valid <= 1'b0;
       sample_first <= 1'b0;
@@ -175,6 +176,7 @@ module etaprint_controller #(
       sample <= '0;
     end else begin
       preset_late <= preset;
+      reset_late <= cell_rst;
       read_late <= read_rise;
       sample_valid <= reading;
       if (reading) begin
@@ -187,14 +189,16 @@ module etaprint_controller #(
 
   // array controls
   // Every row line is raised in the first half of the reset cycle with the bit lines cleared, so both read
-  // stacks of every cell start each evaluation at 0 V. The precharge stays off while the clear is on.
+  // stacks of every cell start each evaluation at 0 V. The precharge stays off while the clear is on and
+  // for the first half of the resolve cycle: charging 32 bit lines at the release drooped VDDI by 120 mV
+  // while the latches decided, and moved a near-balanced cell with the timing of that edge.
   logic [ROWS-1:0] row_up;
   logic preset_up;
 
   assign row_up = read_rise & ~read_late;
   assign preset_up = preset & ~preset_late;
   assign row_sel = row_up | {ROWS{preset_up}};
-  assign pre_n = cell_rst | (|row_up);
+  assign pre_n = cell_rst | reset_late | (|row_up);
 
   // reference and agreement, from the sample of the last falling edge
   logic [COLUMNS-1:0] reference [ROWS];

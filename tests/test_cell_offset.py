@@ -89,11 +89,72 @@ def test_netlist_without_the_cell_fails(monkeypatch, tmp_path, capsys):
     assert "no subcircuit holds nodes Q and QB" in capsys.readouterr().err
 
 
-def test_bench_returns_an_inserted_offset(monkeypatch, tmp_path, capsys):
+def test_bench_returns_an_inserted_offset(tmp_path):
     cell = offset_finder.with_series_source(offset_finder.schematic(["spice/id_cell.spice"]), "id_cell", "qb", "q", 0.005)
-    signoff_environment(monkeypatch, tmp_path, offset_finder.header("tt"),
-                        cell + offset_finder.schematic(offset_finder.CELL_FILES[1:]))
+    offset, _, tau, _, _ = cell_offset.run(str(tmp_path), offset_finder.header("tt"),
+                                           cell + offset_finder.schematic(offset_finder.CELL_FILES[1:]))
+    assert offset.value * 1e3 == pytest.approx(5.0, rel=0.1)
+    assert 50e-12 < tau < 1000e-12
+
+
+def test_bench_prints_its_figures_on_the_schematic_cell(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cell_offset, "INSERTED", (-0.005,))
+    signoff_environment(monkeypatch, tmp_path, offset_finder.header("tt"), offset_finder.schematic())
     assert cell_offset.main() == 0
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
-    assert float(figures["systematic_mv"]) == pytest.approx(5.0, rel=0.1)
-    assert 50 < float(figures["tau_ps"]) < 1000
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+    assert abs(figures["systematic_mv"]) < 0.1
+    assert figures["returned_minus5_mv"] == pytest.approx(-5.0, rel=0.1)
+    assert figures["insert_error_pct"] < 10
+    assert figures["insert_runs"] == 12 and figures["cpu_s"] > 0
+
+
+# error on inserted offsets
+
+def test_insert_error_of_known_returns():
+    assert cell_offset.insert_error({0.005: 0.0052, -0.02: -0.019}) == pytest.approx(0.05)
+    assert cell_offset.insert_error({0.02: 0.02}) == 0
+
+
+@pytest.mark.parametrize("returned, error", [({0.005: 0.010}, 1.0), ({-0.02: 0.02}, 2.0)])
+def test_doubled_or_swapped_return_is_caught(returned, error):
+    assert cell_offset.insert_error(returned) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("returned, message", [
+    ({}, "no inserted offset came back"),
+    ({0.005: "5 mV"}, "not both voltages"),
+    ({0.005: None}, "not both voltages"),
+    ({0.005: math.nan}, "no relative error"),
+    ({0.0: 0.001}, "no relative error"),
+])
+def test_garbled_returns_fail_clearly(returned, message):
+    with pytest.raises(OffsetError, match=message):
+        cell_offset.insert_error(returned)
+
+
+def finder_returning(scale):
+    """A stand-in for the finder that returns scale times the series source in the bench's copy."""
+
+    def find(bench, centre, span, resolution):
+        volts = float(re.search(r"(?m)^vseries \S+ \S+ dc (\S+)$", bench.copy.text().lower())[1])
+        value = centre["xr0c0"] + scale * volts
+        assert abs(scale * volts) < span
+        return {"xr0c0": offset_finder.Offset(value, value)}
+
+    return find
+
+
+@pytest.mark.parametrize("scale, error", [(1, 0.0), (2, 1.0), (-1, 2.0)])
+def test_returned_offsets_are_taken_from_the_systematic_one(scale, error, monkeypatch, tmp_path):
+    monkeypatch.setattr(offset_finder, "find", finder_returning(scale))
+    returned, benches = cell_offset.returned_offsets(str(tmp_path), ".param vdd=1.2\n", offset_finder.schematic(), 0.0004)
+    assert list(returned) == list(cell_offset.INSERTED) and len(benches) == 4
+    for inserted, found in returned.items():
+        assert found == pytest.approx(scale * inserted)
+    assert cell_offset.insert_error(returned) == pytest.approx(error)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["minus20", "minus5", "plus20", "plus5"]
+
+
+def test_netlist_without_the_cell_cannot_take_an_inserted_offset(tmp_path):
+    with pytest.raises(OffsetError, match="defines no subcircuit id_cell"):
+        cell_offset.returned_offsets(str(tmp_path), ".param vdd=1.2\n", offset_finder.schematic(offset_finder.CELL_FILES[1:]), 0.0)

@@ -213,8 +213,8 @@ def test_controller_waves_follow_the_sequence():
     waves = memory_run.controller_waves()
     assert waves["cell_rst"] == [(50e-9, 0), (500e-9, "{vdd}"), (550e-9, 0)]
     assert waves["rows"][3] == [(25e-9, 0), (250e-9, "{vdd}"), (275e-9, 0), (500e-9, "{vdd}"), (525e-9, 0)]
-    assert waves["pre_n"][:3] == [(50e-9, 0), (100e-9, "{vdd}"), (125e-9, 0)]
-    assert waves["pre_n"][-2:] == [(500e-9, "{vdd}"), (550e-9, 0)]
+    assert waves["pre_n"][:3] == [(75e-9, 0), (100e-9, "{vdd}"), (125e-9, 0)]
+    assert waves["pre_n"][-2:] == [(500e-9, "{vdd}"), (575e-9, 0)]
 
 
 def test_forced_source_switches_while_the_cell_is_in_reset():

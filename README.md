@@ -116,7 +116,7 @@ cycles each:
 | cycle | cell_rst | row_sel | pre_n | what happens |
 |---|---|---|---|---|
 | 0 | 1 | all rows, first half | 1 | every cell held at Q = QB = 0; the column buffers clear both bit lines, so both read stacks of every cell go to 0 V |
-| 1 | 0 | none | 0 | release, every cell resolves to the sign of its own offset while the bit lines are precharged |
+| 1 | 0 | none | 1, then 0 | release, every cell resolves to the sign of its own offset; the bit lines are precharged in the second half, once every cell has decided |
 | 2 to 9 | 0 | row r, first half | 1, then 0 | read of row r: col is taken at the falling edge, where the row line drops and the precharge turns back on |
 
 The falling-edge capture is the controller's one timing exception. The start-up bench measures its setup and

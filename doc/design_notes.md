@@ -205,7 +205,8 @@ itself (etaprint.startup), which prints the eight words and masks of the run.
 `make memory` forces one cell without mismatch to 1 and then to 0 with 100 mV test sources for one
 evaluation, then bisects its offset again through the controller's reset and preset sequence (real row
 driver, column buffer and reset driver). The shift was 0.0000 mV at tt, slow_cold and fast_hot, at a
-resolution of 2 uV, in 186 s of CPU for all three (run on the design of commit 84ac09c). With the row
+resolution of 2 uV, in 186 s of CPU for all three (run on the design of commit 84ac09c). With the precharge
+moved to the second half of the resolve cycle (below) the run gave 0.0000 mV at all three corners again. With the row
 preset taken out of the same run, the shift was 11.9 mV at tt, so the run does see memory. The run covers one
 cell and not the whole array.
 
@@ -247,4 +248,62 @@ cell at fast_hot than the read port's memory.
 
 With mismatch off, the finder on the extracted array gave +0.33 mV in the inner cells and up to +0.86 mV in
 the edge columns 0 and 15 at tt (slow_cold +0.29 and +0.71 mV, fast_hot +0.34 and +0.86 mV). This is inside
-1 mV, but the cell_offset row bisects the schematic cell and cannot see it.
+1 mV. The cell_offset row now bisects the extracted unit cell, see below.
+
+## The precharge at the release decided a near-balanced cell
+
+The second attempt on the near-balanced cell of die 2 at fast_hot showed that the solver was not the cause.
+A hand run of the array deck with seven releases and no reads in between, on the same extracted die, read
+r4c0 as 1 in all seven, at reltol 1e-4, at 1e-5 and with a 0.2 ns step limit. The start-up deck of that
+die, run again with r4c0 and the bit lines written at every time point, gave two kinds of evaluation.
+In evaluations 1 and 4 RST crossed mid-supply 25 ps later than in the other five, and the cell went the
+other way. The cause was the precharge: pre_n fell on the same clock edge as cell_rst, so 32 bit lines
+charged from VDDI while every latch decided. VDDI fell from 1.319 to 1.199 V within 0.75 ns of the release,
+and the exact timing of that edge then picked the side of a cell within about 0.1 mV of balance.
+
+The controller now keeps the precharge off for the first half of the resolve cycle, through a falling-edge
+copy of cell_rst, so only one flop moves at each edge and pre_n cannot glitch. The bit lines charge 25 ns
+after the release, long after the slowest cell has decided (2.3 ns at the crossings). The offset finder, the
+memory run and the array decks follow the same sequence. In the same hand start-up of die 2 at fast_hot,
+VDDI stood at 1.272 V at each release and dipped to 1.209 V, r4c0 read 1 in all seven evaluations, the
+read errors fell from 6 to 0 and the transient took 19.9 instead of 24.5 CPU minutes. The CI pass
+repeats it at every corner on both dies.
+
+## The unit cell drawn alone
+
+cell_offset and the finder's insert check run on the unit cell extracted from its own layout, which the
+array script writes as build/gds/id_cell.gds. Drawn alone, the cell first failed M1.a at the ends of its
+edge shields, which stopped at the cell edge while the rail ran on. The shields now run to the rail's edge.
+The cell also needs the NWell (NW.c, NW.e) and the tap pSD (pSD.c1) that its neighbours give it in the
+array. It passes DRC and LVS (12 devices, 6 ports) in signoff/id_array.toml.
+
+Its systematic offset is 0.32 to 0.40 mV at the three corners, against about 0.005 mV on the schematic.
+The extraction gives Q 0.247 fF to VDDI and 0.321 fF to VSS, and QB 0.370 and 0.199 fF, with nearly equal
+totals. That asymmetry is the likely cause, from the point-symmetric crossing of Q and QB, but it has not
+been checked by moving the wires.
+
+## The first circuit fault moved to the column buffer
+
+The planted fault used to shorten a reset device in spice/id_cell.spice. Once the unit cell is simulated
+from its layout that patch no longer reaches any bench and would only break LVS, so it was removed. The
+fault is now a copy slip in the column buffer, a block that stays a schematic: the BLB clear device
+drains onto BL, so BLB is never cleared in reset. The extracted cell's offset moves to 6.12 mV at tt and
+4.32 mV at fast_hot (0.70 mV at slow_cold), and cell_systematic_offset catches it. A `signoff run --only
+faults` starts a clean pass of the whole spec group, start-up included, so the catch was checked by running
+cell_offset on a patched copy of the tree.
+
+## Block decks at the crossings
+
+The block decks in bench/ set their own `.temp` and supply, which overrode the corner, and signoff refused
+the run. They no longer set either. The reset driver's deck probed hierarchical names that the flat
+extracted array does not have, and now probes the flat ones (xr0c0_q).
+
+## Offset shares are left as they are
+
+The non-pair devices give 5.3 to 5.8% of the offset variance on die 2 against a design target of 5%, and
+3.8 to 4.3% on die 1 (the table above). A RST pMOS of 0.7 x 2.24 um brings both dies to 1.7 to 3.0%, but it
+adds 9 fF of RST load a cell, 1.6 pF over the array with its dummies, and slows the RST fall at tt from about
+280 to 440 ps. The miss is within the 12% sampling error of the share itself, the flips that the shares
+drive are 2.3 to 4.7% against a limit of 10% and the 5% stretch, and the larger device would need the
+layout redrawn and every array bench run again. We keep the present cell, and the target stays listed as
+open.
