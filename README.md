@@ -32,50 +32,56 @@ no fuses and no trim, and the mask is the only correction.
 
 ## Results
 
-The figures below come from one CI pass on commit 84ac09c (`.ci/run` in a fresh clone), whose
-`signoff run signoff/etaprint.toml` ended SIGNOFF FAIL on one pending row that must be removed (the
-residual-error stretch row, which nothing measures yet, see the note under the table) and otherwise only on
-rows that stand in `signoff/pending`. The array is simulated as its extracted layout (Magic, capacitance
-only), and every other block as its schematic with estimated wire loads. Die 1 and die 2 are the fixed
-mismatch seeds 1 and 2, and a seed draws the same die at every corner. Corners are tt (1.2 V, 25 C),
-slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C).
+The figures below come from one CI pass on commit 84a6a1a (`.ci/run` in a fresh clone with an empty HOME),
+whose `signoff run signoff/etaprint.toml` ended SIGNOFF OPEN, with only rows that stand in `signoff/pending`
+failing, and whose `signoff run signoff/id_array.toml` ended SIGNOFF PASS. The array is simulated as its
+extracted layout (Magic, capacitance only), cell_offset simulates the extracted unit cell, and every other
+block is simulated as its schematic with estimated wire loads. signoff labels the rows of
+signoff/etaprint.toml "on the schematic" because that configuration is of kind models. Die 1 and die 2 are
+the fixed mismatch seeds 1 and 2, and a seed draws the same die at every corner. Corners are tt (1.2 V,
+25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C).
 
 | row | limit | tt, die 1 / die 2 | slow_cold, die 1 / die 2 | fast_hot, die 1 / die 2 | status |
 |---|---|---|---|---|---|
 | whole ID read at typical (id_read_tt), read errors | 0 | 0 / 0 | | | met |
-| read errors at every corner (id_read) | 0 | 0 / 0 | 0 / 0 | 0 / 6 | open: one cell of die 2 near balance, see below |
+| read errors at every corner (id_read) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | enable to last valid word (startup_time) | 15 us at most | 5.15 / 5.20 us | 5.55 / 5.70 us | 4.85 / 4.85 us | met |
 | energy per start-up from VDD (startup_energy) | 0.5 nJ at most | 0.184 / 0.183 nJ | | | met |
-| fraction of ones, extracted array (ones_fraction) | 0.40 to 0.60 | 0.516 / 0.477 | 0.484 / 0.469 | 0.500 / 0.484 | met |
-| bits differing from typical, extracted array (corner_flips) | 10% at most, stretch 5% | reference | 4.7% / 2.3% | 4.7% / 3.9% | met, stretch met |
+| fraction of ones, extracted array (ones_fraction) | 0.40 to 0.60 | 0.516 / 0.477 | 0.492 / 0.469 | 0.492 / 0.484 | met |
+| bits differing from typical, extracted array (corner_flips) | 10% at most, stretch 5% | reference | 3.9% / 2.3% | 5.5% / 3.9% | met; stretch missed by die 1 at fast_hot |
 | powered-down supply current (standby_current) | 200 nA at most | | | 28.5 nA | met |
-| offset of a cell without mismatch (project row) | 1 mV at most | -0.002 mV | 0.002 mV | 0.005 mV | met on the schematic cell |
+| offset of the extracted unit cell without mismatch (project row) | 1 mV at most | 0.371 mV | 0.322 mV | 0.395 mV | met |
+| offset finder's worst error on inserted offsets of +-5 and +-20 mV, extracted unit cell (project row) | 10% at most | 0.31% | 0.31% | 0.31% | met |
 | masked fraction, model | 15% at most | | | | pending: the model is not built |
 | model flips against the transistors | 3 pp | | | | pending: the model is not built |
 
-In the start-up of die 2 at fast_hot, cell r4c0 read 1 in evaluations 1 and 4 and 0 in the other five. It
-is that die's slowest cell to resolve (1.41 ns against a median of 0.84 ns), so within about 0.1 mV of
-balance, and the controller cleared its mask bit. Every other run streamed words equal to the latch states
-of all seven evaluations with every mask bit set. The energy figure integrates the whole VDD current, so it
-also holds power_control's bias and is an upper bound of the share drawn through the header. The
-residual-error stretch row stood in `signoff/pending` although nothing measures it yet, which signoff
-refuses, and that row was removed in commit 97780b8. The CI pass on 97780b8 gave the same figures and
-ended SIGNOFF OPEN for signoff/etaprint.toml and SIGNOFF PASS for signoff/id_array.toml, with `.ci/run`
-exiting 0. The planted circuit fault (a short reset device
-in the cell) moved the cell's offset to about -68 mV and was caught.
+Every start-up run streamed words equal to the latch states of all seven evaluations, with every mask bit
+set. Before this commit one cell of die 2 at fast_hot read differently in two of its seven evaluations,
+because the bit lines were precharged on the same edge as the release and VDDI dropped by 120 mV while the
+latches decided. The precharge now starts half a cycle after the release (see doc/design_notes.md). The
+corner-flips stretch of 5% is missed by die 1 at fast_hot (7 of 128 bits); it is printed and gates
+nothing. The energy figure integrates the whole VDD current, so it also holds power_control's bias and is an
+upper bound of the share drawn through the header. The planted circuit fault (the BLB clear device of the
+column buffer drained onto BL) moved the cell's offset to 6.12 mV at tt and 4.32 mV at fast_hot and was
+caught.
 
 The drawn array has its own configuration, `signoff/id_array.toml`, which ended SIGNOFF PASS in the same
-pass: no DRC error, an LVS match, the layout fault caught, and a fraction of ones of 0.547 / 0.570 at tt,
-0.539 / 0.547 at slow_cold and 0.555 / 0.563 at fast_hot in its own bench, which drives the array alone from
-bench sources. The array takes 4252 um2 (id_array.area_um2), 33.2 um2 a bit with its share of the dummies
-and the edge wiring. The unit cell is 5.56 x 3.875 um.
+pass: no DRC error and an LVS match for the array and for the unit cell drawn alone, the layout fault
+caught, and a fraction of ones of 0.547 / 0.570 at tt, 0.539 / 0.547 at slow_cold and 0.563 / 0.563 at
+fast_hot in its own bench, which drives the array alone from bench sources. The array takes 4252 um2
+(id_array.area_um2), 33.2 um2 a bit with its share of the dummies and the edge wiring. The unit cell is
+5.56 x 3.875 um; drawn alone with the edge shapes that its neighbours give it in the array, it takes
+29.6 um2 (id_cell.area_um2).
+
+Each block's shortest bench has also been run at five crossings of the supply and temperature ranges
+(`make crossings`, outside CI). Every figure with a row met it; the results are in doc/crossings.md.
 
 The start-up bench also measures the falling-edge capture of col at the controller:
 
 | margin | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | setup, col settled before the capture edge | 23.9 ns | 23.2 ns | 24.1 ns |
-| hold, col unchanged after the capture edge | 0.73 ns | 1.04 ns | 0.61 ns |
+| hold, col unchanged after the capture edge | 0.71 ns | 1.03 ns | 0.58 ns |
 
 The project's own rows on the power control, from the same pass, with a 1 us enable pulse and with enable
 left high (both gave the same figures):
@@ -140,9 +146,11 @@ KLayout, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-of
 measurements need numpy and scipy, the layout script the klayout module, and the tests pytest; `.ci/run`
 installs them from PyPI.
 
-    make read     # one start-up of the whole circuit at typical, then the eight words and masks of die 1
-    make          # the controller for d_cosim and the array's GDS (build/gds/id_array.gds)
-    make test     # what CI runs: unit tests, then `signoff run` on every configuration in signoff/
+    make read       # one start-up of the whole circuit at typical, then the eight words and masks of die 1
+    make            # the controller for d_cosim and the GDS of the array and of the unit cell (build/gds/)
+    make test       # what CI runs: unit tests, then `signoff run` on every configuration in signoff/
+    make memory     # the memory of the last evaluation at three corners (outside CI, about 3 CPU minutes)
+    make crossings  # each block's shortest bench at five crossings into doc/crossings.md (outside CI, about 21 CPU minutes)
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which
@@ -152,33 +160,36 @@ CI prints after each run.
 
 Each testbench is a plain ngspice deck in bench/, or a command that writes its own decks, and prints its
 figures as `name = number`. The solver settings (trapezoidal integration, reltol of 1e-4, a 1 TOhm node
-shunt and `set xtrtol=7`) are kept in the configuration alone. The start-up times below are the transient's
-CPU time that the bench prints itself in the CI pass on 84ac09c. The others come from `signoff sim` runs
-made while the design was built, at the corners named.
+shunt and `set xtrtol=7`) are kept in the configuration alone. The times below come from the CI pass on
+84a6a1a: for startup the transient's CPU time, which the bench prints itself, for cell_offset the CPU time
+that the command prints (cpu_s), and for the other benches the wall time of each single-threaded run, from
+its folder's file times, which the pass's other runs on the same cores lengthen. The block benches come from
+`make crossings` on the same design before the commit.
 
-| testbench | what it runs | prints | CPU per run |
+| testbench | what it runs | prints | time per run |
 |---|---|---|---|
-| startup | the whole circuit with the controller in d_cosim, 20 MHz clock, from power-up with rst_n asserted | read_errors, enable_to_valid_us, energy_nj, vddi_at_release_v, setup_margin_ns, hold_margin_ns, transient_cpu_min | 24.4 to 26.3 min (all six runs) |
-| array_eval | the whole analog circuit from the end of a reset (operating point), one release through the reset driver | ones_fraction, resolve_ps, latch_kick_v | about 0.5 min (tt, fast_hot) |
-| corner_flips | command: array_eval's deck at the corner and again at typical with the same seed | flip_fraction, resolve_ps | about 1 min |
-| standby | the whole circuit with the domain dark from 0 V, supply current averaged over 10 us of a transient | supply_na | 0.4 min (fast_hot) |
-| cell_offset | command: one cell without mismatch, its offset bisected through the offset finder | systematic_mv, tau_ps | about 10 s |
-| power_control | header, power_control and one clamp with a stand-in for the domain, a 1 us enable pulse and an enable left high | vddi_rise_ns, ready_us, dark_after_done | 20 s |
-| array_release | the extracted array alone from the end of a reset, driven from bench sources, read row by row through its bit lines (signoff/id_array.toml) | ones_fraction, read_ps | 38 to 45 s |
-| id_cell, reset_driver, row_driver, column_buffer, standby_blocks | block benches for design work, run by hand and not by signoff | | 5 s to 15 min |
+| startup | the whole circuit with the controller in d_cosim, 20 MHz clock, from power-up with rst_n asserted | read_errors, enable_to_valid_us, energy_nj, vddi_at_release_v, setup_margin_ns, hold_margin_ns, transient_cpu_min | 23.4 to 24.1 CPU min (all six runs) |
+| array_eval | the whole analog circuit from the end of a reset (operating point), one release through the reset driver | ones_fraction, resolve_ps, latch_kick_v | 26 to 31 s |
+| corner_flips | command: array_eval's deck at the corner and again at typical with the same seed | flip_fraction, resolve_ps | 60 to 66 s |
+| standby | the whole circuit with the domain dark from 0 V, supply current averaged over 10 us of a transient | supply_na | 27 s (fast_hot) |
+| cell_offset | command: the extracted unit cell without mismatch, its offset bisected through the offset finder, then four known offsets inserted and found again | systematic_mv, insert_error_pct, returned_*_mv, tau_ps | 39 to 43 CPU s |
+| power_control | header, power_control and one clamp with a stand-in for the domain, a 1 us enable pulse and an enable left high | vddi_rise_ns, ready_us, dark_after_done | 9 to 13 s |
+| array_release | the extracted array alone from the end of a reset, driven from bench sources, read row by row through its bit lines (signoff/id_array.toml) | ones_fraction, read_ps | 72 to 82 s |
+| reset_driver, row_driver, column_buffer | block benches, run by `make crossings` through bench/crossings.toml and not by CI | rst_fall_ps, latch_kick_v, rwl_settle_ns, read0_margin_v and more | 0.3 to 5.4 CPU min for five corners |
+| id_cell, standby_blocks | block benches for design work, run by hand | | 5 s to 15 min |
 
-The whole CI pass (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,771 s (29.5 min) of wall
-time on 84ac09c and 1,587 s (26.5 min) on 97780b8, against 45 minutes at most, and at least 160 and 146
-CPU minutes, against 200. The CPU figure
-sums every process of the pass sampled every 2 s, so processes shorter than that are missed and it is a
-lower bound. The six start-up runs dominate both.
+The whole CI pass on 84a6a1a (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,661 s
+(27.7 min) of wall time against 45 minutes at most, and 165.8 CPU minutes (165.2 user, 0.6 system)
+against 200. `.ci/run` prints both on its last line but one: the CPU time is that of every process the pass
+waited for, from the shell's own accounting, so it is exact and not sampled. The six start-up runs take
+142 of those minutes.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and `etaprint_analog.spice`, which connects them with the kit cells that meet the controller's pins |
-| layout/ | the klayout.db script that draws the array; `make` writes build/gds/id_array.gds |
+| layout/ | the klayout.db script that draws the array and its unit cell; `make` writes build/gds/id_array.gds and build/gds/id_cell.gds |
 | rtl/ | the start-up controller and its d_cosim wrapper |
 | bench/ | the testbenches, plain ngspice decks |
 | etaprint/ | measurements that turn waveforms into figures, and the offset finder |

@@ -266,8 +266,10 @@ copy of cell_rst, so only one flop moves at each edge and pre_n cannot glitch. T
 after the release, long after the slowest cell has decided (2.3 ns at the crossings). The offset finder, the
 memory run and the array decks follow the same sequence. In the same hand start-up of die 2 at fast_hot,
 VDDI stood at 1.272 V at each release and dipped to 1.209 V, r4c0 read 1 in all seven evaluations, the
-read errors fell from 6 to 0 and the transient took 19.9 instead of 24.5 CPU minutes. The CI pass
-repeats it at every corner on both dies.
+read errors fell from 6 to 0 and the transient took 19.9 instead of 24.5 CPU minutes. In the CI pass on
+84a6a1a every start-up run read 0 errors, at every corner on both dies, in 23.4 to 24.1 CPU minutes.
+The same pass read 7 of 128 bits of die 1 differently at fast_hot than at typical (5.5%, against 4.7%
+before), so the 5% stretch of corner_flips is missed there; the row's 10% holds.
 
 ## The unit cell drawn alone
 
