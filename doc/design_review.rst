@@ -65,7 +65,8 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - medium
      - The planted faults rerun their row at every corner and seed after all other checks, so a fault on the
        start-up bench costs tens of minutes of CI.
-     - The circuit fault aims at ``array_eval``, the shortest bench with a sampled row.
+     - The circuit fault aims at ``cell_offset``, a short bench without samples (three runs of about 40 s).
+       It runs in 43 s in the CI pass on 84a6a1a.
      - CPU times per bench and the wall time of a CI pass in the README.
    * - SR1
      - medium
@@ -115,7 +116,7 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - The offset finder inserts its source between QB and both QB-gated devices of the gate that drives Q,
        found by connectivity with drain and source unordered, exactly one nMOS and one pMOS a cell.
      - The offset finder's tests at plus and minus 5 and 20 mV, and on netlists with the device missing or
-       doubled.
+       doubled; the same four offsets on the extracted unit cell in ``cell_offset`` (finder_insert_error).
    * - RV4
      - medium
      - Under a layout fault signoff reaches only nets labelled in the top cell, so a drawn-array bench that
