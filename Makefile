@@ -38,7 +38,7 @@ test: all
 memory:
 	$(PYTHON) -m etaprint.memory_run $(BUILD)/memory
 
-# each block's shortest bench at the crossings of the supply and temperature ranges (outside CI, about 28 CPU minutes)
+# each block's shortest bench at the crossings of the supply and temperature ranges (outside CI, about 21 CPU minutes)
 # The runs are recorded in doc/crossings.md, failures too, so the loop goes on past a failed bench.
 CROSSINGS := $(BUILD)/signoff/crossings
 CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,sf,fs

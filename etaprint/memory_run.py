@@ -5,9 +5,8 @@ import os
 import sys
 
 from . import offset_finder
-from .offset_finder import EDGE, ROWS, OffsetError
+from .offset_finder import CYCLE, EDGE, ROWS, OffsetError
 
-CYCLE = 50e-9
 FORCE = 0.1
 BUDGET = 1e-4
 CORNERS = ("tt", "slow_cold", "fast_hot")

@@ -38,7 +38,7 @@ EDGE = 0.2e-9
 ROWS_FALL = 1e-9
 RELEASE = 26e-9
 SETTLE = 15e-9
-HALF_CYCLE = 25e-9
+CYCLE = 50e-9
 
 # other cells that the single-cell bench stands in for, as the charge each draws on its falling edge at tt
 CELL_RST_LOAD = 15.5e-15
@@ -468,7 +468,7 @@ def pwl(start, changes):
 
 RELEASE_WAVES = {
     "cell_rst": [(RELEASE, 0)],
-    "pre_n": [(RELEASE + HALF_CYCLE, 0)],
+    "pre_n": [(RELEASE + CYCLE / 2, 0)],
     "rows": [[(ROWS_FALL, 0)]] * ROWS,
 }
 

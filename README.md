@@ -76,7 +76,8 @@ fast_hot in its own bench, which drives the array alone from bench sources. The 
 Each block's shortest bench has also been run at five crossings of the supply and temperature ranges
 (`make crossings`, outside CI). Every figure with a row met it; the results are in doc/crossings.md.
 
-The start-up bench also measures the falling-edge capture of col at the controller:
+The start-up bench also measures the falling-edge capture of col at the controller (same pass, the
+smaller of the two dies):
 
 | margin | tt | slow_cold | fast_hot |
 |---|---|---|---|
