@@ -185,6 +185,10 @@ against 200. `.ci/run` prints both on its last line but one: the CPU time is tha
 waited for, from the shell's own accounting, so it is exact and not sampled. The six start-up runs take
 142 of those minutes.
 
+A second pass on 6ba3c4c, which changes no figure, gave every row value unchanged and took 1,512 s (25.2 min)
+of wall time and 148.2 CPU minutes, with start-up runs of 20.5 to 21.7 CPU minutes. The spread between the
+two passes is the machine's, not the design's.
+
 ## Files
 
 | folder | contents |
