@@ -187,7 +187,7 @@ waited for, from the shell's own accounting, so it is exact and not sampled. The
 
 A second pass on 6ba3c4c, which changes no figure, gave every row value unchanged and took 1,512 s (25.2 min)
 of wall time and 148.2 CPU minutes, with start-up runs of 20.5 to 21.7 CPU minutes. The spread between the
-two passes is the machine's, not the design's.
+two passes was not investigated; the simulated design is the same in both.
 
 ## Files
 
