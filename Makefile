@@ -60,7 +60,26 @@ crossings: all
 	done
 	$(PYTHON) -m etaprint.crossings bench/crossings.toml $(CROSSINGS) doc/crossings.md --corners $(CROSSING_CORNERS)
 
+# seven reads of one cell at one noise sigma from balance, with seeded trrandom noise, against the model
+# (outside CI, about 8 CPU minutes; the result is recorded in doc/design_notes.md)
+noisy-reads:
+	$(PYTHON) -m etaprint.noisy_reads $(BUILD)/noisy_reads --corner tt
+
+# the controller's testbench on the hand-written stand-in cells, and its reset test
+logic:
+	$(MAKE) -s -C tb bench CASE=tests/cases/stand_in_example.txt
+	$(MAKE) -s -C tb reset
+
+# the controller through the kit's stock OpenROAD flow into build/flow (about 4 minutes on 2 threads)
+flow:
+	flow/run.sh
+
+# the datasheet's tables and plots from a finished pass: make datasheet PASS=path/to/build/signoff LABEL="..."
+datasheet:
+	@test -n "$(PASS)" -a -n "$(LABEL)" || { echo 'datasheet needs PASS=<build/signoff of a pass> and LABEL="<the pass>"' >&2; exit 2; }
+	$(PYTHON) -m etaprint.datasheet $(PASS) --label "$(LABEL)"
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all read test memory crossings clean
+.PHONY: all read test memory crossings noisy-reads logic flow datasheet clean

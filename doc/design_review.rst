@@ -47,13 +47,14 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - The offset is referred to one gate input, but the decision sees the noise of both gates, so a model
        with one gate's noise masks too few bits.
      - The model takes the square root of 2 times one gate's input-referred noise, stated as an estimate.
-     - Pending with the model.
+     - ``noise`` bench (``etaprint.latch_noise``, tests of the factor in ``tests/test_latch_noise.py``) and
+       the model, which runs the same code at the corner and at typical; the latch_noise row.
    * - DR5
      - high
      - A systematic offset of up to 3 mV skews the ones fraction and flips 5 to 9% of bits between corners.
      - The cell is symmetric to 1 mV at every corner, and the nMOS pair dominates the offset variance.
-     - ``array_eval`` and ``corner_flips`` at every corner of their rows. The cell_offset bench is pending
-       with the offset finder.
+     - ``array_eval`` and ``corner_flips`` at every corner of their rows; ``cell_offset`` on the extracted
+       unit cell (cell_systematic_offset, within 1 mV).
    * - DR6
      - high
      - ``corner_flips`` at typical compares a die with itself and prints 0 for both seeds, which signoff
@@ -74,7 +75,9 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
        frequency, so the masked fraction can be reported far too low.
      - The model is to integrate the input-referred noise density over a noise bandwidth of 1/(4 tau),
        with tau the regeneration time constant measured at each corner, from a lower limit that it states.
-     - Pending with the model.
+     - ``noise`` bench: tau from two releases of the extracted cell at the same corner, band from 1/(3.5 us)
+       to 1/(4 tau), both printed. ``make noisy-reads`` compares reads under seeded trrandom noise with
+       the model's read error (design notes).
    * - SR2
      - high
      - With a header driven by the level of enable, a 1 us enable pulse from dark at a slow corner turns the
@@ -90,7 +93,8 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
        the benches simulate the schematic, so a layout offset of a few millivolts would pass unseen.
      - ``array_eval``, ``corner_flips``, the cell_offset bench and the model are to run again on the
        extracted array in the drawn array's own configuration, with the same limits and corners.
-     - Pending with the layout; the three rows stay on ``signoff/pending`` until then.
+     - The array is drawn: every array bench of ``signoff/etaprint.toml`` and the model simulate the
+       extracted array, and ``cell_offset`` the extracted unit cell.
    * - RV1
      - high
      - With the two-cycle read and trtol forced to 1, one start-up run took 83 to 93 CPU minutes, so a CI

@@ -278,6 +278,12 @@ class Cell:
     def probe(self, node):
         return f"{self.path}.{self.prefix}{node}" if self.path else f"{self.prefix}{node}"
 
+    @property
+    def source(self):
+        """The flattened name of this cell's test source in ngspice."""
+        name = f"vtest_{self.key}" if self.prefix else "vtest"
+        return f"v.{self.path}.{name}" if self.path else f"v.{name}"
+
     def device_path(self, device):
         inside = f"{device.name}.n{device.model}"
         return f"{self.path}.{inside}" if self.path else inside
@@ -347,14 +353,16 @@ class BenchCopy:
     source(parameter) gives the value text of each source: a plain parameter for a bisection, or a waveform.
     """
 
-    def __init__(self, netlist_text, top_text, source=None):
+    def __init__(self, netlist_text, top_text, source=None, plain=False):
         self.netlist = Netlist(netlist_text + "\n" + top_text)
         self.source = source or (lambda parameter: f"dc {{{parameter}}}")
+        self.plain = plain
         self.cells = []
         found = {name: cells_in(sub) for name, sub in self.netlist.subcircuits.items()}
         if not any(found.values()):
             raise OffsetError("no subcircuit holds nodes Q and QB of a cell")
-        self._insert(found)
+        if not plain:
+            self._insert(found)
         top = [i for i, item in enumerate(self.netlist.items) if isinstance(item, str)]
         top_lines = [self.netlist.items[i] for i in top]
         instances = [item for item in map(parse_element, top_lines) if isinstance(item, Instance)]
@@ -399,7 +407,7 @@ class BenchCopy:
             for prefix, nmos, pmos, groups in found[instance.subcircuit]:
                 key = prefix.rstrip(SEPARATORS) if prefix else instance.name
                 self.cells.append(Cell(key, subcircuit.name, prefix, nmos, pmos, groups, path=here))
-                if not prefix and CORE_CELL.search(key):
+                if not prefix and CORE_CELL.search(key) and not self.plain:
                     index = next(i for i, line in enumerate(lines) if line.split()[0].lower() == instance.name)
                     lines[index] += f" {SOURCE_PARAMETER}={{offset_{key}}}"
             self._descend(found, subcircuit.instances, here, subcircuit.body)
@@ -595,12 +603,12 @@ class Bench:
     """
 
     def __init__(self, folder, header_text, netlist_text, single, keep=GROUPS, stimulus=None,
-                 end=RELEASE + SETTLE, source=None, max_step=2e-10):
+                 end=RELEASE + SETTLE, source=None, max_step=2e-10, plain=False):
         self.folder = os.path.abspath(folder)
         os.makedirs(self.folder, exist_ok=True)
         self.header = header_text
         self.top = single_top() if single else array_top()
-        self.copy = BenchCopy(netlist_text, self.top, source=source)
+        self.copy = BenchCopy(netlist_text, self.top, source=source, plain=plain)
         self.stimulus = stimulus if stimulus is not None else periphery(single)
         self.end = end
         self.max_step = max_step
@@ -637,13 +645,20 @@ class Bench:
                           f"alter {where}[delvto]=0", f"alter {where}[factuo]=1"]
         return lines
 
-    def deck(self, values, draws=False, window=0.5e-9, extra=(), max_step=None):
-        nodes = [*extra] + [cell.probe(node) for cell in self.cells for node in ("q", "qb")]
-        lines = [f"* offset finder bench, run {self.runs}", self.header.rstrip(),
+    def nodes(self, extra=()):
+        return [*extra] + [cell.probe(node) for cell in self.cells for node in ("q", "qb")]
+
+    def circuit(self, values, title, extra=()):
+        lines = [f"* {title}", self.header.rstrip(),
                  f".include {os.path.join(self.folder, 'copy.spice')}",
                  f".include {os.path.expandvars(STANDARD_CELLS)}"]
         lines += [f".param offset_{cell.key}={values[cell.key]:.9g}" for cell in self.cells]
-        lines += [self.stimulus.rstrip(), ".save " + " ".join(f"v({node})" for node in nodes), ".control"]
+        lines += [self.stimulus.rstrip(), ".save " + " ".join(f"v({node})" for node in self.nodes(extra))]
+        return lines
+
+    def deck(self, values, draws=False, window=0.5e-9, extra=(), max_step=None):
+        nodes = self.nodes(extra)
+        lines = self.circuit(values, f"offset finder bench, run {self.runs}", extra) + [".control"]
         lines += self.alters()
         lines += [f"tran 100p {self.end:g} {self.end - window:g} {max_step or self.max_step:g}", "set wr_singlescale", "set wr_vecnames",
                   "wrdata final.txt " + " ".join(f"v({node})" for node in nodes)]
@@ -702,6 +717,93 @@ class Bench:
         return bits, {path: float(value) for path, value in found.items()}
 
 
+class Session:
+    """Every decision of a bisection in one ngspice process, which reads the circuit once.
+
+    A run of Bench re-reads and expands the whole netlist, about 9 s of each 33 s run on the extracted
+    array at tt. Here ngspice runs in pipe mode, and each decision alters the test sources and runs the
+    same transient again from a new operating point. A transient that stops with timestep too small is
+    repeated with half the step, twice at most, as in Bench.
+    """
+
+    MARKER = "offset-finder-session-ready"
+
+    def __init__(self, bench):
+        self.bench = bench
+        folder = bench.folder
+        path = os.path.join(folder, "session.sp")
+        with open(path, "w") as handle:
+            handle.write("\n".join(bench.circuit({cell.key: 0.0 for cell in bench.cells}, "offset finder session")
+                                   + [".end"]) + "\n")
+        self.log = open(os.path.join(folder, "session.log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path], cwd=folder, env=environment(folder), text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command(["set wr_singlescale", "set wr_vecnames"] + bench.alters())
+
+    def command(self, lines):
+        """Send lines to ngspice and return what it printed, or raise on an error in it."""
+        if self.process.poll() is not None:
+            raise OffsetError(f"ngspice in {self.bench.folder} has ended with code {self.process.returncode}")
+        self.process.stdin.write("\n".join(lines) + f"\necho {self.MARKER}\n")
+        self.process.stdin.flush()
+        printed = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARKER:
+                break
+            printed.append(line)
+        else:
+            self.log.write("".join(printed))
+            raise OffsetError(f"ngspice in {self.bench.folder} ended before it finished, see session.log")
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        problem = LOG_ERROR.search(text)
+        if problem:
+            line = text[problem.start():].splitlines()[0].strip()
+            kind = TimestepError if "Timestep too small" in line else OffsetError
+            raise kind(f"ngspice session in {self.bench.folder}: {line}")
+        return text
+
+    def decide(self, values):
+        bench = self.bench
+        table = os.path.join(bench.folder, "final.txt")
+        if os.path.exists(table):
+            os.remove(table)
+        nodes = " ".join(f"v({node})" for node in bench.nodes())
+        alters = [f"alter @{cell.source}[dc] = {values[cell.key]:.9g}" for cell in bench.cells]
+        for attempt in range(3):
+            step = bench.max_step / 2 ** attempt
+            try:
+                self.command(alters + ["destroy all", f"tran 100p {bench.end:g} {bench.end - 0.5e-9:g} {step:g}",
+                                       f"wrdata {table} {nodes}"])
+                break
+            except TimestepError:
+                if attempt == 2:
+                    raise
+                bench.retries += 1
+        bench.runs += 1
+        try:
+            waves = read(table)
+        except WaveformError as error:
+            raise OffsetError(f"session run {bench.runs - 1}: {error}") from error
+        return bench.bits(waves)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.log.write(self.process.communicate()[0])
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None and exception[0] is not None:
+            self.process.kill()
+            self.process.wait()
+        self.close()
+
+
 # Bisection
 
 @dataclass
@@ -714,15 +816,19 @@ class Offset:
         return 0.5 * (self.low + self.high)
 
 
-def bisect(decide, keys, centre=None, span=0.256, resolution=1e-4):
+def bisect(decide, keys, centre=None, span=0.256, resolution=1e-4, open_ends=False, first=None):
     """Offsets of every cell in volts, all bisected together: one call of decide per step.
 
     decide({cell: volts}) returns {cell: True where the cell resolved to 1}. A cell reads 1 below its offset.
     Each interval starts at centre and ends resolution wide; an end that was never seen to read its side is
-    tried once at the end, and a cell that reads the same there fails.
+    tried once at the end, and a cell that reads the same there fails. With open_ends, such a cell's offset
+    is known only to lie beyond the span instead, and its far end is infinite. first gives the decisions at
+    the centre where they are already known.
     """
     centre = centre or {key: 0.0 for key in keys}
-    bits = decide({key: centre[key] for key in keys})
+    bits = first if first is not None else decide({key: centre[key] for key in keys})
+    if set(bits) != set(keys):
+        raise OffsetError("the first decisions do not cover the cells to bisect")
     low = {key: centre[key] if bits[key] else centre[key] - span for key in keys}
     high = {key: centre[key] + span if bits[key] else centre[key] for key in keys}
     seen_low = {key: bits[key] for key in keys}
@@ -739,6 +845,9 @@ def bisect(decide, keys, centre=None, span=0.256, resolution=1e-4):
                 high[key], seen_high[key] = middle[key], True
 
     unseen = [key for key in keys if not (seen_low[key] and seen_high[key])]
+    if unseen and open_ends:
+        return {key: Offset(low[key] if seen_low[key] else -math.inf, high[key] if seen_high[key] else math.inf)
+                for key in keys}
     if unseen:
         ends = {key: (low[key] if not seen_low[key] else high[key]) if key in unseen else 0.5 * (low[key] + high[key])
                 for key in keys}

@@ -146,6 +146,31 @@ def test_bisection_that_never_brackets_fails(outside):
         offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
 
 
+@pytest.mark.parametrize("outside", [0.2, -0.2])
+def test_open_ended_bisection_keeps_the_side_of_a_far_cell(outside):
+    decide, calls = known_offsets({"a": 0.01, "b": outside})
+    found = offset_finder.bisect(decide, ["a", "b"], span=0.032, resolution=1e-3, open_ends=True)
+    assert found["a"].value == pytest.approx(0.01, abs=5e-4)
+    assert found["b"].value == math.copysign(math.inf, outside)
+    assert len(calls) == 1 + 5
+
+
+def test_bisection_from_known_first_decisions_saves_one_release():
+    truth = {"a": 0.0123, "b": -0.0456}
+    decide, calls = known_offsets(truth)
+    first = {key: 0.0 < volts for key, volts in truth.items()}
+    found = offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4, first=first)
+    for key, volts in truth.items():
+        assert found[key].value == pytest.approx(volts, abs=5e-5)
+    assert len(calls) == math.ceil(math.log2(0.128 / 1e-4))
+
+
+def test_first_decisions_for_other_cells_fail():
+    decide, _ = known_offsets({"a": 0.01, "b": 0.02})
+    with pytest.raises(OffsetError, match="do not cover"):
+        offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4, first={"a": True})
+
+
 def test_garbled_offset_table_fails():
     with pytest.raises(OffsetError, match="line 3 is not a cell"):
         offset_finder.read_offsets(os.path.join(CASES, "offset_table_garbled.txt"))
@@ -163,6 +188,20 @@ def systematic(tmp_path_factory):
     bench = offset_finder.Bench(str(tmp_path_factory.mktemp("systematic")), offset_finder.header("tt"),
                                 offset_finder.schematic(), single=True)
     return offset_finder.find(bench, span=0.005, resolution=1e-5)["xr0c0"].value
+
+
+def test_session_finds_the_offset_of_separate_runs(systematic, tmp_path):
+    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), with_inserted_source(0.005), single=True)
+    with offset_finder.Session(bench) as session:
+        found = offset_finder.bisect(session.decide, ["xr0c0"], span=0.008, resolution=2.5e-4)["xr0c0"]
+    assert found.low <= systematic + 0.005 <= found.high + 5e-4
+    assert bench.runs == 6
+
+
+def test_plain_copy_has_no_test_source():
+    plain = offset_finder.BenchCopy(offset_finder.schematic(), offset_finder.single_top(), plain=True)
+    assert "vtest" not in plain.text().lower()
+    assert [cell.key for cell in plain.selected] == ["xr0c0"]
 
 
 @pytest.mark.parametrize("inserted_mv", [5, -5, 20, -20])

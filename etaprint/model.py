@@ -1,0 +1,358 @@
+"""Masked fraction, flips and residual error of one die, from the offsets of its cells and the latch noise.
+
+Run by signoff as a command bench at each corner and die. The offsets come from the offset finder on the
+extracted array, at the corner and at typical with the same seed, and the noise from .noise on one gate of
+the extracted unit cell at each. Every figure that holds the noise is an estimate.
+
+Sign convention as in the offset finder: a cell with a positive offset reads 1.
+"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize, stats
+
+from . import corner_flips, latch_noise, offset_finder
+from .corner_flips import FlipError
+from .latch_noise import NoiseError
+from .measure import MeasureError
+from .offset_finder import OffsetError
+from .waveforms import WaveformError
+
+READS = 7
+BITS = 128
+ONES_LOW = 0.40
+ONES_HIGH = 0.60
+
+# The offsets are bisected within WINDOW noise sigmas of zero, in STEPS halvings. Beyond the window a
+# read errs less than once in 30,000, so only the sign of such a cell is kept. A bracket of half a sigma
+# hardly matters to a die's figures: the offsets are spread about twenty times wider than the noise, so
+# their density is flat over a bracket and its error averages out.
+WINDOW = 4.0
+STEPS = 3
+
+# Step limit of the array's releases. The offsets moved by one resolution step at most against 0.2 ns on
+# one die at tt (sigma 0.04 mV), and a release that stalls is repeated with half the step.
+MAX_STEP = 1e-9
+
+
+class ModelError(Exception):
+    pass
+
+
+# Equations, per cell, with V the offset and sigma the latch noise (both gates)
+
+def one_probability(offset, noise):
+    """Chance that one read gives 1."""
+    if not noise > 0:
+        raise ModelError(f"the latch noise must be positive, not {noise!r}")
+    return stats.norm.cdf(offset / noise)
+
+
+def read_error(offset, noise):
+    """Chance that one read differs from the cell's noiseless bit."""
+    return one_probability(-abs(offset), noise)
+
+
+def masked(error, reads=READS):
+    """Chance that the reads do not all agree, so that the mask bit clears."""
+    return 1.0 - (1.0 - error) ** reads - error ** reads
+
+
+def kept_wrong(error, reads=READS):
+    """Chance that every read is wrong, so that a wrong bit is kept."""
+    return error ** reads
+
+
+def residual_error(errors, reads=READS):
+    """Chance that a kept bit is wrong, over the cells of a die."""
+    kept = sum((1.0 - error) ** reads + error ** reads for error in errors)
+    if kept <= 0:
+        raise ModelError("no bit of the die is kept")
+    return sum(kept_wrong(error, reads) for error in errors) / kept
+
+
+def flip_probability(typical, corner, noise_typical, noise_corner):
+    """Chance that a read at the corner differs from a read at typical."""
+    one_typical = one_probability(typical, noise_typical)
+    one_corner = one_probability(corner, noise_corner)
+    return one_corner * (1.0 - one_typical) + one_typical * (1.0 - one_corner)
+
+
+def ones_outside(one, bits=BITS, low=ONES_LOW, high=ONES_HIGH):
+    """Chance that the ones fraction of a die's bits falls outside low to high."""
+    if not 0.0 <= one <= 1.0:
+        raise ModelError(f"the probability of a one must lie between 0 and 1, not {one!r}")
+    below = stats.binom.cdf(math.ceil(low * bits) - 1, bits, one)
+    above = stats.binom.sf(math.floor(high * bits), bits, one)
+    return below + above
+
+
+# Die figures
+
+@dataclass
+class Die:
+    """Offsets of every cell at typical and at the corner, in volts, and the latch noise at each."""
+    typical: dict
+    corner: dict
+    noise_typical: float
+    noise_corner: float
+
+    def __post_init__(self):
+        if set(self.typical) != set(self.corner):
+            raise ModelError("the typical and corner offsets hold different cells")
+        if not self.typical:
+            raise ModelError("the die holds no cells")
+        for name, offsets in (("typical", self.typical), ("corner", self.corner)):
+            bad = [key for key, value in offsets.items() if math.isnan(value)]
+            if bad:
+                raise ModelError(f"the {name} offset of {bad[0]} is not a number")
+        for name in ("noise_typical", "noise_corner"):
+            value = getattr(self, name)
+            if not (value > 0 and math.isfinite(value)):
+                raise ModelError(f"{name} must be a positive voltage, not {value!r}")
+
+    @property
+    def errors(self):
+        return [read_error(value, self.noise_corner) for value in self.corner.values()]
+
+    @property
+    def masked_fraction(self):
+        return sum(masked(error) for error in self.errors) / len(self.corner)
+
+    @property
+    def residual_error(self):
+        return residual_error(self.errors)
+
+    @property
+    def model_flips(self):
+        return sum(flip_probability(self.typical[key], self.corner[key], self.noise_typical, self.noise_corner)
+                   for key in self.corner) / len(self.corner)
+
+    def one_probabilities(self):
+        return {key: float(one_probability(value, self.noise_corner)) for key, value in self.corner.items()}
+
+
+def censored_normal(offsets, window):
+    """Mean and sigma of offsets known exactly inside +-window and only by side beyond it (maximum likelihood)."""
+    values = np.asarray(list(offsets), dtype=float) / window
+    inside = values[np.abs(values) < 1]
+    below = int(np.sum(values <= -1))
+    above = int(np.sum(values >= 1))
+    if inside.size < 3:
+        raise ModelError(f"only {inside.size} cells lie within {window * 1e3:.2f} mV, too few for a sigma")
+
+    # in units of the window
+    def cost(parameters):
+        mean, log_sigma = parameters
+        sigma = math.exp(log_sigma)
+        total = np.sum(stats.norm.logpdf(inside, mean, sigma))
+        total += below * stats.norm.logcdf(-1, mean, sigma) + above * stats.norm.logsf(1, mean, sigma)
+        return -total
+
+    found = optimize.minimize(cost, [float(np.mean(inside)), 0.0], method="Nelder-Mead",
+                              options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 2000})
+    if not found.success:
+        raise ModelError(f"the fit of the offset distribution failed: {found.message}")
+    return found.x[0] * window, math.exp(found.x[1]) * window
+
+
+# Simulations
+
+def offsets(folder, header_text, netlist_text, noise, first=None):
+    """Offsets of every core cell, exact within WINDOW noise sigmas, and the bench that found them.
+
+    first gives the decisions without test sources where the plain array has already made them.
+    """
+    bench = offset_finder.Bench(folder, header_text, netlist_text, single=False, max_step=MAX_STEP)
+    keys = [cell.key for cell in bench.cells]
+    with offset_finder.Session(bench) as session:
+        span = WINDOW * noise
+        found = offset_finder.bisect(session.decide, keys, span=span, resolution=span / 2 ** STEPS * (1 + 1e-9),
+                                     open_ends=True, first=first)
+    return {key: offset.value for key, offset in found.items()}, bench
+
+
+def plain_bits(folder, header_text, netlist_text):
+    """Decisions of the extracted array without test sources, in the finder's bench.
+
+    The same bench and device order draw the same die as the bisection, which a deck of the whole
+    analog circuit would not: there the seed draws other numbers for the array.
+    """
+    bench = offset_finder.Bench(folder, header_text, netlist_text, single=False, max_step=MAX_STEP, plain=True)
+    return bench.decide({cell.key: 0.0 for cell in bench.cells})
+
+
+def without_mismatch(header_text):
+    """The header with the mismatch sections of its model files left out."""
+    lines = []
+    for line in header_text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].endswith("_mismatch"):
+            line = f"{words[0]} {words[1]} {words[2][:-len('_mismatch')]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def write_cells(path, die, bench):
+    """Each core cell's offsets and the chance of a one at the corner, for the datasheet and the stand-in."""
+    ones = die.one_probabilities()
+    with open(path, "w") as handle:
+        handle.write(f"# noise_typical_mv {die.noise_typical * 1e3:.6f} noise_corner_mv {die.noise_corner * 1e3:.6f}\n")
+        handle.write("cell row column typical_mv corner_mv p_one\n")
+        for cell in bench.cells:
+            handle.write(f"{cell.key} {cell.row} {cell.column} {die.typical[cell.key] * 1e3:.5f} "
+                         f"{die.corner[cell.key] * 1e3:.5f} {ones[cell.key]:.9e}\n")
+
+
+def read_cells(path):
+    """{(row, column): p_one} from a cells table that write_cells made."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    if not lines or lines[0].split() != ["cell", "row", "column", "typical_mv", "corner_mv", "p_one"]:
+        raise ModelError(f"{path} has no header line of cell, row, column, typical_mv, corner_mv and p_one")
+    cells = {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            row, column, one = int(words[1]), int(words[2]), float(words[5])
+        except (IndexError, ValueError) as error:
+            raise ModelError(f"{path} line {number} is not a cell: {line!r}") from error
+        if not 0.0 <= one <= 1.0:
+            raise ModelError(f"{path} line {number}: p_one {one!r} is not a probability")
+        if (row, column) in cells:
+            raise ModelError(f"{path} line {number}: row {row} column {column} appears twice")
+        cells[row, column] = one
+    expected = {(row, column) for row in range(offset_finder.ROWS) for column in range(offset_finder.COLUMNS)}
+    if set(cells) != expected:
+        missing = sorted(expected - set(cells))
+        raise ModelError(f"{path} does not hold every cell of the array once (first missing: {missing[:1]})")
+    return cells
+
+
+def export(cells_path, out_path, source):
+    """The controller testbench's stand-in cells: the chance of a one at each read, in parts per million."""
+    cells = read_cells(cells_path)
+    with open(out_path, "w") as handle:
+        handle.write(f"# Generated by python3 -m etaprint.model export from {source}\n")
+        handle.write("# The chance of a one at each read of each cell, from the model at that corner and die.\n")
+        handle.write("# row column p_one_ppm\n")
+        for (row, column), one in sorted(cells.items()):
+            handle.write(f"{row} {column} {round(one * 1e6)}\n")
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def run(folder, header_path, netlist_path, corner):
+    with open(header_path) as handle:
+        header_text = handle.read()
+    with open(netlist_path) as handle:
+        netlist_text = handle.read()
+    vdd, temp = corner_flips.typical_corner()
+    typical_path = os.path.join(folder, "typical_header.spice")
+    with open(typical_path, "w") as handle:
+        handle.write(corner_flips.typical_header(header_text, vdd, temp))
+    with open(typical_path) as handle:
+        typical_text = handle.read()
+    at_typical = corner == "tt"
+
+    # latch noise of a cell without mismatch, at each
+    noise_corner = latch_noise.measure(os.path.join(folder, "noise_corner"), without_mismatch(header_text),
+                                       netlist_text)
+    noise_typical = noise_corner if at_typical else latch_noise.measure(
+        os.path.join(folder, "noise_typical"), without_mismatch(typical_text), netlist_text)
+
+    # offsets and the plain extracted array at each, same die
+    # At the corner the bisection makes its own decisions at zero, and they must equal the plain array's.
+    # At typical it starts from the plain array's, which the run at tt checks in the same way.
+    corner_offsets, corner_bench = offsets(os.path.join(folder, "offsets_corner"), header_text, netlist_text,
+                                           noise_corner.noise_v)
+    corner_bits = plain_bits(os.path.join(folder, "plain_corner"), header_text, netlist_text)
+    copy_differs = sum(1 for key, value in corner_offsets.items() if corner_bits[key] != (value > 0))
+    if at_typical:
+        typical_offsets, typical_bench, typical_bits = corner_offsets, corner_bench, corner_bits
+    else:
+        typical_bits = plain_bits(os.path.join(folder, "plain_typical"), typical_text, netlist_text)
+        typical_offsets, typical_bench = offsets(os.path.join(folder, "offsets_typical"), typical_text,
+                                                 netlist_text, noise_typical.noise_v, first=typical_bits)
+
+    die = Die(typical_offsets, corner_offsets, noise_typical.noise_v, noise_corner.noise_v)
+    write_cells(os.path.join(folder, "cells.txt"), die, corner_bench)
+    window = WINDOW * noise_corner.noise_v
+    mean, sigma = censored_normal(list(corner_offsets.values()), window)
+    both = [key for key in corner_offsets if abs(corner_offsets[key]) < window and abs(typical_offsets[key]) < window]
+    changes = [corner_offsets[key] - typical_offsets[key] for key in both]
+    flips = sum(1 for key in corner_bits if corner_bits[key] != typical_bits[key]) / len(corner_bits)
+
+    figures = {
+        "masked_fraction": die.masked_fraction,
+        "flip_gap_pp": abs(die.model_flips - flips) * 100,
+        "residual_error": die.residual_error,
+        "offset_sigma_mv": sigma * 1e3,
+        "noise_mv": noise_corner.noise_v * 1e3,
+        "model_flip_pct": die.model_flips * 100,
+        "transistor_flip_pct": flips * 100,
+        "offset_mean_mv": mean * 1e3,
+        "ones_outside": ones_outside(float(stats.norm.cdf(noise_corner.offset_v / sigma))),
+        "systematic_mv": noise_corner.offset_v * 1e3,
+        "cells_in_window": sum(1 for value in corner_offsets.values() if abs(value) < window),
+        "window_mv": window * 1e3,
+        "tau_ps": noise_corner.tau_s * 1e12,
+        "noise_typical_mv": noise_typical.noise_v * 1e3,
+        "copy_differs": copy_differs,
+        "decisions": corner_bench.runs + (0 if at_typical else typical_bench.runs),
+    }
+    if len(changes) >= 3:
+        figures["change_sigma_mv"] = offset_finder.sigma(changes) * 1e3
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the model of one die, as a signoff command bench, or its export")
+    commands = parser.add_subparsers(dest="command")
+    stand_in = commands.add_parser("export", help="write the controller testbench's stand-in cells from a model run")
+    stand_in.add_argument("run", help="a model run folder, which holds cells.txt")
+    stand_in.add_argument("out")
+    stand_in.add_argument("--source", help="how the file names the run, its folder by default")
+    args = parser.parse_args(argv)
+
+    if args.command == "export":
+        try:
+            export(os.path.join(args.run, "cells.txt"), args.out, args.source or os.path.normpath(args.run))
+        except ModelError as error:
+            print(f"model export failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        print(f"the model needs {error.args[0]} from signoff", file=sys.stderr)
+        return 1
+    try:
+        figures = run(folder, header_path, netlist_path, corner)
+    except (OSError, ModelError, OffsetError, NoiseError, FlipError, WaveformError, MeasureError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""Seven reads of one cell with noise from a seeded trrandom source, against the model's read error.
+
+The cell is the schematic one without mismatch. Its test source holds it one latch-noise sigma from
+balance on the side of a one, plus Gaussian noise of that sigma that changes every two regeneration
+time constants, so that its band is about the 1/(4 tau) over which the noise bench integrates. Each
+evaluation is the controller's reset and resolve cycles; the row reads are left out, since they come
+after the decision and the memory run shows no memory of them.
+"""
+
+import argparse
+import os
+import sys
+
+from scipy import stats
+
+from . import latch_noise, model, offset_finder
+from .latch_noise import NoiseError
+from .measure import MeasureError
+from .offset_finder import CYCLE, OffsetError
+
+READS = model.READS
+EVALUATION = 2 * CYCLE
+SEEDS = range(1, 41)
+MARGIN = 1.0
+STEP_TAUS = 2.0
+
+
+def waves(reads=READS):
+    """cell_rst, pre_n and the row selects of back-to-back reset and resolve cycles."""
+    high, half = "{vdd}", CYCLE / 2
+    cell_rst, pre_n = [], []
+    rows = [[] for _ in range(offset_finder.ROWS)]
+    for read in range(reads):
+        start = read * EVALUATION
+        if read:
+            cell_rst.append((start, high))
+            pre_n.append((start, high))
+            for row in rows:
+                row.append((start, high))
+        for row in rows:
+            row.append((start + half, 0))
+        cell_rst.append((start + CYCLE, 0))
+        pre_n.append((start + CYCLE + half, 0))
+    return {"cell_rst": cell_rst, "pre_n": pre_n, "rows": rows}
+
+
+def sample_times(reads=READS):
+    """The end of each resolve cycle, where the latch has long decided."""
+    return [read * EVALUATION + 2 * CYCLE - 2e-9 for read in range(reads)]
+
+
+def seeded(header_text, seed):
+    lines = header_text.splitlines()
+    found = [i for i, line in enumerate(lines) if line.lower().startswith(".option seed=")]
+    if len(found) != 1:
+        raise OffsetError("the header sets no seed")
+    words = lines[found[0]].split()
+    words[1] = f"seed={seed}"
+    lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def reads_of(folder, header_text, netlist_text, offset, noise, step):
+    source = lambda parameter: f"trrandom(2 {step:.6g} 0 {noise:.6g} {{{parameter}}})"
+    bench = offset_finder.Bench(folder, header_text, netlist_text, single=True,
+                                stimulus=offset_finder.periphery(True, waves()), end=READS * EVALUATION,
+                                source=source)
+    table, _ = bench.table({"xr0c0": offset}, 0.0)
+    bits = []
+    for time in sample_times():
+        index = int((table.time < time).sum())
+        bits.append(bench.bits(table, index)["xr0c0"])
+    return bits
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="reads of one cell with trrandom noise against the model")
+    parser.add_argument("folder")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seeds", type=int, nargs="*", default=list(SEEDS))
+    parser.add_argument("--step-taus", type=float, default=STEP_TAUS,
+                        help="time between noise values, in regeneration time constants")
+    args = parser.parse_args(argv)
+    os.makedirs(args.folder, exist_ok=True)
+
+    try:
+        header_text = offset_finder.header(args.corner)
+        netlist = offset_finder.schematic()
+        noise = latch_noise.measure(os.path.join(args.folder, "noise"), header_text, netlist)
+        offset = noise.offset_v - MARGIN * noise.noise_v
+        groups = []
+        for seed in args.seeds:
+            groups.append(reads_of(os.path.join(args.folder, f"seed{seed}"), seeded(header_text, seed), netlist,
+                                   offset, noise.noise_v, args.step_taus * noise.tau_s))
+    except (OSError, OffsetError, NoiseError, MeasureError) as error:
+        print(f"noisy reads failed: {error}", file=sys.stderr)
+        return 1
+
+    reads = sum(len(group) for group in groups)
+    wrong = sum(1 for group in groups for bit in group if not bit)
+    masked = sum(1 for group in groups if len(set(group)) > 1)
+    expected = model.read_error(MARGIN * noise.noise_v, noise.noise_v)
+    interval = stats.binomtest(wrong, reads).proportion_ci(0.95)
+    inside = interval.low <= expected <= interval.high
+    lines = [
+        f"corner = {args.corner}",
+        f"noise_mv = {noise.noise_v * 1e3:.4f}",
+        f"tau_ps = {noise.tau_s * 1e12:.2f}",
+        f"noise_step_ps = {args.step_taus * noise.tau_s * 1e12:.2f}",
+        f"systematic_mv = {noise.offset_v * 1e3:.4f}",
+        f"seeds = {len(groups)}",
+        f"reads = {reads}",
+        f"wrong_reads = {wrong}",
+        f"wrong_fraction = {wrong / reads:.4f}",
+        f"wrong_interval_low = {interval.low:.4f}",
+        f"wrong_interval_high = {interval.high:.4f}",
+        f"model_read_error = {expected:.4f}",
+        f"masked_groups = {masked}",
+        f"masked_fraction = {masked / len(groups):.4f}",
+        f"model_masked = {model.masked(expected):.4f}",
+        f"model_inside_interval = {int(inside)}",
+    ]
+    with open(os.path.join(args.folder, "result.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,252 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from etaprint import model
+from etaprint.model import Die, ModelError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+SIGMA = 2e-3
+
+
+# one cell at one noise sigma
+
+def test_cell_one_sigma_from_balance_reads_wrong_once_in_six():
+    assert model.read_error(SIGMA, SIGMA) == pytest.approx(0.158655, abs=1e-6)
+    assert model.read_error(-SIGMA, SIGMA) == pytest.approx(0.158655, abs=1e-6)
+
+
+def test_chance_of_a_one_follows_the_sign_of_the_offset():
+    assert model.one_probability(SIGMA, SIGMA) == pytest.approx(0.841345, abs=1e-6)
+    assert model.one_probability(-SIGMA, SIGMA) == pytest.approx(0.158655, abs=1e-6)
+    assert model.one_probability(0.0, SIGMA) == pytest.approx(0.5)
+
+
+def test_seven_reads_of_that_cell():
+    error = model.read_error(SIGMA, SIGMA)
+    assert model.masked(error) == pytest.approx(1 - 0.841345 ** 7 - 0.158655 ** 7, abs=1e-5)
+    assert model.masked(error) == pytest.approx(0.70165, abs=1e-4)
+    assert model.kept_wrong(error) == pytest.approx(0.158655 ** 7, rel=1e-4)
+
+
+def test_twice_the_noise_is_not_the_same_cell():
+    assert model.read_error(SIGMA, 2 * SIGMA) == pytest.approx(0.308538, abs=1e-6)
+
+
+def test_balanced_cell_is_masked_unless_all_seven_agree():
+    assert model.masked(0.5) == pytest.approx(1 - 2 / 128)
+    assert model.masked(0.0) == 0.0
+
+
+def test_residual_error_of_a_balanced_and_a_certain_cell():
+    assert model.residual_error([0.5, 0.0]) == pytest.approx(0.5 ** 7 / (1 + 2 * 0.5 ** 7))
+
+
+def test_residual_error_without_a_kept_bit_fails():
+    with pytest.raises(ModelError, match="no bit"):
+        model.residual_error([])
+
+
+@pytest.mark.parametrize("noise", [0.0, -SIGMA, math.nan])
+def test_noise_that_is_not_positive_fails(noise):
+    with pytest.raises(ModelError, match="positive"):
+        model.one_probability(SIGMA, noise)
+
+
+# published case: "a 39 fJ/bit IC identification system based on FET mismatch with masked addressing",
+# Section 3 Eq. (9) and (10), and Section 5: with 1.5 mV of input-referred noise, a reliability threshold
+# of 1e-10 is met by cells more than 10 mV from balance.
+
+PUBLISHED_NOISE = 1.5e-3
+PUBLISHED_THRESHOLD = 1e-10
+
+
+def test_published_reliability_threshold():
+    assert model.read_error(10e-3, PUBLISHED_NOISE) < PUBLISHED_THRESHOLD
+    assert model.read_error(9e-3, PUBLISHED_NOISE) > PUBLISHED_THRESHOLD
+
+
+def test_published_threshold_from_the_inverted_equation():
+    from scipy import special
+    threshold = math.sqrt(2) * PUBLISHED_NOISE * special.erfinv(1 - 2 * PUBLISHED_THRESHOLD)
+    assert threshold == pytest.approx(9.54e-3, abs=0.01e-3)
+    assert model.read_error(threshold, PUBLISHED_NOISE) == pytest.approx(PUBLISHED_THRESHOLD, rel=1e-3)
+
+
+def test_probability_of_a_one_is_the_published_equation():
+    for offset in (-3e-3, -0.5e-3, 0.7e-3, 4e-3):
+        published = 0.5 * (1 + math.erf(offset / (math.sqrt(2) * PUBLISHED_NOISE)))
+        assert model.one_probability(offset, PUBLISHED_NOISE) == pytest.approx(published, rel=1e-9)
+
+
+# flips
+
+def test_flip_of_a_cell_that_changes_sides():
+    flips = model.flip_probability(SIGMA, -SIGMA, SIGMA, SIGMA)
+    assert flips == pytest.approx(0.841345 ** 2 + 0.158655 ** 2, abs=1e-5)
+    assert model.flip_probability(-SIGMA, SIGMA, SIGMA, SIGMA) == pytest.approx(flips)
+
+
+def test_cell_far_from_balance_never_flips():
+    assert model.flip_probability(math.inf, 60e-3, SIGMA, 3 * SIGMA) == pytest.approx(0.0, abs=1e-12)
+    assert model.flip_probability(-math.inf, math.inf, SIGMA, SIGMA) == 1.0
+
+
+def test_flip_uses_each_side_its_own_noise():
+    # a balanced cell at typical reads 1 half the time, whatever the corner's noise
+    assert model.flip_probability(0.0, 40e-3, SIGMA, SIGMA) == pytest.approx(0.5)
+    assert model.flip_probability(40e-3, 0.0, SIGMA, SIGMA) == pytest.approx(0.5)
+    one_sided = model.flip_probability(SIGMA, SIGMA, SIGMA, 2 * SIGMA)
+    other = model.flip_probability(SIGMA, SIGMA, 2 * SIGMA, SIGMA)
+    assert one_sided == pytest.approx(other)
+    assert one_sided == pytest.approx(0.841345 * 0.308538 + 0.158655 * 0.691462, abs=1e-5)
+
+
+# a die
+
+def die(typical, corner, noise_typical=SIGMA, noise_corner=SIGMA):
+    return Die(dict(enumerate(typical)), dict(enumerate(corner)), noise_typical, noise_corner)
+
+
+def test_die_of_one_sigma_cells():
+    cells = die([SIGMA, -SIGMA, math.inf, -math.inf], [SIGMA, -SIGMA, math.inf, -math.inf])
+    assert cells.masked_fraction == pytest.approx(0.70165 / 2, abs=1e-4)
+    kept = 2 * (0.841345 ** 7 + 0.158655 ** 7) + 2
+    assert cells.residual_error == pytest.approx(2 * 0.158655 ** 7 / kept, rel=1e-3)
+
+
+def test_die_takes_the_corner_for_its_mask():
+    near = die([math.inf], [SIGMA])
+    far = die([SIGMA], [math.inf])
+    assert near.masked_fraction == pytest.approx(0.70165, abs=1e-4)
+    assert far.masked_fraction == 0.0
+
+
+def test_die_model_flips_in_both_orders():
+    first = die([SIGMA, 20e-3], [-SIGMA, 20e-3])
+    second = die([-SIGMA, 20e-3], [SIGMA, 20e-3])
+    assert first.model_flips == pytest.approx(second.model_flips)
+    assert first.model_flips == pytest.approx((0.841345 ** 2 + 0.158655 ** 2) / 2, abs=1e-5)
+
+
+def test_die_with_different_cells_fails():
+    with pytest.raises(ModelError, match="different cells"):
+        Die({"xr0c0": SIGMA}, {"xr0c1": SIGMA}, SIGMA, SIGMA)
+
+
+def test_die_with_an_offset_that_is_not_a_number_fails():
+    with pytest.raises(ModelError, match="not a number"):
+        die([SIGMA, math.nan], [SIGMA, SIGMA])
+
+
+def test_die_without_noise_fails():
+    with pytest.raises(ModelError, match="noise_corner"):
+        die([SIGMA], [SIGMA], SIGMA, 0.0)
+
+
+def test_empty_die_fails():
+    with pytest.raises(ModelError, match="no cells"):
+        Die({}, {}, SIGMA, SIGMA)
+
+
+# die yield of the ones fraction
+
+def test_ones_outside_for_a_fair_cell():
+    expected = sum(math.comb(128, k) for k in range(128 + 1) if k / 128 < 0.40 or k / 128 > 0.60) / 2 ** 128
+    assert model.ones_outside(0.5) == pytest.approx(expected, rel=1e-9)
+    assert model.ones_outside(0.5) == pytest.approx(0.027, abs=0.002)
+
+
+def test_ones_outside_rises_with_a_lean_either_way():
+    assert model.ones_outside(0.55) == pytest.approx(model.ones_outside(0.45), rel=1e-9)
+    assert model.ones_outside(0.55) > 4 * model.ones_outside(0.5)
+
+
+def test_ones_outside_of_a_probability_above_one_fails():
+    with pytest.raises(ModelError, match="between 0 and 1"):
+        model.ones_outside(1.2)
+
+
+# offset distribution from the cells inside the window
+
+def test_censored_fit_finds_the_spread_of_a_known_draw():
+    draw = np.random.default_rng(7).normal(2e-3, 36e-3, 4000)
+    window = 15e-3
+    offsets = [value if abs(value) < window else math.copysign(math.inf, value) for value in draw]
+    mean, sigma = model.censored_normal(offsets, window)
+    assert sigma == pytest.approx(36e-3, rel=0.08)
+    assert mean == pytest.approx(2e-3, abs=1.5e-3)
+
+
+def test_censored_fit_with_too_few_cells_inside_fails():
+    with pytest.raises(ModelError, match="too few"):
+        model.censored_normal([math.inf, -math.inf, 1e-3, -1e-3], 10e-3)
+
+
+# cells table and the testbench's stand-in
+
+def write_table(path, lines, header="cell row column typical_mv corner_mv p_one"):
+    path.write_text("# noise_typical_mv 2 noise_corner_mv 2\n" + header + "\n" + "\n".join(lines) + "\n")
+    return str(path)
+
+
+def full_table():
+    return [f"xr{row}c{column} {row} {column} 1.0 1.0 {0.25 if (row, column) == (3, 5) else 1.0:.9e}"
+            for row in range(8) for column in range(16)]
+
+
+def test_export_writes_every_cell_in_parts_per_million(tmp_path):
+    cells = write_table(tmp_path / "cells.txt", full_table())
+    out = tmp_path / "stand_in.txt"
+    model.export(cells, str(out), "a run")
+    lines = [line for line in out.read_text().splitlines() if not line.startswith("#")]
+    assert len(lines) == 128
+    assert "3 5 250000" in lines
+    assert "0 0 1000000" in lines
+    assert out.read_text().startswith("# Generated by python3 -m etaprint.model export")
+
+
+def test_cells_table_with_a_missing_cell_fails(tmp_path):
+    cells = write_table(tmp_path / "cells.txt", full_table()[:-1])
+    with pytest.raises(ModelError, match="every cell"):
+        model.read_cells(cells)
+
+
+def test_cells_table_with_a_garbled_line_fails(tmp_path):
+    lines = full_table()
+    lines[7] = "xr0c7 0 seven 1.0 1.0 0.5"
+    with pytest.raises(ModelError, match="line 9"):
+        model.read_cells(write_table(tmp_path / "cells.txt", lines))
+
+
+def test_cells_table_with_a_probability_above_one_fails(tmp_path):
+    lines = full_table()
+    lines[0] = "xr0c0 0 0 1.0 1.0 1.5"
+    with pytest.raises(ModelError, match="not a probability"):
+        model.read_cells(write_table(tmp_path / "cells.txt", lines))
+
+
+def test_cells_table_with_a_cell_twice_fails(tmp_path):
+    lines = full_table()
+    lines[1] = "xr0c0 0 0 1.0 1.0 0.5"
+    with pytest.raises(ModelError, match="twice"):
+        model.read_cells(write_table(tmp_path / "cells.txt", lines))
+
+
+def test_cells_table_without_its_header_fails(tmp_path):
+    with pytest.raises(ModelError, match="header"):
+        model.read_cells(write_table(tmp_path / "cells.txt", full_table(), header="cell row column p_one"))
+
+
+def test_missing_cells_table_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        model.read_cells(str(tmp_path / "none.txt"))
+
+
+def test_model_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

@@ -107,7 +107,7 @@ Every open item, with its reason, is listed in `signoff/pending`.
 | id_mask[15:0] | out | 1 where all seven reads of that bit agreed |
 | id_row[2:0] | out | the row being streamed |
 | id_valid | out | high for one clock with each word, eight clocks in a row |
-| busy | out | high from ready until the last word has gone |
+| busy | out | high from three clocks after ready until the last word has gone |
 
 Every host output is held low by its clamp while the domain is dark. A host captures each word at the rising
 clock edge that ends its cycle of id_valid.
@@ -143,15 +143,20 @@ it is gate-only a read never disturbs the latch.
 ## Set-up and use
 
 The tools come with the machine image: ngspice 45 with its Icarus bridge, Icarus Verilog, Magic, Netgen and
-KLayout, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. The Python
-measurements need numpy and scipy, the layout script the klayout module, and the tests pytest; `.ci/run`
-installs them from PyPI.
+KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. The Python measurements need numpy and scipy, the layout
+script the klayout module, the datasheet's plots matplotlib, and the tests pytest; `.ci/run` installs them
+from PyPI.
 
     make read       # one start-up of the whole circuit at typical, then the eight words and masks of die 1
     make            # the controller for d_cosim and the GDS of the array and of the unit cell (build/gds/)
     make test       # what CI runs: unit tests, then `signoff run` on every configuration in signoff/
     make memory     # the memory of the last evaluation at three corners (outside CI, about 3 CPU minutes)
     make crossings  # each block's shortest bench at five crossings into doc/crossings.md (outside CI, about 21 CPU minutes)
+    make noisy-reads  # one cell read under seeded trrandom noise against the model (outside CI, about 8 CPU minutes)
+    make logic      # the controller's testbench on the hand-written stand-in cells, and its reset test
+    make flow       # the controller through the kit's stock OpenROAD flow into build/flow (about 4 minutes)
+    make datasheet PASS=build/signoff LABEL="..."  # the datasheet's tables and plots from a finished pass
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which
@@ -196,8 +201,10 @@ two passes was not investigated; the simulated design is the same in both.
 | spice/ | one hand-written subcircuit a block, and `etaprint_analog.spice`, which connects them with the kit cells that meet the controller's pins |
 | layout/ | the klayout.db script that draws the array and its unit cell; `make` writes build/gds/id_array.gds and build/gds/id_cell.gds |
 | rtl/ | the start-up controller and its d_cosim wrapper |
+| tb/ | the controller's self-checking testbench with its stand-in array, and its reset test, both for Icarus |
+| flow/ | the controller's configuration, constraints and script for the kit's stock OpenROAD flow |
 | bench/ | the testbenches, plain ngspice decks |
-| etaprint/ | measurements that turn waveforms into figures, and the offset finder |
+| etaprint/ | measurements that turn waveforms into figures, the offset finder, the latch noise bench, the model and the datasheet's generator |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurements, their input cases and the planted faults |
-| doc/ | the design review and the design notes |
+| doc/ | the datasheet with its generated plots, the design review, the design notes and the crossings |

@@ -309,3 +309,86 @@ adds 9 fF of RST load a cell, 1.6 pF over the array with its dummies, and slows 
 drive are 2.3 to 4.7% against a limit of 10% and the 5% stretch, and the larger device would need the
 layout redrawn and every array bench run again. We keep the present cell, and the target stays listed as
 open.
+
+## The model's plain array was another die
+
+The first cut of the model ran its plain arrays through array_eval's deck of the whole analog circuit and
+compared their flips with flips from offsets bisected in the offset finder's bench. On die 1 at tt, 62 of
+128 cells read differently in the two. A seed draws the same die only for the same netlist in the same
+device order, and the two benches order their devices differently, so they were two dies. The model now
+releases the plain extracted array in the finder's own bench, without test sources, which draws the same
+die as the bisection. Its bits equal the signs of the bisected offsets in every cell of both dies at all
+three corners (copy_differs = 0 in the model's runs).
+
+## Cost of the model bench
+
+One release of the extracted array in the finder's bench took 33 s at tt, 9 s of it reading and expanding
+the netlist, and a full bisection from +-256 mV to 0.25 mV takes eleven. That would have put the model near
+10 CPU minutes a run and its fault past the CI budget. Three changes bring it to 94 s at tt and 183 to 194 s at
+slow_cold and fast_hot (cpu_s of a `signoff sim` of all six runs at once, before the commit):
+- The bisection runs in one ngspice process in pipe mode, which reads the circuit once and alters the test
+  sources between transients (offset_finder.Session).
+- The step limit of those releases is 1 ns in place of 0.2 ns, with the finder's retry at half the step.
+  On die 1 at tt a full bisection moved by 0.04 mV rms and one 0.25 mV step at most.
+- Each offset is bisected only within four latch-noise sigmas of zero, in four halvings (a quarter sigma).
+  A read beyond that errs less than once in 30,000, so only the sign of such a cell is kept, and the offset
+  density is flat over a quarter-sigma bracket, so the bracket's error averages out of a die's figures. The
+  offset sigma that the model prints is then fitted to the cells inside the window with the others known
+  only by side, from about 10 to 20 cells, so it scatters by tens of percent.
+
+## Latch noise
+
+.noise on the NOR gate that drives Q, with its QB-gated devices moved onto a port of their own, at the
+gate's trip point, integrated from 1/(3.5 us) to 1/(4 tau) and taken twice for both gates. On the extracted
+cell without mismatch this gives 1.88 mV at tt, 1.23 mV at slow_cold and 1.92 mV at fast_hot, all estimates.
+Most of it lies in the top third of the band, where the gate's own gain has fallen below one, so the figure
+grows almost in step with 1/tau. The white floor of the density times the band would give 1.06, 0.77 and
+1.72 mV. The lower limit hardly matters: less than 2% of the variance lies below 10 MHz.
+
+## The model's fault
+
+A slip in the reset driver moves the model. With the output nMOS at 2.4 um for 24 um, RST falls in 2.4 ns
+at tt, and the time constant taken from two releases near balance drops from 83 to 20 ps, because the
+latch then regenerates while the reset devices are still turning off. The noise band and the latch noise
+follow (8.24 mV), the model masks 22% of the bits on both dies at tt and its flips at tt reach 9.2
+percentage points against transistors that never flip there, so model_agreement catches it. A pMOS
+pull-down in the reset driver's output stage was tried first: it leaves RST near 0.4 V and no cell resolves
+at all, which voids the run instead of failing a row.
+
+## Noisy reads against the model
+
+`make noisy-reads` holds the schematic cell without mismatch one latch-noise sigma (2.16 mV at tt, from the
+noise bench on the schematic cell) from balance on the side of a one, adds Gaussian noise of that sigma
+from a seeded trrandom source in series with the finder's test source, and reads it seven times in each of
+40 seeds. The model gives a read error of 0.159 and a masked chance of 0.70 for that cell.
+
+| noise changes every | wrong reads | 95% interval | groups of seven not all equal |
+|---|---|---|---|
+| 2 tau (152 ps) | 7 of 280, 0.025 | 0.010 to 0.051 | 7 of 40 |
+| 20 tau (1.5 ns) | 35 of 280, 0.125 | 0.089 to 0.170 | 24 of 40 |
+
+With noise that holds still through the decision the reads follow the model's equation (0.159 lies inside
+the interval). With noise that changes every two time constants, the band that the noise bench integrates,
+the cell errs six times less often: the latch averages its input over the release edge and the first
+time constants of the regeneration, longer than 2 tau, so it sees about half the noise sigma. This is a
+miss of the model's noise band against the transient, and its sign is safe: the model's latch noise, and so
+its masked fraction and its share of the flips, are upper estimates. The band is kept as the design review
+defines it, and the comparison stays here, a miss recorded.
+
+## The controller in the stock flow
+
+The controller synthesises to 1,898 kit cells (35,466 um2 of cells) on IHP SG13G2, not the few hundred
+that the plan expected: it holds 358 registers with asynchronous reset, 256 of them the reference and
+agreement store. At 55% utilisation it routes without a violation on a die of 283 um, with 13.5 ns of
+setup slack and 0.096 ns of hold slack over the slow and fast corners with a 5% derate. The worst hold is
+the removal check of ready into the reset synchroniser, which the flow repairs to its 0.1 ns margin.
+Detailed routing took 6.7 CPU minutes with the platform's layer adjustment of 0.05 and about 2 with 0.65,
+all clean, so the configuration uses 0.65.
+
+With activity from a simulation of the routed netlist over one start-up, the controller draws 0.65 mW at
+typical, 2.84 nJ a start-up, about fifteen times the analog blocks' 0.18 nJ. Two thirds of it is the
+registers and a quarter the clock tree, because every register is clocked in every cycle. Gating the
+clock of the store row by row is the obvious lever, but the platform lists the kit's clock-gating cells
+as cells not to use, so it is left for a later version and the figure is given in the datasheet. Its
+leakage while the domain is lit is 0.38 uA at typical and 1.9 uA at the slow Liberty's 125 C; the domain
+is dark between start-ups, so none of it counts in standby.
