@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was broken by reviewers who had no part in it, working concrete cases by hand. A second review of
-the plan and the specification added the cases SR1 to SR3, and a review of the revised plan after the first
-cut was measured added RV1 to RV5. Each finding below names the case that fails,
+the plan and the specification added the cases SR1 to SR3, a review of the revised plan after the first
+cut was measured added RV1 to RV5, and a review of the model as built, against the plan, added MR1 to MR6. Each finding below names the case that fails,
 its severity, the fix that the design carries, and the run or test that covers it. "Pending" means that the
 part which covers the case is not built yet, and the case stands in ``signoff/pending``.
 
@@ -136,3 +136,44 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
        bit lines cleared, cells in reset), with the header gate and VDDI held lit while it is solved.
      - ``array_eval``, ``corner_flips`` and ``array_release`` refuse a run whose log shows a transient
        operating point (``etaprint.measure.check_operating_point`` and its tests).
+   * - MR1
+     - high
+     - At tt the transistors never flip, so model_agreement there is the model's noise share of the flips
+       alone, about 0.45 sigma_n / sigma_offset: 11% of dies at 40 mV and 1.88 mV miss 3 pp by chance.
+     - None in the design: the row follows the plan's definition of model flips. The chance is recorded in
+       the design notes, and the slow-release fault is aimed at masked_fraction instead.
+     - The model's runs at tt in every CI pass (2.3 and 1.5 pp on the two dies).
+   * - MR2
+     - medium
+     - The slow-release fault is caught through a tau of 20 ps that the slow RST edge makes, four times
+       faster than the gate's unity-gain frequency allows, not through a noisier latch.
+     - The fault's header and the design notes say what is measured and no more. A check of tau against
+       the unity-gain frequency is not built.
+     - The fault, caught by masked_fraction.
+   * - MR3
+     - medium
+     - The bisection's outer point is never tried, so a cell at 3.6 sigma comes back open, and a fit that
+       treats open cells as beyond 4 sigma reads the offset sigma 12 to 20% high.
+     - The window is stated as 3.5 sigma, and the offset sigma is fitted to every cell's own bracket, open
+       ones included.
+     - ``tests/test_model.py``: the interval fit on a known draw.
+   * - MR4
+     - medium
+     - Taken at the middle of half-sigma brackets, the residual error comes out about 30% low, because p^7
+       is steep.
+     - Every equation is averaged over the cell's bracket.
+     - ``tests/test_model.py``: 40 synthetic dies against the exact residual error, within 15%.
+   * - MR5
+     - medium
+     - The check that the bench copy and the plain array read alike at zero printed a count that no row
+       judged.
+     - The model bench fails when any cell differs.
+     - The model's runs in every CI pass.
+   * - MR6
+     - medium
+     - The tests of the model would not see the corner's noise swapped for the typical one, a halved fit
+       window or doubled transistor flips.
+     - The printed figures come from one function, tested with unequal noises in both orders and with
+       known flips.
+     - ``tests/test_model.py``.
+

@@ -78,15 +78,17 @@ def values_of(run):
     for number, record in enumerate(records, start=2):
         try:
             where = record["where"].split()
-            sample = int(where[2]) if len(where) == 3 and where[1] == "sample" else None
-            values[record["row"]][where[0], sample] = float(record["value"])
+            sample = int(where[where.index("sample") + 1]) if "sample" in where else None
+            extra = " ".join(word for word in where[1:] if "=" in word)
+            values[record["row"]][where[0], sample, extra] = float(record["value"])
         except (KeyError, IndexError, TypeError, ValueError) as error:
             raise DatasheetError(f"{path} line {number} is not a row, a place and a value: {record}") from error
     return values
 
 
-def folder_of(corner, sample):
-    return corner if sample is None else f"{corner}_sample_{sample}"
+def folder_of(corner, sample, extra=""):
+    name = corner if sample is None else f"{corner}_sample_{sample}"
+    return name + "".join(f"_{word.replace('=', '_')}" for word in extra.split())
 
 
 def number(value):
@@ -121,15 +123,15 @@ def electrical_table(rows, values, label):
             continue
         low = min(found, key=found.get)
         high = max(found, key=found.get)
-        typical = [value for (corner, _), value in sorted(found.items(), key=str) if corner == "tt"]
+        typical = [value for (corner, _, _), value in sorted(found.items(), key=str) if corner == "tt"]
 
         def place(key):
-            corner, sample = key
-            return corner + (f" die {sample}" if sample else "")
+            corner, sample, extra = key
+            return " ".join(filter(None, [corner, f"die {sample}" if sample else "", extra]))
 
         per_corner = []
         for corner in CORNERS:
-            here = [number(value) for (where, _), value in sorted(found.items(), key=str) if where == corner]
+            here = [number(value) for (where, _, _), value in sorted(found.items(), key=str) if where == corner]
             per_corner.append(", ".join(here) if here else "not a corner of this row")
         lines.append(
             f"| {title} | {limit_text(row)} | {number(found[low])} ({place(low)}) | "
@@ -160,7 +162,7 @@ def corner_plot(path, values, names, titles, label, limits=None):
     for axis, name, title in zip(axes[0], names, titles):
         found = values.get(name, {})
         for sample, marker in ((1, "o"), (2, "s")):
-            points = [(CORNERS.index(corner), value) for (corner, which), value in found.items()
+            points = [(CORNERS.index(corner), value) for (corner, which, _), value in found.items()
                       if which == sample and corner in CORNERS]
             if points:
                 axis.plot(*zip(*sorted(points)), marker, label=f"die {sample}")

@@ -28,10 +28,9 @@ BITS = 128
 ONES_LOW = 0.40
 ONES_HIGH = 0.60
 
-# The offsets are bisected within WINDOW noise sigmas of zero, in STEPS halvings. Beyond the window a
-# read errs less than once in 30,000, so only the sign of such a cell is kept. A bracket of half a sigma
-# hardly matters to a die's figures: the offsets are spread about twenty times wider than the noise, so
-# their density is flat over a bracket and its error averages out.
+# The offsets are bisected within WINDOW noise sigmas of zero, in STEPS halvings, so each comes in a
+# bracket of half a sigma and every equation is averaged over it. The last point tried is 3.5 sigmas out,
+# where a read errs less than once in 4,000, and a cell beyond it is kept by its side alone.
 WINDOW = 4.0
 STEPS = 3
 
@@ -94,9 +93,38 @@ def ones_outside(one, bits=BITS, low=ONES_LOW, high=ONES_HIGH):
 
 # Die figures
 
+# points at which each equation is averaged over a cell's bracket
+BRACKET_POINTS = 8
+
+
+def bracket(offset):
+    """(low, high) of an offset given as a bracket, or as one value."""
+    low, high = (offset, offset) if isinstance(offset, (int, float, np.floating)) else offset
+    low, high = float(low), float(high)
+    if math.isnan(low) or math.isnan(high) or low > high:
+        raise ModelError(f"{offset!r} is not an offset or a bracket of one")
+    return low, high
+
+
+def spread(offset, points=BRACKET_POINTS):
+    """Points spread evenly over a bracket, where its offset is equally likely to lie.
+
+    A bracket that is open on one side stands at its infinite end: such a cell lies beyond the window,
+    where a read errs less than once in 4,000.
+    """
+    low, high = bracket(offset)
+    if math.isinf(low) or math.isinf(high) or low == high:
+        return np.array([high if math.isinf(high) else low])
+    return low + (np.arange(points) + 0.5) * (high - low) / points
+
+
 @dataclass
 class Die:
-    """Offsets of every cell at typical and at the corner, in volts, and the latch noise at each."""
+    """Offsets of every cell at typical and at the corner, in volts, and the latch noise at each.
+
+    Each offset is a bracket (low, high) from the bisection, or a single value, and every equation of a
+    cell is averaged over its bracket.
+    """
     typical: dict
     corner: dict
     noise_typical: float
@@ -108,57 +136,99 @@ class Die:
         if not self.typical:
             raise ModelError("the die holds no cells")
         for name, offsets in (("typical", self.typical), ("corner", self.corner)):
-            bad = [key for key, value in offsets.items() if math.isnan(value)]
-            if bad:
-                raise ModelError(f"the {name} offset of {bad[0]} is not a number")
+            for key, value in offsets.items():
+                try:
+                    bracket(value)
+                except (ModelError, TypeError, ValueError) as error:
+                    raise ModelError(f"the {name} offset of {key} is not a number: {value!r}") from error
         for name in ("noise_typical", "noise_corner"):
             value = getattr(self, name)
             if not (value > 0 and math.isfinite(value)):
                 raise ModelError(f"{name} must be a positive voltage, not {value!r}")
 
-    @property
-    def errors(self):
-        return [read_error(value, self.noise_corner) for value in self.corner.values()]
+    def _errors(self, key):
+        return read_error(spread(self.corner[key]), self.noise_corner)
 
     @property
     def masked_fraction(self):
-        return sum(masked(error) for error in self.errors) / len(self.corner)
+        return sum(float(np.mean(masked(self._errors(key)))) for key in self.corner) / len(self.corner)
 
     @property
     def residual_error(self):
-        return residual_error(self.errors)
+        wrong = sum(float(np.mean(kept_wrong(self._errors(key)))) for key in self.corner)
+        kept = sum(float(np.mean((1 - self._errors(key)) ** READS + kept_wrong(self._errors(key))))
+                   for key in self.corner)
+        if kept <= 0:
+            raise ModelError("no bit of the die is kept")
+        return wrong / kept
 
     @property
     def model_flips(self):
-        return sum(flip_probability(self.typical[key], self.corner[key], self.noise_typical, self.noise_corner)
-                   for key in self.corner) / len(self.corner)
+        # a read at each side is a draw of its own, so the chance of a one is averaged on each side apart
+        total = 0.0
+        for key in self.corner:
+            one_typical = float(np.mean(one_probability(spread(self.typical[key]), self.noise_typical)))
+            one_corner = float(np.mean(one_probability(spread(self.corner[key]), self.noise_corner)))
+            total += one_corner * (1 - one_typical) + one_typical * (1 - one_corner)
+        return total / len(self.corner)
 
     def one_probabilities(self):
-        return {key: float(one_probability(value, self.noise_corner)) for key, value in self.corner.items()}
+        return {key: float(np.mean(one_probability(spread(value), self.noise_corner)))
+                for key, value in self.corner.items()}
 
 
-def censored_normal(offsets, window):
-    """Mean and sigma of offsets known exactly inside +-window and only by side beyond it (maximum likelihood)."""
-    values = np.asarray(list(offsets), dtype=float) / window
-    inside = values[np.abs(values) < 1]
-    below = int(np.sum(values <= -1))
-    above = int(np.sum(values >= 1))
-    if inside.size < 3:
-        raise ModelError(f"only {inside.size} cells lie within {window * 1e3:.2f} mV, too few for a sigma")
+def interval_normal(brackets):
+    """Mean and sigma of offsets known only by their brackets, some open on one side (maximum likelihood)."""
+    lows = np.array([bracket(value)[0] for value in brackets])
+    highs = np.array([bracket(value)[1] for value in brackets])
+    closed = np.isfinite(lows) & np.isfinite(highs)
+    if closed.sum() < 3:
+        raise ModelError(f"only {int(closed.sum())} cells have a closed bracket, too few for a sigma")
+    scale = float(np.max(np.abs(np.concatenate([lows[np.isfinite(lows)], highs[np.isfinite(highs)]]))))
 
-    # in units of the window
+    # in units of the widest bracket end
     def cost(parameters):
         mean, log_sigma = parameters
         sigma = math.exp(log_sigma)
-        total = np.sum(stats.norm.logpdf(inside, mean, sigma))
-        total += below * stats.norm.logcdf(-1, mean, sigma) + above * stats.norm.logsf(1, mean, sigma)
-        return -total
+        upper = stats.norm.cdf((highs / scale - mean) / sigma)
+        lower = stats.norm.cdf((lows / scale - mean) / sigma)
+        return -float(np.sum(np.log(np.maximum(upper - lower, 1e-300))))
 
-    found = optimize.minimize(cost, [float(np.mean(inside)), 0.0], method="Nelder-Mead",
+    middles = (lows[closed] + highs[closed]) / 2 / scale
+    found = optimize.minimize(cost, [float(np.mean(middles)), 0.0], method="Nelder-Mead",
                               options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 2000})
     if not found.success:
         raise ModelError(f"the fit of the offset distribution failed: {found.message}")
-    return found.x[0] * window, math.exp(found.x[1]) * window
+    return found.x[0] * scale, math.exp(found.x[1]) * scale
+
+
+def figures(die, corner_bits, typical_bits, window):
+    """What the model bench prints, from one die and the plain array's bits at the corner and at typical."""
+    if set(corner_bits) != set(die.corner) or set(typical_bits) != set(die.corner):
+        raise ModelError("the plain array's bits and the offsets hold different cells")
+    mean, sigma = interval_normal(list(die.corner.values()))
+    flips = sum(1 for key in corner_bits if corner_bits[key] != typical_bits[key]) / len(corner_bits)
+    middles = {name: {key: sum(bracket(value)) / 2 for key, value in offsets.items()}
+               for name, offsets in (("typical", die.typical), ("corner", die.corner))}
+    both = [key for key in die.corner
+            if all(math.isfinite(middles[name][key]) and abs(middles[name][key]) < window for name in middles)]
+    found = {
+        "masked_fraction": die.masked_fraction,
+        "flip_gap_pp": abs(die.model_flips - flips) * 100,
+        "residual_error": die.residual_error,
+        "offset_sigma_mv": sigma * 1e3,
+        "noise_mv": die.noise_corner * 1e3,
+        "model_flip_pct": die.model_flips * 100,
+        "transistor_flip_pct": flips * 100,
+        "offset_mean_mv": mean * 1e3,
+        "cells_in_window": sum(1 for value in middles["corner"].values() if math.isfinite(value)),
+        "window_mv": window * 1e3,
+        "noise_typical_mv": die.noise_typical * 1e3,
+    }
+    if len(both) >= 3:
+        found["change_sigma_mv"] = offset_finder.sigma([middles["corner"][key] - middles["typical"][key]
+                                                        for key in both]) * 1e3
+    return found
 
 
 # Simulations
@@ -174,7 +244,7 @@ def offsets(folder, header_text, netlist_text, noise, first=None):
         span = WINDOW * noise
         found = offset_finder.bisect(session.decide, keys, span=span, resolution=span / 2 ** STEPS * (1 + 1e-9),
                                      open_ends=True, first=first)
-    return {key: offset.value for key, offset in found.items()}, bench
+    return {key: (offset.low, offset.high) for key, offset in found.items()}, bench
 
 
 def plain_bits(folder, header_text, netlist_text):
@@ -205,8 +275,9 @@ def write_cells(path, die, bench):
         handle.write(f"# noise_typical_mv {die.noise_typical * 1e3:.6f} noise_corner_mv {die.noise_corner * 1e3:.6f}\n")
         handle.write("cell row column typical_mv corner_mv p_one\n")
         for cell in bench.cells:
-            handle.write(f"{cell.key} {cell.row} {cell.column} {die.typical[cell.key] * 1e3:.5f} "
-                         f"{die.corner[cell.key] * 1e3:.5f} {ones[cell.key]:.9e}\n")
+            typical, corner = (sum(bracket(offsets[cell.key])) / 2 for offsets in (die.typical, die.corner))
+            handle.write(f"{cell.key} {cell.row} {cell.column} {typical * 1e3:.5f} {corner * 1e3:.5f} "
+                         f"{ones[cell.key]:.9e}\n")
 
 
 def read_cells(path):
@@ -278,7 +349,9 @@ def run(folder, header_path, netlist_path, corner):
     corner_offsets, corner_bench = offsets(os.path.join(folder, "offsets_corner"), header_text, netlist_text,
                                            noise_corner.noise_v)
     corner_bits = plain_bits(os.path.join(folder, "plain_corner"), header_text, netlist_text)
-    copy_differs = sum(1 for key, value in corner_offsets.items() if corner_bits[key] != (value > 0))
+    differ = [key for key, (low, _) in corner_offsets.items() if corner_bits[key] != (low >= 0)]
+    if differ:
+        raise ModelError(f"the bench copy and the plain array disagree at zero on {', '.join(sorted(differ)[:8])}")
     if at_typical:
         typical_offsets, typical_bench, typical_bits = corner_offsets, corner_bench, corner_bits
     else:
@@ -288,33 +361,12 @@ def run(folder, header_path, netlist_path, corner):
 
     die = Die(typical_offsets, corner_offsets, noise_typical.noise_v, noise_corner.noise_v)
     write_cells(os.path.join(folder, "cells.txt"), die, corner_bench)
-    window = WINDOW * noise_corner.noise_v
-    mean, sigma = censored_normal(list(corner_offsets.values()), window)
-    both = [key for key in corner_offsets if abs(corner_offsets[key]) < window and abs(typical_offsets[key]) < window]
-    changes = [corner_offsets[key] - typical_offsets[key] for key in both]
-    flips = sum(1 for key in corner_bits if corner_bits[key] != typical_bits[key]) / len(corner_bits)
-
-    figures = {
-        "masked_fraction": die.masked_fraction,
-        "flip_gap_pp": abs(die.model_flips - flips) * 100,
-        "residual_error": die.residual_error,
-        "offset_sigma_mv": sigma * 1e3,
-        "noise_mv": noise_corner.noise_v * 1e3,
-        "model_flip_pct": die.model_flips * 100,
-        "transistor_flip_pct": flips * 100,
-        "offset_mean_mv": mean * 1e3,
-        "ones_outside": ones_outside(float(stats.norm.cdf(noise_corner.offset_v / sigma))),
-        "systematic_mv": noise_corner.offset_v * 1e3,
-        "cells_in_window": sum(1 for value in corner_offsets.values() if abs(value) < window),
-        "window_mv": window * 1e3,
-        "tau_ps": noise_corner.tau_s * 1e12,
-        "noise_typical_mv": noise_typical.noise_v * 1e3,
-        "copy_differs": copy_differs,
-        "decisions": corner_bench.runs + (0 if at_typical else typical_bench.runs),
-    }
-    if len(changes) >= 3:
-        figures["change_sigma_mv"] = offset_finder.sigma(changes) * 1e3
-    return figures
+    found = figures(die, corner_bits, typical_bits, WINDOW * noise_corner.noise_v)
+    found["ones_outside"] = ones_outside(float(stats.norm.cdf(noise_corner.offset_v * 1e3 / found["offset_sigma_mv"])))
+    found["systematic_mv"] = noise_corner.offset_v * 1e3
+    found["tau_ps"] = noise_corner.tau_s * 1e12
+    found["decisions"] = corner_bench.runs + (0 if at_typical else typical_bench.runs)
+    return found
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from etaprint import model
+from etaprint import model, offset_finder
 from etaprint.model import Die, ModelError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -139,6 +139,8 @@ def test_die_with_different_cells_fails():
 def test_die_with_an_offset_that_is_not_a_number_fails():
     with pytest.raises(ModelError, match="not a number"):
         die([SIGMA, math.nan], [SIGMA, SIGMA])
+    with pytest.raises(ModelError, match="not a number"):
+        die([SIGMA, "near"], [SIGMA, SIGMA])
 
 
 def test_die_without_noise_fails():
@@ -169,20 +171,86 @@ def test_ones_outside_of_a_probability_above_one_fails():
         model.ones_outside(1.2)
 
 
-# offset distribution from the cells inside the window
+# offset distribution from the bisection's brackets
 
-def test_censored_fit_finds_the_spread_of_a_known_draw():
-    draw = np.random.default_rng(7).normal(2e-3, 36e-3, 4000)
-    window = 15e-3
-    offsets = [value if abs(value) < window else math.copysign(math.inf, value) for value in draw]
-    mean, sigma = model.censored_normal(offsets, window)
-    assert sigma == pytest.approx(36e-3, rel=0.08)
-    assert mean == pytest.approx(2e-3, abs=1.5e-3)
+def bisected(values, noise, window=model.WINDOW, steps=model.STEPS):
+    """Brackets of known offsets as the model's bisection leaves them."""
+    def decide(sources):
+        return {key: sources[key] < values[key] for key in sources}
+    span = window * noise
+    found = offset_finder.bisect(decide, list(values), span=span, resolution=span / 2 ** steps * (1 + 1e-9),
+                                 open_ends=True)
+    return {key: (offset.low, offset.high) for key, offset in found.items()}
 
 
-def test_censored_fit_with_too_few_cells_inside_fails():
+def test_interval_fit_finds_the_spread_of_a_known_draw():
+    draw = np.random.default_rng(7).normal(0.4e-3, 40e-3, 4000)
+    brackets = bisected(dict(enumerate(draw)), 1.9e-3)
+    mean, sigma = model.interval_normal(list(brackets.values()))
+    assert sigma == pytest.approx(40e-3, rel=0.08)
+    assert mean == pytest.approx(0.4e-3, abs=2e-3)
+
+
+def test_interval_fit_with_too_few_closed_brackets_fails():
     with pytest.raises(ModelError, match="too few"):
-        model.censored_normal([math.inf, -math.inf, 1e-3, -1e-3], 10e-3)
+        model.interval_normal([(0.0, math.inf), (-math.inf, 0.0), (0.0, 1e-3), (-1e-3, 0.0)])
+
+
+def test_bracket_upside_down_fails():
+    with pytest.raises(ModelError, match="not an offset"):
+        model.bracket((2e-3, 1e-3))
+
+
+# averaged over a bracket
+
+def test_bracket_gives_the_average_of_its_cell():
+    cell = die([(0.0, 2 * SIGMA)], [(0.0, 2 * SIGMA)])
+    points = (np.arange(model.BRACKET_POINTS) + 0.5) * 2 * SIGMA / model.BRACKET_POINTS
+    expected = np.mean([model.masked(model.read_error(value, SIGMA)) for value in points])
+    assert cell.masked_fraction == pytest.approx(expected, rel=1e-9)
+    assert cell.masked_fraction != pytest.approx(die([SIGMA], [SIGMA]).masked_fraction, rel=1e-3)
+
+
+def test_residual_error_of_bracketed_dies_is_not_biased():
+    rng = np.random.default_rng(11)
+    exact, found = 0.0, 0.0
+    for _ in range(40):
+        values = dict(enumerate(rng.normal(0.0, 40e-3, 128)))
+        exact += Die(values, values, 1.9e-3, 1.9e-3).residual_error
+        brackets = bisected(values, 1.9e-3)
+        found += Die(brackets, brackets, 1.9e-3, 1.9e-3).residual_error
+    assert found == pytest.approx(exact, rel=0.15)
+
+
+# what the bench prints
+
+def test_figures_take_the_corner_noise_for_the_mask():
+    values = {key: value for key, value in enumerate(np.random.default_rng(3).normal(0.0, 40e-3, 128))}
+    bits = {key: value > 0 for key, value in values.items()}
+    quiet = model.figures(Die(values, values, 1.9e-3, 1.2e-3), bits, bits, 4 * 1.2e-3)
+    noisy = model.figures(Die(values, values, 1.2e-3, 1.9e-3), bits, bits, 4 * 1.9e-3)
+    assert quiet["masked_fraction"] == pytest.approx(Die(values, values, 1.2e-3, 1.2e-3).masked_fraction)
+    assert noisy["masked_fraction"] == pytest.approx(Die(values, values, 1.9e-3, 1.9e-3).masked_fraction)
+    assert noisy["masked_fraction"] > 1.3 * quiet["masked_fraction"]
+    assert quiet["noise_mv"] == pytest.approx(1.2)
+    assert quiet["noise_typical_mv"] == pytest.approx(1.9)
+
+
+def test_figures_count_the_transistor_flips_once():
+    values = {key: value for key, value in enumerate(np.linspace(-60e-3, 60e-3, 128))}
+    typical = {key: value > 0 for key, value in values.items()}
+    corner = dict(typical)
+    for key in (3, 70, 90):
+        corner[key] = not corner[key]
+    found = model.figures(Die(values, values, SIGMA, SIGMA), corner, typical, 4 * SIGMA)
+    assert found["transistor_flip_pct"] == pytest.approx(3 / 128 * 100)
+    assert found["flip_gap_pp"] == pytest.approx(abs(found["model_flip_pct"] - 3 / 128 * 100))
+
+
+def test_figures_with_bits_of_other_cells_fail():
+    values = {0: SIGMA, 1: -SIGMA, 2: 3 * SIGMA, 3: -3 * SIGMA}
+    with pytest.raises(ModelError, match="different cells"):
+        model.figures(Die(values, values, SIGMA, SIGMA), {0: True}, {0: True}, 4 * SIGMA)
 
 
 # cells table and the testbench's stand-in
@@ -195,6 +263,18 @@ def write_table(path, lines, header="cell row column typical_mv corner_mv p_one"
 def full_table():
     return [f"xr{row}c{column} {row} {column} 1.0 1.0 {0.25 if (row, column) == (3, 5) else 1.0:.9e}"
             for row in range(8) for column in range(16)]
+
+
+def test_cells_table_of_a_die_reads_back(tmp_path):
+    from types import SimpleNamespace
+    cells = [SimpleNamespace(key=f"xr{row}c{column}", row=row, column=column) for row in range(8) for column in range(16)]
+    offsets = {cell.key: (0.0, 2 * SIGMA) if cell.row == 2 else (-math.inf, -0.05) for cell in cells}
+    path = str(tmp_path / "cells.txt")
+    model.write_cells(path, Die(offsets, offsets, SIGMA, SIGMA), SimpleNamespace(cells=cells))
+    ones = model.read_cells(path)
+    assert len(ones) == 128
+    assert ones[0, 0] == 0.0
+    assert ones[2, 5] == pytest.approx(np.mean(model.one_probability(model.spread((0.0, 2 * SIGMA)), SIGMA)))
 
 
 def test_export_writes_every_cell_in_parts_per_million(tmp_path):

@@ -318,24 +318,28 @@ compared their flips with flips from offsets bisected in the offset finder's ben
 device order, and the two benches order their devices differently, so they were two dies. The model now
 releases the plain extracted array in the finder's own bench, without test sources, which draws the same
 die as the bisection. Its bits equal the signs of the bisected offsets in every cell of both dies at all
-three corners (copy_differs = 0 in the model's runs).
+three corners, and the model bench now fails if any cell differs.
 
 ## Cost of the model bench
 
 One release of the extracted array in the finder's bench took 33 s at tt, 9 s of it reading and expanding
 the netlist, and a full bisection from +-256 mV to 0.25 mV takes eleven. That would have put the model near
-10 CPU minutes a run and its fault past the CI budget. Three changes bring it to 94 s at tt and 183 to 194 s at
-slow_cold and fast_hot (cpu_s of a `signoff sim` of all six runs at once, before the commit):
+10 CPU minutes a run and its fault past the CI budget. These changes bring it to about 1.7 CPU minutes at
+tt and 3 at the other corners:
 - The bisection runs in one ngspice process in pipe mode, which reads the circuit once and alters the test
   sources between transients (offset_finder.Session).
 - The step limit of those releases is 1 ns in place of 0.2 ns, with the finder's retry at half the step.
-  On die 1 at tt a full bisection moved by 0.04 mV rms and one 0.25 mV step at most.
-- Each offset is bisected only within four latch-noise sigmas of zero, in four halvings (a quarter sigma).
-  A read beyond that errs less than once in 30,000, so only the sign of such a cell is kept, and the offset
-  density is flat over a quarter-sigma bracket, so the bracket's error averages out of a die's figures. The
-  offset sigma that the model prints is then fitted to the cells inside the window with the others known
-  only by side, from about 10 to 20 cells, so it scatters by tens of percent.
-
+  On die 1 at tt a full bisection moved by 0.04 mV rms and one 0.25 mV step at most. Steps of 2 and 4 ns
+  saved only 5%, because the truncation error sets most steps.
+- Each offset is bisected only within four latch-noise sigmas of zero, in three halvings, so it comes in a
+  bracket of half a sigma. Every equation of the model is averaged over the bracket, where the offset is
+  equally likely to lie. Taken at the bracket's middle, the residual error came out 30% low on synthetic
+  dies (40 dies of 128 cells at 40 mV and 1.9 mV), because p^7 is so steep. The last point tried lies 3.5
+  sigmas out, where a read errs less than once in 4,000, and a cell beyond it is kept by its side alone.
+  The offset sigma is fitted to the brackets, open ones included, and scatters by a third or more, since
+  only 10 to 20 cells of a die have closed brackets.
+- At slow_cold and fast_hot the typical bisection starts from the plain typical release, which is the
+  same circuit at zero. The run at tt checks that decision against the bench copy for the same die.
 ## Latch noise
 
 .noise on the NOR gate that drives Q, with its QB-gated devices moved onto a port of their own, at the
@@ -348,12 +352,14 @@ grows almost in step with 1/tau. The white floor of the density times the band w
 ## The model's fault
 
 A slip in the reset driver moves the model. With the output nMOS at 2.4 um for 24 um, RST falls in 2.4 ns
-at tt, and the time constant taken from two releases near balance drops from 83 to 20 ps, because the
-latch then regenerates while the reset devices are still turning off. The noise band and the latch noise
-follow (8.24 mV), the model masks 22% of the bits on both dies at tt and its flips at tt reach 9.2
-percentage points against transistors that never flip there, so model_agreement catches it. A pMOS
-pull-down in the reset driver's output stage was tried first: it leaves RST near 0.4 V and no cell resolves
-at all, which voids the run instead of failing a row.
+at tt, and the time constant taken from two releases near balance drops from 83 to 20 ps. The gate's own
+unity-gain frequency from .noise (1.85 GHz at tt, 1/(2 pi f) = 86 ps) is untouched by the slip, so the 20 ps
+is not a regeneration time constant but the timing of the slow edge, and the model's noise band, tied to
+tau, widens fourfold. The model then estimates 8.24 mV of latch noise and masks about 22% of the bits at tt,
+so masked_fraction catches the slip, but through an estimate that the slip has made wrong rather than a
+latch that has become noisier. A check of tau against the gate's unity-gain frequency would flag the same
+slip more directly; it is not built. A pMOS pull-down in the reset driver's output stage was tried first:
+it leaves RST near 0.4 V and no cell resolves at all, which voids the run instead of failing a row.
 
 ## Noisy reads against the model
 
@@ -371,9 +377,20 @@ With noise that holds still through the decision the reads follow the model's eq
 the interval). With noise that changes every two time constants, the band that the noise bench integrates,
 the cell errs six times less often: the latch averages its input over the release edge and the first
 time constants of the regeneration, longer than 2 tau, so it sees about half the noise sigma. This is a
-miss of the model's noise band against the transient, and its sign is safe: the model's latch noise, and so
-its masked fraction and its share of the flips, are upper estimates. The band is kept as the design review
-defines it, and the comparison stays here, a miss recorded.
+miss of the model's noise band against the transient. Its sign makes the model's latch noise, masked
+fraction and residual error upper estimates, but it works against model_agreement, whose gap holds the
+noise's share of the flips (see below). The band is kept as the design review defines it, and the
+comparison stays here, a miss recorded.
+
+## model_agreement at typical is the noise's share
+
+At tt the transistors never flip, since the corner is typical, so flip_gap_pp there is the model's noise
+share of the flips alone, about 0.45 sigma_n / sigma_offset. Through the model's own equations, 3,000
+synthetic dies a case (offsets of 36, 40 and 50 mV sigma, noise 1.88 mV) miss the 3 pp row 20, 11 and 4%
+of the time, and the two dies of the CI pass give 2.3 and 1.5 pp. The row is met on these dies, but a change that draws other dies (a resized cell or a redrawn
+layout) can miss it by chance. The noisy-reads comparison above suggests that the estimate is about twice
+the noise that the latch sees, which would halve the gap. The figure follows the model's definition of
+flips, a noisy read at each side, as the plan gives it.
 
 ## The controller in the stock flow
 
