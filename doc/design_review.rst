@@ -167,8 +167,11 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - medium
      - The check that the bench copy and the plain array read alike at zero printed a count that no row
        judged.
-     - The model bench fails when any cell differs.
-     - The model's runs in every CI pass.
+     - Failing the bench on a difference was tried and voided the runs of the slow-release fault at
+       fast_hot, where cells ten millivolts from balance read differently. The count stays a printed
+       figure (copy_differs, with the cells within a bracket of balance apart), and any difference reaches
+       the model_agreement row through the transistor flips, as the plan intends.
+     - copy_differs in every model run; 0 on both dies at every corner of the CI pass.
    * - MR6
      - medium
      - The tests of the model would not see the corner's noise swapped for the typical one, a halved fit

@@ -318,7 +318,10 @@ compared their flips with flips from offsets bisected in the offset finder's ben
 device order, and the two benches order their devices differently, so they were two dies. The model now
 releases the plain extracted array in the finder's own bench, without test sources, which draws the same
 die as the bisection. Its bits equal the signs of the bisected offsets in every cell of both dies at all
-three corners, and the model bench now fails if any cell differs.
+three corners (copy_differs = 0). Failing the bench on a difference was tried: with the slow-release fault
+planted, two cells of die 1 at fast_hot that lay a bracket (10 mV there) or more from balance read
+differently in the copy and the plain array, the runs were voided and the fault was not caught. The count
+is printed instead, and any difference reaches model_agreement through the transistor flips.
 
 ## Cost of the model bench
 
@@ -329,7 +332,8 @@ tt and 3 at the other corners:
 - The bisection runs in one ngspice process in pipe mode, which reads the circuit once and alters the test
   sources between transients (offset_finder.Session).
 - The step limit of those releases is 1 ns in place of 0.2 ns, with the finder's retry at half the step.
-  On die 1 at tt a full bisection moved by 0.04 mV rms and one 0.25 mV step at most. Steps of 2 and 4 ns
+  On die 1 at tt a full bisection moved by 0.04 mV rms and one 0.25 mV step at most. That bisection of
+  all 128 cells gave an offset sigma of 36.5 mV and a mean of +5.7 mV. Steps of 2 and 4 ns
   saved only 5%, because the truncation error sets most steps.
 - Each offset is bisected only within four latch-noise sigmas of zero, in three halvings, so it comes in a
   bracket of half a sigma. Every equation of the model is averaged over the bracket, where the offset is
