@@ -32,38 +32,64 @@ no fuses and no trim, and the mask is the only correction.
 
 ## Results
 
-The figures below come from one CI pass on commit 84a6a1a (`.ci/run` in a fresh clone with an empty HOME),
-whose `signoff run signoff/etaprint.toml` ended SIGNOFF OPEN, with only rows that stand in `signoff/pending`
-failing, and whose `signoff run signoff/id_array.toml` ended SIGNOFF PASS. The array is simulated as its
-extracted layout (Magic, capacitance only), cell_offset simulates the extracted unit cell, and every other
-block is simulated as its schematic with estimated wire loads. signoff labels the rows of
-signoff/etaprint.toml "on the schematic" because that configuration is of kind models. Die 1 and die 2 are
-the fixed mismatch seeds 1 and 2, and a seed draws the same die at every corner. Corners are tt (1.2 V,
-25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C).
+The figures below come from one CI pass on commit a21736a (`.ci/run` in a fresh clone with an empty
+HOME), whose `signoff run signoff/etaprint.toml` and `signoff run signoff/id_array.toml` both ended SIGNOFF
+PASS. The array is simulated as its extracted layout (Magic, capacitance only), cell_offset and the noise
+bench simulate the extracted unit cell, and every other block is simulated as its schematic with estimated
+wire loads. signoff labels the rows of signoff/etaprint.toml "on the schematic" because that configuration
+is of kind models. Die 1 and die 2 are the fixed mismatch seeds 1 and 2, and a seed draws the same die at
+every corner. Corners are tt (1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C).
+doc/datasheet.md gives every row at every corner, with its runs and plots, from the same pass.
 
 | row | limit | tt, die 1 / die 2 | slow_cold, die 1 / die 2 | fast_hot, die 1 / die 2 | status |
 |---|---|---|---|---|---|
 | whole ID read at typical (id_read_tt), read errors | 0 | 0 / 0 | | | met |
 | read errors at every corner (id_read) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | enable to last valid word (startup_time) | 15 us at most | 5.15 / 5.20 us | 5.55 / 5.70 us | 4.85 / 4.85 us | met |
-| energy per start-up from VDD (startup_energy) | 0.5 nJ at most | 0.184 / 0.183 nJ | | | met |
+| energy per start-up of the analog blocks (startup_energy) | 0.5 nJ at most | 0.184 / 0.183 nJ | | | met |
 | fraction of ones, extracted array (ones_fraction) | 0.40 to 0.60 | 0.516 / 0.477 | 0.492 / 0.469 | 0.492 / 0.484 | met |
 | bits differing from typical, extracted array (corner_flips) | 10% at most, stretch 5% | reference | 3.9% / 2.3% | 5.5% / 3.9% | met; stretch missed by die 1 at fast_hot |
 | powered-down supply current (standby_current) | 200 nA at most | | | 28.5 nA | met |
+| masked fraction, model (masked_fraction) | 15% at most | 5.5% / 3.4% | 5.5% / 4.6% | 5.9% / 5.0% | met |
+| model flips against the transistors (model_agreement) | 3 pp at most | 2.34 / 1.40 pp | 0.04 / 1.12 pp | 1.14 / 0.45 pp | met |
+| residual error of a kept bit, model (stretch) | 2e-4 at most | 4.2e-5 / 3.9e-5 | 1.0e-4 / 6.0e-5 | 4.2e-5 / 6.1e-5 | met |
+| controller testbench on the model's cells (logic_bench), failed checks | 0 | 0 | | | met |
+| controller outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | met |
+| route violations, stock flow (flow_violations) | 0 | 0 | | | met |
+| setup and hold slack over slow and fast, 5% derate (flow_setup_slack, flow_hold_slack) | 0 ns at least | 13.52 ns, 0.096 ns | | | met |
+| latch noise, both gates, estimate (project row) | 2.5 mV at most | 1.88 mV | 1.23 mV | 1.92 mV | met |
 | offset of the extracted unit cell without mismatch (project row) | 1 mV at most | 0.371 mV | 0.322 mV | 0.395 mV | met |
-| offset finder's worst error on inserted offsets of +-5 and +-20 mV, extracted unit cell (project row) | 10% at most | 0.31% | 0.31% | 0.31% | met |
-| masked fraction, model | 15% at most | | | | pending: the model is not built |
-| model flips against the transistors | 3 pp | | | | pending: the model is not built |
+| offset finder's worst error on inserted offsets of +-5 and +-20 mV (project row) | 10% at most | 0.31% | 0.31% | 0.31% | met |
 
 Every start-up run streamed words equal to the latch states of all seven evaluations, with every mask bit
-set. Before this commit one cell of die 2 at fast_hot read differently in two of its seven evaluations,
-because the bit lines were precharged on the same edge as the release and VDDI dropped by 120 mV while the
-latches decided. The precharge now starts half a cycle after the release (see doc/design_notes.md). The
-corner-flips stretch of 5% is missed by die 1 at fast_hot (7 of 128 bits); it is printed and gates
-nothing. The energy figure integrates the whole VDD current, so it also holds power_control's bias and is an
-upper bound of the share drawn through the header. The planted circuit fault (the BLB clear device of the
-column buffer drained onto BL) moved the cell's offset to 6.12 mV at tt and 4.32 mV at fast_hot and was
-caught.
+set, since the transistors are noiseless. The mask path is proved instead by the controller's testbench, on
+a stand-in array whose bits flip with the model's probabilities for die 1 at fast_hot
+(tests/cases/stand_in_fast_hot_die1.txt, generated by `python3 -m etaprint.model export`). At tt the
+transistors never flip, so model_agreement there is the model's noise share of the flips alone; a die can
+miss it by chance (see doc/design_notes.md). The model's transistor flips come from the plain array in the
+offset finder's bench, which draws the same die as the bisection, so they differ from corner_flips, whose
+deck of the whole circuit draws other numbers for the array. The corner-flips stretch of 5% is missed by
+die 1 at fast_hot (7 of 128 bits); it is printed and gates nothing.
+
+The four planted faults were caught: the BLB clear device of the column buffer drained onto BL moved the
+cell's offset to 6.12 mV at tt (cell_systematic_offset); a reset driver with its output nMOS at 2.4 um for
+24 um made the model mask about 22% of the bits at tt (masked_fraction); a word stream one row late gave
+98 failed checks (logic_bench); and a missing drain contact in the array failed LVS (id_array).
+
+The controller in the kit's stock OpenROAD flow (same pass, `flow/run.sh`):
+
+| figure | value |
+|---|---|
+| cells, without fill and taps | 1,898 |
+| cell area | 35,466 um2 |
+| worst setup slack, slow / fast | 13.52 / 14.28 ns |
+| worst hold slack, slow / fast | 0.30 / 0.096 ns |
+| energy per start-up, typical Liberty, activity of the routed netlist over one start-up | 2.84 nJ |
+| leakage while the domain is lit, typical / slow Liberty (125 C) | 0.38 / 1.87 uA |
+
+So a whole start-up of the IP takes about 3.0 nJ, 0.18 nJ of it in the analog blocks (their row) and 2.84
+nJ in the controller, whose 358 registers are clocked in every cycle. The flow's `make lvs` fails as
+installed and is not run.
 
 The drawn array has its own configuration, `signoff/id_array.toml`, which ended SIGNOFF PASS in the same
 pass: no DRC error and an LVS match for the array and for the unit cell drawn alone, the layout fault
@@ -74,7 +100,8 @@ fast_hot in its own bench, which drives the array alone from bench sources. The 
 29.6 um2 (id_cell.area_um2).
 
 Each block's shortest bench has also been run at five crossings of the supply and temperature ranges
-(`make crossings`, outside CI). Every figure with a row met it; the results are in doc/crossings.md.
+(`make crossings`, outside CI, on the design before the model was added). Every figure with a row met it;
+the results are in doc/crossings.md.
 
 The start-up bench also measures the falling-edge capture of col at the controller (same pass, the
 smaller of the two dies):
@@ -167,32 +194,37 @@ CI prints after each run.
 Each testbench is a plain ngspice deck in bench/, or a command that writes its own decks, and prints its
 figures as `name = number`. The solver settings (trapezoidal integration, reltol of 1e-4, a 1 TOhm node
 shunt and `set xtrtol=7`) are kept in the configuration alone. The times below come from the CI pass on
-84a6a1a: for startup the transient's CPU time, which the bench prints itself, for cell_offset the CPU time
-that the command prints (cpu_s), and for the other benches the wall time of each single-threaded run, from
-its folder's file times, which the pass's other runs on the same cores lengthen. The block benches come from
-`make crossings` on the same design before the commit.
+a21736a: for startup the transient's CPU time, which the bench prints itself, for the commands that
+print cpu_s (cell_offset, noise, model, flow) that figure, and for the other benches the wall time of each
+single-threaded run, from its folder's file times, which the pass's other runs on the same cores lengthen.
+The block benches come from `make crossings` on the design before the model was added.
 
 | testbench | what it runs | prints | time per run |
 |---|---|---|---|
-| startup | the whole circuit with the controller in d_cosim, 20 MHz clock, from power-up with rst_n asserted | read_errors, enable_to_valid_us, energy_nj, vddi_at_release_v, setup_margin_ns, hold_margin_ns, transient_cpu_min | 23.4 to 24.1 CPU min (all six runs) |
-| array_eval | the whole analog circuit from the end of a reset (operating point), one release through the reset driver | ones_fraction, resolve_ps, latch_kick_v | 26 to 31 s |
-| corner_flips | command: array_eval's deck at the corner and again at typical with the same seed | flip_fraction, resolve_ps | 60 to 66 s |
-| standby | the whole circuit with the domain dark from 0 V, supply current averaged over 10 us of a transient | supply_na | 27 s (fast_hot) |
-| cell_offset | command: the extracted unit cell without mismatch, its offset bisected through the offset finder, then four known offsets inserted and found again | systematic_mv, insert_error_pct, returned_*_mv, tau_ps | 39 to 43 CPU s |
-| power_control | header, power_control and one clamp with a stand-in for the domain, a 1 us enable pulse and an enable left high | vddi_rise_ns, ready_us, dark_after_done | 9 to 13 s |
-| array_release | the extracted array alone from the end of a reset, driven from bench sources, read row by row through its bit lines (signoff/id_array.toml) | ones_fraction, read_ps | 72 to 82 s |
+| startup | the whole circuit with the controller in d_cosim, 20 MHz clock, from power-up with rst_n asserted | read_errors, enable_to_valid_us, energy_nj, vddi_at_release_v, setup_margin_ns, hold_margin_ns, transient_cpu_min | 21.7 to 23.0 CPU min (all six runs) |
+| array_eval | the whole analog circuit from the end of a reset (operating point), one release through the reset driver | ones_fraction, resolve_ps, latch_kick_v | 26 to 35 s |
+| corner_flips | command: array_eval's deck at the corner and again at typical with the same seed | flip_fraction, resolve_ps | 58 to 75 s |
+| standby | the whole circuit with the domain dark from 0 V, supply current averaged over 10 us of a transient | supply_na | 26 s (fast_hot) |
+| cell_offset | command: the extracted unit cell without mismatch, its offset bisected through the offset finder, then four known offsets inserted and found again | systematic_mv, insert_error_pct, returned_*_mv, tau_ps | 37 to 38 CPU s |
+| noise | command: .noise on the NOR gate that drives Q of the extracted cell, its loop opened at the trip point, integrated from 1/(3.5 us) to 1/(4 tau), tau from two releases of the same cell | noise_mv, gate_noise_uv, tau_ps, trip_v, lower_hz, upper_hz | 6 to 7 CPU s |
+| model | command: the latch noise at the corner and at typical, each die's offsets bisected on the extracted array within four noise sigmas in one ngspice session a corner, the plain array in the same bench, and the model's equations | masked_fraction, flip_gap_pp, residual_error, offset_sigma_mv, noise_mv, ones_outside, copy_differs | 105 and 107 CPU s at tt, 163 to 191 CPU s at slow_cold and fast_hot |
+| logic_bench | command: the controller's self-checking testbench in Icarus, seven start-ups on the stand-in array of die 1 at fast_hot | failures, checks, words, unstable_bits | about 1 s |
+| logic_reset | command: the controller's reset test in Icarus | unknown_outputs, samples | about 1 s |
+| flow | command: `flow/run.sh`, the controller through the stock OpenROAD flow on 2 threads, then OpenSTA at each corner alone and report_power at typical | route_violations, setup_slack_ns, hold_slack_ns, cell_count, area_um2, energy_pj, leakage_na | 317 CPU s |
+| power_control | header, power_control and one clamp with a stand-in for the domain, a 1 us enable pulse and an enable left high | vddi_rise_ns, ready_us, dark_after_done | 8 to 11 s |
+| array_release | the extracted array alone from the end of a reset, driven from bench sources, read row by row through its bit lines (signoff/id_array.toml) | ones_fraction, read_ps | 47 to 51 s |
 | reset_driver, row_driver, column_buffer | block benches, run by `make crossings` through bench/crossings.toml and not by CI | rst_fall_ps, latch_kick_v, rwl_settle_ns, read0_margin_v and more | 0.3 to 5.4 CPU min for five corners |
 | id_cell, standby_blocks | block benches for design work, run by hand | | 5 s to 15 min |
 
-The whole CI pass on 84a6a1a (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 1,661 s
-(27.7 min) of wall time against 45 minutes at most, and 165.8 CPU minutes (165.2 user, 0.6 system)
-against 200. `.ci/run` prints both on its last line but one: the CPU time is that of every process the pass
-waited for, from the shell's own accounting, so it is exact and not sampled. The six start-up runs take
-142 of those minutes.
-
-A second pass on 6ba3c4c, which changes no figure, gave every row value unchanged and took 1,512 s (25.2 min)
-of wall time and 148.2 CPU minutes, with start-up runs of 20.5 to 21.7 CPU minutes. The spread between the
-two passes was not investigated; the simulated design is the same in both.
+The whole CI pass on a21736a (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 2,021 s
+(33.7 min) of wall time against 45 minutes at most, and 189.6 CPU minutes (188.5 user, 1.1 system) against
+200. `.ci/run` prints both on its last line but one: the CPU time is that of every process the pass waited
+for, from the shell's own accounting, so it is exact and not sampled. The six start-up runs take 134 of
+those minutes, the six model runs 15.3 and the model's planted fault 16.2, and the flow 5.3.
+The budget is met with about 10 CPU minutes to spare, so a bench that adds more must be paid for
+elsewhere. The pass before it, on a919b83, took 191.5 CPU minutes and 2,088 s and failed: the model bench then
+stopped on a difference between the bench copy and the plain array under the slow-release fault, so the
+fault was not caught (doc/design_notes.md).
 
 ## Files
 
