@@ -16,7 +16,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize, stats
 
-from . import corner_flips, latch_noise, offset_finder
+from . import cell_offset, corner_flips, latch_noise, offset_finder
 from .corner_flips import FlipError
 from .latch_noise import NoiseError
 from .measure import MeasureError
@@ -68,17 +68,25 @@ def kept_wrong(error, reads=READS):
 
 
 def residual_error(errors, reads=READS):
-    """Chance that a kept bit is wrong, over the cells of a die."""
-    kept = sum((1.0 - error) ** reads + error ** reads for error in errors)
+    """Chance that a kept bit is wrong, over the cells of a die.
+
+    Each cell's read error may be given at several points of its bracket, and each term is averaged there.
+    """
+    errors = [np.asarray(error, dtype=float) for error in errors]
+    kept = sum(float(np.mean((1.0 - error) ** reads + error ** reads)) for error in errors)
     if kept <= 0:
         raise ModelError("no bit of the die is kept")
-    return sum(kept_wrong(error, reads) for error in errors) / kept
+    return sum(float(np.mean(kept_wrong(error, reads))) for error in errors) / kept
 
 
 def flip_probability(typical, corner, noise_typical, noise_corner):
-    """Chance that a read at the corner differs from a read at typical."""
-    one_typical = one_probability(typical, noise_typical)
-    one_corner = one_probability(corner, noise_corner)
+    """Chance that a read at the corner differs from a read at typical.
+
+    Each offset may be given at several points of its bracket. The two reads are draws of their own, so the
+    chance of a one is averaged on each side apart.
+    """
+    one_typical = float(np.mean(one_probability(np.asarray(typical, dtype=float), noise_typical)))
+    one_corner = float(np.mean(one_probability(np.asarray(corner, dtype=float), noise_corner)))
     return one_corner * (1.0 - one_typical) + one_typical * (1.0 - one_corner)
 
 
@@ -146,31 +154,23 @@ class Die:
             if not (value > 0 and math.isfinite(value)):
                 raise ModelError(f"{name} must be a positive voltage, not {value!r}")
 
-    def _errors(self, key):
-        return read_error(spread(self.corner[key]), self.noise_corner)
+    @property
+    def errors(self):
+        """Each cell's read error at the points of its bracket."""
+        return [read_error(spread(value), self.noise_corner) for value in self.corner.values()]
 
     @property
     def masked_fraction(self):
-        return sum(float(np.mean(masked(self._errors(key)))) for key in self.corner) / len(self.corner)
+        return sum(float(np.mean(masked(error))) for error in self.errors) / len(self.corner)
 
     @property
     def residual_error(self):
-        wrong = sum(float(np.mean(kept_wrong(self._errors(key)))) for key in self.corner)
-        kept = sum(float(np.mean((1 - self._errors(key)) ** READS + kept_wrong(self._errors(key))))
-                   for key in self.corner)
-        if kept <= 0:
-            raise ModelError("no bit of the die is kept")
-        return wrong / kept
+        return residual_error(self.errors)
 
     @property
     def model_flips(self):
-        # a read at each side is a draw of its own, so the chance of a one is averaged on each side apart
-        total = 0.0
-        for key in self.corner:
-            one_typical = float(np.mean(one_probability(spread(self.typical[key]), self.noise_typical)))
-            one_corner = float(np.mean(one_probability(spread(self.corner[key]), self.noise_corner)))
-            total += one_corner * (1 - one_typical) + one_typical * (1 - one_corner)
-        return total / len(self.corner)
+        return sum(flip_probability(spread(self.typical[key]), spread(self.corner[key]), self.noise_typical,
+                                    self.noise_corner) for key in self.corner) / len(self.corner)
 
     def one_probabilities(self):
         return {key: float(np.mean(one_probability(spread(value), self.noise_corner)))
@@ -319,22 +319,15 @@ def export(cells_path, out_path, source):
             handle.write(f"{row} {column} {round(one * 1e6)}\n")
 
 
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
 def run(folder, header_path, netlist_path, corner):
     with open(header_path) as handle:
         header_text = handle.read()
     with open(netlist_path) as handle:
         netlist_text = handle.read()
     vdd, temp = corner_flips.typical_corner()
-    typical_path = os.path.join(folder, "typical_header.spice")
-    with open(typical_path, "w") as handle:
-        handle.write(corner_flips.typical_header(header_text, vdd, temp))
-    with open(typical_path) as handle:
-        typical_text = handle.read()
+    typical_text = corner_flips.typical_header(header_text, vdd, temp)
+    with open(os.path.join(folder, "typical_header.spice"), "w") as handle:
+        handle.write(typical_text)
     at_typical = corner == "tt"
 
     # latch noise of a cell without mismatch, at each
@@ -406,7 +399,7 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {cell_offset.cpu_seconds():.1f}")
     return 0
 
 

@@ -677,20 +677,23 @@ class Bench:
         table = os.path.join(self.folder, "final.txt")
         if os.path.exists(table):
             os.remove(table)
-        for attempt in range(3):
-            step = self.max_step / 2 ** attempt
-            try:
-                log = run_ngspice(self.folder, name if not attempt else f"{name}_retry{attempt}",
-                                  self.deck(values, draws, window=self.end - start, extra=extra, max_step=step))
-                break
-            except TimestepError:
-                if attempt == 2:
-                    raise
-                self.retries += 1
+        log = self.with_retries(lambda step, attempt: run_ngspice(
+            self.folder, name if not attempt else f"{name}_retry{attempt}",
+            self.deck(values, draws, window=self.end - start, extra=extra, max_step=step)))
         try:
             return read(table), log
         except WaveformError as error:
             raise OffsetError(f"run {name}: {error}") from error
+
+    def with_retries(self, run):
+        """run(step, attempt) at the step limit, then at half and a quarter of it after a timestep stop."""
+        for attempt in range(3):
+            try:
+                return run(self.max_step / 2 ** attempt, attempt)
+            except TimestepError:
+                if attempt == 2:
+                    raise
+                self.retries += 1
 
     def trace(self, values, start=RELEASE - 1e-9):
         return self.table(values, start, extra=["rst"])[0]
@@ -771,16 +774,9 @@ class Session:
             os.remove(table)
         nodes = " ".join(f"v({node})" for node in bench.nodes())
         alters = [f"alter @{cell.source}[dc] = {values[cell.key]:.9g}" for cell in bench.cells]
-        for attempt in range(3):
-            step = bench.max_step / 2 ** attempt
-            try:
-                self.command(alters + ["destroy all", f"tran 100p {bench.end:g} {bench.end - 0.5e-9:g} {step:g}",
-                                       f"wrdata {table} {nodes}"])
-                break
-            except TimestepError:
-                if attempt == 2:
-                    raise
-                bench.retries += 1
+        bench.with_retries(lambda step, _: self.command(
+            alters + ["destroy all", f"tran 100p {bench.end:g} {bench.end - 0.5e-9:g} {step:g}",
+                      f"wrdata {table} {nodes}"]))
         bench.runs += 1
         try:
             waves = read(table)
