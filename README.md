@@ -224,7 +224,10 @@ those minutes, the six model runs 15.3 and the model's planted fault 16.2, and t
 The budget is met with about 10 CPU minutes to spare, so a bench that adds more must be paid for
 elsewhere. The pass before it, on a919b83, took 191.5 CPU minutes and 2,088 s and failed: the model bench then
 stopped on a difference between the bench copy and the plain array under the slow-release fault, so the
-fault was not caught (doc/design_notes.md).
+fault was not caught (doc/design_notes.md). A last pass on cce675f, which shares the finder's retry loop
+and the model's equations without changing a figure, gave every row value of a21736a unchanged and took
+1,832 s of wall time and 169.0 CPU minutes (167.9 user, 1.0 system). The spread of about 20 CPU minutes
+between passes of the same design comes mostly from the start-up runs and was not investigated.
 
 ## Files
 
