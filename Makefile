@@ -16,10 +16,20 @@ $(BUILD)/gds/id_array.gds $(BUILD)/gds/id_cell.gds &: layout/id_array.py
 $(BUILD):
 	mkdir -p $@
 
-# one start-up of the whole circuit at typical, first die
+# one start-up of the whole circuit at typical, first die; ARRAY=cc runs it with the common-centroid array
+ARRAY ?= symmetric
+ifeq ($(ARRAY),cc)
+READ_CONFIG := $(BUILD)/variant_cc/etaprint.toml
+else
+READ_CONFIG := signoff/etaprint.toml
+endif
+READ_OUT := $(BUILD)/signoff/read_$(ARRAY)
+
 read: all
-	signoff sim signoff/etaprint.toml startup --corner tt > $(BUILD)/read.log 2>&1 || { tail -20 $(BUILD)/read.log; exit 1; }
-	$(PYTHON) -m etaprint.startup build/signoff/etaprint.sim.startup/spec/startup/tt_sample_1
+	test "$(ARRAY)" = symmetric || test "$(ARRAY)" = cc
+	test "$(ARRAY)" = symmetric || $(PYTHON) -m etaprint.variant $(BUILD)/variant_cc
+	signoff sim $(READ_CONFIG) startup --corner tt --out $(READ_OUT) > $(BUILD)/read_$(ARRAY).log 2>&1 || { tail -20 $(BUILD)/read_$(ARRAY).log; exit 1; }
+	$(PYTHON) -m etaprint.startup $(READ_OUT)/spec/startup/tt_sample_1
 
 # what CI runs: unit tests, then every configuration's sign-off, then the open items
 test: all

@@ -23,7 +23,7 @@ from . import model  # noqa: E402
 from .waveforms import WaveformError, read  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIGURATIONS = ("etaprint", "id_array")
+CONFIGURATIONS = ("etaprint", "id_array", "id_array_cc")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 BEGIN = "<!-- generated tables: begin -->"
 END = "<!-- generated tables: end -->"
@@ -38,7 +38,9 @@ SOURCES = {
     "noise": "extracted cell, estimate from .noise",
     "model": "model, on offsets of the extracted array",
     "power_control": "schematic",
-    "array_release": "extracted array alone",
+    "array_release": "extracted array, other blocks schematic",
+    "array_flips": "extracted array, other blocks schematic",
+    "array_offset": "extracted array, other blocks schematic",
     "logic_bench": "RTL in Icarus",
     "logic_reset": "RTL in Icarus",
     "flow": "routed controller, OpenSTA",
@@ -277,7 +279,7 @@ def write(datasheet, tables):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's tables and plots from one signoff pass")
-    parser.add_argument("build", help="the pass's build/signoff folder, holding etaprint/ and id_array/")
+    parser.add_argument("build", help="the pass's build/signoff folder, holding a folder for each configuration")
     parser.add_argument("--label", required=True, help="the pass, as the datasheet names it")
     parser.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"))
     parser.add_argument("--doc", default=os.path.join(ROOT, "doc"))
@@ -310,6 +312,8 @@ def main(argv=None):
                     f"{args.label}, build/gds/id_array.gds")
         layout_plot(os.path.join(plots, "id_cell_layout.png"), os.path.join(args.gds, "id_cell.gds"), 500, 400,
                     f"{args.label}, build/gds/id_cell.gds")
+        layout_plot(os.path.join(plots, "id_cell_cc_layout.png"), os.path.join(args.gds, "id_cell_cc.gds"), 500, 400,
+                    f"{args.label}, build/gds/id_cell_cc.gds")
         write(os.path.join(args.doc, "datasheet.md"), "\n".join(sections))
     except (OSError, KeyError, DatasheetError, WaveformError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)

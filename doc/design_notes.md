@@ -66,9 +66,13 @@ step is more area on both pMOS.
 
 ## Reset line load
 
-RST carries about 31 fF of gate per cell, 4.1 pF in all with its wire, so the reset line takes about 6 pJ per
-evaluation, 40 pJ per start-up, against the 25 pJ that the energy budget gave the reset line, its driver and
-the preset. The start-up energy is still far under its limit.
+The first estimate of 31 fF of RST gate a cell was too high, and it counted all 180 cells, while the 52
+dummies hold RST at VDDI and load the line with nothing. A charge run (the schematic array at tt without
+mismatch, RST driven from a 0.3 ns ramp, build/rstload) draws 15.5 fF a core cell on a fall with the first
+RST pMOS of 0.5 x 1.6 um and 24.1 fF with the present 0.7 x 2.24 um, so the line carries 3.1 pF of cells
+plus its wire. That is about 4.4 pJ per evaluation and 31 pJ per start-up, 11 pJ of it added by the larger
+pMOS, against the 25 pJ that the energy budget gave the reset line, its driver and the preset. The start-up
+energy stays far under its limit.
 
 ## Timestep too small in the start-up bench at typical
 
@@ -234,8 +238,8 @@ offset scales by about 0.80 from tt to slow_cold and 0.99 to fast_hot, and what 
 0.06 to 0.09 of the offset sigma. Widening the cross-coupled pMOS to 2 um raised its own share to 3.0%,
 because its gain in the regeneration grew faster than its mismatch fell. A RST pMOS of 0.7 x 2.24 um
 (1.57 um2, the same W/L) brought the shares to 1.7 to 3.0% on both dies at every corner, on a copy of the
-cell. It is not adopted yet: it adds 9 fF of RST load a cell and slows the RST fall from about 280 to 440 ps
-at tt, and the layout, the array benches and the start-up would have to be run again with it.
+cell. It slowed the RST fall at tt from about 280 to 440 ps in that copy, and it was adopted later with the
+redrawn cell (see RST pMOS at 0.7 x 2.24 um).
 
 ## Offsets move with the integration method
 
@@ -300,15 +304,28 @@ The block decks in bench/ set their own `.temp` and supply, which overrode the c
 the run. They no longer set either. The reset driver's deck probed hierarchical names that the flat
 extracted array does not have, and now probes the flat ones (xr0c0_q).
 
-## Offset shares are left as they are
+## RST pMOS at 0.7 x 2.24 um
 
-The non-pair devices give 5.3 to 5.8% of the offset variance on die 2 against a design target of 5%, and
-3.8 to 4.3% on die 1 (the table above). A RST pMOS of 0.7 x 2.24 um brings both dies to 1.7 to 3.0%, but it
-adds 9 fF of RST load a cell, 1.6 pF over the array with its dummies, and slows the RST fall at tt from about
-280 to 440 ps. The miss is within the 12% sampling error of the share itself, the flips that the shares
-drive are 2.3 to 4.7% against a limit of 10% and the 5% stretch, and the larger device would need the
-layout redrawn and every array bench run again. We keep the present cell, and the target stays listed as
-open.
+The non-pair devices gave 5.3 to 5.8% of the offset variance on die 2, over the design target of 5%. We now
+draw the RST pMOS at 0.7 x 2.24 um (1.57 um2, the same W/L as before, so the charging current and the
+release do not change). It adds 8.6 fF of RST load a core cell, 1.1 pF over the 128 cells and about 11 pJ a
+start-up (see the reset line load), and it needed the cell redrawn, which the symmetric crossing needed
+anyway. The offset finder on the schematic array with the new cell, each die bisected with mismatch on
+every device and on the pair alone (`python3 -m etaprint.offset_finder find` and `share`, build/shares),
+gives:
+
+| die, corner | offset sigma | pair alone | share of the other devices |
+|---|---|---|---|
+| 1, tt | 52.16 mV | 52.36 mV | 1.73% |
+| 1, slow_cold | 42.39 mV | 42.53 mV | 1.76% |
+| 1, fast_hot | 49.35 mV | 49.45 mV | 2.16% |
+| 2, tt | 42.46 mV | 42.81 mV | 2.70% |
+| 2, slow_cold | 34.70 mV | 34.71 mV | 2.23% |
+| 2, fast_hot | 40.06 mV | 40.17 mV | 2.98% |
+
+So both dies meet the 5% target at every corner. These dies come from the finder's own bench, without the
+header, the power control and the clamps, so they are not the two dies of the CI pass. The twelve finds took
+80 CPU minutes.
 
 ## The model's plain array was another die
 
