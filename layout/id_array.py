@@ -11,7 +11,7 @@ DEVICES = {
     "pair": (0.15, 0.13),       # XMN1 XMN2
     "reset_n": (0.30, 1.00),    # XMR1 XMR2
     "switch_p": (1.00, 0.13),   # XMP1 XMP3
-    "reset_p": (0.50, 1.60),    # XMP2 XMP4
+    "reset_p": (0.70, 2.24),    # XMP2 XMP4
     "sense": (0.15, 0.13),      # XMS1 XMS2
     "access": (0.15, 0.13),     # XMA1 XMA2
 }
@@ -54,6 +54,7 @@ VIA = 190
 METAL_VIA = 10
 VIA_APART = 300          # Magic reads vias closer than 0.22 um as one cut, so ours keep this gap
 M2_WIDTH = 200
+BAR_HALF = VIA // 2 + METAL_VIA
 M2_SPACE = 210
 M2_AREA = 144000
 NW_ACT = 310             # NW.c and NW.d
@@ -69,13 +70,17 @@ TAP_PITCH = 500
 HALF = CONT_SIZE // 2
 
 # Array edge, in nm from the outer cells
-BUS_WIDTH = 400
-GROUND_BUS = -1100
-SUPPLY_BUS = -1900
-ROW_PORT = -2600
-RESET_BUS = 1100
+BUS_WIDTH = 1000
+BUS_SPACE = 400
+GROUND_BUS = 1100        # both supply buses stand on each side, VSS nearer the cells
+SUPPLY_BUS = GROUND_BUS + BUS_WIDTH + BUS_SPACE
+RESET_WIDTH = 400
+RESET_BUS = SUPPLY_BUS + BUS_WIDTH // 2 + BUS_SPACE + RESET_WIDTH // 2
+ROW_PORT = -(SUPPLY_BUS + BUS_WIDTH // 2 + 700)
 EDGE_BELOW = -1000
-STRAP_ABOVE = 1000
+JOIN_WIDTH = 1000
+GROUND_JOIN = 1000       # above the top rail, Metal2
+SUPPLY_JOIN = GROUND_JOIN + JOIN_WIDTH + 300  # Metal3, above the ends of the VSS buses
 
 
 def to_nm(value):
@@ -177,21 +182,24 @@ class CellPlan:
         self.latch_y = latch_bottom + self.latch_half
         self.latch_top = self.latch_y + self.latch_half
 
-        # Q crosses to the far line below QB. From the VSS bar on the latch contacts up to the VDDI bar
-        # on the lowest pMOS contact, the wiring is point-symmetric about its centre, so that both runs
-        # see the same surroundings.
-        self.ground_bar = self.latch_y
-        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.ground_bar + CONT_SIZE + M1_SPACE)
+        # Q crosses to the far line below QB. Both runs lie between two VSS bars, the lower one on the
+        # pair's source contact and the upper one strapped to it in Metal2 across the middle of both runs,
+        # so that the crossing is point-symmetric in its nets as well as in its shapes.
+        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.latch_y + HALF + M1_SPACE + HALF)
+        self.ground_bar = min(self.latch_y - HALF + BAR_HALF, self.run_q - HALF - M1_SPACE - BAR_HALF)
+        if self.ground_bar + BAR_HALF < self.latch_y + HALF:
+            raise ValueError("the lower VSS bar leaves the pair's source contact uncovered")
         pad_gap = 2 * (self.cross_u - PAD // 2)
         rise = math.ceil(math.sqrt(max(POLY_SPACE ** 2 - pad_gap ** 2, 0)))
         self.run_qb = self.run_q + max(PAD + rise, CONT_SIZE + M1_SPACE)
-        self.supply_bar = self.run_qb + self.run_q - self.ground_bar
+        self.shield_bar = self.run_qb + self.run_q - self.ground_bar
+        self.supply_contact = self.shield_bar + BAR_HALF + M1_SPACE + HALF
 
         # pMOS strip height
         self.p_bottom = max(self.run_qb + HALF + POLY_CONT_ACT, self.run_qb + PAD // 2 + POLY_ACT,
                             self.latch_top + 2 * NW_ACT, self.latch_top + 2 * PSD_GATE)
-        if self.supply_bar - HALF - CONT_ACT < self.p_bottom:
-            raise ValueError("the VDDI bar of the crossing falls below the pMOS diffusion")
+        if self.supply_contact - HALF - CONT_ACT < self.p_bottom:
+            raise ValueError("the VDDI contact of the switches falls below the pMOS diffusion")
         self.switch_span = (self.p_bottom, self.p_bottom + w_switch)
         self.reset_p_span = (self.p_bottom, self.p_bottom + w_reset_p)
         self.drain_y = self.p_bottom + max(w_reset_p, PAD) // 2
@@ -299,10 +307,14 @@ def draw_cell(layout, plan, cell=None):
         for sign in (-1, 1):
             cell.contact(sign * u, y)
 
-    # ground columns; the centre one ends in the VSS bar of the crossing
+    # ground columns; the centre one ends in the lower VSS bar of the crossing
     bar = plan.cross_u + HALF + M1_END
     cell.box(METAL1, -HALF, 0, HALF, y + HALF)
-    cell.box(METAL1, -bar, plan.ground_bar - HALF, bar, plan.ground_bar + HALF)
+    for centre in (plan.ground_bar, plan.shield_bar):
+        cell.box(METAL1, -bar, centre - BAR_HALF, bar, centre + BAR_HALF)
+        cell.via(VIA1, 0, centre)
+    cell.box(METAL2, -M2_WIDTH // 2, plan.ground_bar - VIA // 2 - M1_END, M2_WIDTH // 2,
+             plan.shield_bar + VIA // 2 + M1_END)
     cell.both(METAL1, plan.ground_u - HALF, 0, plan.ground_u + HALF, y + HALF)
     cell.both(METAL1, plan.ground_u - HALF - M1_END, y - HALF, plan.ground_u + HALF + M1_END, y + HALF)
 
@@ -317,10 +329,10 @@ def draw_cell(layout, plan, cell=None):
     for sign in (-1, 1):
         cell.contact(sign * plan.drain_u, plan.drain_y)
     pitch = CONT_SIZE + CONT_SPACE
-    for i in range((switch_high - CONT_ACT - HALF - plan.supply_bar) // pitch + 1):
-        cell.contact(0, plan.supply_bar + i * pitch)
-    cell.box(METAL1, -bar, plan.supply_bar - HALF, bar, plan.supply_bar + HALF)
-    cell.box(METAL1, -HALF, plan.supply_bar, HALF, height)
+    for i in range((switch_high - CONT_ACT - HALF - plan.supply_contact) // pitch + 1):
+        cell.contact(0, plan.supply_contact + i * pitch)
+    cell.box(METAL1, -HALF - M1_END, plan.supply_contact - HALF, HALF + M1_END, plan.supply_contact + HALF)
+    cell.box(METAL1, -HALF, plan.supply_contact, HALF, height)
 
     # cross-coupled lines
     cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width, switch_high + ENDCAP)
@@ -403,6 +415,16 @@ def draw_unit(layout, plan):
     return unit.cell
 
 
+def via_stack(shapes, x, y):
+    """A rail into its bus: two cuts of each via, on a Metal2 pad."""
+    pitch = VIA + VIA_APART
+    length = pitch + VIA + 2 * M1_END
+    shapes.box(METAL2, x - length // 2, y - M2_WIDTH // 2, x + length // 2, y + M2_WIDTH // 2)
+    for dx in (-pitch // 2, pitch - pitch // 2):
+        shapes.via(VIA1, x + dx, y)
+        shapes.via(VIA2, x + dx, y)
+
+
 def draw_array(layout, plan):
     top = Shapes(layout, "id_array")
     unit = draw_cell(layout, plan)
@@ -434,22 +456,39 @@ def draw_array(layout, plan):
             y = boundary * height
             top.box(PSD, edge, y - TAP_HALF - PSD_TAP, edge + outward * 2 * PSD_TAP, y + TAP_HALF + PSD_TAP)
 
-    # supply buses, each rail reaching its bus through a stack of vias
-    bottom, bus_top = EDGE_BELOW, above + STRAP_ABOVE + BUS_WIDTH // 4
-    stub = pad_length(VIA + 2 * M1_END, M2_WIDTH, M2_AREA)
-    for name, x in (("VSS", GROUND_BUS), ("VDDI", SUPPLY_BUS)):
-        top.box(METAL3, x - BUS_WIDTH // 2, bottom, x + BUS_WIDTH // 2, bus_top)
-        top.label(METAL3_LABEL, name, x, bottom + 100)
+    # Supply buses on both sides, so that every rail is fed from both of its ends. The VSS buses are
+    # joined in Metal2 and the VDDI buses in Metal3 above the array.
+    bottom = EDGE_BELOW
+    ground_join, supply_join = above + GROUND_JOIN, above + SUPPLY_JOIN
+    ground_top = ground_join + JOIN_WIDTH // 2
+    supply_top = supply_join + JOIN_WIDTH // 2
+    sides = ((-1, 0), (1, right))
+    for side, edge in sides:
+        for offset, bus_top in ((GROUND_BUS, ground_top), (SUPPLY_BUS, supply_top)):
+            x = edge + side * offset
+            top.box(METAL3, x - BUS_WIDTH // 2, bottom, x + BUS_WIDTH // 2, bus_top)
+    for name, offset in (("VSS", GROUND_BUS), ("VDDI", SUPPLY_BUS)):
+        top.label(METAL3_LABEL, name, -offset, bottom + 100)
     for boundary in range(grid_rows + 1):
-        x, y = (GROUND_BUS if boundary % 2 == 0 else SUPPLY_BUS), boundary * height
-        top.box(METAL1, x - BUS_WIDTH // 2, y - RAIL_HALF, 0, y + RAIL_HALF)
-        top.via(VIA1, x, y)
-        top.box(METAL2, x - stub // 2, y - M2_WIDTH // 2, x + stub // 2, y + M2_WIDTH // 2)
-        top.via(VIA2, x, y)
+        offset, y = (GROUND_BUS if boundary % 2 == 0 else SUPPLY_BUS), boundary * height
+        for side, edge in sides:
+            x = edge + side * offset
+            top.box(METAL1, edge, y - RAIL_HALF, x + side * BUS_WIDTH // 2, y + RAIL_HALF)
+            via_stack(top, x, y)
+    stub = BUS_WIDTH - 2 * METAL_VIA
+    top.box(METAL2, -GROUND_BUS - stub // 2, ground_join - JOIN_WIDTH // 2, right + GROUND_BUS + stub // 2,
+            ground_join + JOIN_WIDTH // 2)
+    top.box(METAL3, -SUPPLY_BUS - BUS_WIDTH // 2, supply_join - JOIN_WIDTH // 2, right + SUPPLY_BUS + BUS_WIDTH // 2,
+            supply_top)
+    pitch = VIA + VIA_APART
+    for x in (-GROUND_BUS, right + GROUND_BUS):
+        for dx in (-pitch // 2, pitch - pitch // 2):
+            for dy in (-pitch // 2, pitch - pitch // 2):
+                top.via(VIA2, x + dx, ground_join + dy)
 
     # row and reset tracks; the dummy rows hold theirs at VSS and VDDI
     reset_x = right + RESET_BUS
-    top.box(METAL3, reset_x - BUS_WIDTH // 2, bottom, reset_x + BUS_WIDTH // 2, bus_top)
+    top.box(METAL3, reset_x - RESET_WIDTH // 2, bottom, reset_x + RESET_WIDTH // 2, above)
     top.label(METAL3_LABEL, "RST", reset_x, bottom + 100)
     for row in range(grid_rows):
         base, sign = ((row + 1) * height, -1) if row % 2 else (row * height, 1)
@@ -457,24 +496,20 @@ def draw_array(layout, plan):
         if 1 <= row <= ROWS:
             top.box(METAL2, ROW_PORT, row_y - M2_WIDTH // 2, 0, row_y + M2_WIDTH // 2)
             top.label(METAL2_LABEL, f"RWL{row - 1}", ROW_PORT + 100, row_y)
-            top.box(METAL2, right, reset_y - M2_WIDTH // 2, reset_x + BUS_WIDTH // 2, reset_y + M2_WIDTH // 2)
+            top.box(METAL2, right, reset_y - M2_WIDTH // 2, reset_x + RESET_WIDTH // 2, reset_y + M2_WIDTH // 2)
             top.via(VIA2, reset_x, reset_y)
         else:
-            for x, y in ((GROUND_BUS, row_y), (SUPPLY_BUS, reset_y)):
-                top.box(METAL2, x - BUS_WIDTH // 2, y - M2_WIDTH // 2, 0, y + M2_WIDTH // 2)
-                top.via(VIA2, x, y)
+            for offset, y in ((GROUND_BUS, row_y), (SUPPLY_BUS, reset_y)):
+                top.box(METAL2, -offset - VIA // 2 - M1_END, y - M2_WIDTH // 2, 0, y + M2_WIDTH // 2)
+                top.via(VIA2, -offset, y)
 
-    # bit lines: the core columns leave at the bottom, the dummy columns tie to VDDI at the top
-    strap_y = above + STRAP_ABOVE
-    top.box(METAL2, SUPPLY_BUS - BUS_WIDTH // 2, strap_y - M2_WIDTH // 2, right, strap_y + M2_WIDTH // 2)
-    top.via(VIA2, SUPPLY_BUS, strap_y)
+    # bit lines: the core columns leave at the bottom, the dummy columns rise into the VDDI join
     for column in range(grid_columns):
         centre = column * width + plan.half_width
         for name, side in (("BL", 1), ("BLB", -1)):
             x = centre + (-side if column % 2 else side) * plan.bit_u
             if column in (0, grid_columns - 1):
-                top.box(METAL3, x - M2_WIDTH // 2, above, x + M2_WIDTH // 2, strap_y + VIA // 2 + M1_END)
-                top.via(VIA2, x, strap_y)
+                top.box(METAL3, x - M2_WIDTH // 2, above, x + M2_WIDTH // 2, supply_join)
             else:
                 top.box(METAL3, x - M2_WIDTH // 2, bottom, x + M2_WIDTH // 2, 0)
                 top.label(METAL3_LABEL, f"{name}{column - 1}", x, bottom + 100)
