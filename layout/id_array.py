@@ -220,6 +220,11 @@ class Shapes:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.devices = {}
+
+    def device(self, name, u, y):
+        """Gate centre of one MOS device of the schematic, in the cell's own nm."""
+        self.devices[name] = (u, y)
 
     def box(self, layer, x1, y1, x2, y2):
         shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -240,6 +245,7 @@ class Shapes:
 
 
 def draw_cell(layout, plan, cell=None):
+    """The unit cell's shapes, without its row and reset vias. Returns the Shapes with their devices."""
     cell = cell or Shapes(layout, "id_cell")
     half_width, height = plan.half_width, plan.height
     w_pair, _ = plan.size["pair"]
@@ -372,7 +378,21 @@ def draw_cell(layout, plan, cell=None):
     # row and reset tracks
     for track in (plan.row_track, plan.reset_contact):
         cell.box(METAL2, -half_width, track - M2_WIDTH // 2, half_width, track + M2_WIDTH // 2)
-    return cell.cell
+
+    # gate centres; Q is on the left with BLB, QB on the right with BL
+    sense = plan.line_in + plan.line_lengths["sense"] // 2
+    access = (plan.access_in + plan.access_out) // 2
+    pair = plan.line_in + plan.line_lengths["pair"] // 2
+    reset_n = (plan.reset_n_in + plan.reset_n_out) // 2
+    switch = plan.line_in + plan.line_lengths["switch_p"] // 2
+    reset_p = (plan.reset_p_in + plan.reset_p_out) // 2
+    for sign, names in ((-1, ("XMS2", "XMA2", "XMN1", "XMR1", "XMP1", "XMP2")),
+                        (1, ("XMS1", "XMA1", "XMN2", "XMR2", "XMP3", "XMP4"))):
+        places = ((sense, plan.read_y), (access, plan.read_y), (pair, plan.latch_y), (reset_n, plan.latch_y),
+                  (switch, sum(plan.switch_span) // 2), (reset_p, sum(plan.reset_p_span) // 2))
+        for name, (u, y) in zip(names, places):
+            cell.device(name, sign * u, y)
+    return cell
 
 
 def draw_tracks(layout, plan):
@@ -415,6 +435,16 @@ def draw_unit(layout, plan):
     return unit.cell
 
 
+def placements(plan):
+    """(grid row, grid column, transformation) of every cell of the 10 x 18 grid, dummies included."""
+    width, height = 2 * plan.half_width, plan.height
+    for row in range(ROWS + 2):
+        for column in range(COLUMNS + 2):
+            flipped, mirrored = row % 2 == 1, column % 2 == 1
+            yield row, column, db.Trans(2 if mirrored else 0, flipped != mirrored, column * width + plan.half_width,
+                                        (row + flipped) * height)
+
+
 def via_stack(shapes, x, y):
     """A rail into its bus: two cuts of each via, on a Metal2 pad."""
     pitch = VIA + VIA_APART
@@ -427,21 +457,17 @@ def via_stack(shapes, x, y):
 
 def draw_array(layout, plan):
     top = Shapes(layout, "id_array")
-    unit = draw_cell(layout, plan)
+    unit = draw_cell(layout, plan).cell
     tracks, held = draw_tracks(layout, plan), draw_held(layout, plan)
     width, height = 2 * plan.half_width, plan.height
     grid_rows, grid_columns = ROWS + 2, COLUMNS + 2
     right, above = grid_columns * width, grid_rows * height
 
     # cells, odd rows flipped to share rails and odd columns mirrored
-    for row in range(grid_rows):
-        for column in range(grid_columns):
-            flipped, mirrored = row % 2 == 1, column % 2 == 1
-            trans = db.Trans(2 if mirrored else 0, flipped != mirrored, column * width + plan.half_width,
-                             (row + flipped) * height)
-            tie = held if column in (0, grid_columns - 1) else tracks
-            for child in (unit, tie):
-                top.cell.insert(db.CellInstArray(child.cell_index(), trans))
+    for row, column, trans in placements(plan):
+        tie = held if column in (0, grid_columns - 1) else tracks
+        for child in (unit, tie):
+            top.cell.insert(db.CellInstArray(child.cell_index(), trans))
 
     # wells and implant past the outer columns
     well = height - plan.nwell_bottom
@@ -514,6 +540,35 @@ def draw_array(layout, plan):
                 top.box(METAL3, x - M2_WIDTH // 2, bottom, x + M2_WIDTH // 2, 0)
                 top.label(METAL3_LABEL, f"{name}{column - 1}", x, bottom + 100)
     return top.cell
+
+
+def device_positions(variant="id_array"):
+    """Gate centre in um, in the array's coordinates, of every MOS device of every core cell.
+
+    Returns {(row, column): {device: (x, y)}}, where the core cell (row, column) is XR<row>C<column> of
+    the array's netlist. The positions come from the same transformations that place the cells.
+    """
+    plan = CellPlan(DEVICES)
+    devices = draw_cell(db.Layout(), plan).devices
+    positions = {}
+    for row, column, trans in placements(plan):
+        if 1 <= row <= ROWS and 1 <= column <= COLUMNS:
+            positions[row - 1, column - 1] = {
+                name: ((trans * db.Point(u, y)).x / 1000, (trans * db.Point(u, y)).y / 1000)
+                for name, (u, y) in devices.items()}
+    return positions
+
+
+def lever_arms(variant="id_array"):
+    """Centroid of the Q-side pair device (XMN1 or its fingers) less that of the QB side (XMN2), in um."""
+    arms = {}
+    for cell, devices in device_positions(variant).items():
+        sides = []
+        for prefix in ("XMN1", "XMN2"):
+            points = [xy for name, xy in devices.items() if name.startswith(prefix)]
+            sides.append([sum(axis) / len(points) for axis in zip(*points)])
+        arms[cell] = (sides[0][0] - sides[1][0], sides[0][1] - sides[1][1])
+    return arms
 
 
 def write(path, draw, plan):
