@@ -5,13 +5,15 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/etaprint_controller.sv rtl/etaprint_cosim.sv
 
-all: $(BUILD)/etaprint_cosim.vvp $(BUILD)/gds/id_array.gds $(BUILD)/gds/id_cell.gds
+GDS := $(addprefix $(BUILD)/gds/,id_array.gds id_cell.gds id_array_cc.gds id_cell_cc.gds)
+
+all: $(BUILD)/etaprint_cosim.vvp $(GDS)
 
 $(BUILD)/etaprint_cosim.vvp: $(RTL) | $(BUILD)
 	iverilog -g2012 -o $@ -s etaprint_cosim $(RTL)
 
-$(BUILD)/gds/id_array.gds $(BUILD)/gds/id_cell.gds &: layout/id_array.py
-	$(PYTHON) layout/id_array.py $(BUILD)/gds/id_array.gds --cell $(BUILD)/gds/id_cell.gds
+$(GDS) &: layout/id_array.py
+	$(PYTHON) layout/id_array.py $(BUILD)/gds
 
 $(BUILD):
 	mkdir -p $@

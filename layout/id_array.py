@@ -16,6 +16,9 @@ DEVICES = {
     "access": (0.15, 0.13),     # XMA1 XMA2
 }
 
+# The common-centroid cell splits each device of the pair into two fingers of the same size
+DEVICES_CC = dict(DEVICES)
+
 ROWS, COLUMNS = 8, 16
 
 # GDS layers
@@ -108,7 +111,7 @@ class CellPlan:
     nodes cross, which is point-symmetric instead.
     """
 
-    def __init__(self, devices):
+    def __init__(self, devices, common_centroid=False):
         self.size = {role: (to_nm(w), to_nm(l)) for role, (w, l) in devices.items()}
         w_pair, l_pair = self.size["pair"]
         w_reset_n, l_reset_n = self.size["reset_n"]
@@ -182,22 +185,33 @@ class CellPlan:
         self.latch_y = latch_bottom + self.latch_half
         self.latch_top = self.latch_y + self.latch_half
 
-        # Q crosses to the far line below QB. Both runs lie between two VSS bars, the lower one on the
-        # pair's source contact and the upper one strapped to it in Metal2 across the middle of both runs,
-        # so that the crossing is point-symmetric in its nets as well as in its shapes.
-        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.latch_y + HALF + M1_SPACE + HALF)
-        self.ground_bar = min(self.latch_y - HALF + BAR_HALF, self.run_q - HALF - M1_SPACE - BAR_HALF)
-        if self.ground_bar + BAR_HALF < self.latch_y + HALF:
-            raise ValueError("the lower VSS bar leaves the pair's source contact uncovered")
-        pad_gap = 2 * (self.cross_u - PAD // 2)
-        rise = math.ceil(math.sqrt(max(POLY_SPACE ** 2 - pad_gap ** 2, 0)))
-        self.run_qb = self.run_q + max(PAD + rise, CONT_SIZE + M1_SPACE)
-        self.shield_bar = self.run_qb + self.run_q - self.ground_bar
-        self.supply_contact = self.shield_bar + BAR_HALF + M1_SPACE + HALF
+        self.common_centroid = common_centroid
+        self.cell_name = "id_cell_cc" if common_centroid else "id_cell"
+        self.array_name = self.cell_name.replace("cell", "array")
+        if common_centroid:
+            self.place_second_pair()
+            nmos_top = self.pair_y + self.latch_half
+            self.p_bottom = max(nmos_top + 2 * NW_ACT, nmos_top + 2 * PSD_GATE)
+            self.supply_contact = self.p_bottom + CONT_ACT + HALF
+        else:
+            self.pair_y = None
+
+            # Q crosses to the far line below QB. Both runs lie between two VSS bars, the lower one on the
+            # pair's source contact and the upper one strapped to it in Metal2 across the middle of both
+            # runs, so that the crossing is point-symmetric in its nets as well as in its shapes.
+            self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.latch_y + HALF + M1_SPACE + HALF)
+            self.ground_bar = min(self.latch_y - HALF + BAR_HALF, self.run_q - HALF - M1_SPACE - BAR_HALF)
+            if self.ground_bar + BAR_HALF < self.latch_y + HALF:
+                raise ValueError("the lower VSS bar leaves the pair's source contact uncovered")
+            pad_gap = 2 * (self.cross_u - PAD // 2)
+            rise = math.ceil(math.sqrt(max(POLY_SPACE ** 2 - pad_gap ** 2, 0)))
+            self.run_qb = self.run_q + max(PAD + rise, CONT_SIZE + M1_SPACE)
+            self.shield_bar = self.run_qb + self.run_q - self.ground_bar
+            self.supply_contact = self.shield_bar + BAR_HALF + M1_SPACE + HALF
+            self.p_bottom = max(self.run_qb + HALF + POLY_CONT_ACT, self.run_qb + PAD // 2 + POLY_ACT,
+                                self.latch_top + 2 * NW_ACT, self.latch_top + 2 * PSD_GATE)
 
         # pMOS strip height
-        self.p_bottom = max(self.run_qb + HALF + POLY_CONT_ACT, self.run_qb + PAD // 2 + POLY_ACT,
-                            self.latch_top + 2 * NW_ACT, self.latch_top + 2 * PSD_GATE)
         if self.supply_contact - HALF - CONT_ACT < self.p_bottom:
             raise ValueError("the VDDI contact of the switches falls below the pMOS diffusion")
         self.switch_span = (self.p_bottom, self.p_bottom + w_switch)
@@ -212,6 +226,32 @@ class CellPlan:
         self.reset_contact = self.reset_p_span[1] + POLY_CONT_ACT + HALF
         top = max(self.psd_span[1] + PSD_TAP, self.reset_contact + HALF + POLY_CONT_ACT)
         self.height = on_grid(top + TAP_HALF)
+
+
+    def place_second_pair(self):
+        """Heights of the common-centroid cell between the latch strip and the pMOS strip.
+
+        Each pair device has a second finger in a strip above, at the mirror position, so the lines and
+        the node columns change sides on the way up. Three runs do it: Q from the left column to the
+        right line below, QB from the right column across to the left column and both lines in the
+        middle, and Q from the left line to the right column above, the two Q runs joined in Metal2.
+        """
+        # runs; the two pads on one line keep the poly space between them
+        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.latch_y + HALF + M1_SPACE + HALF)
+        self.run_qb = self.run_q + PAD + POLY_SPACE
+        self.run_q_top = self.run_qb + PAD + POLY_SPACE
+        self.swap_u = self.line_in + self.line_width // 2
+
+        # the Q strap, with its wide enclosure across, and the VSS stack to the upper strip beside it
+        self.strap = (self.run_q - VIA // 2 - METAL_VIA, self.run_q_top + VIA // 2 + METAL_VIA)
+        self.ground_via = min(self.strap[0] - M2_SPACE - M2_WIDTH // 2, self.latch_y + HALF - BAR_HALF)
+
+        # upper pair strip
+        self.pair_y = max(self.run_q_top + HALF + POLY_CONT_ACT + self.latch_half,
+                          self.run_q_top + BAR_HALF + M1_SPACE + HALF,
+                          self.strap[1] + M2_SPACE + M2_WIDTH // 2)
+        if self.pair_y - self.latch_half < self.run_q_top + PAD // 2 + POLY_ACT:
+            raise ValueError("the upper pair strip comes too near the pad of the left line")
 
 
 class Shapes:
@@ -246,7 +286,7 @@ class Shapes:
 
 def draw_cell(layout, plan, cell=None):
     """The unit cell's shapes, without its row and reset vias. Returns the Shapes with their devices."""
-    cell = cell or Shapes(layout, "id_cell")
+    cell = cell or Shapes(layout, plan.cell_name)
     half_width, height = plan.half_width, plan.height
     w_pair, _ = plan.size["pair"]
     w_reset_n, _ = plan.size["reset_n"]
@@ -316,11 +356,14 @@ def draw_cell(layout, plan, cell=None):
     # ground columns; the centre one ends in the lower VSS bar of the crossing
     bar = plan.cross_u + HALF + M1_END
     cell.box(METAL1, -HALF, 0, HALF, y + HALF)
-    for centre in (plan.ground_bar, plan.shield_bar):
-        cell.box(METAL1, -bar, centre - BAR_HALF, bar, centre + BAR_HALF)
-        cell.via(VIA1, 0, centre)
-    cell.box(METAL2, -M2_WIDTH // 2, plan.ground_bar - VIA // 2 - M1_END, M2_WIDTH // 2,
-             plan.shield_bar + VIA // 2 + M1_END)
+    if plan.common_centroid:
+        draw_second_pair(cell, plan)
+    else:
+        for centre in (plan.ground_bar, plan.shield_bar):
+            cell.box(METAL1, -bar, centre - BAR_HALF, bar, centre + BAR_HALF)
+            cell.via(VIA1, 0, centre)
+        cell.box(METAL2, -M2_WIDTH // 2, plan.ground_bar - VIA // 2 - M1_END, M2_WIDTH // 2,
+                 plan.shield_bar + VIA // 2 + M1_END)
     cell.both(METAL1, plan.ground_u - HALF, 0, plan.ground_u + HALF, y + HALF)
     cell.both(METAL1, plan.ground_u - HALF - M1_END, y - HALF, plan.ground_u + HALF + M1_END, y + HALF)
 
@@ -340,18 +383,31 @@ def draw_cell(layout, plan, cell=None):
     cell.box(METAL1, -HALF - M1_END, plan.supply_contact - HALF, HALF + M1_END, plan.supply_contact + HALF)
     cell.box(METAL1, -HALF, plan.supply_contact, HALF, height)
 
-    # cross-coupled lines
-    cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width, switch_high + ENDCAP)
-    for role, low, high in (("sense", plan.read_y - w_sense // 2, plan.read_y + w_sense // 2),
-                            ("pair", plan.latch_y - w_pair // 2, plan.latch_y + w_pair // 2),
-                            ("switch_p", switch_low, switch_high)):
+    # cross-coupled lines; in the common-centroid cell each is cut where the runs change its net
+    gates = [("sense", plan.read_y - w_sense // 2, plan.read_y + w_sense // 2),
+             ("pair", plan.latch_y - w_pair // 2, plan.latch_y + w_pair // 2),
+             ("switch_p", switch_low, switch_high)]
+    if plan.common_centroid:
+        gates.append(("pair", plan.pair_y - w_pair // 2, plan.pair_y + w_pair // 2))
+        for sign, low, high in ((-1, plan.line_bottom, plan.run_qb), (1, plan.line_bottom, plan.run_q),
+                                (-1, plan.run_q_top, switch_high + ENDCAP), (1, plan.run_qb, switch_high + ENDCAP)):
+            cell.box(GATPOLY, sign * plan.line_in, low, sign * (plan.line_in + plan.line_width), high)
+    else:
+        cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width, switch_high + ENDCAP)
+    for role, low, high in gates:
         cell.both(GATPOLY, plan.line_in, low - ENDCAP, plan.line_in + plan.line_lengths[role], high + ENDCAP)
 
     # reset gates, the nMOS below and the pMOS above in one shape
     cell.both(GATPOLY, plan.reset_n_in, plan.latch_y - w_reset_n // 2 - ENDCAP, plan.reset_n_out,
               plan.latch_top + POLY_ACT)
-    cell.both(GATPOLY, min(plan.reset_n_in, plan.reset_p_in), plan.latch_top + POLY_ACT,
-              max(plan.reset_n_out, plan.reset_p_out), reset_high + ENDCAP)
+    outer = max(plan.reset_n_out, plan.reset_p_out)
+    if plan.common_centroid:
+        # the shape keeps clear of the upper pair strip and widens only at the pMOS
+        cell.both(GATPOLY, plan.reset_n_in, plan.latch_top + POLY_ACT, outer, reset_high + ENDCAP)
+        cell.both(GATPOLY, plan.reset_p_in, reset_low - ENDCAP, outer, reset_high + ENDCAP)
+    else:
+        cell.both(GATPOLY, min(plan.reset_n_in, plan.reset_p_in), plan.latch_top + POLY_ACT, outer,
+                  reset_high + ENDCAP)
     u = plan.reset_contact_u
     cell.both(GATPOLY, u - PAD // 2, reset_high, u + PAD // 2, plan.reset_contact + HALF + CONT_POLY)
     for sign in (-1, 1):
@@ -361,14 +417,16 @@ def draw_cell(layout, plan, cell=None):
     cell.both(METAL1, u - length // 2, low, u + length // 2, high)
 
     # Q and QB, each from its latch contact up to the pMOS drain row and across to the far line
-    for sign, node, run in ((-1, "Q", plan.run_q), (1, "QB", plan.run_qb)):
-        far = -sign * plan.cross_u
-        cell.box(GATPOLY, far - PAD // 2, run - PAD // 2, far + PAD // 2, run + PAD // 2)
-        cell.box(GATPOLY, far, run - PAD // 2, -sign * (plan.line_in + plan.line_width), run + PAD // 2)
-        cell.contact(far, run)
-        cell.box(METAL1, sign * (plan.node_u + HALF), run - HALF, far - sign * (HALF + M1_END), run + HALF)
-        cell.box(METAL1, sign * (plan.node_u - HALF), y - HALF - M1_END, sign * (plan.node_u + HALF),
-                 plan.drain_y + HALF)
+    if plan.common_centroid:
+        draw_swap(cell, plan)
+    else:
+        for sign, node, run in ((-1, "Q", plan.run_q), (1, "QB", plan.run_qb)):
+            line_pad(cell, plan, -sign * plan.cross_u, run, -sign)
+            cell.box(METAL1, sign * (plan.node_u + HALF), run - HALF, -sign * (plan.cross_u + HALF + M1_END),
+                     run + HALF)
+            cell.box(METAL1, sign * (plan.node_u - HALF), y - HALF - M1_END, sign * (plan.node_u + HALF),
+                     plan.drain_y + HALF)
+    for sign, node in ((-1, "Q"), (1, "QB")):
         cell.box(METAL1, sign * (plan.node_u - HALF), plan.drain_y - HALF, sign * (plan.drain_u + HALF),
                  plan.drain_y + HALF)
         cell.box(METAL1, sign * (plan.drain_u - HALF), plan.drain_y - HALF - M1_END, sign * (plan.drain_u + HALF),
@@ -386,18 +444,79 @@ def draw_cell(layout, plan, cell=None):
     reset_n = (plan.reset_n_in + plan.reset_n_out) // 2
     switch = plan.line_in + plan.line_lengths["switch_p"] // 2
     reset_p = (plan.reset_p_in + plan.reset_p_out) // 2
-    for sign, names in ((-1, ("XMS2", "XMA2", "XMN1", "XMR1", "XMP1", "XMP2")),
-                        (1, ("XMS1", "XMA1", "XMN2", "XMR2", "XMP3", "XMP4"))):
-        places = ((sense, plan.read_y), (access, plan.read_y), (pair, plan.latch_y), (reset_n, plan.latch_y),
-                  (switch, sum(plan.switch_span) // 2), (reset_p, sum(plan.reset_p_span) // 2))
+    places = ((sense, plan.read_y), (access, plan.read_y), (pair, plan.latch_y), (reset_n, plan.latch_y),
+              (switch, sum(plan.switch_span) // 2), (reset_p, sum(plan.reset_p_span) // 2), (pair, plan.pair_y))
+    if plan.common_centroid:
+        # above the runs the left side drives QB, so its pull-up stack is that of QB
+        sides = ((-1, ("XMS2", "XMA2", "XMN1A", "XMR1", "XMP3", "XMP4", "XMN2B")),
+                 (1, ("XMS1", "XMA1", "XMN2A", "XMR2", "XMP1", "XMP2", "XMN1B")))
+    else:
+        sides = ((-1, ("XMS2", "XMA2", "XMN1", "XMR1", "XMP1", "XMP2")),
+                 (1, ("XMS1", "XMA1", "XMN2", "XMR2", "XMP3", "XMP4")))
+    for sign, names in sides:
         for name, (u, y) in zip(names, places):
             cell.device(name, sign * u, y)
     return cell
 
 
+def line_pad(cell, plan, u, y, side):
+    """A contact on the line of the given side, through a pad centred at u."""
+    cell.box(GATPOLY, u - PAD // 2, y - PAD // 2, u + PAD // 2, y + PAD // 2)
+    cell.box(GATPOLY, u, y - PAD // 2, side * (plan.line_in + plan.line_width // 2), y + PAD // 2)
+    cell.contact(u, y)
+
+
+def via_pad(cell, y, top=None):
+    """A Metal1 landing for a via at the centre line, reaching up to top if given."""
+    length = pad_length(VIA + 2 * M1_END, 2 * BAR_HALF, M1_AREA)
+    cell.box(METAL1, -length // 2, y - BAR_HALF, length // 2, max(y + BAR_HALF, top or y))
+    cell.via(VIA1, 0, y)
+
+
+def draw_second_pair(cell, plan):
+    """Upper pair strip of the common-centroid cell, fed with VSS from the latch strip in Metal3."""
+    w_pair, _ = plan.size["pair"]
+    y = plan.pair_y
+    cell.box(ACTIV, -PAD // 2, y - plan.latch_half, PAD // 2, y + plan.latch_half)
+    cell.both(ACTIV, 0, y - w_pair // 2, plan.node_u, y + w_pair // 2)
+    cell.both(ACTIV, plan.node_u - PAD // 2, y - plan.latch_half, plan.node_u + PAD // 2, y + plan.latch_half)
+    for u in (-plan.node_u, 0, plan.node_u):
+        cell.contact(u, y)
+    stub = pad_length(VIA + 2 * M1_END, M2_WIDTH, M2_AREA)
+    for level in (plan.ground_via, y):
+        via_pad(cell, level, plan.latch_y + HALF if level == plan.ground_via else None)
+        cell.box(METAL2, -stub // 2, level - M2_WIDTH // 2, stub // 2, level + M2_WIDTH // 2)
+        cell.via(VIA2, 0, level)
+    cell.box(METAL3, -M2_WIDTH // 2, plan.ground_via - VIA // 2 - M1_END, M2_WIDTH // 2, y + VIA // 2 + M1_END)
+
+
+def draw_swap(cell, plan):
+    """Runs of the common-centroid cell that move Q and QB across between the two pair strips."""
+    node, far = plan.node_u, plan.cross_u
+    end = far + HALF + M1_END
+
+    # Q, left column to the right line below and left line to the right column above, strapped
+    cell.box(METAL1, -node - HALF, plan.latch_y - HALF - M1_END, -node + HALF, plan.run_q + HALF)
+    cell.box(METAL1, -node - HALF, plan.run_q - HALF, end, plan.run_q + HALF)
+    line_pad(cell, plan, far, plan.run_q, 1)
+    cell.box(METAL1, -end, plan.run_q_top - HALF, node + HALF, plan.run_q_top + HALF)
+    line_pad(cell, plan, -far, plan.run_q_top, -1)
+    cell.box(METAL1, node - HALF, plan.run_q_top - HALF, node + HALF, plan.drain_y + HALF)
+    for level in (plan.run_q, plan.run_q_top):
+        via_pad(cell, level)
+    cell.box(METAL2, -VIA // 2 - M1_END, plan.strap[0], VIA // 2 + M1_END, plan.strap[1])
+
+    # QB, right column across to the left column, on both lines
+    cell.box(METAL1, node - HALF, plan.latch_y - HALF - M1_END, node + HALF, plan.run_qb + HALF)
+    cell.box(METAL1, -node - HALF, plan.run_qb - HALF, node + HALF, plan.run_qb + HALF)
+    for sign in (-1, 1):
+        line_pad(cell, plan, sign * plan.swap_u, plan.run_qb, sign)
+    cell.box(METAL1, -node - HALF, plan.run_qb - HALF, -node + HALF, plan.drain_y + HALF)
+
+
 def draw_tracks(layout, plan):
     """Core cells reach the row and reset tracks through vias."""
-    core = Shapes(layout, "id_cell_tracks")
+    core = Shapes(layout, plan.cell_name + "_tracks")
     for sign in (-1, 1):
         core.via(VIA1, sign * plan.row_contact_u, plan.row_track)
         core.via(VIA1, sign * plan.reset_contact_u, plan.reset_contact)
@@ -406,15 +525,15 @@ def draw_tracks(layout, plan):
 
 def draw_held(layout, plan):
     """Dummies tie their row and reset gates to the rails instead."""
-    held = Shapes(layout, "id_cell_held")
+    held = Shapes(layout, plan.cell_name + "_held")
     held.both(METAL1, plan.row_contact_u - HALF, 0, plan.row_contact_u + HALF, plan.row_contact)
     held.both(METAL1, plan.reset_contact_u - HALF, plan.reset_contact, plan.reset_contact_u + HALF, plan.height)
     return held.cell
 
 
 def draw_unit(layout, plan):
-    """id_cell alone as its own top cell, wired as a core cell of the array, with its ports labelled."""
-    unit = Shapes(layout, "id_cell")
+    """The unit cell alone as its own top cell, wired as a core cell of the array, with its ports labelled."""
+    unit = Shapes(layout, plan.cell_name)
     draw_cell(layout, plan, unit)
     unit.cell.insert(db.CellInstArray(draw_tracks(layout, plan).cell_index(), db.Trans()))
     half_width, height = plan.half_width, plan.height
@@ -456,7 +575,7 @@ def via_stack(shapes, x, y):
 
 
 def draw_array(layout, plan):
-    top = Shapes(layout, "id_array")
+    top = Shapes(layout, plan.array_name)
     unit = draw_cell(layout, plan).cell
     tracks, held = draw_tracks(layout, plan), draw_held(layout, plan)
     width, height = 2 * plan.half_width, plan.height
@@ -542,13 +661,21 @@ def draw_array(layout, plan):
     return top.cell
 
 
+VARIANTS = {"id_array": (DEVICES, False), "id_array_cc": (DEVICES_CC, True)}
+
+
+def plan_of(variant):
+    devices, common_centroid = VARIANTS[variant]
+    return CellPlan(devices, common_centroid)
+
+
 def device_positions(variant="id_array"):
     """Gate centre in um, in the array's coordinates, of every MOS device of every core cell.
 
     Returns {(row, column): {device: (x, y)}}, where the core cell (row, column) is XR<row>C<column> of
     the array's netlist. The positions come from the same transformations that place the cells.
     """
-    plan = CellPlan(DEVICES)
+    plan = plan_of(variant)
     devices = draw_cell(db.Layout(), plan).devices
     positions = {}
     for row, column, trans in placements(plan):
@@ -580,13 +707,13 @@ def write(path, draw, plan):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the GDS of id_array and of id_cell alone.")
-    parser.add_argument("output", nargs="?", default="build/gds/id_array.gds")
-    parser.add_argument("--cell", help="GDS of id_cell alone (default: id_cell.gds beside the array's)")
+    parser = argparse.ArgumentParser(description="Write the GDS of both arrays and of their unit cells alone.")
+    parser.add_argument("folder", nargs="?", default="build/gds")
     args = parser.parse_args(argv)
-    plan = CellPlan(DEVICES)
-    write(args.output, draw_array, plan)
-    write(args.cell or Path(args.output).with_name("id_cell.gds"), draw_unit, plan)
+    for variant in VARIANTS:
+        plan = plan_of(variant)
+        write(Path(args.folder, plan.array_name + ".gds"), draw_array, plan)
+        write(Path(args.folder, plan.cell_name + ".gds"), draw_unit, plan)
 
 
 if __name__ == "__main__":
