@@ -188,6 +188,18 @@ class CellPlan:
         self.common_centroid = common_centroid
         self.cell_name = "id_cell_cc" if common_centroid else "id_cell"
         self.array_name = self.cell_name.replace("cell", "array")
+
+        # Q crosses to the far line below QB. Both runs lie between two VSS bars, the lower one on the
+        # pair's source contact and the upper one strapped to it in Metal2 across the middle of both runs,
+        # so that the crossing is point-symmetric in its nets as well as in its shapes.
+        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.latch_y + HALF + M1_SPACE + HALF)
+        self.ground_bar = min(self.latch_y - HALF + BAR_HALF, self.run_q - HALF - M1_SPACE - BAR_HALF)
+        if self.ground_bar + BAR_HALF < self.latch_y + HALF:
+            raise ValueError("the lower VSS bar leaves the pair's source contact uncovered")
+        pad_gap = 2 * (self.cross_u - PAD // 2)
+        rise = math.ceil(math.sqrt(max(POLY_SPACE ** 2 - pad_gap ** 2, 0)))
+        self.run_qb = self.run_q + max(PAD + rise, CONT_SIZE + M1_SPACE)
+        self.shield_bar = self.run_qb + self.run_q - self.ground_bar
         if common_centroid:
             self.place_second_pair()
             nmos_top = self.pair_y + self.latch_half
@@ -195,18 +207,7 @@ class CellPlan:
             self.supply_contact = self.p_bottom + CONT_ACT + HALF
         else:
             self.pair_y = None
-
-            # Q crosses to the far line below QB. Both runs lie between two VSS bars, the lower one on the
-            # pair's source contact and the upper one strapped to it in Metal2 across the middle of both
-            # runs, so that the crossing is point-symmetric in its nets as well as in its shapes.
-            self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.latch_y + HALF + M1_SPACE + HALF)
-            self.ground_bar = min(self.latch_y - HALF + BAR_HALF, self.run_q - HALF - M1_SPACE - BAR_HALF)
-            if self.ground_bar + BAR_HALF < self.latch_y + HALF:
-                raise ValueError("the lower VSS bar leaves the pair's source contact uncovered")
-            pad_gap = 2 * (self.cross_u - PAD // 2)
-            rise = math.ceil(math.sqrt(max(POLY_SPACE ** 2 - pad_gap ** 2, 0)))
-            self.run_qb = self.run_q + max(PAD + rise, CONT_SIZE + M1_SPACE)
-            self.shield_bar = self.run_qb + self.run_q - self.ground_bar
+            self.reset_column = min(self.reset_n_in, self.reset_p_in)
             self.supply_contact = self.shield_bar + BAR_HALF + M1_SPACE + HALF
             self.p_bottom = max(self.run_qb + HALF + POLY_CONT_ACT, self.run_qb + PAD // 2 + POLY_ACT,
                                 self.latch_top + 2 * NW_ACT, self.latch_top + 2 * PSD_GATE)
@@ -229,29 +230,26 @@ class CellPlan:
 
 
     def place_second_pair(self):
-        """Heights of the common-centroid cell between the latch strip and the pMOS strip.
+        """Heights of the common-centroid cell above the crossing.
 
-        Each pair device has a second finger in a strip above, at the mirror position, so the lines and
-        the node columns change sides on the way up. Three runs do it: Q from the left column to the
-        right line below, QB from the right column across to the left column and both lines in the
-        middle, and Q from the left line to the right column above, the two Q runs joined in Metal2.
+        Each pair device has a second finger in a strip above, at the mirror position, so on each side
+        the node column and the line change nets on the way up: the column's net turns into the line
+        in Metal1 and the line's net slips out under the column in poly and becomes the column.
         """
-        # runs; the two pads on one line keep the poly space between them
-        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.latch_y + HALF + M1_SPACE + HALF)
-        self.run_qb = self.run_q + PAD + POLY_SPACE
-        self.run_q_top = self.run_qb + PAD + POLY_SPACE
         self.swap_u = self.line_in + self.line_width // 2
+        self.swap_m = max(self.shield_bar + BAR_HALF + M1_SPACE + HALF,
+                          self.run_qb + PAD // 2 + POLY_SPACE + PAD // 2)
+        self.jog_u = self.swap_u + PAD // 2 + POLY_SPACE + self.line_width // 2
+        self.swap_p = self.swap_m + PAD + POLY_SPACE
+        if self.swap_p - HALF - M1_END < self.swap_m + HALF + M1_END + M1_SPACE:
+            raise ValueError("the two Metal1 ends of a side swap collide")
 
-        # the Q strap, with its wide enclosure across, and the VSS stack to the upper strip beside it
-        self.strap = (self.run_q - VIA // 2 - METAL_VIA, self.run_q_top + VIA // 2 + METAL_VIA)
-        self.ground_via = min(self.strap[0] - M2_SPACE - M2_WIDTH // 2, self.latch_y + HALF - BAR_HALF)
+        # the RST poly rises outside the swap pads
+        self.reset_column = max(self.reset_n_in, self.jog_u + PAD // 2 + POLY_SPACE)
 
         # upper pair strip
-        self.pair_y = max(self.run_q_top + HALF + POLY_CONT_ACT + self.latch_half,
-                          self.run_q_top + BAR_HALF + M1_SPACE + HALF,
-                          self.strap[1] + M2_SPACE + M2_WIDTH // 2)
-        if self.pair_y - self.latch_half < self.run_q_top + PAD // 2 + POLY_ACT:
-            raise ValueError("the upper pair strip comes too near the pad of the left line")
+        self.pair_y = max(self.swap_p + HALF + POLY_CONT_ACT + self.latch_half,
+                          self.swap_p + PAD // 2 + POLY_ACT + self.latch_half)
 
 
 class Shapes:
@@ -356,14 +354,13 @@ def draw_cell(layout, plan, cell=None):
     # ground columns; the centre one ends in the lower VSS bar of the crossing
     bar = plan.cross_u + HALF + M1_END
     cell.box(METAL1, -HALF, 0, HALF, y + HALF)
+    for centre in (plan.ground_bar, plan.shield_bar):
+        cell.box(METAL1, -bar, centre - BAR_HALF, bar, centre + BAR_HALF)
+        cell.via(VIA1, 0, centre)
+    cell.box(METAL2, -M2_WIDTH // 2, plan.ground_bar - VIA // 2 - M1_END, M2_WIDTH // 2,
+             plan.shield_bar + VIA // 2 + M1_END)
     if plan.common_centroid:
         draw_second_pair(cell, plan)
-    else:
-        for centre in (plan.ground_bar, plan.shield_bar):
-            cell.box(METAL1, -bar, centre - BAR_HALF, bar, centre + BAR_HALF)
-            cell.via(VIA1, 0, centre)
-        cell.box(METAL2, -M2_WIDTH // 2, plan.ground_bar - VIA // 2 - M1_END, M2_WIDTH // 2,
-                 plan.shield_bar + VIA // 2 + M1_END)
     cell.both(METAL1, plan.ground_u - HALF, 0, plan.ground_u + HALF, y + HALF)
     cell.both(METAL1, plan.ground_u - HALF - M1_END, y - HALF, plan.ground_u + HALF + M1_END, y + HALF)
 
@@ -389,9 +386,9 @@ def draw_cell(layout, plan, cell=None):
              ("switch_p", switch_low, switch_high)]
     if plan.common_centroid:
         gates.append(("pair", plan.pair_y - w_pair // 2, plan.pair_y + w_pair // 2))
-        for sign, low, high in ((-1, plan.line_bottom, plan.run_qb), (1, plan.line_bottom, plan.run_q),
-                                (-1, plan.run_q_top, switch_high + ENDCAP), (1, plan.run_qb, switch_high + ENDCAP)):
-            cell.box(GATPOLY, sign * plan.line_in, low, sign * (plan.line_in + plan.line_width), high)
+        cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width,
+                  plan.run_qb + plan.line_width // 2)
+        cell.both(GATPOLY, plan.line_in, plan.swap_m, plan.line_in + plan.line_width, switch_high + ENDCAP)
     else:
         cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width, switch_high + ENDCAP)
     for role, low, high in gates:
@@ -403,7 +400,9 @@ def draw_cell(layout, plan, cell=None):
     outer = max(plan.reset_n_out, plan.reset_p_out)
     if plan.common_centroid:
         # the shape keeps clear of the upper pair strip and widens only at the pMOS
-        cell.both(GATPOLY, plan.reset_n_in, plan.latch_top + POLY_ACT, outer, reset_high + ENDCAP)
+        cell.both(GATPOLY, plan.reset_n_in, plan.latch_y - w_reset_n // 2 - ENDCAP, plan.reset_n_out,
+                  plan.latch_y + w_reset_n // 2 + ENDCAP)
+        cell.both(GATPOLY, plan.reset_column, plan.latch_top + POLY_ACT, outer, reset_high + ENDCAP)
         cell.both(GATPOLY, plan.reset_p_in, reset_low - ENDCAP, outer, reset_high + ENDCAP)
     else:
         cell.both(GATPOLY, min(plan.reset_n_in, plan.reset_p_in), plan.latch_top + POLY_ACT, outer,
@@ -417,15 +416,15 @@ def draw_cell(layout, plan, cell=None):
     cell.both(METAL1, u - length // 2, low, u + length // 2, high)
 
     # Q and QB, each from its latch contact up to the pMOS drain row and across to the far line
-    if plan.common_centroid:
-        draw_swap(cell, plan)
-    else:
-        for sign, node, run in ((-1, "Q", plan.run_q), (1, "QB", plan.run_qb)):
-            line_pad(cell, plan, -sign * plan.cross_u, run, -sign)
-            cell.box(METAL1, sign * (plan.node_u + HALF), run - HALF, -sign * (plan.cross_u + HALF + M1_END),
-                     run + HALF)
+    for sign, node, run in ((-1, "Q", plan.run_q), (1, "QB", plan.run_qb)):
+        line_pad(cell, plan, -sign * plan.cross_u, run, -sign)
+        cell.box(METAL1, sign * (plan.node_u + HALF), run - HALF, -sign * (plan.cross_u + HALF + M1_END),
+                 run + HALF)
+        if not plan.common_centroid:
             cell.box(METAL1, sign * (plan.node_u - HALF), y - HALF - M1_END, sign * (plan.node_u + HALF),
                      plan.drain_y + HALF)
+    if plan.common_centroid:
+        draw_swap(cell, plan)
     for sign, node in ((-1, "Q"), (1, "QB")):
         cell.box(METAL1, sign * (plan.node_u - HALF), plan.drain_y - HALF, sign * (plan.drain_u + HALF),
                  plan.drain_y + HALF)
@@ -474,7 +473,11 @@ def via_pad(cell, y, top=None):
 
 
 def draw_second_pair(cell, plan):
-    """Upper pair strip of the common-centroid cell, fed with VSS from the latch strip in Metal3."""
+    """Upper pair strip of the common-centroid cell.
+
+    Its source takes VSS from the ground columns at the cell's sides through a Metal2 bar, because a
+    strap up the middle would lie on the Q strap and load Q alone.
+    """
     w_pair, _ = plan.size["pair"]
     y = plan.pair_y
     cell.box(ACTIV, -PAD // 2, y - plan.latch_half, PAD // 2, y + plan.latch_half)
@@ -482,36 +485,36 @@ def draw_second_pair(cell, plan):
     cell.both(ACTIV, plan.node_u - PAD // 2, y - plan.latch_half, plan.node_u + PAD // 2, y + plan.latch_half)
     for u in (-plan.node_u, 0, plan.node_u):
         cell.contact(u, y)
-    stub = pad_length(VIA + 2 * M1_END, M2_WIDTH, M2_AREA)
-    for level in (plan.ground_via, y):
-        via_pad(cell, level, plan.latch_y + HALF if level == plan.ground_via else None)
-        cell.box(METAL2, -stub // 2, level - M2_WIDTH // 2, stub // 2, level + M2_WIDTH // 2)
-        cell.via(VIA2, 0, level)
-    cell.box(METAL3, -M2_WIDTH // 2, plan.ground_via - VIA // 2 - M1_END, M2_WIDTH // 2, y + VIA // 2 + M1_END)
+    via_pad(cell, y)
+    cell.both(METAL1, plan.ground_u - HALF, plan.latch_y, plan.ground_u + HALF, y)
+    cell.both(METAL1, plan.ground_u - VIA // 2 - M1_END, y - BAR_HALF, plan.ground_u + VIA // 2 + M1_END,
+              y + BAR_HALF)
+    for u in (-plan.ground_u, plan.ground_u):
+        cell.via(VIA1, u, y)
+    end = plan.ground_u + VIA // 2 + M1_END
+    cell.box(METAL2, -end, y - M2_WIDTH // 2, end, y + M2_WIDTH // 2)
 
 
 def draw_swap(cell, plan):
-    """Runs of the common-centroid cell that move Q and QB across between the two pair strips."""
-    node, far = plan.node_u, plan.cross_u
-    end = far + HALF + M1_END
+    """Both sides of the common-centroid cell, where the node column and the line exchange nets."""
+    node, line, jog = plan.node_u, plan.swap_u, plan.jog_u
+    y = plan.latch_y
 
-    # Q, left column to the right line below and left line to the right column above, strapped
-    cell.box(METAL1, -node - HALF, plan.latch_y - HALF - M1_END, -node + HALF, plan.run_q + HALF)
-    cell.box(METAL1, -node - HALF, plan.run_q - HALF, end, plan.run_q + HALF)
-    line_pad(cell, plan, far, plan.run_q, 1)
-    cell.box(METAL1, -end, plan.run_q_top - HALF, node + HALF, plan.run_q_top + HALF)
-    line_pad(cell, plan, -far, plan.run_q_top, -1)
-    cell.box(METAL1, node - HALF, plan.run_q_top - HALF, node + HALF, plan.drain_y + HALF)
-    for level in (plan.run_q, plan.run_q_top):
-        via_pad(cell, level)
-    cell.box(METAL2, -VIA // 2 - M1_END, plan.strap[0], VIA // 2 + M1_END, plan.strap[1])
-
-    # QB, right column across to the left column, on both lines
-    cell.box(METAL1, node - HALF, plan.latch_y - HALF - M1_END, node + HALF, plan.run_qb + HALF)
-    cell.box(METAL1, -node - HALF, plan.run_qb - HALF, node + HALF, plan.run_qb + HALF)
+    # the column's net runs up to a pad on the upper line
+    cell.both(METAL1, node - HALF, y - HALF - M1_END, node + HALF, plan.swap_m + HALF)
+    cell.both(METAL1, line - HALF - M1_END, plan.swap_m - HALF, node + HALF, plan.swap_m + HALF)
     for sign in (-1, 1):
-        line_pad(cell, plan, sign * plan.swap_u, plan.run_qb, sign)
-    cell.box(METAL1, -node - HALF, plan.run_qb - HALF, -node + HALF, plan.drain_y + HALF)
+        line_pad(cell, plan, sign * line, plan.swap_m, sign)
+
+    # the line's net turns out under the column in poly and rises to the upper column
+    low = plan.run_qb - plan.line_width // 2
+    cell.both(GATPOLY, plan.line_in + plan.line_width, low, jog + plan.line_width // 2, low + plan.line_width)
+    cell.both(GATPOLY, jog - plan.line_width // 2, low, jog + plan.line_width // 2, plan.swap_p)
+    cell.both(GATPOLY, jog - PAD // 2, plan.swap_p - PAD // 2, jog + PAD // 2, plan.swap_p + PAD // 2)
+    for sign in (-1, 1):
+        cell.contact(sign * jog, plan.swap_p)
+    cell.both(METAL1, node - HALF, plan.swap_p - HALF - M1_END, jog + HALF, plan.swap_p + HALF + M1_END)
+    cell.both(METAL1, node - HALF, plan.swap_p, node + HALF, plan.drain_y + HALF)
 
 
 def draw_tracks(layout, plan):
