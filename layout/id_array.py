@@ -1,4 +1,4 @@
-"""Layout of id_array, the 8 x 16 ID cells in their ring of dummies, written as GDS."""
+"""Layout of id_array and id_array_cc, the 8 x 16 ID cells in their ring of dummies, written as GDS."""
 
 import argparse
 import math
@@ -228,7 +228,6 @@ class CellPlan:
         top = max(self.psd_span[1] + PSD_TAP, self.reset_contact + HALF + POLY_CONT_ACT)
         self.height = on_grid(top + TAP_HALF)
 
-
     def place_second_pair(self):
         """Heights of the common-centroid cell above the crossing.
 
@@ -394,19 +393,13 @@ def draw_cell(layout, plan, cell=None):
     for role, low, high in gates:
         cell.both(GATPOLY, plan.line_in, low - ENDCAP, plan.line_in + plan.line_lengths[role], high + ENDCAP)
 
-    # reset gates, the nMOS below and the pMOS above in one shape
+    # reset gates, the nMOS below and the pMOS above in one shape, which in the common-centroid cell
+    # rises outside the swap and widens only at the pMOS
     cell.both(GATPOLY, plan.reset_n_in, plan.latch_y - w_reset_n // 2 - ENDCAP, plan.reset_n_out,
-              plan.latch_top + POLY_ACT)
+              plan.latch_y + w_reset_n // 2 + ENDCAP)
     outer = max(plan.reset_n_out, plan.reset_p_out)
-    if plan.common_centroid:
-        # the shape keeps clear of the upper pair strip and widens only at the pMOS
-        cell.both(GATPOLY, plan.reset_n_in, plan.latch_y - w_reset_n // 2 - ENDCAP, plan.reset_n_out,
-                  plan.latch_y + w_reset_n // 2 + ENDCAP)
-        cell.both(GATPOLY, plan.reset_column, plan.latch_top + POLY_ACT, outer, reset_high + ENDCAP)
-        cell.both(GATPOLY, plan.reset_p_in, reset_low - ENDCAP, outer, reset_high + ENDCAP)
-    else:
-        cell.both(GATPOLY, min(plan.reset_n_in, plan.reset_p_in), plan.latch_top + POLY_ACT, outer,
-                  reset_high + ENDCAP)
+    cell.both(GATPOLY, plan.reset_column, plan.latch_top + POLY_ACT, outer, reset_high + ENDCAP)
+    cell.both(GATPOLY, plan.reset_p_in, reset_low - ENDCAP, outer, reset_high + ENDCAP)
     u = plan.reset_contact_u
     cell.both(GATPOLY, u - PAD // 2, reset_high, u + PAD // 2, plan.reset_contact + HALF + CONT_POLY)
     for sign in (-1, 1):
@@ -443,9 +436,10 @@ def draw_cell(layout, plan, cell=None):
     reset_n = (plan.reset_n_in + plan.reset_n_out) // 2
     switch = plan.line_in + plan.line_lengths["switch_p"] // 2
     reset_p = (plan.reset_p_in + plan.reset_p_out) // 2
-    places = ((sense, plan.read_y), (access, plan.read_y), (pair, plan.latch_y), (reset_n, plan.latch_y),
-              (switch, sum(plan.switch_span) // 2), (reset_p, sum(plan.reset_p_span) // 2), (pair, plan.pair_y))
+    places = [(sense, plan.read_y), (access, plan.read_y), (pair, plan.latch_y), (reset_n, plan.latch_y),
+              (switch, sum(plan.switch_span) // 2), (reset_p, sum(plan.reset_p_span) // 2)]
     if plan.common_centroid:
+        places.append((pair, plan.pair_y))
         # above the runs the left side drives QB, so its pull-up stack is that of QB
         sides = ((-1, ("XMS2", "XMA2", "XMN1A", "XMR1", "XMP3", "XMP4", "XMN2B")),
                  (1, ("XMS1", "XMA1", "XMN2A", "XMR2", "XMP1", "XMP2", "XMN1B")))
