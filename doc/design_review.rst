@@ -3,7 +3,8 @@ Design review
 
 The plan was broken by reviewers who had no part in it, working concrete cases by hand. A second review of
 the plan and the specification added the cases SR1 to SR3, a review of the revised plan after the first
-cut was measured added RV1 to RV5, and a review of the model as built, against the plan, added MR1 to MR6. Each finding below names the case that fails,
+cut was measured added RV1 to RV5, a review of the model as built, against the plan, added MR1 to MR6, and a
+review of the drawn design added LR1 to LR10 and, on the plan that answers it, PR1 to PR7. Each finding below names the case that fails,
 its severity, the fix that the design carries, and the run or test that covers it. "Pending" means that the
 part which covers the case is not built yet, and the case stands in ``signoff/pending``.
 
@@ -179,4 +180,119 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - The printed figures come from one function, tested with unequal noises in both orders and with
        known flips.
      - ``tests/test_model.py``.
-
+   * - LR1
+     - high
+     - The controller sits on VDDI and draws about 0.54 mA at tt (27 pC a cycle), but d_cosim draws none of
+       it, so the header and the 15.8 pF decap were sized without it. A 5 pC burst at the launching edge
+       moved VDDI at the release from 1.163 to 1.030 V and changed 4 of 128 bits of a die.
+     - A controller load of kit devices on VDDI in every whole-circuit bench and the finder's bench, the
+       header and decap sized with it, the release on an edge where the store does not switch.
+     - Pending (``controller-load``).
+   * - LR2
+     - high
+     - The finder's bench feeds the array from an ideal VDDI and draws another die than array_eval and
+       corner_flips with the same seed.
+     - The finder's bench copy becomes the whole analog circuit of array_eval with the device order kept.
+     - Pending (``one-die-a-seed``).
+   * - LR3
+     - high
+     - model_agreement cannot fail on a model whose noise is too small: with the noise cut a thousandfold the
+       gap stayed 0.00 pp.
+     - A seeded trrandom transient checks the model's read-error probability at every corner.
+     - Pending (``noise-check``).
+   * - LR4
+     - medium
+     - The noise band ends at 1/(4 tau), 1.57 times the gate's unity-gain frequency, so the estimate is up to
+       1.76x the white floor over the same band.
+     - The band ends at the unity-gain frequency, checked as in LR3.
+     - Pending (``noise-check``).
+   * - LR5
+     - medium
+     - The crossing of Q and QB had VSS beside Q and VDDI beside QB (Q 308.6 aF to VSS and 247.5 aF to VDDI,
+       QB 185.7 and 371.3 aF, inner cell), which turns the release's droop into an offset toward ones, and
+       the rails were fed from the left alone.
+     - The crossing now lies between two VSS bars, so both runs see the same rail: an inner cell's Q has
+       431.6 aF to VSS and 226.3 aF to VDDI, QB 421.3 and 237.3 aF. The rails are fed from buses at both
+       ends, and metal alone puts the far column within about 5 ohm of the near one.
+     - ``drawn_systematic_offset`` in ``signoff/id_array.toml``: every core cell bisected without mismatch
+       under the release through the drivers and header, at the three corners.
+   * - LR6
+     - medium
+     - array_release drove RST from a bench ramp through 10 ohm (94 ps, against the driver's 280 to 440 ps)
+       and VDDI from an ideal source.
+     - The drawn arrays' benches drive the array through the schematic reset driver, row drivers, column
+       buffers and the header with its decap, from bench sources through real impedances.
+     - ``drawn_ones_fraction`` and ``drawn_ones_fraction_corners``; ``cc_ones_fraction`` and
+       ``cc_corner_flips`` in ``signoff/id_array_cc.toml``.
+   * - LR7
+     - medium
+     - dark_after_boot holds only on the bench's 40 kohm stand-in for the domain; with the real decap VDDI
+       stood at 1.107 V 5 us after done, and at turn-off at slow_cold VDDI jumps 32 mV above VDD when the
+       header gate snaps back.
+     - The row taken on the real domain, with a discharge of VDDI or a row redefined to what the host needs.
+     - Pending (``dark-domain``).
+   * - LR8
+     - medium
+     - No estimated wire load on CELL_RST, ROW_SEL0 to 7 and RST, and the notes gave 31 fF of RST load a cell
+       over 180 cells where a charge run gives 16 fF over the 128 that switch.
+     - The RST load is corrected in the design notes (15.5 fF a core cell with the old RST pMOS, 24.1 fF
+       with 0.7 x 2.24 um), and the larger pMOS is adopted in both cells: the other devices give 1.7 to
+       3.0% of the offset variance at every corner on both dies. The wire loads are not added yet.
+     - Offset shares by the finder (design notes, RST pMOS at 0.7 x 2.24 um); ``startup_energy``. Wire
+       loads pending (``wire-loads``).
+   * - LR9
+     - medium
+     - Every one of the controller's 358 flops is clocked in every cycle, 2.84 nJ a start-up against 0.18 nJ
+       for the analog blocks.
+     - The store is clocked or opened only in the cycles that write it.
+     - Pending (``store-energy``).
+   * - LR10
+     - low
+     - The datasheet shows the flow's slack under tt and does not say that a second enable during a start-up
+       is absorbed.
+     - Label the flow's corners and state the enable behaviour.
+     - Pending (``datasheet-flow-corners``).
+   * - PR1
+     - high
+     - A noise check sized from the model's own figure, with the offset in units of it, cannot see that
+       figure being wrong.
+     - Wide-band noise of the gate's measured density, the offset in millivolts.
+     - Pending (``noise-check``).
+   * - PR2
+     - high
+     - With the band at the unity-gain frequency the slow-release fault no longer moves masked_fraction, so
+       the faults stage would fail.
+     - The fault is re-aimed at the row that then sees it.
+     - Pending (``model-fault``), with the band change.
+   * - PR3
+     - high
+     - The finder wanted exactly one QB-gated nMOS with a diffusion on Q in a cell, so a pair device drawn as
+       two fingers, which the extraction keeps apart, failed every bisection.
+     - The finder groups devices by gate net and unordered diffusion nets and rewires a group as one input.
+     - ``tests/test_offset_finder.py`` on a two-finger cell in both diffusion orders; the trade study's
+       bisections of the extracted common-centroid array.
+   * - PR4
+     - high
+     - The common-centroid configuration, noise_check and the controller load add CPU to a pass of 169 to
+       190 CPU minutes.
+     - Every addition names what paid for it, and the pass's total CPU is reported.
+     - The README's figures of the CI pass.
+   * - PR5
+     - medium
+     - The ready detector trips at about 0.51 mA of header current, which the controller's load and a larger
+       decap would reach on the plateau at fast_hot.
+     - The detector re-argued with the load and the decap, or moved onto VDDI.
+     - Pending (``ready-detector``), with the controller load.
+   * - PR6
+     - medium
+     - An imposed linear gradient cannot show the bit-balance trade: mirrored columns alternate the symmetric
+       cell's lever arm, and a real gradient moves offsets by microvolts.
+     - Lever arms from the layout script's placement, confirmed once by bisecting both extracted arrays
+       under an exaggerated gradient; the trade rests on area, bit balance over 16 dies, offset sigma,
+       systematic offset, masked fraction and flips.
+     - ``make tradeoff`` and ``doc/tradeoff.md``.
+   * - PR7
+     - low
+     - The locked drawn-array row was described as driven from bench sources alone.
+     - The locked rows now say that the bench drives the array through the schematic drivers and header.
+     - The lock comparison of every CI pass.

@@ -190,7 +190,7 @@ def area_figures(found):
 
 def rst_load_step(variant):
     """Charge that one fall of RST draws from its source, per core cell, on the extracted array at tt."""
-    netlist = extracted(variant, variant.array)
+    netlist = extracted(variant)
     folder = os.path.join(ROOT, OUT, variant.key, "rst_load")
     os.makedirs(folder, exist_ok=True)
     grounded = " ".join(["0"] * (ROWS + 2 * COLUMNS))
@@ -218,12 +218,20 @@ def rst_load_step(variant):
     return {"rst_load_ff": float(found[1]) * 1e15}
 
 
-def extracted(variant, cell):
-    """Path of the extracted netlist of a cell, made by signoff extract."""
-    done = subprocess.run(["signoff", "extract", variant.config, cell], cwd=ROOT, capture_output=True, text=True)
-    path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
-    if done.returncode != 0 or not os.path.exists(path):
-        raise TradeError(f"signoff extract {variant.config} {cell} failed: {(done.stdout + done.stderr)[-300:]}")
+def extract_step(variant):
+    """The extracted netlist of the array, made by signoff extract, for the steps that simulate it."""
+    command = ["signoff", "extract", variant.config, variant.array]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    path = extracted(variant)
+    if done.returncode != 0:
+        raise TradeError(f"{' '.join(command)} failed: {(done.stdout + done.stderr)[-300:]}")
+    return {"netlist": os.path.relpath(path, ROOT), "runs": " ".join(command)}
+
+
+def extracted(variant):
+    path = os.path.join(ROOT, "build", "extracted", f"{variant.array}.spice")
+    if not os.path.exists(path):
+        raise TradeError(f"{path} is missing, run the extract step first")
     return path
 
 
@@ -326,7 +334,7 @@ def gradient_step(variant, axis):
     placed = layout_module().device_positions(variant.array)
     roles = role_positions(placed)
     arms = lever_arms(roles)
-    netlist = offset_finder.schematic(DRIVERS) + open(extracted(variant, variant.array)).read()
+    netlist = offset_finder.schematic(DRIVERS) + open(extracted(variant)).read()
     header = offset_finder.header("tt")
     folder = os.path.join(ROOT, OUT, variant.key, f"gradient_{axis}")
 
@@ -480,6 +488,7 @@ def load(variant, step):
 
 
 STEPS = {
+    "extract": lambda variant, jobs: extract_step(variant),
     "area": lambda variant, jobs: area_step(variant),
     "rst_load": lambda variant, jobs: rst_load_step(variant),
     "dies": dies_step,
