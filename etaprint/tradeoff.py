@@ -237,11 +237,13 @@ def extracted(variant):
 
 # Gradient
 
-# An exaggerated threshold gradient, far above a real die's few mV/mm, so that the shift it gives every
-# offset stands well clear of the bisection's resolution.
-GRADIENT = 2e-3          # V/um
-SPAN = 8e-3
-RESOLUTION = 2e-5
+# An exaggerated threshold gradient, a hundred times a real die's few mV/mm, so that the shift that it
+# gives an offset stands well clear of the bisection's resolution. At 2 mV/um the array's far columns
+# moved every threshold by over 100 mV and some cells no longer balanced within 8 mV.
+GRADIENT = 5e-4          # V/um
+FLAT_SPAN = 4e-3
+GRADIENT_SPAN = 1e-3
+RESOLUTION = 1e-5
 
 # schematic device of each (mismatch group, side), the side being the node that the device acts on
 ROLES = {
@@ -327,43 +329,64 @@ def gradient_alters(bench, roles, axis, volts_per_um):
     return lines
 
 
-def gradient_step(variant, axis):
-    """Every core cell's offset without mismatch, bisected on the extracted array with and without a gradient."""
+def finder_bench(variant, folder, roles=None, axis=None, volts_per_um=0.0):
+    """The offset finder's bench on the extracted array at tt without mismatch, with a gradient if asked."""
     from . import offset_finder
+    netlist = offset_finder.schematic(DRIVERS) + open(extracted(variant)).read()
+    bench = offset_finder.Bench(folder, offset_finder.header("tt"), netlist, single=False)
+    if volts_per_um:
+        extra = gradient_alters(bench, roles, axis, volts_per_um)
+        plain = bench.alters
+        bench.alters = lambda: plain() + extra
+    return bench
 
+
+def bisected(bench, centre, span):
+    from . import offset_finder
+    with offset_finder.Session(bench) as session:
+        offsets = offset_finder.bisect(session.decide, [cell.key for cell in bench.cells], centre=centre,
+                                       span=span, resolution=RESOLUTION)
+    return {key: offset.value for key, offset in offsets.items()}
+
+
+def flat_step(variant):
+    """Every core cell's systematic offset: the extracted array without mismatch and without a gradient."""
+    bench = finder_bench(variant, os.path.join(ROOT, OUT, variant.key, "flat"))
+    offsets = bisected(bench, None, FLAT_SPAN)
+    return {"flat_mv": {key: value * 1e3 for key, value in offsets.items()},
+            "runs": f"offset finder on the extracted {variant.array} at tt without mismatch, "
+                    f"{bench.runs} releases"}
+
+
+def gradient_step(variant, axis):
+    """Every core cell's offset under a threshold gradient, against the pair's lever arm from the placement.
+
+    The bisection starts from each cell's flat offset moved by the predicted shift, in a narrow bracket.
+    """
     placed = layout_module().device_positions(variant.array)
     roles = role_positions(placed)
     arms = lever_arms(roles)
-    netlist = offset_finder.schematic(DRIVERS) + open(extracted(variant)).read()
-    header = offset_finder.header("tt")
-    folder = os.path.join(ROOT, OUT, variant.key, f"gradient_{axis}")
-
-    results = {}
-    for label, volts_per_um in (("flat", 0.0), ("gradient", GRADIENT)):
-        bench = offset_finder.Bench(os.path.join(folder, label), header, netlist, single=False)
-        extra = gradient_alters(bench, roles, axis, volts_per_um) if volts_per_um else []
-        plain = bench.alters
-        bench.alters = lambda: plain() + extra
-        with offset_finder.Session(bench) as session:
-            offsets = offset_finder.bisect(session.decide, [cell.key for cell in bench.cells], span=SPAN,
-                                           resolution=RESOLUTION)
-        results[label] = {cell.key: offsets[cell.key].value for cell in bench.cells}
-        keys = {cell.key: (cell.row, cell.column) for cell in bench.cells}
-
+    flat = {key: value * 1e-3 for key, value in load(variant, "flat")["flat_mv"].items()}
     index = {"x": 0, "y": 1}[axis]
-    moved = np.array([results["gradient"][key] - results["flat"][key] for key in keys])
-    predicted = np.array([GRADIENT * arms[keys[key]][index] for key in keys])
-    slope = float(moved @ predicted / (predicted @ predicted)) if np.any(predicted) else math.nan
+    bench = finder_bench(variant, os.path.join(ROOT, OUT, variant.key, f"gradient_{axis}"), roles, axis, GRADIENT)
+    keys = {cell.key: (cell.row, cell.column) for cell in bench.cells}
+    if set(keys) != set(flat):
+        raise TradeError("the flat step holds other cells than the bench")
+    predicted = {key: GRADIENT * arms[place][index] for key, place in keys.items()}
+    offsets = bisected(bench, {key: flat[key] + predicted[key] for key in keys}, GRADIENT_SPAN)
+
+    moved = np.array([offsets[key] - flat[key] for key in keys])
+    expected = np.array([predicted[key] for key in keys])
+    slope = float(moved @ expected / (expected @ expected)) if np.any(expected) else math.nan
     return {
         "axis": axis, "gradient_mv_per_um": GRADIENT * 1e3,
-        "lever_um": {f"{row} {column}": arm for (row, column), arm in arms.items()},
-        "flat_mv": {key: value * 1e3 for key, value in results["flat"].items()},
+        "lever_um": {f"{row} {column}": arms[row, column] for row, column in keys.values()},
         "moved_mv": {key: float(value) * 1e3 for key, value in zip(keys, moved)},
-        "predicted_mv": {key: float(value) * 1e3 for key, value in zip(keys, predicted)},
+        "predicted_mv": {key: float(value) * 1e3 for key, value in zip(keys, expected)},
         "slope": slope,
-        "residual_rms_mv": float(np.sqrt(np.mean((moved - predicted) ** 2))) * 1e3,
-        "runs": f"offset finder on the extracted {variant.array} at tt without mismatch, flat and with "
-                f"{GRADIENT * 1e3:g} mV/um along {axis}",
+        "residual_rms_mv": float(np.sqrt(np.mean((moved - expected) ** 2))) * 1e3,
+        "runs": f"offset finder on the extracted {variant.array} at tt without mismatch, with "
+                f"{GRADIENT * 1e3:g} mV/um along {axis}, {bench.runs} releases",
     }
 
 
@@ -423,7 +446,7 @@ def tables(found):
         add(f"offset moved by {GRADIENT * 1e3:g} mV/um along {axis}, rms over the cells (mV)",
             *(fixed(float(np.sqrt(np.mean(np.square(list(gradients[key]["moved_mv"].values()))))), 3) for key in keys))
         add(f"measured over predicted shift along {axis}", *(fixed(gradients[key]["slope"], 2) for key in keys))
-    flats = {key: systematic(found[key]["gradient_x"]["flat_mv"]) for key in keys}
+    flats = {key: systematic(found[key]["flat"]["flat_mv"]) for key in keys}
     add("systematic offset, largest over inner core cells (mV)", *(fixed(flats[key][0], 3) for key in keys))
     add("systematic offset, largest over edge core cells (mV)", *(fixed(flats[key][1], 3) for key in keys))
 
@@ -451,13 +474,13 @@ def tables(found):
     columns += "".join(f"\n| {column} | " + " | ".join(f"{balances[key]['column_means'][column]:.3f}" for key in keys)
                        + " |" for column in range(COLUMNS))
     runs = "\n".join(f"- {VARIANTS[key].title}, {step}: {found[key][step]['runs']}" for key in keys
-                     for step in ("dies", "model", "gradient_x", "gradient_y") if "runs" in found[key][step])
+                     for step in ("dies", "model", "flat", "gradient_x", "gradient_y") if "runs" in found[key][step])
     return (f"{header}\n" + "\n".join(rows) + f"\n\nMean of each column over the {DIES} dies at tt:\n\n{columns}\n\n"
             f"Runs:\n\n{runs}\n")
 
 
 def document(label, path=DOCUMENT):
-    found = {key: {step: load(VARIANTS[key], step) for step in ("area", "rst_load", "dies", "model",
+    found = {key: {step: load(VARIANTS[key], step) for step in ("area", "rst_load", "dies", "model", "flat",
                                                                  "gradient_x", "gradient_y")} for key in VARIANTS}
     full = os.path.join(ROOT, path)
     with open(full) as handle:
@@ -493,6 +516,7 @@ STEPS = {
     "rst_load": lambda variant, jobs: rst_load_step(variant),
     "dies": dies_step,
     "model": model_step,
+    "flat": lambda variant, jobs: flat_step(variant),
     "gradient_x": lambda variant, jobs: gradient_step(variant, "x"),
     "gradient_y": lambda variant, jobs: gradient_step(variant, "y"),
 }
