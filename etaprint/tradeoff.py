@@ -237,12 +237,15 @@ def extracted(variant):
 
 # Gradient
 
-# An exaggerated threshold gradient, a hundred times a real die's few mV/mm, so that the shift that it
-# gives an offset stands well clear of the bisection's resolution. At 2 mV/um the array's far columns
-# moved every threshold by over 100 mV and some cells no longer balanced within 8 mV.
-GRADIENT = 5e-4          # V/um
+# Exaggerated threshold gradients, far above a real die's few mV/mm, so that the shift that each gives
+# an offset stands well clear of the bisection's resolution. On the pair alone the shift is the pair's
+# lever arm times the gradient. On every device the mirrored RST pMOS, about 5 um apart, moved offsets by
+# several mV at 0.5 mV/um, so that gradient is five times smaller.
+PAIR_GRADIENT = 5e-4     # V/um
+CELL_GRADIENT = 1e-4     # V/um
 FLAT_SPAN = 4e-3
-GRADIENT_SPAN = 1e-3
+PAIR_SPAN = 1e-3
+CELL_SPAN = 4e-3
 RESOLUTION = 1e-5
 
 # schematic device of each (mismatch group, side), the side being the node that the device acts on
@@ -314,8 +317,11 @@ def device_role(device, cell, groups, devices):
     raise TradeError(f"cannot tell the role of {device.name} in cell {cell.key}")
 
 
-def gradient_alters(bench, roles, axis, volts_per_um):
-    """alter lines that shift each core device's threshold in proportion to its drawn position."""
+def gradient_alters(bench, roles, axis, volts_per_um, groups=None):
+    """alter lines that shift each core device's threshold in proportion to its drawn position.
+
+    groups limits the shift to the devices of those mismatch groups.
+    """
     index = {"x": 0, "y": 1}[axis]
     centre = np.mean([spot[index] for spots in roles.values() for spot in spots.values()])
     lines = []
@@ -323,19 +329,21 @@ def gradient_alters(bench, roles, axis, volts_per_um):
         subcircuit = bench.copy.netlist.subcircuits[cell.subcircuit]
         members = [device for device in subcircuit.devices if device.name in cell.groups]
         for device in members:
+            if groups and cell.groups[device.name] not in groups:
+                continue
             role = device_role(device, cell, cell.groups, members)
             shift = volts_per_um * (roles[cell.row, cell.column][role][index] - centre)
             lines.append(f"alter @n.{cell.device_path(device)}[delvto]={shift:.9g}")
     return lines
 
 
-def finder_bench(variant, folder, roles=None, axis=None, volts_per_um=0.0):
+def finder_bench(variant, folder, roles=None, axis=None, volts_per_um=0.0, groups=None):
     """The offset finder's bench on the extracted array at tt without mismatch, with a gradient if asked."""
     from . import offset_finder
     netlist = offset_finder.schematic(DRIVERS) + open(extracted(variant)).read()
     bench = offset_finder.Bench(folder, offset_finder.header("tt"), netlist, single=False)
     if volts_per_um:
-        extra = gradient_alters(bench, roles, axis, volts_per_um)
+        extra = gradient_alters(bench, roles, axis, volts_per_um, groups)
         plain = bench.alters
         bench.alters = lambda: plain() + extra
     return bench
@@ -358,35 +366,42 @@ def flat_step(variant):
                     f"{bench.runs} releases"}
 
 
-def gradient_step(variant, axis):
-    """Every core cell's offset under a threshold gradient, against the pair's lever arm from the placement.
+def gradient_step(variant, axis, pair_only):
+    """Every core cell's offset under a threshold gradient, on the pair alone or on every device.
 
-    The bisection starts from each cell's flat offset moved by the predicted shift, in a narrow bracket.
+    On the pair alone the shift checks the pair's lever arm from the placement. On every device it gives the
+    cell's whole lever arm, which the other devices' own arms and weights add to.
     """
     placed = layout_module().device_positions(variant.array)
     roles = role_positions(placed)
     arms = lever_arms(roles)
     flat = {key: value * 1e-3 for key, value in load(variant, "flat")["flat_mv"].items()}
     index = {"x": 0, "y": 1}[axis]
-    bench = finder_bench(variant, os.path.join(ROOT, OUT, variant.key, f"gradient_{axis}"), roles, axis, GRADIENT)
+    gradient, span = (PAIR_GRADIENT, PAIR_SPAN) if pair_only else (CELL_GRADIENT, CELL_SPAN)
+    name = f"gradient_{'pair_' if pair_only else ''}{axis}"
+    bench = finder_bench(variant, os.path.join(ROOT, OUT, variant.key, name), roles, axis, gradient,
+                         {"pair"} if pair_only else None)
     keys = {cell.key: (cell.row, cell.column) for cell in bench.cells}
     if set(keys) != set(flat):
         raise TradeError("the flat step holds other cells than the bench")
-    predicted = {key: GRADIENT * arms[place][index] for key, place in keys.items()}
-    offsets = bisected(bench, {key: flat[key] + predicted[key] for key in keys}, GRADIENT_SPAN)
+    predicted = {key: gradient * arms[place][index] for key, place in keys.items()}
+    centre = {key: flat[key] + (predicted[key] if pair_only else 0.0) for key in keys}
+    offsets = bisected(bench, centre, span)
 
     moved = np.array([offsets[key] - flat[key] for key in keys])
     expected = np.array([predicted[key] for key in keys])
     slope = float(moved @ expected / (expected @ expected)) if np.any(expected) else math.nan
     return {
-        "axis": axis, "gradient_mv_per_um": GRADIENT * 1e3,
+        "axis": axis, "pair_only": pair_only, "gradient_mv_per_um": gradient * 1e3,
         "lever_um": {f"{row} {column}": arms[row, column] for row, column in keys.values()},
         "moved_mv": {key: float(value) * 1e3 for key, value in zip(keys, moved)},
+        "arm_um": {key: float(value) / gradient for key, value in zip(keys, moved)},
         "predicted_mv": {key: float(value) * 1e3 for key, value in zip(keys, expected)},
         "slope": slope,
         "residual_rms_mv": float(np.sqrt(np.mean((moved - expected) ** 2))) * 1e3,
-        "runs": f"offset finder on the extracted {variant.array} at tt without mismatch, with "
-                f"{GRADIENT * 1e3:g} mV/um along {axis}, {bench.runs} releases",
+        "runs": f"offset finder on the extracted {variant.array} at tt without mismatch, "
+                f"{gradient * 1e3:g} mV/um along {axis} on {'the pair' if pair_only else 'every device'}, "
+                f"{bench.runs} releases",
     }
 
 
@@ -439,13 +454,17 @@ def tables(found):
     add("slope of the column means, per column",
         *(f"{column_trend(balances[key]['column_means']):+.4f}" for key in keys))
 
-    for axis, index in (("x", 0), ("y", 1)):
-        gradients = {key: found[key][f"gradient_{axis}"] for key in keys}
-        add(f"lever arm in {axis}, lowest to highest over the cells (um)",
-            *(arm_text(gradients[key]["lever_um"], index) for key in keys))
-        add(f"offset moved by {GRADIENT * 1e3:g} mV/um along {axis}, rms over the cells (mV)",
-            *(fixed(float(np.sqrt(np.mean(np.square(list(gradients[key]["moved_mv"].values()))))), 3) for key in keys))
-        add(f"measured over predicted shift along {axis}", *(fixed(gradients[key]["slope"], 2) for key in keys))
+    pairs = {key: found[key]["gradient_pair_x"] for key in keys}
+    add("pair lever arm in x from the placement, lowest to highest over the cells (um)",
+        *(arm_text(pairs[key]["lever_um"], 0) for key in keys))
+    add("pair lever arm in y from the placement (um)",
+        *(arm_text(pairs[key]["lever_um"], 1) for key in keys))
+    add(f"shift with {PAIR_GRADIENT * 1e3:g} mV/um along x on the pair alone, measured over predicted",
+        *(fixed(pairs[key]["slope"], 2) for key in keys))
+    for axis in ("x", "y"):
+        cells = {key: np.array(list(found[key][f"gradient_{axis}"]["arm_um"].values())) for key in keys}
+        add(f"whole cell's lever arm in {axis}, every device under {CELL_GRADIENT * 1e3:g} mV/um, lowest to "
+            "highest (um)", *(f"{cells[key].min():+.2f} to {cells[key].max():+.2f}" for key in keys))
     flats = {key: systematic(found[key]["flat"]["flat_mv"]) for key in keys}
     add("systematic offset, largest over inner core cells (mV)", *(fixed(flats[key][0], 3) for key in keys))
     add("systematic offset, largest over edge core cells (mV)", *(fixed(flats[key][1], 3) for key in keys))
@@ -474,14 +493,15 @@ def tables(found):
     columns += "".join(f"\n| {column} | " + " | ".join(f"{balances[key]['column_means'][column]:.3f}" for key in keys)
                        + " |" for column in range(COLUMNS))
     runs = "\n".join(f"- {VARIANTS[key].title}, {step}: {found[key][step]['runs']}" for key in keys
-                     for step in ("dies", "model", "flat", "gradient_x", "gradient_y") if "runs" in found[key][step])
+                     for step in ("dies", "model", "flat", "gradient_pair_x", "gradient_x", "gradient_y")
+                     if "runs" in found[key][step])
     return (f"{header}\n" + "\n".join(rows) + f"\n\nMean of each column over the {DIES} dies at tt:\n\n{columns}\n\n"
             f"Runs:\n\n{runs}\n")
 
 
 def document(label, path=DOCUMENT):
     found = {key: {step: load(VARIANTS[key], step) for step in ("area", "rst_load", "dies", "model", "flat",
-                                                                 "gradient_x", "gradient_y")} for key in VARIANTS}
+                                                                 "gradient_pair_x", "gradient_x", "gradient_y")} for key in VARIANTS}
     full = os.path.join(ROOT, path)
     with open(full) as handle:
         text = handle.read()
@@ -517,8 +537,9 @@ STEPS = {
     "dies": dies_step,
     "model": model_step,
     "flat": lambda variant, jobs: flat_step(variant),
-    "gradient_x": lambda variant, jobs: gradient_step(variant, "x"),
-    "gradient_y": lambda variant, jobs: gradient_step(variant, "y"),
+    "gradient_pair_x": lambda variant, jobs: gradient_step(variant, "x", True),
+    "gradient_x": lambda variant, jobs: gradient_step(variant, "x", False),
+    "gradient_y": lambda variant, jobs: gradient_step(variant, "y", False),
 }
 
 
