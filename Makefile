@@ -77,6 +77,21 @@ crossings: all
 noisy-reads:
 	$(PYTHON) -m etaprint.noisy_reads $(BUILD)/noisy_reads --corner tt
 
+# the symmetric and common-centroid arrays compared, into doc/tradeoff.md (outside CI)
+# Each step runs both arrays at once and leaves its result under build/tradeoff, so a failed step can be
+# run again alone with python3 -m etaprint.tradeoff STEP --variant VARIANT.
+TRADEOFF_STEPS := extract area rst_load flat gradient_pair_x gradient_x gradient_y dies model
+TRADEOFF_LABEL ?= make tradeoff on commit $(shell git rev-parse --short HEAD)
+
+tradeoff: all
+	$(PYTHON) -m etaprint.variant $(BUILD)/variant_cc
+	for step in $(TRADEOFF_STEPS); do \
+	  $(PYTHON) -m etaprint.tradeoff $$step --variant symmetric & first=$$!; \
+	  $(PYTHON) -m etaprint.tradeoff $$step --variant cc || exit 1; \
+	  wait $$first || exit 1; \
+	done
+	$(PYTHON) -m etaprint.tradeoff document --label "$(TRADEOFF_LABEL)"
+
 # the controller's testbench on the hand-written stand-in cells, and its reset test
 logic:
 	$(MAKE) -s -C tb bench CASE=tests/cases/stand_in_example.txt
@@ -94,4 +109,4 @@ datasheet:
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all read test memory crossings noisy-reads logic flow datasheet clean
+.PHONY: all read test memory crossings noisy-reads tradeoff logic flow datasheet clean
