@@ -224,13 +224,31 @@ def pull_up(devices, output, rails):
     return stack
 
 
+@dataclass
+class Input:
+    """One input device of a gate, drawn as one or more fingers on the same gate and diffusion nets."""
+    fingers: list
+
+    @property
+    def name(self):
+        return "+".join(device.name for device in self.fingers)
+
+
+def as_inputs(devices):
+    """Devices grouped by gate net and unordered diffusion nets, in the order of their first finger."""
+    inputs = {}
+    for device in devices:
+        inputs.setdefault((device.gate, frozenset(device.diffusions)), []).append(device)
+    return [Input(fingers) for fingers in inputs.values()]
+
+
 def input_devices(devices, output, input_net):
     """The nMOS gated by input_net with a diffusion on output, and the pMOS gated by it in output's pull-up."""
     rails = supplies(devices)
     stack = pull_up(devices, output, rails)
     nmos = [d for d in devices if d.kind == "n" and d.gate == input_net and output in d.diffusions]
     pmos = [d for d in devices if d.kind == "p" and d.gate == input_net and d.diffusions & stack]
-    return nmos, pmos
+    return as_inputs(nmos), as_inputs(pmos)
 
 
 def device_groups(devices, q, qb):
@@ -260,8 +278,8 @@ class Cell:
     key: str
     subcircuit: str
     prefix: str
-    nmos: Device
-    pmos: Device
+    nmos: Input
+    pmos: Input
     groups: dict
     row: int = None
     column: int = None
@@ -289,7 +307,7 @@ class Cell:
         return f"{self.path}.{inside}" if self.path else inside
 
 
-def the_input_devices(subcircuit, output, input_net, where):
+def the_inputs(subcircuit, output, input_net, where):
     """Exactly one nMOS and one pMOS of the gate that input_net drives toward output, or a clear failure."""
     nmos, pmos = input_devices(subcircuit.devices, output, input_net)
     if len(nmos) != 1 or len(pmos) != 1:
@@ -299,6 +317,12 @@ def the_input_devices(subcircuit, output, input_net, where):
             f"({', '.join(d.name for d in nmos) or 'none'}) and {len(pmos)} {gate}-gated pMOS in the pull-up of {node} "
             f"({', '.join(d.name for d in pmos) or 'none'}); the test source needs exactly one of each")
     return nmos[0], pmos[0]
+
+
+def the_input_devices(subcircuit, output, input_net, where):
+    """Every finger of the one nMOS and the one pMOS that the_inputs finds, nMOS first."""
+    nmos, pmos = the_inputs(subcircuit, output, input_net, where)
+    return (*nmos.fingers, *pmos.fingers)
 
 
 def rewire_gates(subcircuit, devices, old, new):
@@ -322,7 +346,7 @@ def cells_in(subcircuit):
         if prefix + "q" not in nets or (prefix and prefix[-1] not in SEPARATORS):
             continue
         where = f"cell {prefix.rstrip(SEPARATORS) or subcircuit.name} in {subcircuit.name}"
-        nmos, pmos = the_input_devices(subcircuit, prefix + "q", prefix + "qb", where)
+        nmos, pmos = the_inputs(subcircuit, prefix + "q", prefix + "qb", where)
         members = subcircuit.devices if not prefix else [
             d for d in subcircuit.devices if any(node.startswith(prefix) for node in d.nodes[:3])]
         found.append((prefix, nmos, pmos, device_groups(members, prefix + "q", prefix + "qb")))
@@ -388,7 +412,7 @@ class BenchCopy:
                 test = prefix + "qb_test"
                 if test in nets:
                     raise OffsetError(f"{name} already has a net {test}")
-                rewire_gates(subcircuit, (nmos, pmos), prefix + "qb", test)
+                rewire_gates(subcircuit, nmos.fingers + pmos.fingers, prefix + "qb", test)
                 if prefix:
                     key = prefix.rstrip(SEPARATORS)
                     value = self.source(f"offset_{key}") if CORE_CELL.search(key) else self.source("0")
@@ -513,10 +537,10 @@ def periphery(single, waves=RELEASE_WAVES):
     return "\n".join(lines) + "\n"
 
 
-def array_top():
+def array_top(array="id_array"):
     bit_lines = " ".join(f"bl{c}" for c in range(COLUMNS)) + " " + " ".join(f"blb{c}" for c in range(COLUMNS))
     row_lines = " ".join(f"rwl{r}" for r in range(ROWS))
-    return f"XARRAY rst {row_lines} {bit_lines} vddi 0 id_array\n"
+    return f"XARRAY rst {row_lines} {bit_lines} vddi 0 {array}\n"
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -543,12 +567,28 @@ def wire_loads(path, subcircuit, nets):
     return loads
 
 
+def array_name(path):
+    """The one subcircuit that an array file defines."""
+    with open(os.path.join(ROOT, path)) as handle:
+        names = list(Netlist(handle.read()).subcircuits)
+    if len(names) != 1:
+        raise OffsetError(f"{path} defines {len(names)} subcircuits, an array file defines one")
+    return names[0]
+
+
 def single_top(array=os.path.join(ROOT, ARRAY_LEVEL)):
     """One cell at row 0, column 0, with the rest of the array and its columns as capacitance."""
     others = ROWS * COLUMNS - 1
-    wires = wire_loads(array, "id_array", ("rst", "rwl0", "bl0", "blb0"))
+    array = os.path.join(ROOT, array)
+    name = array_name(array)
+    with open(array) as handle:
+        level = Netlist(handle.read()).subcircuits[name]
+    first = [instance.subcircuit for instance in level.instances if instance.name == "xr0c0"]
+    if not first:
+        raise OffsetError(f"{array} has no core cell XR0C0 to stand in for")
+    wires = wire_loads(array, name, ("rst", "rwl0", "bl0", "blb0"))
     return "\n".join([
-        "XR0C0 rst rwl0 bl0 blb0 vddi 0 id_cell",
+        f"XR0C0 rst rwl0 bl0 blb0 vddi 0 {first[0]}",
         "* the other 127 cells, 15 columns and the array's wires",
         f"CRST_OTHERS rst 0 {others * CELL_RST_LOAD + wires['rst']:.4g}",
         f"CRWL_OTHERS rwl0 0 {(COLUMNS - 1) * CELL_RWL_LOAD + wires['rwl0']:.4g}",
@@ -603,11 +643,11 @@ class Bench:
     """
 
     def __init__(self, folder, header_text, netlist_text, single, keep=GROUPS, stimulus=None,
-                 end=RELEASE + SETTLE, source=None, max_step=2e-10, plain=False):
+                 end=RELEASE + SETTLE, source=None, max_step=2e-10, plain=False, top=None):
         self.folder = os.path.abspath(folder)
         os.makedirs(self.folder, exist_ok=True)
         self.header = header_text
-        self.top = single_top() if single else array_top()
+        self.top = top or (single_top() if single else array_top())
         self.copy = BenchCopy(netlist_text, self.top, source=source, plain=plain)
         self.stimulus = stimulus if stimulus is not None else periphery(single)
         self.end = end
@@ -863,9 +903,9 @@ def find(bench, centre=None, span=0.256, resolution=1e-4):
 
 # Die study
 
-def plain_bits(folder, header_text, netlist_text):
+def plain_bits(folder, header_text, netlist_text, top=None):
     """Decisions of the array without test sources, in the same bench and device order."""
-    bench = Bench(folder, header_text, netlist_text, single=False, source=lambda parameter: "dc 0")
+    bench = Bench(folder, header_text, netlist_text, single=False, source=lambda parameter: "dc 0", top=top)
     return bench.decide({cell.key: 0.0 for cell in bench.cells})
 
 
@@ -920,7 +960,8 @@ def share(every, pair):
 def run_die(args):
     netlist = schematic(args.cells or CELL_FILES) + schematic([args.array])
     header_text = header(args.corner, None if args.without_mismatch else args.seed)
-    bench = Bench(args.folder, header_text, netlist, single=False, keep=args.keep.split(","))
+    bench = Bench(args.folder, header_text, netlist, single=False, keep=args.keep.split(","),
+                  top=array_top(array_name(args.array)))
     offsets = find(bench, span=args.span_mv * 1e-3, resolution=args.resolution_mv * 1e-3)
     write_offsets(os.path.join(args.folder, "offsets.txt"), bench, offsets)
     if not args.without_mismatch:
@@ -934,7 +975,7 @@ def run_die(args):
     print(f"runs = {bench.runs}")
     print(f"retries = {bench.retries}")
     if args.check_plain:
-        bits = plain_bits(os.path.join(args.folder, "plain"), header_text, netlist)
+        bits = plain_bits(os.path.join(args.folder, "plain"), header_text, netlist, bench.top)
         disagree = [key for key, offset in offsets.items() if bits[key] != (offset.value > 0)]
         print(f"sign_disagreements = {len(disagree)}")
         if disagree:

@@ -11,6 +11,9 @@ from etaprint.waveforms import Waveforms
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIPHERY = offset_finder.CELL_FILES[1:]
+CC_CELL = "spice/id_cell_cc.spice"
+CC_ARRAY = "spice/id_array_cc.spice"
+PAIR_FINGERS = ("xmn1a", "xmn1b", "xmn2a", "xmn2b")
 
 
 def case(name):
@@ -18,8 +21,17 @@ def case(name):
         return handle.read()
 
 
-def cell_subcircuit(text):
-    return offset_finder.Netlist(text).subcircuits["id_cell"]
+def cell_subcircuit(text, name="id_cell"):
+    return offset_finder.Netlist(text).subcircuits[name]
+
+
+def cc_cell_text(swapped):
+    """The two-finger cell, with drain and source of XMN1B the other way round if swapped."""
+    text = offset_finder.schematic([CC_CELL])
+    if swapped:
+        assert text.count("XMN1B Q QB VSS VSS") == 1
+        text = text.replace("XMN1B Q QB VSS VSS", "XMN1B VSS QB Q VSS")
+    return text
 
 
 def with_inserted_source(volts):
@@ -92,9 +104,84 @@ def test_missing_nmos_fails_clearly():
         offset_finder.cells_in(cell_subcircuit(case("offset_cell_missing_nmos.spice")))
 
 
-def test_doubled_pmos_fails_clearly():
+def test_doubled_pmos_on_the_same_nets_is_one_input():
+    [(_, nmos, pmos, _)] = offset_finder.cells_in(cell_subcircuit(case("offset_cell_doubled_pmos.spice")))
+    assert nmos.name == "xmn1"
+    assert [device.name for device in pmos.fingers] == ["xmp1", "xmp1b"]
+
+
+def test_second_pmos_on_other_diffusions_fails_clearly():
     with pytest.raises(OffsetError, match=r"2 QB-gated pMOS in the pull-up of Q \(xmp1, xmp1b\)"):
-        offset_finder.cells_in(cell_subcircuit(case("offset_cell_doubled_pmos.spice")))
+        offset_finder.cells_in(cell_subcircuit(case("offset_cell_bypass_pmos.spice")))
+
+
+# two-finger pair
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_pair_fingers_are_one_input_in_either_diffusion_order(swapped):
+    [(prefix, nmos, pmos, groups)] = offset_finder.cells_in(cell_subcircuit(cc_cell_text(swapped), "id_cell_cc"))
+    assert prefix == ""
+    assert [device.name for device in nmos.fingers] == ["xmn1a", "xmn1b"]
+    assert nmos.name == "xmn1a+xmn1b" and pmos.name == "xmp1"
+    assert {groups[name] for name in PAIR_FINGERS} == {"pair"}
+    assert groups["xmp1"] == groups["xmp3"] == "cross_pmos"
+    assert groups["xmp2"] == groups["xmp4"] == "reset_pmos"
+    assert groups["xmr1"] == groups["xmr2"] == "reset_nmos"
+    assert len(groups) == 14
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_series_source_reaches_both_fingers(swapped):
+    text = offset_finder.with_series_source(cc_cell_text(swapped), "id_cell_cc", "q", "qb", 0.002).lower()
+    first = "xmn1b vss qb_series q vss" if swapped else "xmn1b q qb_series vss vss"
+    assert "xmn1a q qb_series vss vss" in text and first in text
+    assert "xmp1 pq qb_series vddi vddi" in text
+    assert "xmn2a qb q vss vss" in text and "xmn2b qb q vss vss" in text
+
+
+def test_pair_fingers_on_different_sources_fail_clearly():
+    with pytest.raises(OffsetError, match=r"found 2 QB-gated nMOS with a diffusion on Q \(xmn1a, xmn1b\)"):
+        offset_finder.cells_in(cell_subcircuit(case("offset_cell_cc_fingers_apart.spice"), "id_cell_cc"))
+
+
+def test_extracted_fingers_in_either_order_share_the_test_source():
+    top = "XARRAY rst rwl0 bl0 bl1 blb0 blb1 vddi 0 id_array_cc\n"
+    copy = offset_finder.BenchCopy(case("offset_flat_array_cc.spice"), top)
+    text = copy.text().lower()
+    assert [cell.key for cell in copy.selected] == ["xr0c0", "xr0c1"]
+    assert [cell.nmos.name for cell in copy.selected] == ["x0+x1", "x12+x13"]
+    assert "x0 xr0c0_q xr0c0_qb_test vss vss" in text and "x1 vss xr0c0_qb_test xr0c0_q vss" in text
+    assert "x13 vss xr0c1_qb_test xr0c1_q vss" in text and "x6 vddi xr0c0_qb_test xr0c0_pq vddi" in text
+    assert "x2 xr0c0_qb xr0c0_q vss vss" in text and "x14 vss xr0c1_q xr0c1_qb vss" in text
+    for cell, names in zip(copy.selected, (["x0", "x1", "x2", "x3"], ["x12", "x13", "x14", "x15"])):
+        assert [name for name, group in cell.groups.items() if group == "pair"] == names
+
+
+def test_hierarchical_cc_copy_rewires_both_fingers():
+    netlist = offset_finder.schematic([CC_CELL] + PERIPHERY + [CC_ARRAY])
+    copy = offset_finder.BenchCopy(netlist, offset_finder.array_top(offset_finder.array_name(CC_ARRAY)))
+    text = copy.text().lower()
+    assert len(copy.selected) == 128 and len(copy.cells) == 180
+    assert "xmn1a q qb_test vss vss" in text and "xmn1b q qb_test vss vss" in text
+    assert "xmn2a qb q vss vss" in text and "xmn2b qb q vss vss" in text
+    assert "xr7c15 rst rwl7 bl15 blb15 vddi vss id_cell_cc offset_test={offset_xr7c15}" in text
+
+
+def test_pair_alone_leaves_every_pair_finger_drawn(tmp_path):
+    netlist = offset_finder.schematic([CC_CELL] + PERIPHERY + [CC_ARRAY])
+    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt", seed=1), netlist, single=False,
+                                keep=("pair",), top=offset_finder.array_top("id_array_cc"))
+    touched = {line.split("@n.")[1].split("[")[0] for line in bench.alters()}
+    names = {path.split(".")[-2] for path in touched}
+    assert names == {"xmr1", "xmr2", "xmp1", "xmp2", "xmp3", "xmp4", "xma1", "xms1", "xma2", "xms2"}
+    assert len(touched) == 180 * 10
+
+
+def test_array_file_names_its_subcircuit():
+    assert offset_finder.array_name(CC_ARRAY) == "id_array_cc"
+    assert offset_finder.single_top(CC_ARRAY).startswith("XR0C0 rst rwl0 bl0 blb0 vddi 0 id_cell_cc\n")
+    with pytest.raises(OffsetError, match="defines 0 subcircuits"):
+        offset_finder.array_name(os.path.join(CASES, "offset_table_tt.txt"))
 
 
 def test_netlist_without_cells_fails():
@@ -210,6 +297,24 @@ def test_inserted_offset_comes_back_within_ten_percent(inserted_mv, systematic, 
                                 single=True)
     found = offset_finder.find(bench, span=0.032, resolution=5e-5)["xr0c0"].value
     assert (found - systematic) * 1e3 == pytest.approx(inserted_mv, rel=0.1)
+
+
+@pytest.fixture(scope="module")
+def cc_systematic(tmp_path_factory):
+    bench = offset_finder.Bench(str(tmp_path_factory.mktemp("cc_systematic")), offset_finder.header("tt"),
+                                offset_finder.schematic([CC_CELL] + PERIPHERY), single=True,
+                                top=offset_finder.single_top(CC_ARRAY))
+    return offset_finder.find(bench, span=0.005, resolution=1e-5)["xr0c0"].value
+
+
+@pytest.mark.parametrize("inserted_mv", [10, -10])
+def test_offset_inserted_at_both_fingers_comes_back_within_ten_percent(inserted_mv, cc_systematic, tmp_path):
+    text = offset_finder.with_series_source(offset_finder.schematic([CC_CELL]), "id_cell_cc", "qb", "q",
+                                            inserted_mv * 1e-3)
+    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), text + offset_finder.schematic(PERIPHERY),
+                                single=True, top=offset_finder.single_top(CC_ARRAY))
+    found = offset_finder.find(bench, span=0.032, resolution=5e-5)["xr0c0"].value
+    assert (found - cc_systematic) * 1e3 == pytest.approx(inserted_mv, rel=0.1)
 
 
 def test_cell_that_never_flips_inside_the_span_fails(tmp_path):
