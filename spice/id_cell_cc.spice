@@ -12,14 +12,22 @@ XMN2A QB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.051p ps=0.3
 XMN2B QB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.051p ps=0.38u pd=0.98u $ minimum finger, the pair's VT mismatch is the bit
 
 * Reset pull-downs
-XMR1 Q RST VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ area against the release overlap
-XMR2 QB RST VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ area against the release overlap
+* The doubled pair area halves the pair's offset variance, so every other
+* device counts twice as much as in id_cell. These still conduct while the
+* pull-ups turn on during the RST fall. At the 0.3 um2 of id_cell they gave
+* 2.5% of the offset variance on one die, so they get four times the area.
+XMR1 Q RST VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 1.2 um2 against the release overlap, same W/L
+XMR2 QB RST VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 1.2 um2 against the release overlap, same W/L
 
 * Pull-up stacks
-XMP1 PQ QB VDDI VDDI sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.1p ps=2.68u pd=0.2u $ wide switch in triode, little gain from its gate
-XMP2 Q RST PQ VDDI sg13_lv_pmos w=0.7u l=2.24u ng=1 as=0.07p ad=0.238p ps=0.2u pd=2.08u $ 1.57 um2 for current matching, same W/L
-XMP3 PQB Q VDDI VDDI sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.1p ps=2.68u pd=0.2u $ wide switch in triode, little gain from its gate
-XMP4 QB RST PQB VDDI sg13_lv_pmos w=0.7u l=2.24u ng=1 as=0.07p ad=0.238p ps=0.2u pd=2.08u $ 1.57 um2 for current matching, same W/L
+* At the sizes of id_cell the switch gave 2.4% and the RST pMOS 3.0% of the
+* offset variance on the same die. The switch gets four times and the RST pMOS
+* twice the area, both at the W/L of id_cell, so that the gain of the switch
+* and the charging current stay as they were.
+XMP1 PQ QB VDDI VDDI sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.2p ps=4.68u pd=0.2u $ 0.52 um2 switch in triode, W/L of id_cell
+XMP2 Q RST PQ VDDI sg13_lv_pmos w=1u l=3.2u ng=1 as=0.1p ad=0.34p ps=0.2u pd=2.68u $ 3.2 um2 for current matching, W/L of id_cell
+XMP3 PQB Q VDDI VDDI sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.2p ps=4.68u pd=0.2u $ 0.52 um2 switch in triode, W/L of id_cell
+XMP4 QB RST PQB VDDI sg13_lv_pmos w=1u l=3.2u ng=1 as=0.1p ad=0.34p ps=0.2u pd=2.68u $ 3.2 um2 for current matching, W/L of id_cell
 
 * Read port
 XMA1 BL RWL RQ VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.015p ad=0.051p ps=0.2u pd=0.98u $ minimum, reads far faster than needed
