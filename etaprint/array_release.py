@@ -1,4 +1,4 @@
-"""Figures of one release of the drawn array, read through its ports: fraction of ones and the slowest read."""
+"""Figures of one release of a drawn array through its drivers, read through the array's ports."""
 
 import os
 import sys
@@ -9,6 +9,12 @@ from . import measure
 from .measure import COLUMNS, ROWS, MeasureError
 from .waveforms import WaveformError, read
 
+# fraction of the supply at which a falling row line or pre_n ends a read
+READ_END = 0.9
+
+# window after the release in which the droop of VDDI is taken, seconds
+DROOP_WINDOW = 10e-9
+
 
 def supply(waves):
     return measure.bench_supply(waves, "vddi")
@@ -18,8 +24,19 @@ def release_time(waves, vdd):
     return measure.single_release(waves, "rst", vdd)
 
 
+def first_fall(waves, node, level, after):
+    falls = measure.crossings(waves.time, waves[node], level, rising=False)
+    falls = falls[falls > after]
+    return float(falls[0]) if falls.size else None
+
+
 def read_window(waves, row, release, vdd):
-    """Rise and fall of the row line's one read pulse after the release."""
+    """Start and end of a row's one read after the release.
+
+    The read starts as the row line rises through half the supply. It ends as the row line or pre_n
+    starts to fall, whichever comes first, because both move on the same clock edge and the
+    precharge restores the discharged line once pre_n is down.
+    """
     line = waves[f"rwl{row}"]
     rises = measure.crossings(waves.time, line, vdd / 2, rising=True)
     falls = measure.crossings(waves.time, line, vdd / 2, rising=False)
@@ -27,7 +44,12 @@ def read_window(waves, row, release, vdd):
     if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
         raise MeasureError(f"row line {row} has {rises.size} rises and {falls.size} falls after the release, "
                            "one read pulse was expected")
-    return float(rises[0]), float(falls[0])
+    start = float(rises[0])
+    ends = [time for time in (first_fall(waves, f"rwl{row}", READ_END * vdd, start),
+                              first_fall(waves, "pre_n", READ_END * vdd, start)) if time is not None]
+    if not ends:
+        raise MeasureError(f"neither row line {row} nor pre_n falls after the read of row {row} starts")
+    return start, min(ends)
 
 
 def read_bit(waves, row, column, window, vdd):
@@ -46,8 +68,23 @@ def read_bit(waves, row, column, window, vdd):
     return low == "bl", float(falls[0] - start)
 
 
-def evaluate(path):
-    waves = read(path)
+def fall_time(waves, node, vdd, after=0.0):
+    """10 to 90% fall of a node's first fall after a time."""
+    upper = first_fall(waves, node, 0.9 * vdd, after)
+    lower = first_fall(waves, node, 0.1 * vdd, after)
+    if upper is None or lower is None or lower < upper:
+        raise MeasureError(f"{node} does not fall from 90% to 10% of the supply after {after:.4g} s")
+    return lower - upper
+
+
+def supply_figures(waves, release):
+    """VDDI as RST falls, and its deepest droop below that within the window after it."""
+    at_release = measure.value_at(waves.time, waves["vddi"], release)
+    after = (waves.time >= release) & (waves.time <= release + DROOP_WINDOW)
+    return at_release, at_release - float(np.min(waves["vddi"][after]))
+
+
+def evaluate_waves(waves):
     vdd = supply(waves)
     release = release_time(waves, vdd)
     bits = np.zeros((ROWS, COLUMNS), dtype=bool)
@@ -59,12 +96,21 @@ def evaluate(path):
     return bits, times
 
 
+def evaluate(path):
+    return evaluate_waves(read(path))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
         measure.check_operating_point(os.path.join(folder, "run.log"))
-        bits, times = evaluate(os.path.join(folder, "array.txt"))
+        waves = read(os.path.join(folder, "array.txt"))
+        bits, times = evaluate_waves(waves)
+        vdd = supply(waves)
+        release = release_time(waves, vdd)
+        fall = fall_time(waves, "rst", vdd)
+        vddi, droop = supply_figures(waves, release)
     except (WaveformError, MeasureError) as error:
         print(f"array release failed: {error}", file=sys.stderr)
         return 1
@@ -72,6 +118,9 @@ def main(argv=None):
         handle.write(measure.bits_as_text(bits) + "\n")
     print(f"ones_fraction = {measure.ones_fraction(bits):.6f}")
     print(f"read_ps = {np.max(times) * 1e12:.2f}")
+    print(f"rst_fall_ps = {fall * 1e12:.2f}")
+    print(f"vddi_at_release_v = {vddi:.4f}")
+    print(f"vddi_droop_mv = {droop * 1e3:.2f}")
     return 0
 
 

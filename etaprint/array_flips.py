@@ -1,0 +1,93 @@
+"""Corner flips of a drawn array: its release deck at the corner and again at typical, with the same seed.
+
+Run by signoff as a command bench, like corner_flips, whose typical header copy draws the same die.
+Both runs are read through the array's ports by array_release's own measurement.
+"""
+
+import argparse
+import os
+import re
+import sys
+
+from . import array_release, measure, offset_finder
+from .cell_offset import cpu_seconds
+from .corner_flips import LIMITS, FlipError, typical_corner, typical_header
+from .measure import MeasureError
+from .offset_finder import OffsetError
+from .waveforms import WaveformError
+
+ROOT = offset_finder.ROOT
+DECK = os.path.join(ROOT, "bench", "array_release.sp")
+
+
+def deck_body(path):
+    """The release deck without its title, model sections and supply parameter, with $ROOT resolved."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()[1:]
+    except OSError as error:
+        raise FlipError(f"cannot read the release deck {path}: {error.strerror}") from error
+    body = [line.replace("$ROOT", ROOT) for line in lines
+            if not line.lower().startswith(".lib") and not re.match(r"^\.param\s+vdd\s*=", line, re.IGNORECASE)]
+    if not any(line.lower().startswith("xarray") for line in body):
+        raise FlipError(f"{path} places no array")
+    return "\n".join(body) + "\n"
+
+
+def write_deck(folder, header, netlist, deck=DECK):
+    os.makedirs(folder, exist_ok=True)
+    text = "* etaprint array flips, one release\n"
+    text += f".include {header}\n.include {netlist}\n"
+    text += deck_body(deck)
+    return text
+
+
+def simulate(folder, deck_text):
+    """One release; its bits and read times, or an error for a failed run."""
+    try:
+        offset_finder.run_ngspice(folder, "run", deck_text)
+    except OffsetError as error:
+        raise FlipError(str(error)) from error
+    measure.check_operating_point(os.path.join(folder, "run.log"))
+    return array_release.evaluate(os.path.join(folder, "array.txt"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bits of a drawn array that differ between a corner and typical")
+    parser.add_argument("deck", nargs="?", default=DECK, help="the array's release deck")
+    parser.add_argument("--limits", default=LIMITS, help="limits file that holds the typical corner")
+    args = parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"array flips needs {error.args[0]} from signoff", file=sys.stderr)
+        return 1
+
+    try:
+        with open(header_path) as handle:
+            header = handle.read()
+        vdd, temp = typical_corner(args.limits)
+        typical_path = os.path.join(folder, "typical_header.spice")
+        with open(typical_path, "w") as handle:
+            handle.write(typical_header(header, vdd, temp))
+
+        corner_folder, typical_folder = os.path.join(folder, "corner"), os.path.join(folder, "typical")
+        corner_bits, corner_times = simulate(corner_folder, write_deck(corner_folder, header_path, netlist, args.deck))
+        typical_bits, _ = simulate(typical_folder, write_deck(typical_folder, typical_path, netlist, args.deck))
+        flips = measure.flip_fraction(corner_bits, typical_bits)
+    except (OSError, FlipError, WaveformError, MeasureError) as error:
+        print(f"array flips failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"flip_fraction = {flips:.6f}")
+    print(f"ones_fraction_corner = {measure.ones_fraction(corner_bits):.6f}")
+    print(f"ones_fraction_typical = {measure.ones_fraction(typical_bits):.6f}")
+    print(f"read_ps = {corner_times.max() * 1e12:.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
