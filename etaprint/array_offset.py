@@ -19,10 +19,10 @@ from .offset_finder import CORE_CELL, GROUPS, SUFFIXES, BenchCopy, OffsetError, 
 ROOT = offset_finder.ROOT
 DECK = os.path.join(ROOT, "bench", "array_release.sp")
 
-# The row holds every inner cell within 1 mV, so a bracket of 2 mV either side tells a pass from a
-# fail and a quarter-millivolt interval gives each value to 0.125 mV in four releases.
-SPAN = 2e-3
-RESOLUTION = 0.25e-3
+# A bracket of 4 mV either side holds the edge cells (about 1.4 mV at tt) and still fails the 1 mV
+# row on any cell beyond it. A 1/16 mV interval gives each value to 0.03 mV in seven releases.
+SPAN = 4e-3
+RESOLUTION = 62.5e-6
 
 # time from the release to the decision, as the finder allows a single cell
 SETTLE = 15e-9

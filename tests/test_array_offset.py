@@ -166,7 +166,7 @@ def test_mismatch_header_is_refused(monkeypatch, tmp_path, capsys):
 def test_bisection_in_the_bracket_finds_known_offsets_and_marks_a_far_cell(tmp_path):
     truth = flat(0.4e-3)
     truth["xr3c3"] = -0.9e-3
-    truth["xr6c8"] = -3e-3
+    truth["xr6c8"] = -5e-3
     calls = []
 
     def decide(values):
@@ -174,9 +174,9 @@ def test_bisection_in_the_bracket_finds_known_offsets_and_marks_a_far_cell(tmp_p
         return {key: values[key] < truth[key] for key in values}
 
     found = array_offset.bisect_cells(decide, list(truth))
-    assert len(calls) == 4
-    assert found["xr0c0"].value == pytest.approx(0.4e-3, abs=0.125e-3)
-    assert found["xr3c3"].value == pytest.approx(-0.9e-3, abs=0.125e-3)
+    assert len(calls) == 7
+    assert found["xr0c0"].value == pytest.approx(0.4e-3, abs=0.032e-3)
+    assert found["xr3c3"].value == pytest.approx(-0.9e-3, abs=0.032e-3)
     assert found["xr6c8"].low == -math.inf
     figures = array_offset.figures({key: offset.value for key, offset in found.items()})
     assert figures["beyond"] == 1
