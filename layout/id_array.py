@@ -11,10 +11,13 @@ DEVICES = {
     "pair": (0.15, 0.13),       # XMN1 XMN2
     "reset_n": (0.30, 1.00),    # XMR1 XMR2
     "switch_p": (1.00, 0.13),   # XMP1 XMP3
-    "reset_p": (0.50, 1.60),    # XMP2 XMP4
+    "reset_p": (0.70, 2.24),    # XMP2 XMP4
     "sense": (0.15, 0.13),      # XMS1 XMS2
     "access": (0.15, 0.13),     # XMA1 XMA2
 }
+
+# The common-centroid cell splits each device of the pair into two fingers of the same size
+DEVICES_CC = dict(DEVICES)
 
 ROWS, COLUMNS = 8, 16
 
@@ -54,6 +57,7 @@ VIA = 190
 METAL_VIA = 10
 VIA_APART = 300          # Magic reads vias closer than 0.22 um as one cut, so ours keep this gap
 M2_WIDTH = 200
+BAR_HALF = VIA // 2 + METAL_VIA
 M2_SPACE = 210
 M2_AREA = 144000
 NW_ACT = 310             # NW.c and NW.d
@@ -69,13 +73,17 @@ TAP_PITCH = 500
 HALF = CONT_SIZE // 2
 
 # Array edge, in nm from the outer cells
-BUS_WIDTH = 400
-GROUND_BUS = -1100
-SUPPLY_BUS = -1900
-ROW_PORT = -2600
-RESET_BUS = 1100
+BUS_WIDTH = 1000
+BUS_SPACE = 400
+GROUND_BUS = 1100        # both supply buses stand on each side, VSS nearer the cells
+SUPPLY_BUS = GROUND_BUS + BUS_WIDTH + BUS_SPACE
+RESET_WIDTH = 400
+RESET_BUS = SUPPLY_BUS + BUS_WIDTH // 2 + BUS_SPACE + RESET_WIDTH // 2
+ROW_PORT = -(SUPPLY_BUS + BUS_WIDTH // 2 + 700)
 EDGE_BELOW = -1000
-STRAP_ABOVE = 1000
+JOIN_WIDTH = 1000
+GROUND_JOIN = 1000       # above the top rail, Metal2
+SUPPLY_JOIN = GROUND_JOIN + JOIN_WIDTH + 300  # Metal3, above the ends of the VSS buses
 
 
 def to_nm(value):
@@ -103,7 +111,7 @@ class CellPlan:
     nodes cross, which is point-symmetric instead.
     """
 
-    def __init__(self, devices):
+    def __init__(self, devices, common_centroid=False):
         self.size = {role: (to_nm(w), to_nm(l)) for role, (w, l) in devices.items()}
         w_pair, l_pair = self.size["pair"]
         w_reset_n, l_reset_n = self.size["reset_n"]
@@ -177,21 +185,36 @@ class CellPlan:
         self.latch_y = latch_bottom + self.latch_half
         self.latch_top = self.latch_y + self.latch_half
 
-        # Q crosses to the far line below QB. From the VSS bar on the latch contacts up to the VDDI bar
-        # on the lowest pMOS contact, the wiring is point-symmetric about its centre, so that both runs
-        # see the same surroundings.
-        self.ground_bar = self.latch_y
-        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.ground_bar + CONT_SIZE + M1_SPACE)
+        self.common_centroid = common_centroid
+        self.cell_name = "id_cell_cc" if common_centroid else "id_cell"
+        self.array_name = self.cell_name.replace("cell", "array")
+
+        # Q crosses to the far line below QB. Both runs lie between two VSS bars, the lower one on the
+        # pair's source contact and the upper one strapped to it in Metal2 across the middle of both runs,
+        # so that the crossing is point-symmetric in its nets as well as in its shapes.
+        self.run_q = max(self.latch_top + POLY_CONT_ACT + HALF, self.latch_y + HALF + M1_SPACE + HALF)
+        self.ground_bar = min(self.latch_y - HALF + BAR_HALF, self.run_q - HALF - M1_SPACE - BAR_HALF)
+        if self.ground_bar + BAR_HALF < self.latch_y + HALF:
+            raise ValueError("the lower VSS bar leaves the pair's source contact uncovered")
         pad_gap = 2 * (self.cross_u - PAD // 2)
         rise = math.ceil(math.sqrt(max(POLY_SPACE ** 2 - pad_gap ** 2, 0)))
         self.run_qb = self.run_q + max(PAD + rise, CONT_SIZE + M1_SPACE)
-        self.supply_bar = self.run_qb + self.run_q - self.ground_bar
+        self.shield_bar = self.run_qb + self.run_q - self.ground_bar
+        if common_centroid:
+            self.place_second_pair()
+            nmos_top = self.pair_y + self.latch_half
+            self.p_bottom = max(nmos_top + 2 * NW_ACT, nmos_top + 2 * PSD_GATE)
+            self.supply_contact = self.p_bottom + CONT_ACT + HALF
+        else:
+            self.pair_y = None
+            self.reset_column = min(self.reset_n_in, self.reset_p_in)
+            self.supply_contact = self.shield_bar + BAR_HALF + M1_SPACE + HALF
+            self.p_bottom = max(self.run_qb + HALF + POLY_CONT_ACT, self.run_qb + PAD // 2 + POLY_ACT,
+                                self.latch_top + 2 * NW_ACT, self.latch_top + 2 * PSD_GATE)
 
         # pMOS strip height
-        self.p_bottom = max(self.run_qb + HALF + POLY_CONT_ACT, self.run_qb + PAD // 2 + POLY_ACT,
-                            self.latch_top + 2 * NW_ACT, self.latch_top + 2 * PSD_GATE)
-        if self.supply_bar - HALF - CONT_ACT < self.p_bottom:
-            raise ValueError("the VDDI bar of the crossing falls below the pMOS diffusion")
+        if self.supply_contact - HALF - CONT_ACT < self.p_bottom:
+            raise ValueError("the VDDI contact of the switches falls below the pMOS diffusion")
         self.switch_span = (self.p_bottom, self.p_bottom + w_switch)
         self.reset_p_span = (self.p_bottom, self.p_bottom + w_reset_p)
         self.drain_y = self.p_bottom + max(w_reset_p, PAD) // 2
@@ -206,12 +229,40 @@ class CellPlan:
         self.height = on_grid(top + TAP_HALF)
 
 
+    def place_second_pair(self):
+        """Heights of the common-centroid cell above the crossing.
+
+        Each pair device has a second finger in a strip above, at the mirror position, so on each side
+        the node column and the line change nets on the way up: the column's net turns into the line
+        in Metal1 and the line's net slips out under the column in poly and becomes the column.
+        """
+        self.swap_u = self.line_in + self.line_width // 2
+        self.swap_m = max(self.shield_bar + BAR_HALF + M1_SPACE + HALF,
+                          self.run_qb + PAD // 2 + POLY_SPACE + PAD // 2)
+        self.jog_u = self.swap_u + PAD // 2 + POLY_SPACE + self.line_width // 2
+        self.swap_p = self.swap_m + PAD + POLY_SPACE
+        if self.swap_p - HALF - M1_END < self.swap_m + HALF + M1_END + M1_SPACE:
+            raise ValueError("the two Metal1 ends of a side swap collide")
+
+        # the RST poly rises outside the swap pads
+        self.reset_column = max(self.reset_n_in, self.jog_u + PAD // 2 + POLY_SPACE)
+
+        # upper pair strip
+        self.pair_y = max(self.swap_p + HALF + POLY_CONT_ACT + self.latch_half,
+                          self.swap_p + PAD // 2 + POLY_ACT + self.latch_half)
+
+
 class Shapes:
     """One cell's shapes. both() takes the left half in u and draws it on both sides of the centre line."""
 
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.devices = {}
+
+    def device(self, name, u, y):
+        """Gate centre of one MOS device of the schematic, in the cell's own nm."""
+        self.devices[name] = (u, y)
 
     def box(self, layer, x1, y1, x2, y2):
         shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -232,7 +283,8 @@ class Shapes:
 
 
 def draw_cell(layout, plan, cell=None):
-    cell = cell or Shapes(layout, "id_cell")
+    """The unit cell's shapes, without its row and reset vias. Returns the Shapes with their devices."""
+    cell = cell or Shapes(layout, plan.cell_name)
     half_width, height = plan.half_width, plan.height
     w_pair, _ = plan.size["pair"]
     w_reset_n, _ = plan.size["reset_n"]
@@ -299,10 +351,16 @@ def draw_cell(layout, plan, cell=None):
         for sign in (-1, 1):
             cell.contact(sign * u, y)
 
-    # ground columns; the centre one ends in the VSS bar of the crossing
+    # ground columns; the centre one ends in the lower VSS bar of the crossing
     bar = plan.cross_u + HALF + M1_END
     cell.box(METAL1, -HALF, 0, HALF, y + HALF)
-    cell.box(METAL1, -bar, plan.ground_bar - HALF, bar, plan.ground_bar + HALF)
+    for centre in (plan.ground_bar, plan.shield_bar):
+        cell.box(METAL1, -bar, centre - BAR_HALF, bar, centre + BAR_HALF)
+        cell.via(VIA1, 0, centre)
+    cell.box(METAL2, -M2_WIDTH // 2, plan.ground_bar - VIA // 2 - M1_END, M2_WIDTH // 2,
+             plan.shield_bar + VIA // 2 + M1_END)
+    if plan.common_centroid:
+        draw_second_pair(cell, plan)
     cell.both(METAL1, plan.ground_u - HALF, 0, plan.ground_u + HALF, y + HALF)
     cell.both(METAL1, plan.ground_u - HALF - M1_END, y - HALF, plan.ground_u + HALF + M1_END, y + HALF)
 
@@ -317,23 +375,38 @@ def draw_cell(layout, plan, cell=None):
     for sign in (-1, 1):
         cell.contact(sign * plan.drain_u, plan.drain_y)
     pitch = CONT_SIZE + CONT_SPACE
-    for i in range((switch_high - CONT_ACT - HALF - plan.supply_bar) // pitch + 1):
-        cell.contact(0, plan.supply_bar + i * pitch)
-    cell.box(METAL1, -bar, plan.supply_bar - HALF, bar, plan.supply_bar + HALF)
-    cell.box(METAL1, -HALF, plan.supply_bar, HALF, height)
+    for i in range((switch_high - CONT_ACT - HALF - plan.supply_contact) // pitch + 1):
+        cell.contact(0, plan.supply_contact + i * pitch)
+    cell.box(METAL1, -HALF - M1_END, plan.supply_contact - HALF, HALF + M1_END, plan.supply_contact + HALF)
+    cell.box(METAL1, -HALF, plan.supply_contact, HALF, height)
 
-    # cross-coupled lines
-    cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width, switch_high + ENDCAP)
-    for role, low, high in (("sense", plan.read_y - w_sense // 2, plan.read_y + w_sense // 2),
-                            ("pair", plan.latch_y - w_pair // 2, plan.latch_y + w_pair // 2),
-                            ("switch_p", switch_low, switch_high)):
+    # cross-coupled lines; in the common-centroid cell each is cut where the runs change its net
+    gates = [("sense", plan.read_y - w_sense // 2, plan.read_y + w_sense // 2),
+             ("pair", plan.latch_y - w_pair // 2, plan.latch_y + w_pair // 2),
+             ("switch_p", switch_low, switch_high)]
+    if plan.common_centroid:
+        gates.append(("pair", plan.pair_y - w_pair // 2, plan.pair_y + w_pair // 2))
+        cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width,
+                  plan.run_qb + plan.line_width // 2)
+        cell.both(GATPOLY, plan.line_in, plan.swap_m, plan.line_in + plan.line_width, switch_high + ENDCAP)
+    else:
+        cell.both(GATPOLY, plan.line_in, plan.line_bottom, plan.line_in + plan.line_width, switch_high + ENDCAP)
+    for role, low, high in gates:
         cell.both(GATPOLY, plan.line_in, low - ENDCAP, plan.line_in + plan.line_lengths[role], high + ENDCAP)
 
     # reset gates, the nMOS below and the pMOS above in one shape
     cell.both(GATPOLY, plan.reset_n_in, plan.latch_y - w_reset_n // 2 - ENDCAP, plan.reset_n_out,
               plan.latch_top + POLY_ACT)
-    cell.both(GATPOLY, min(plan.reset_n_in, plan.reset_p_in), plan.latch_top + POLY_ACT,
-              max(plan.reset_n_out, plan.reset_p_out), reset_high + ENDCAP)
+    outer = max(plan.reset_n_out, plan.reset_p_out)
+    if plan.common_centroid:
+        # the shape keeps clear of the upper pair strip and widens only at the pMOS
+        cell.both(GATPOLY, plan.reset_n_in, plan.latch_y - w_reset_n // 2 - ENDCAP, plan.reset_n_out,
+                  plan.latch_y + w_reset_n // 2 + ENDCAP)
+        cell.both(GATPOLY, plan.reset_column, plan.latch_top + POLY_ACT, outer, reset_high + ENDCAP)
+        cell.both(GATPOLY, plan.reset_p_in, reset_low - ENDCAP, outer, reset_high + ENDCAP)
+    else:
+        cell.both(GATPOLY, min(plan.reset_n_in, plan.reset_p_in), plan.latch_top + POLY_ACT, outer,
+                  reset_high + ENDCAP)
     u = plan.reset_contact_u
     cell.both(GATPOLY, u - PAD // 2, reset_high, u + PAD // 2, plan.reset_contact + HALF + CONT_POLY)
     for sign in (-1, 1):
@@ -344,13 +417,15 @@ def draw_cell(layout, plan, cell=None):
 
     # Q and QB, each from its latch contact up to the pMOS drain row and across to the far line
     for sign, node, run in ((-1, "Q", plan.run_q), (1, "QB", plan.run_qb)):
-        far = -sign * plan.cross_u
-        cell.box(GATPOLY, far - PAD // 2, run - PAD // 2, far + PAD // 2, run + PAD // 2)
-        cell.box(GATPOLY, far, run - PAD // 2, -sign * (plan.line_in + plan.line_width), run + PAD // 2)
-        cell.contact(far, run)
-        cell.box(METAL1, sign * (plan.node_u + HALF), run - HALF, far - sign * (HALF + M1_END), run + HALF)
-        cell.box(METAL1, sign * (plan.node_u - HALF), y - HALF - M1_END, sign * (plan.node_u + HALF),
-                 plan.drain_y + HALF)
+        line_pad(cell, plan, -sign * plan.cross_u, run, -sign)
+        cell.box(METAL1, sign * (plan.node_u + HALF), run - HALF, -sign * (plan.cross_u + HALF + M1_END),
+                 run + HALF)
+        if not plan.common_centroid:
+            cell.box(METAL1, sign * (plan.node_u - HALF), y - HALF - M1_END, sign * (plan.node_u + HALF),
+                     plan.drain_y + HALF)
+    if plan.common_centroid:
+        draw_swap(cell, plan)
+    for sign, node in ((-1, "Q"), (1, "QB")):
         cell.box(METAL1, sign * (plan.node_u - HALF), plan.drain_y - HALF, sign * (plan.drain_u + HALF),
                  plan.drain_y + HALF)
         cell.box(METAL1, sign * (plan.drain_u - HALF), plan.drain_y - HALF - M1_END, sign * (plan.drain_u + HALF),
@@ -360,12 +435,91 @@ def draw_cell(layout, plan, cell=None):
     # row and reset tracks
     for track in (plan.row_track, plan.reset_contact):
         cell.box(METAL2, -half_width, track - M2_WIDTH // 2, half_width, track + M2_WIDTH // 2)
-    return cell.cell
+
+    # gate centres; Q is on the left with BLB, QB on the right with BL
+    sense = plan.line_in + plan.line_lengths["sense"] // 2
+    access = (plan.access_in + plan.access_out) // 2
+    pair = plan.line_in + plan.line_lengths["pair"] // 2
+    reset_n = (plan.reset_n_in + plan.reset_n_out) // 2
+    switch = plan.line_in + plan.line_lengths["switch_p"] // 2
+    reset_p = (plan.reset_p_in + plan.reset_p_out) // 2
+    places = ((sense, plan.read_y), (access, plan.read_y), (pair, plan.latch_y), (reset_n, plan.latch_y),
+              (switch, sum(plan.switch_span) // 2), (reset_p, sum(plan.reset_p_span) // 2), (pair, plan.pair_y))
+    if plan.common_centroid:
+        # above the runs the left side drives QB, so its pull-up stack is that of QB
+        sides = ((-1, ("XMS2", "XMA2", "XMN1A", "XMR1", "XMP3", "XMP4", "XMN2B")),
+                 (1, ("XMS1", "XMA1", "XMN2A", "XMR2", "XMP1", "XMP2", "XMN1B")))
+    else:
+        sides = ((-1, ("XMS2", "XMA2", "XMN1", "XMR1", "XMP1", "XMP2")),
+                 (1, ("XMS1", "XMA1", "XMN2", "XMR2", "XMP3", "XMP4")))
+    for sign, names in sides:
+        for name, (u, y) in zip(names, places):
+            cell.device(name, sign * u, y)
+    return cell
+
+
+def line_pad(cell, plan, u, y, side):
+    """A contact on the line of the given side, through a pad centred at u."""
+    cell.box(GATPOLY, u - PAD // 2, y - PAD // 2, u + PAD // 2, y + PAD // 2)
+    cell.box(GATPOLY, u, y - PAD // 2, side * (plan.line_in + plan.line_width // 2), y + PAD // 2)
+    cell.contact(u, y)
+
+
+def via_pad(cell, y, top=None):
+    """A Metal1 landing for a via at the centre line, reaching up to top if given."""
+    length = pad_length(VIA + 2 * M1_END, 2 * BAR_HALF, M1_AREA)
+    cell.box(METAL1, -length // 2, y - BAR_HALF, length // 2, max(y + BAR_HALF, top or y))
+    cell.via(VIA1, 0, y)
+
+
+def draw_second_pair(cell, plan):
+    """Upper pair strip of the common-centroid cell.
+
+    Its source takes VSS from the ground columns at the cell's sides through a Metal2 bar, because a
+    strap up the middle would lie on the Q strap and load Q alone.
+    """
+    w_pair, _ = plan.size["pair"]
+    y = plan.pair_y
+    cell.box(ACTIV, -PAD // 2, y - plan.latch_half, PAD // 2, y + plan.latch_half)
+    cell.both(ACTIV, 0, y - w_pair // 2, plan.node_u, y + w_pair // 2)
+    cell.both(ACTIV, plan.node_u - PAD // 2, y - plan.latch_half, plan.node_u + PAD // 2, y + plan.latch_half)
+    for u in (-plan.node_u, 0, plan.node_u):
+        cell.contact(u, y)
+    via_pad(cell, y)
+    cell.both(METAL1, plan.ground_u - HALF, plan.latch_y, plan.ground_u + HALF, y)
+    cell.both(METAL1, plan.ground_u - VIA // 2 - M1_END, y - BAR_HALF, plan.ground_u + VIA // 2 + M1_END,
+              y + BAR_HALF)
+    for u in (-plan.ground_u, plan.ground_u):
+        cell.via(VIA1, u, y)
+    end = plan.ground_u + VIA // 2 + M1_END
+    cell.box(METAL2, -end, y - M2_WIDTH // 2, end, y + M2_WIDTH // 2)
+
+
+def draw_swap(cell, plan):
+    """Both sides of the common-centroid cell, where the node column and the line exchange nets."""
+    node, line, jog = plan.node_u, plan.swap_u, plan.jog_u
+    y = plan.latch_y
+
+    # the column's net runs up to a pad on the upper line
+    cell.both(METAL1, node - HALF, y - HALF - M1_END, node + HALF, plan.swap_m + HALF)
+    cell.both(METAL1, line - HALF - M1_END, plan.swap_m - HALF, node + HALF, plan.swap_m + HALF)
+    for sign in (-1, 1):
+        line_pad(cell, plan, sign * line, plan.swap_m, sign)
+
+    # the line's net turns out under the column in poly and rises to the upper column
+    low = plan.run_qb - plan.line_width // 2
+    cell.both(GATPOLY, plan.line_in + plan.line_width, low, jog + plan.line_width // 2, low + plan.line_width)
+    cell.both(GATPOLY, jog - plan.line_width // 2, low, jog + plan.line_width // 2, plan.swap_p)
+    cell.both(GATPOLY, jog - PAD // 2, plan.swap_p - PAD // 2, jog + PAD // 2, plan.swap_p + PAD // 2)
+    for sign in (-1, 1):
+        cell.contact(sign * jog, plan.swap_p)
+    cell.both(METAL1, node - HALF, plan.swap_p - HALF - M1_END, jog + HALF, plan.swap_p + HALF + M1_END)
+    cell.both(METAL1, node - HALF, plan.swap_p, node + HALF, plan.drain_y + HALF)
 
 
 def draw_tracks(layout, plan):
     """Core cells reach the row and reset tracks through vias."""
-    core = Shapes(layout, "id_cell_tracks")
+    core = Shapes(layout, plan.cell_name + "_tracks")
     for sign in (-1, 1):
         core.via(VIA1, sign * plan.row_contact_u, plan.row_track)
         core.via(VIA1, sign * plan.reset_contact_u, plan.reset_contact)
@@ -374,15 +528,15 @@ def draw_tracks(layout, plan):
 
 def draw_held(layout, plan):
     """Dummies tie their row and reset gates to the rails instead."""
-    held = Shapes(layout, "id_cell_held")
+    held = Shapes(layout, plan.cell_name + "_held")
     held.both(METAL1, plan.row_contact_u - HALF, 0, plan.row_contact_u + HALF, plan.row_contact)
     held.both(METAL1, plan.reset_contact_u - HALF, plan.reset_contact, plan.reset_contact_u + HALF, plan.height)
     return held.cell
 
 
 def draw_unit(layout, plan):
-    """id_cell alone as its own top cell, wired as a core cell of the array, with its ports labelled."""
-    unit = Shapes(layout, "id_cell")
+    """The unit cell alone as its own top cell, wired as a core cell of the array, with its ports labelled."""
+    unit = Shapes(layout, plan.cell_name)
     draw_cell(layout, plan, unit)
     unit.cell.insert(db.CellInstArray(draw_tracks(layout, plan).cell_index(), db.Trans()))
     half_width, height = plan.half_width, plan.height
@@ -403,23 +557,39 @@ def draw_unit(layout, plan):
     return unit.cell
 
 
+def placements(plan):
+    """(grid row, grid column, transformation) of every cell of the 10 x 18 grid, dummies included."""
+    width, height = 2 * plan.half_width, plan.height
+    for row in range(ROWS + 2):
+        for column in range(COLUMNS + 2):
+            flipped, mirrored = row % 2 == 1, column % 2 == 1
+            yield row, column, db.Trans(2 if mirrored else 0, flipped != mirrored, column * width + plan.half_width,
+                                        (row + flipped) * height)
+
+
+def via_stack(shapes, x, y):
+    """A rail into its bus: two cuts of each via, on a Metal2 pad."""
+    pitch = VIA + VIA_APART
+    length = pitch + VIA + 2 * M1_END
+    shapes.box(METAL2, x - length // 2, y - M2_WIDTH // 2, x + length // 2, y + M2_WIDTH // 2)
+    for dx in (-pitch // 2, pitch - pitch // 2):
+        shapes.via(VIA1, x + dx, y)
+        shapes.via(VIA2, x + dx, y)
+
+
 def draw_array(layout, plan):
-    top = Shapes(layout, "id_array")
-    unit = draw_cell(layout, plan)
+    top = Shapes(layout, plan.array_name)
+    unit = draw_cell(layout, plan).cell
     tracks, held = draw_tracks(layout, plan), draw_held(layout, plan)
     width, height = 2 * plan.half_width, plan.height
     grid_rows, grid_columns = ROWS + 2, COLUMNS + 2
     right, above = grid_columns * width, grid_rows * height
 
     # cells, odd rows flipped to share rails and odd columns mirrored
-    for row in range(grid_rows):
-        for column in range(grid_columns):
-            flipped, mirrored = row % 2 == 1, column % 2 == 1
-            trans = db.Trans(2 if mirrored else 0, flipped != mirrored, column * width + plan.half_width,
-                             (row + flipped) * height)
-            tie = held if column in (0, grid_columns - 1) else tracks
-            for child in (unit, tie):
-                top.cell.insert(db.CellInstArray(child.cell_index(), trans))
+    for row, column, trans in placements(plan):
+        tie = held if column in (0, grid_columns - 1) else tracks
+        for child in (unit, tie):
+            top.cell.insert(db.CellInstArray(child.cell_index(), trans))
 
     # wells and implant past the outer columns
     well = height - plan.nwell_bottom
@@ -434,22 +604,39 @@ def draw_array(layout, plan):
             y = boundary * height
             top.box(PSD, edge, y - TAP_HALF - PSD_TAP, edge + outward * 2 * PSD_TAP, y + TAP_HALF + PSD_TAP)
 
-    # supply buses, each rail reaching its bus through a stack of vias
-    bottom, bus_top = EDGE_BELOW, above + STRAP_ABOVE + BUS_WIDTH // 4
-    stub = pad_length(VIA + 2 * M1_END, M2_WIDTH, M2_AREA)
-    for name, x in (("VSS", GROUND_BUS), ("VDDI", SUPPLY_BUS)):
-        top.box(METAL3, x - BUS_WIDTH // 2, bottom, x + BUS_WIDTH // 2, bus_top)
-        top.label(METAL3_LABEL, name, x, bottom + 100)
+    # Supply buses on both sides, so that every rail is fed from both of its ends. The VSS buses are
+    # joined in Metal2 and the VDDI buses in Metal3 above the array.
+    bottom = EDGE_BELOW
+    ground_join, supply_join = above + GROUND_JOIN, above + SUPPLY_JOIN
+    ground_top = ground_join + JOIN_WIDTH // 2
+    supply_top = supply_join + JOIN_WIDTH // 2
+    sides = ((-1, 0), (1, right))
+    for side, edge in sides:
+        for offset, bus_top in ((GROUND_BUS, ground_top), (SUPPLY_BUS, supply_top)):
+            x = edge + side * offset
+            top.box(METAL3, x - BUS_WIDTH // 2, bottom, x + BUS_WIDTH // 2, bus_top)
+    for name, offset in (("VSS", GROUND_BUS), ("VDDI", SUPPLY_BUS)):
+        top.label(METAL3_LABEL, name, -offset, bottom + 100)
     for boundary in range(grid_rows + 1):
-        x, y = (GROUND_BUS if boundary % 2 == 0 else SUPPLY_BUS), boundary * height
-        top.box(METAL1, x - BUS_WIDTH // 2, y - RAIL_HALF, 0, y + RAIL_HALF)
-        top.via(VIA1, x, y)
-        top.box(METAL2, x - stub // 2, y - M2_WIDTH // 2, x + stub // 2, y + M2_WIDTH // 2)
-        top.via(VIA2, x, y)
+        offset, y = (GROUND_BUS if boundary % 2 == 0 else SUPPLY_BUS), boundary * height
+        for side, edge in sides:
+            x = edge + side * offset
+            top.box(METAL1, edge, y - RAIL_HALF, x + side * BUS_WIDTH // 2, y + RAIL_HALF)
+            via_stack(top, x, y)
+    stub = BUS_WIDTH - 2 * METAL_VIA
+    top.box(METAL2, -GROUND_BUS - stub // 2, ground_join - JOIN_WIDTH // 2, right + GROUND_BUS + stub // 2,
+            ground_join + JOIN_WIDTH // 2)
+    top.box(METAL3, -SUPPLY_BUS - BUS_WIDTH // 2, supply_join - JOIN_WIDTH // 2, right + SUPPLY_BUS + BUS_WIDTH // 2,
+            supply_top)
+    pitch = VIA + VIA_APART
+    for x in (-GROUND_BUS, right + GROUND_BUS):
+        for dx in (-pitch // 2, pitch - pitch // 2):
+            for dy in (-pitch // 2, pitch - pitch // 2):
+                top.via(VIA2, x + dx, ground_join + dy)
 
     # row and reset tracks; the dummy rows hold theirs at VSS and VDDI
     reset_x = right + RESET_BUS
-    top.box(METAL3, reset_x - BUS_WIDTH // 2, bottom, reset_x + BUS_WIDTH // 2, bus_top)
+    top.box(METAL3, reset_x - RESET_WIDTH // 2, bottom, reset_x + RESET_WIDTH // 2, above)
     top.label(METAL3_LABEL, "RST", reset_x, bottom + 100)
     for row in range(grid_rows):
         base, sign = ((row + 1) * height, -1) if row % 2 else (row * height, 1)
@@ -457,28 +644,61 @@ def draw_array(layout, plan):
         if 1 <= row <= ROWS:
             top.box(METAL2, ROW_PORT, row_y - M2_WIDTH // 2, 0, row_y + M2_WIDTH // 2)
             top.label(METAL2_LABEL, f"RWL{row - 1}", ROW_PORT + 100, row_y)
-            top.box(METAL2, right, reset_y - M2_WIDTH // 2, reset_x + BUS_WIDTH // 2, reset_y + M2_WIDTH // 2)
+            top.box(METAL2, right, reset_y - M2_WIDTH // 2, reset_x + RESET_WIDTH // 2, reset_y + M2_WIDTH // 2)
             top.via(VIA2, reset_x, reset_y)
         else:
-            for x, y in ((GROUND_BUS, row_y), (SUPPLY_BUS, reset_y)):
-                top.box(METAL2, x - BUS_WIDTH // 2, y - M2_WIDTH // 2, 0, y + M2_WIDTH // 2)
-                top.via(VIA2, x, y)
+            for offset, y in ((GROUND_BUS, row_y), (SUPPLY_BUS, reset_y)):
+                top.box(METAL2, -offset - VIA // 2 - M1_END, y - M2_WIDTH // 2, 0, y + M2_WIDTH // 2)
+                top.via(VIA2, -offset, y)
 
-    # bit lines: the core columns leave at the bottom, the dummy columns tie to VDDI at the top
-    strap_y = above + STRAP_ABOVE
-    top.box(METAL2, SUPPLY_BUS - BUS_WIDTH // 2, strap_y - M2_WIDTH // 2, right, strap_y + M2_WIDTH // 2)
-    top.via(VIA2, SUPPLY_BUS, strap_y)
+    # bit lines: the core columns leave at the bottom, the dummy columns rise into the VDDI join
     for column in range(grid_columns):
         centre = column * width + plan.half_width
         for name, side in (("BL", 1), ("BLB", -1)):
             x = centre + (-side if column % 2 else side) * plan.bit_u
             if column in (0, grid_columns - 1):
-                top.box(METAL3, x - M2_WIDTH // 2, above, x + M2_WIDTH // 2, strap_y + VIA // 2 + M1_END)
-                top.via(VIA2, x, strap_y)
+                top.box(METAL3, x - M2_WIDTH // 2, above, x + M2_WIDTH // 2, supply_join)
             else:
                 top.box(METAL3, x - M2_WIDTH // 2, bottom, x + M2_WIDTH // 2, 0)
                 top.label(METAL3_LABEL, f"{name}{column - 1}", x, bottom + 100)
     return top.cell
+
+
+VARIANTS = {"id_array": (DEVICES, False), "id_array_cc": (DEVICES_CC, True)}
+
+
+def plan_of(variant):
+    devices, common_centroid = VARIANTS[variant]
+    return CellPlan(devices, common_centroid)
+
+
+def device_positions(variant="id_array"):
+    """Gate centre in um, in the array's coordinates, of every MOS device of every core cell.
+
+    Returns {(row, column): {device: (x, y)}}, where the core cell (row, column) is XR<row>C<column> of
+    the array's netlist. The positions come from the same transformations that place the cells.
+    """
+    plan = plan_of(variant)
+    devices = draw_cell(db.Layout(), plan).devices
+    positions = {}
+    for row, column, trans in placements(plan):
+        if 1 <= row <= ROWS and 1 <= column <= COLUMNS:
+            positions[row - 1, column - 1] = {
+                name: ((trans * db.Point(u, y)).x / 1000, (trans * db.Point(u, y)).y / 1000)
+                for name, (u, y) in devices.items()}
+    return positions
+
+
+def lever_arms(variant="id_array"):
+    """Centroid of the Q-side pair device (XMN1 or its fingers) less that of the QB side (XMN2), in um."""
+    arms = {}
+    for cell, devices in device_positions(variant).items():
+        sides = []
+        for prefix in ("XMN1", "XMN2"):
+            points = [xy for name, xy in devices.items() if name.startswith(prefix)]
+            sides.append([sum(axis) / len(points) for axis in zip(*points)])
+        arms[cell] = (sides[0][0] - sides[1][0], sides[0][1] - sides[1][1])
+    return arms
 
 
 def write(path, draw, plan):
@@ -490,13 +710,13 @@ def write(path, draw, plan):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the GDS of id_array and of id_cell alone.")
-    parser.add_argument("output", nargs="?", default="build/gds/id_array.gds")
-    parser.add_argument("--cell", help="GDS of id_cell alone (default: id_cell.gds beside the array's)")
+    parser = argparse.ArgumentParser(description="Write the GDS of both arrays and of their unit cells alone.")
+    parser.add_argument("folder", nargs="?", default="build/gds")
     args = parser.parse_args(argv)
-    plan = CellPlan(DEVICES)
-    write(args.output, draw_array, plan)
-    write(args.cell or Path(args.output).with_name("id_cell.gds"), draw_unit, plan)
+    for variant in VARIANTS:
+        plan = plan_of(variant)
+        write(Path(args.folder, plan.array_name + ".gds"), draw_array, plan)
+        write(Path(args.folder, plan.cell_name + ".gds"), draw_unit, plan)
 
 
 if __name__ == "__main__":
