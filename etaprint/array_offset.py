@@ -14,7 +14,7 @@ import sys
 from . import offset_finder
 from .cell_offset import cpu_seconds
 from .measure import COLUMNS, ROWS
-from .offset_finder import CORE_CELL, GROUPS, SUFFIXES, BenchCopy, OffsetError, Session, logical_lines
+from .offset_finder import CORE_CELL, SUFFIXES, OffsetError, Session, logical_lines
 
 ROOT = offset_finder.ROOT
 DECK = os.path.join(ROOT, "bench", "array_release.sp")
@@ -91,25 +91,6 @@ def release_time(stimulus):
     raise OffsetError(f"VCELL_RST never changes level: {found[0]}")
 
 
-class ReleaseBench(offset_finder.Bench):
-    """The finder's bench with the release deck's own array line and periphery."""
-
-    def __init__(self, folder, header_text, netlist_text, top, stimulus, end, max_step=MAX_STEP):
-        self.folder = os.path.abspath(folder)
-        os.makedirs(self.folder, exist_ok=True)
-        self.header = header_text
-        self.top = top
-        self.copy = BenchCopy(netlist_text, top)
-        self.stimulus = stimulus
-        self.end = end
-        self.max_step = max_step
-        self.keep = set(GROUPS)
-        self.runs = 0
-        self.retries = 0
-        with open(os.path.join(self.folder, "copy.spice"), "w") as handle:
-            handle.write(self.copy.text())
-
-
 def is_edge(row, column):
     return row in (0, ROWS - 1) or column in (0, COLUMNS - 1)
 
@@ -149,7 +130,8 @@ def bisect_cells(decide, keys, span=SPAN, resolution=RESOLUTION):
 def run(folder, header_text, netlist_text, deck=DECK, span=SPAN, resolution=RESOLUTION):
     top, stimulus = release_deck(deck)
     end = release_time(stimulus) + SETTLE
-    bench = ReleaseBench(folder, header_text, netlist_text, top, stimulus, end)
+    bench = offset_finder.Bench(folder, header_text, netlist_text, single=False, stimulus=stimulus, end=end,
+                                max_step=MAX_STEP, top=top)
     keys = [cell.key for cell in bench.cells]
     with Session(bench) as session:
         found = bisect_cells(session.decide, keys, span, resolution)
