@@ -24,8 +24,7 @@ DECK = os.path.join(ROOT, "bench", "array_release.sp")
 SPAN = 4e-3
 RESOLUTION = 62.5e-6
 
-# time from the release to the decision, as the finder allows a single cell
-SETTLE = 15e-9
+# the release deck's own step limit
 MAX_STEP = 1e-9
 
 
@@ -129,7 +128,7 @@ def bisect_cells(decide, keys, span=SPAN, resolution=RESOLUTION):
 
 def run(folder, header_text, netlist_text, deck=DECK, span=SPAN, resolution=RESOLUTION):
     top, stimulus = release_deck(deck)
-    end = release_time(stimulus) + SETTLE
+    end = release_time(stimulus) + offset_finder.SETTLE
     bench = offset_finder.Bench(folder, header_text, netlist_text, single=False, stimulus=stimulus, end=end,
                                 max_step=MAX_STEP, top=top)
     keys = [cell.key for cell in bench.cells]
