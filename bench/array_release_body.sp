@@ -1,9 +1,15 @@
 * Drivers, column buffers and header around a drawn array: one release, then a read of every row
 
+* Only the arrays are drawn, so the blocks around them are their schematics.
+.include $ROOT/spice/reset_driver.spice
+.include $ROOT/spice/row_driver.spice
+.include $ROOT/spice/column_buffer.spice
+.include $ROOT/spice/power_header.spice
+
 * always-on supply and header
 * The header gate is held on through 10 kOhm, about the on-resistance of power_control's snap
-* stack (9.6 to 11.4 kOhm over the corners), so the gate follows VDDI through the ramp capacitor
-* as it does in the product.
+* stack (9.6 to 11.4 kOhm over the corners), with power_control's 20 fF of gate wire, so the gate
+* follows VDDI through the ramp capacitor as it does in the product.
 VDD vdd 0 {vdd}
 VHDR_GATE hdr_gate_source 0 0
 RHDR_GATE hdr_gate_source hdr_gate 10k

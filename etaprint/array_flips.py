@@ -1,15 +1,15 @@
 """Corner flips of a drawn array: its release deck at the corner and again at typical, with the same seed.
 
 Run by signoff as a command bench, like corner_flips, whose typical header copy draws the same die.
-Both runs are read through the array's ports by array_release's own measurement.
+Both runs are read through the array's ports by array_release's own measurement, each at its own
+supply, because signoff's SIGNOFF_VDD is the corner's.
 """
 
 import argparse
 import os
-import re
 import sys
 
-from . import array_release, measure, offset_finder
+from . import array_offset, array_release, measure, offset_finder
 from .cell_offset import cpu_seconds
 from .corner_flips import LIMITS, FlipError, typical_corner, typical_header
 from .measure import MeasureError
@@ -20,36 +20,27 @@ ROOT = offset_finder.ROOT
 DECK = os.path.join(ROOT, "bench", "array_release.sp")
 
 
-def deck_body(path):
-    """The release deck without its title, model sections and supply parameter, with $ROOT resolved."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()[1:]
-    except OSError as error:
-        raise FlipError(f"cannot read the release deck {path}: {error.strerror}") from error
-    body = [line.replace("$ROOT", ROOT) for line in lines
-            if not line.lower().startswith(".lib") and not re.match(r"^\.param\s+vdd\s*=", line, re.IGNORECASE)]
-    if not any(line.lower().startswith("xarray") for line in body):
-        raise FlipError(f"{path} places no array")
-    return "\n".join(body) + "\n"
-
-
 def write_deck(folder, header, netlist, deck=DECK):
+    """The release deck on the given header and netlist, its shared body inlined with $ROOT resolved."""
     os.makedirs(folder, exist_ok=True)
+    try:
+        top, body = array_offset.release_deck(deck)
+    except OffsetError as error:
+        raise FlipError(str(error)) from error
+    includes = [header, netlist, os.path.expandvars(offset_finder.STANDARD_CELLS)]
     text = "* etaprint array flips, one release\n"
-    text += f".include {header}\n.include {netlist}\n"
-    text += deck_body(deck)
-    return text
+    text += "".join(f".include {path}\n" for path in includes)
+    return text + top + body + ".end\n"
 
 
-def simulate(folder, deck_text):
+def simulate(folder, deck_text, vdd):
     """One release; its bits and read times, or an error for a failed run."""
     try:
         offset_finder.run_ngspice(folder, "run", deck_text)
     except OffsetError as error:
         raise FlipError(str(error)) from error
     measure.check_operating_point(os.path.join(folder, "run.log"))
-    return array_release.evaluate(os.path.join(folder, "array.txt"))
+    return array_release.evaluate(os.path.join(folder, "array.txt"), vdd)
 
 
 def main(argv=None):
@@ -74,10 +65,11 @@ def main(argv=None):
             handle.write(typical_header(header, vdd, temp))
 
         corner_folder, typical_folder = os.path.join(folder, "corner"), os.path.join(folder, "typical")
-        corner_bits, corner_times = simulate(corner_folder, write_deck(corner_folder, header_path, netlist, args.deck))
-        typical_bits, _ = simulate(typical_folder, write_deck(typical_folder, typical_path, netlist, args.deck))
+        corner_bits, corner_times = simulate(corner_folder, write_deck(corner_folder, header_path, netlist, args.deck),
+                                             offset_finder.header_supply(header))
+        typical_bits, _ = simulate(typical_folder, write_deck(typical_folder, typical_path, netlist, args.deck), vdd)
         flips = measure.flip_fraction(corner_bits, typical_bits)
-    except (OSError, FlipError, WaveformError, MeasureError) as error:
+    except (OSError, FlipError, OffsetError, WaveformError, MeasureError) as error:
         print(f"array flips failed: {error}", file=sys.stderr)
         return 1
 

@@ -29,7 +29,7 @@ MAX_STEP = 1e-9
 
 
 def release_deck(path):
-    """The array's instance line and the body that its release deck includes from $ROOT."""
+    """The array's instance line and the body that its release deck includes, with $ROOT resolved."""
     try:
         with open(path) as handle:
             lines = logical_lines(handle.read())
@@ -46,7 +46,7 @@ def release_deck(path):
             body = handle.read()
     except OSError as error:
         raise OffsetError(f"cannot read the release body {body_path}: {error.strerror}") from error
-    return arrays[0] + "\n", circuit_only(body)
+    return arrays[0] + "\n", body.replace("$ROOT", ROOT)
 
 
 def circuit_only(text):
@@ -127,7 +127,8 @@ def bisect_cells(decide, keys, span=SPAN, resolution=RESOLUTION):
 
 
 def run(folder, header_text, netlist_text, deck=DECK, span=SPAN, resolution=RESOLUTION):
-    top, stimulus = release_deck(deck)
+    top, body = release_deck(deck)
+    stimulus = circuit_only(body)
     end = release_time(stimulus) + offset_finder.SETTLE
     bench = offset_finder.Bench(folder, header_text, netlist_text, single=False, stimulus=stimulus, end=end,
                                 max_step=MAX_STEP, top=top)

@@ -9,8 +9,9 @@ from . import measure
 from .measure import COLUMNS, ROWS, MeasureError
 from .waveforms import WaveformError, read
 
-# fraction of the supply at which a falling row line or pre_n ends a read
-READ_END = 0.9
+# A read ends as a falling row line or pre_n crosses this fraction of the supply. It sits below VDDI
+# at its deepest droop and above the level at which the precharge pMOS starts to conduct.
+READ_END = 0.8
 
 # window after the release in which the droop of VDDI is taken, seconds
 DROOP_WINDOW = 10e-9
@@ -84,8 +85,8 @@ def supply_figures(waves, release):
     return at_release, at_release - float(np.min(waves["vddi"][after]))
 
 
-def evaluate_waves(waves):
-    vdd = supply(waves)
+def evaluate_waves(waves, vdd=None):
+    vdd = vdd or supply(waves)
     release = release_time(waves, vdd)
     bits = np.zeros((ROWS, COLUMNS), dtype=bool)
     times = np.zeros((ROWS, COLUMNS))
@@ -96,8 +97,9 @@ def evaluate_waves(waves):
     return bits, times
 
 
-def evaluate(path):
-    return evaluate_waves(read(path))
+def evaluate(path, vdd=None):
+    """Bits and read times of a table, at the given supply or else the corner's."""
+    return evaluate_waves(read(path), vdd)
 
 
 def main(argv=None):

@@ -96,8 +96,11 @@ def test_garbled_table_fails():
 
 
 def test_release_deck_gives_the_array_line_and_a_body_without_control():
-    top, stimulus = array_offset.release_deck(array_offset.DECK)
+    top, body = array_offset.release_deck(array_offset.DECK)
+    stimulus = array_offset.circuit_only(body)
     assert top.split()[0] == "XARRAY" and top.split()[-1] == "id_array"
+    assert f".include {array_offset.ROOT}/spice/row_driver.spice" in stimulus
+    assert "$ROOT" not in body
     assert "XRESET cell_rst rst vddi 0 reset_driver" in stimulus
     assert "XHEADER hdr_gate vdd vddi 0 power_header" in stimulus
     assert ".control" not in stimulus and "wrdata" not in stimulus and "tran " not in stimulus

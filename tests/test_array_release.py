@@ -106,10 +106,10 @@ def test_read_window_ends_with_pre_n_when_it_falls_first(monkeypatch):
     waves = release_table(pattern(), np.full(ROWS, 100e-12), precharge_lead=0.2e-9)
     start, end = array_release.read_window(waves, 3, RELEASE, VDD)
     assert start == pytest.approx(read_start(3) + EDGE / 2, abs=1e-12)
-    assert end == pytest.approx(read_start(3) + 0.3e-9 + 0.1 * EDGE, abs=1e-12)
+    assert end == pytest.approx(read_start(3) + 0.3e-9 + (1 - array_release.READ_END) * EDGE, abs=1e-12)
     early = release_table(pattern(), np.full(ROWS, 100e-12))
     _, end = array_release.read_window(early, 3, RELEASE, VDD)
-    assert end == pytest.approx(read_start(3) + 0.5e-9 + 0.1 * EDGE, abs=1e-12)
+    assert end == pytest.approx(read_start(3) + 0.5e-9 + (1 - array_release.READ_END) * EDGE, abs=1e-12)
 
 
 def test_table_without_pre_n_is_an_error(monkeypatch):
