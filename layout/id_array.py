@@ -17,7 +17,7 @@ DEVICES = {
 }
 
 # The common-centroid cell splits each device of the pair into two fingers of the same size
-DEVICES_CC = dict(DEVICES)
+DEVICES_CC = dict(DEVICES, reset_n=(0.60, 2.00), switch_p=(2.00, 0.26), reset_p=(1.00, 3.20))
 
 ROWS, COLUMNS = 8, 16
 
