@@ -20,7 +20,6 @@ DRIVES = (1e-3, 1e-4)
 INSERTED = (0.005, -0.005, 0.020, -0.020)
 INSERT_SPAN = 0.064
 INSERT_RESOLUTION = 5e-5
-CELL = "id_cell"
 
 
 def release_figures(bench, offset, vdd):
@@ -56,8 +55,9 @@ def insert_name(volts):
 def returned_offsets(folder, header_text, netlist_text, systematic):
     """The offset that the finder returns for each inserted one, less the systematic offset, and the benches used."""
     returned, benches = {}, []
+    cell = offset_finder.defined(offset_finder.Netlist(netlist_text), offset_finder.CELL_PORTS, "the unit cell")
     for volts in INSERTED:
-        text = offset_finder.with_series_source(netlist_text, CELL, "qb", "q", volts)
+        text = offset_finder.with_series_source(netlist_text, cell, "qb", "q", volts)
         bench = offset_finder.Bench(os.path.join(folder, insert_name(volts)), header_text, text, single=True)
         found = offset_finder.find(bench, centre={"xr0c0": systematic}, span=INSERT_SPAN, resolution=INSERT_RESOLUTION)
         returned[volts] = found["xr0c0"].value - systematic

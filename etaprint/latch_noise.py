@@ -12,8 +12,8 @@ from . import cell_offset, offset_finder
 from .measure import MeasureError
 from .offset_finder import OffsetError
 
-CELL = "id_cell"
 GATE_INPUT = "qb_in"
+GATE_CELL = "gate_cell"
 
 # Noise slower than the seven evaluations of one start-up (7 x 500 ns) moves all seven reads together,
 # so it cannot clear a mask bit and stays out of the band.
@@ -135,6 +135,14 @@ def integrated_noise(frequency, density, tau, lower=LOWER_HZ):
 
 # Netlists
 
+def unit_cell(netlist_text):
+    """Name of the one unit cell that a netlist defines (id_cell or id_cell_cc)."""
+    try:
+        return offset_finder.defined(offset_finder.Netlist(netlist_text), offset_finder.CELL_PORTS, "the unit cell")
+    except OffsetError as error:
+        raise NoiseError(str(error)) from error
+
+
 def subcircuits_below(netlist, roots):
     """Text of the subcircuits of a netlist that roots name, and of those they instantiate."""
     needed, pending = [], list(roots)
@@ -158,7 +166,8 @@ def release_cells(netlist_text):
     nothing. Leaving it out takes a third off the CPU time, and the figures stay the same because unused
     subcircuits draw no mismatch.
     """
-    top = offset_finder.Netlist(offset_finder.single_top() + offset_finder.periphery(single=True))
+    cell = unit_cell(netlist_text)
+    top = offset_finder.Netlist(offset_finder.single_top(cell=cell) + offset_finder.periphery(single=True))
     roots = [item.subcircuit for item in map(offset_finder.parse_element, top.items)
              if isinstance(item, offset_finder.Instance)]
     return subcircuits_below(offset_finder.Netlist(netlist_text), roots)
@@ -170,19 +179,21 @@ def open_gate(netlist_text):
     The subcircuits that the cell instantiates come along, and nothing else of the netlist.
     """
     netlist = offset_finder.Netlist(netlist_text)
-    if CELL not in netlist.subcircuits:
-        raise NoiseError(f"the netlist defines no subcircuit {CELL}")
-    cell = netlist.subcircuits[CELL]
+    name = unit_cell(netlist_text)
+    cell = netlist.subcircuits[name]
     if GATE_INPUT in cell.nets():
-        raise NoiseError(f"{CELL} already has a net {GATE_INPUT}")
-    devices = offset_finder.the_input_devices(cell, "q", "qb", CELL)
+        raise NoiseError(f"{name} already has a net {GATE_INPUT}")
+    devices = offset_finder.the_input_devices(cell, "q", "qb", name)
     offset_finder.rewire_gates(cell, devices, "qb", GATE_INPUT)
 
     words = cell.header.split()
     place = next((i for i, word in enumerate(words) if "=" in word or word.lower() == "params:"), len(words))
     cell.header = " ".join(words[:place] + [GATE_INPUT] + words[place:])
     cell.ports.append(GATE_INPUT)
-    return subcircuits_below(netlist, [CELL]), cell.ports, [device.name for device in devices]
+    text = subcircuits_below(netlist, [name])
+    text = re.sub(rf"(?im)^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{GATE_CELL}", text)
+    text = re.sub(rf"(?im)^(\.ends\s+){re.escape(name)}\b", rf"\g<1>{GATE_CELL}", text)
+    return text, cell.ports, [device.name for device in devices]
 
 
 # Gate bench
@@ -192,7 +203,7 @@ def gate_deck(title, header_text, ports, trip, control, sparse=False):
     nets = {"rst": "rst", "rwl": "rwl", "bl": "bl", "blb": "blb", "vddi": "vddi", "vss": "0", GATE_INPUT: GATE_INPUT}
     unknown = [port for port in ports if port not in nets]
     if unknown:
-        raise NoiseError(f"{CELL} has ports {', '.join(unknown)} that the gate bench does not know")
+        raise NoiseError(f"the cell has ports {', '.join(unknown)} that the gate bench does not know")
     lines = [f"* {title}", header_text.rstrip(), ".include gate.spice"]
     if sparse:
         # KLU breaks .noise, so the noise deck goes back to the sparse solver
@@ -204,7 +215,7 @@ def gate_deck(title, header_text, ports, trip, control, sparse=False):
         "VBL bl 0 {vdd}",
         "VBLB blb 0 {vdd}",
         f"VIN {GATE_INPUT} 0 dc {trip:.9g} ac 1",
-        "XGATE " + " ".join(nets[port] for port in ports) + f" {CELL}",
+        "XGATE " + " ".join(nets[port] for port in ports) + f" {GATE_CELL}",
         ".control", *control, ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"

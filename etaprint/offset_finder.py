@@ -576,8 +576,25 @@ def array_name(path):
     return names[0]
 
 
-def single_top(array=os.path.join(ROOT, ARRAY_LEVEL)):
-    """One cell at row 0, column 0, with the rest of the array and its columns as capacitance."""
+ARRAY_PORTS = (["rst"] + [f"rwl{row}" for row in range(ROWS)] + [f"bl{column}" for column in range(COLUMNS)]
+               + [f"blb{column}" for column in range(COLUMNS)] + ["vddi", "vss"])
+CELL_PORTS = ["rst", "rwl", "bl", "blb", "vddi", "vss"]
+
+
+def defined(netlist, ports, what):
+    """The one subcircuit of a netlist with exactly these ports: the array, or the unit cell."""
+    names = [name for name, subcircuit in netlist.subcircuits.items() if subcircuit.ports == ports]
+    if len(names) != 1:
+        raise OffsetError(f"the netlist defines {len(names)} subcircuits with the ports of {what} "
+                          f"({', '.join(names) or 'none'}), one was expected")
+    return names[0]
+
+
+def single_top(array=os.path.join(ROOT, ARRAY_LEVEL), cell=None):
+    """One cell at row 0, column 0, with the rest of the array and its columns as capacitance.
+
+    cell names the subcircuit of the cell where it is not the one that the array level places.
+    """
     others = ROWS * COLUMNS - 1
     array = os.path.join(ROOT, array)
     name = array_name(array)
@@ -588,7 +605,7 @@ def single_top(array=os.path.join(ROOT, ARRAY_LEVEL)):
         raise OffsetError(f"{array} has no core cell XR0C0 to stand in for")
     wires = wire_loads(array, name, ("rst", "rwl0", "bl0", "blb0"))
     return "\n".join([
-        f"XR0C0 rst rwl0 bl0 blb0 vddi 0 {first[0]}",
+        f"XR0C0 rst rwl0 bl0 blb0 vddi 0 {cell or first[0]}",
         "* the other 127 cells, 15 columns and the array's wires",
         f"CRST_OTHERS rst 0 {others * CELL_RST_LOAD + wires['rst']:.4g}",
         f"CRWL_OTHERS rwl0 0 {(COLUMNS - 1) * CELL_RWL_LOAD + wires['rwl0']:.4g}",
@@ -647,7 +664,11 @@ class Bench:
         self.folder = os.path.abspath(folder)
         os.makedirs(self.folder, exist_ok=True)
         self.header = header_text
-        self.top = top or (single_top() if single else array_top())
+        if top is None:
+            netlist = Netlist(netlist_text)
+            top = (single_top(cell=defined(netlist, CELL_PORTS, "the unit cell")) if single
+                   else array_top(defined(netlist, ARRAY_PORTS, "the array")))
+        self.top = top
         self.copy = BenchCopy(netlist_text, self.top, source=source, plain=plain)
         self.stimulus = stimulus if stimulus is not None else periphery(single)
         self.end = end

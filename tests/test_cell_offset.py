@@ -86,7 +86,7 @@ def test_netlist_without_the_cell_fails(monkeypatch, tmp_path, capsys):
     signoff_environment(monkeypatch, tmp_path, offset_finder.header("tt"),
                         offset_finder.schematic(offset_finder.CELL_FILES[1:]))
     assert cell_offset.main() == 1
-    assert "no subcircuit holds nodes Q and QB" in capsys.readouterr().err
+    assert "0 subcircuits with the ports of the unit cell" in capsys.readouterr().err
 
 
 def test_bench_returns_an_inserted_offset(tmp_path):
@@ -156,5 +156,5 @@ def test_returned_offsets_are_taken_from_the_systematic_one(scale, error, monkey
 
 
 def test_netlist_without_the_cell_cannot_take_an_inserted_offset(tmp_path):
-    with pytest.raises(OffsetError, match="defines no subcircuit id_cell"):
+    with pytest.raises(OffsetError, match="0 subcircuits with the ports of the unit cell"):
         cell_offset.returned_offsets(str(tmp_path), ".param vdd=1.2\n", offset_finder.schematic(offset_finder.CELL_FILES[1:]), 0.0)

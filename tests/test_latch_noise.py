@@ -174,8 +174,8 @@ def test_schematic_gate_is_opened_at_the_pair_and_switch_on_the_q_side():
     assert devices == ["xmn1", "xmp1"]
     assert ports == ["rst", "rwl", "bl", "blb", "vddi", "vss", "qb_in"]
     cell = offset_finder.Netlist(text).subcircuits
-    assert list(cell) == ["id_cell"]
-    gates = {device.name: device.gate for device in cell["id_cell"].devices}
+    assert list(cell) == ["gate_cell"]
+    gates = {device.name: device.gate for device in cell["gate_cell"].devices}
     assert gates["xmn1"] == gates["xmp1"] == "qb_in"
     assert gates["xms2"] == "qb" and gates["xmn2"] == gates["xmp3"] == "q"
 
@@ -185,7 +185,7 @@ def test_extracted_gate_is_found_by_connectivity():
         text, ports, devices = latch_noise.open_gate(handle.read())
     assert devices == ["x4", "x7"]
     assert ports[-1] == "qb_in"
-    gates = {device.name: device.gate for device in offset_finder.Netlist(text).subcircuits["id_cell"].devices}
+    gates = {device.name: device.gate for device in offset_finder.Netlist(text).subcircuits["gate_cell"].devices}
     assert [name for name, gate in gates.items() if gate == "qb"] == ["x11"]
 
 
@@ -196,8 +196,22 @@ def test_release_bench_gets_the_cell_and_its_drivers_alone():
 
 
 def test_netlist_without_the_cell_fails():
-    with pytest.raises(NoiseError, match="defines no subcircuit id_cell"):
+    with pytest.raises(NoiseError, match="0 subcircuits with the ports of the unit cell"):
         latch_noise.open_gate(offset_finder.schematic(offset_finder.CELL_FILES[1:]))
+
+
+def test_common_centroid_gate_is_opened_at_both_fingers():
+    netlist = offset_finder.schematic(["spice/id_cell_cc.spice"] + offset_finder.CELL_FILES[1:])
+    text, ports, devices = latch_noise.open_gate(netlist)
+    gates = {device.name: device.gate for device in offset_finder.Netlist(text).subcircuits["gate_cell"].devices}
+    assert gates["xmn1a"] == gates["xmn1b"] == gates["xmp1"] == "qb_in"
+    assert gates["xmn2a"] == gates["xmn2b"] == "q"
+
+
+def test_netlist_with_two_cells_fails():
+    netlist = schematic_cell() + offset_finder.schematic(["spice/id_cell_cc.spice"])
+    with pytest.raises(NoiseError, match="2 subcircuits with the ports of the unit cell"):
+        latch_noise.open_gate(netlist)
 
 
 def test_cell_without_its_gate_fails():
@@ -231,7 +245,7 @@ def test_command_without_the_cell_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert latch_noise.main() == 1
-    assert "latch noise failed: the netlist defines no subcircuit id_cell" in capsys.readouterr().err
+    assert "latch noise failed: the netlist defines 0 subcircuits with the ports of the unit cell" in capsys.readouterr().err
 
 
 # one short simulation: the schematic gate at tt, without the release runs
