@@ -26,8 +26,8 @@ XHEADER hdr_gate vdd vddi 0 power_header
 *   row r  select and pre_n rise at 56 + 10 r ns and fall together 5 ns later
 * The reads run on a 10 ns cycle in place of the product's 50 ns, because a read settles within
 * a few ns at slow_cold and nothing else moves. As in the product, the row select and pre_n move
-* on the same edges, so the post script samples the bit lines before either the row line or the
-* precharge starts to move.
+* on the same edges, so the post script samples the bit lines as the first of the row line and
+* pre_n starts to fall, before the precharge restores the discharged line.
 VCELL_RST cell_rst_source 0 pwl(0 {vdd} 26n {vdd} 26.1n 0)
 RCELL_RST cell_rst_source ctl_cell_rst 1k
 XOUT_CELL_RST cell_rst ctl_cell_rst vddi 0 sg13g2_buf_2
