@@ -34,13 +34,22 @@ read: all
 	$(PYTHON) -m etaprint.startup $(READ_OUT)/spec/startup/tt_sample_1
 
 # what CI runs: unit tests, then every configuration's sign-off, then the open items
+# The whole circuit's configuration is held up by its six start-up runs, one core each, so the drawn
+# arrays' configurations run beside it on the cores that those leave.
+WHOLE := signoff/etaprint.toml
+DRAWN := $(filter-out $(WHOLE) %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	set -o pipefail; status=0; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	signoff run -j 6 $(WHOLE) > $(BUILD)/etaprint.signoff.log 2>&1 & whole=$$!; \
+	for config in $(DRAWN); do \
+	  signoff run -j 2 $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
+	done; \
+	wait $$whole || status=1; \
+	for config in $(WHOLE) $(DRAWN); do \
 	  log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
-	  signoff run $$config | tee $$log || status=1; \
+	  echo; echo "== signoff run $$config"; cat $$log; \
 	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
