@@ -147,10 +147,15 @@ def model_step(variant, jobs):
     """The model of dies 1 and 2 at every corner, in the whole circuit with this array."""
     folder = signoff_sim(variant.whole, "model", list(CORNERS), CORNER_DIES, os.path.join(OUT, variant.key, "model"),
                          jobs)
+    return model_figures(variant, folder)
+
+
+def model_figures(variant, folder):
+    """What each model run printed, from the command logs under a finished run's folder."""
     found = {}
     for corner in CORNERS:
         for sample in range(1, CORNER_DIES + 1):
-            figures = printed(os.path.join(folder, f"{corner}_sample_{sample}", "run.log"))
+            figures = printed(os.path.join(folder, f"{corner}_sample_{sample}", "command.log"))
             missing = {"masked_fraction", "residual_error", "offset_sigma_mv"} - set(figures)
             if missing:
                 raise TradeError(f"the model at {corner} sample {sample} printed no {', '.join(sorted(missing))}")

@@ -430,3 +430,68 @@ clock of the store row by row is the obvious lever, but the platform lists the k
 as cells not to use, so it is left for a later version and the figure is given in the datasheet. Its
 leakage while the domain is lit is 0.38 uA at typical and 1.9 uA at the slow Liberty's 125 C; the domain
 is dark between start-ups, so none of it counts in standby.
+
+## A crossing of Q and QB with the same rail beside both runs
+
+The first drawn cell crossed Q and QB point-symmetrically, with the VSS bar beside Q's run and the VDDI
+bar beside QB's, so an inner cell's Q had 308.6 aF to VSS and 247.5 aF to VDDI and QB 185.7 and 371.3 aF.
+The release droops VDDI by about 65 mV, and that swap turned the droop into an offset toward ones. With
+the first release bench through the real drivers, every core cell bisected without mismatch gave a largest
+systematic offset of 0.875 mV at tt, 0.72 mV at slow_cold and 1.09 mV at fast_hot, over the 1 mV row, and
+1.1 to 1.6 mV in the edge columns. The crossing now lies between two VSS bars, the upper one joined to the
+pair's source bar by Metal2 up the centre line. Extracted, an inner cell's Q has 431.6 aF to VSS and 226.3
+aF to VDDI, and QB 421.3 and 237.3 aF, about 10 aF apart on each rail. Half of what is left is the n-well,
+which lies under QB's run and not under Q's. Raising the well edge by 0.3 um halved it in a scratch
+extraction but cost about 8% of the cell height, so it was not kept. The same bench now gives 0.16 to 0.22
+mV over the inner cells and 0.41 to 0.53 mV in the edge columns (columns 0 and 15; rows 0 and 7 read like
+inner cells).
+
+## Rails fed from both ends, and what an rc extraction shows
+
+The Metal1 rails (0.22 um) run the width of the array. They were fed from buses on the left alone and are
+now fed from a second pair of buses on the right as well, joined to the left ones at the top (VSS in
+Metal2, VDDI in Metal3). The feed costs about 7% of the array's area.
+
+An "rc" extraction of the array takes 12 to 13 s, not the minutes feared, but as drawn it cannot show the
+rails' resistance. The kit's Magic rules leave the diffusion sheet resistance commented out, so the tap
+strip under each rail, contacted every 0.5 um, extracts as a 0 ohm conductor in parallel with the rail.
+Port to rail then reads 17 to 30 ohm before the change and 8 to 10 ohm after, set by the bus vias (9 ohm a
+cut) and flat across the columns. With the tap contacts left out of scratch copies of the GDS, Magic's own
+rc extraction gives the metal alone (ohm from the port, over the six VSS and five VDDI rails):
+
+| rail | column 0 | column 7 | column 15 |
+|---|---|---|---|
+| VSS, fed from the left | 18.5 to 29.7 | 38.0 to 49.2 | 60.2 to 71.4 |
+| VSS, fed from both ends | 12.4 to 15.2 | 22.6 to 24.4 | 18.9 to 19.2 |
+| VDDI, fed from the left | 24.2 to 31.0 | 43.6 to 50.5 | 65.9 to 72.7 |
+| VDDI, fed from both ends | 13.2 to 15.6 | 23.2 to 24.7 | 19.4 to 19.6 |
+
+So the far column is now within about 5 ohm of the near one, and the middle of the array, about 24 ohm
+out, is the rail itself. A Metal2 or Metal4 strap over the rails would be the next step. signoff's own
+flow stops at LVS on the scratch copies because their substrate is untied, so these figures come from
+Magic alone and the common-centroid array's rails were not extracted.
+
+## The cell grew with the RST pMOS
+
+The RST pMOS of 0.7 x 2.24 um widened the cell from 5.56 to 6.84 um at the same 3.875 um height. The
+array, with the buses at both ends, went from 4252 to 5558 um2 (43.4 um2 a bit with its dummies, buses and
+edge wiring), and the unit cell drawn alone from 29.6 to 35.3 um2. Its extracted RST load is 26.5 fF a core
+cell with the wire.
+
+## The drawn arrays' release through the real drivers
+
+array_release now drives the drawn array through the schematic reset driver, row drivers, column buffers
+and header with its decap, from bench sources through 1 kOhm into the kit buffers on VDDI, with the header
+gate held on through 10 kOhm (power_control's snap stack measures 9.6 to 11.4 kOhm across the corners).
+Two things failed on the way. Listed as cells of the drawn configuration, the drivers made signoff judge
+the rows on blocks without a layout, and the first cc_ones_fraction run failed for it. The drivers' schematics
+are now included by the deck's shared body, so the rows judge the extracted array. The flips command read
+its typical run at the corner's supply from SIGNOFF_VDD and failed at fast_hot ("BL 0.988 V and BLB 1.217 V
+do not split"). Each run is now read at its own supply.
+
+The real edge is slower than the plan assumed. RST falls from 90 to 10% in 493 to 711 ps at the array
+(both arrays, three corners), against the 280 to 440 ps of the earlier estimate and the 200 ps at slow_cold
+of the plan's sizing intent, and VDDI droops by 63 to 65 mV at the release. One release now costs about 2
+to 3 CPU minutes on a loaded machine, four fifths of its time points in the eight reads, against the 1.5
+minutes of the plan's budget. Trapezoidal integration gave the same bits on die 1 with 10 to 20% less CPU
+at tt and slow_cold and was not adopted.
