@@ -20,13 +20,15 @@ XMR1 Q RST VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 XMR2 QB RST VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 1.2 um2 against the release overlap, same W/L
 
 * Pull-up stacks
-* At the sizes of id_cell the switch gave 2.4% and the RST pMOS 3.0% of the
-* offset variance on the same die. The switch gets four times and the RST pMOS
-* twice the area, both at the W/L of id_cell, so that the gain of the switch
-* and the charging current stay as they were.
-XMP1 PQ QB VDDI VDDI sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.2p ps=4.68u pd=0.2u $ 0.52 um2 switch in triode, W/L of id_cell
+* The switch mostly acts through its gate capacitance on the far node, whose
+* W and L mismatch (4 nm and 2 nm in the kit, whatever the size) moved the
+* offset by about 3 mV a sigma at 1 x 0.13 um and no less at 2 x 0.26 um. At
+* 0.5 um it is a few tenths of a millivolt. The RST pMOS sets the charging current
+* after release, and 1% of mismatch in that current moves the decision by
+* about 6 to 7 mV, so it gets twice the area of id_cell at the same W/L.
+XMP1 PQ QB VDDI VDDI sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.05p ps=1.68u pd=0.2u $ narrow switch, little gate area on QB
 XMP2 Q RST PQ VDDI sg13_lv_pmos w=1u l=3.2u ng=1 as=0.1p ad=0.34p ps=0.2u pd=2.68u $ 3.2 um2 for current matching, W/L of id_cell
-XMP3 PQB Q VDDI VDDI sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.2p ps=4.68u pd=0.2u $ 0.52 um2 switch in triode, W/L of id_cell
+XMP3 PQB Q VDDI VDDI sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.05p ps=1.68u pd=0.2u $ narrow switch, little gate area on Q
 XMP4 QB RST PQB VDDI sg13_lv_pmos w=1u l=3.2u ng=1 as=0.1p ad=0.34p ps=0.2u pd=2.68u $ 3.2 um2 for current matching, W/L of id_cell
 
 * Read port
