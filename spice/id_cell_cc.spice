@@ -20,12 +20,13 @@ XMR1 Q RST VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 XMR2 QB RST VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 1.2 um2 against the release overlap, same W/L
 
 * Pull-up stacks
-* The switch mostly acts through its gate capacitance on the far node, whose
-* W and L mismatch (4 nm and 2 nm in the kit, whatever the size) moved the
-* offset by about 3 mV a sigma at 1 x 0.13 um and no less at 2 x 0.26 um. At
-* 0.5 um it is a few tenths of a millivolt. The RST pMOS sets the charging current
-* after release, and 1% of mismatch in that current moves the decision by
-* about 6 to 7 mV, so it gets twice the area of id_cell at the same W/L.
+* The switch's W and L mismatch (4 nm and 2 nm in the kit at any size) moved
+* the offset by about 3 mV a sigma at 1 x 0.13 um and as much at 2 x 0.26 um,
+* most likely through its gate capacitance on the other node. At 0.5 um the
+* whole switch adds about a quarter of the variance that it did at 1 um.
+* The RST pMOS sets the charging current after release, and 1% of mismatch in
+* that current moves the decision by 6 to 8 mV, so it gets twice the
+* area of id_cell at the same W/L.
 XMP1 PQ QB VDDI VDDI sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.05p ps=1.68u pd=0.2u $ narrow switch, little gate area on QB
 XMP2 Q RST PQ VDDI sg13_lv_pmos w=1u l=3.2u ng=1 as=0.1p ad=0.34p ps=0.2u pd=2.68u $ 3.2 um2 for current matching, W/L of id_cell
 XMP3 PQB Q VDDI VDDI sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.05p ps=1.68u pd=0.2u $ narrow switch, little gate area on Q
