@@ -17,7 +17,7 @@ DEVICES = {
 }
 
 # The common-centroid cell splits each device of the pair into two fingers of the same size
-DEVICES_CC = dict(DEVICES, reset_n=(0.60, 2.00), switch_p=(2.00, 0.26), reset_p=(1.00, 3.20))
+DEVICES_CC = dict(DEVICES, reset_n=(0.60, 2.00), switch_p=(0.50, 0.13), reset_p=(1.00, 3.20))
 
 ROWS, COLUMNS = 8, 16
 
@@ -225,7 +225,10 @@ class CellPlan:
         # reset contact above the reset pMOS, below the n-tap
         self.reset_contact_u = (self.reset_p_in + self.reset_p_out) // 2
         self.reset_contact = self.reset_p_span[1] + POLY_CONT_ACT + HALF
-        top = max(self.psd_span[1] + PSD_TAP, self.reset_contact + HALF + POLY_CONT_ACT)
+        # The reset track's vias keep their space to the rail's via stack at the array's edge, which
+        # also keeps the reset contact's pad clear of the VDDI rail.
+        top = max(self.psd_span[1] + PSD_TAP, self.reset_contact + HALF + POLY_CONT_ACT,
+                  self.reset_contact + VIA + VIA_APART - TAP_HALF)
         self.height = on_grid(top + TAP_HALF)
 
     def place_second_pair(self):
