@@ -41,7 +41,8 @@ SETTLE = 15e-9
 CYCLE = 50e-9
 
 # other cells that the single-cell bench stands in for, as the charge each draws on its falling edge at tt
-CELL_RST_LOAD = 15.5e-15
+# The RST load of each cell comes from a charge run on its extracted array, wire included.
+CELL_RST_LOAD = {"id_cell": 26.5e-15, "id_cell_cc": 66.5e-15}
 CELL_RWL_LOAD = 0.7e-15
 CELL_BL_LOAD = 0.2e-15
 COLUMN_PRE_N_LOAD = 1.84e-15
@@ -604,10 +605,13 @@ def single_top(array=os.path.join(ROOT, ARRAY_LEVEL), cell=None):
     if not first:
         raise OffsetError(f"{array} has no core cell XR0C0 to stand in for")
     wires = wire_loads(array, name, ("rst", "rwl0", "bl0", "blb0"))
+    cell = cell or first[0]
+    if cell not in CELL_RST_LOAD:
+        raise OffsetError(f"no RST load is known for a cell {cell}")
     return "\n".join([
-        f"XR0C0 rst rwl0 bl0 blb0 vddi 0 {cell or first[0]}",
+        f"XR0C0 rst rwl0 bl0 blb0 vddi 0 {cell}",
         "* the other 127 cells, 15 columns and the array's wires",
-        f"CRST_OTHERS rst 0 {others * CELL_RST_LOAD + wires['rst']:.4g}",
+        f"CRST_OTHERS rst 0 {others * CELL_RST_LOAD[cell] + wires['rst']:.4g}",
         f"CRWL_OTHERS rwl0 0 {(COLUMNS - 1) * CELL_RWL_LOAD + wires['rwl0']:.4g}",
         f"CBL_OTHERS bl0 0 {(ROWS + 1) * CELL_BL_LOAD + wires['bl0']:.4g}",
         f"CBLB_OTHERS blb0 0 {(ROWS + 1) * CELL_BL_LOAD + wires['blb0']:.4g}",

@@ -40,6 +40,8 @@ def deck(text, folder, name):
     """A deck bench that includes the copied level and the common-centroid cells."""
     text = replace(text, r"^\.include \$ROOT/spice/etaprint_analog\.spice$",
                    f".include $ROOT/{folder}/etaprint_analog.spice", name, count=1)
+    # the copy lives in another folder, so paths relative to bench/ start from the project's root
+    text = re.sub(r"^\.include \.\./", ".include $ROOT/", text, flags=re.M)
     text = re.sub(rf"^(\.include \S*spice/){ARRAY[0]}\.spice$", rf"\g<1>{ARRAY[1]}.spice", text, flags=re.M)
     return re.sub(rf"^(\.include \S*spice/){CELL[0]}\.spice$", rf"\g<1>{CELL[1]}.spice", text, flags=re.M)
 

@@ -27,7 +27,7 @@ def test_configuration_swaps_cells_and_decks_and_drops_faults():
 def test_deck_includes_the_copied_level():
     text = ".include ../spice/id_cell.spice\n.include $ROOT/spice/id_array.spice\n.include $ROOT/spice/etaprint_analog.spice\n"
     out = variant.deck(text, "build/v", "startup")
-    assert out == ".include ../spice/id_cell_cc.spice\n.include $ROOT/spice/id_array_cc.spice\n.include $ROOT/build/v/etaprint_analog.spice\n"
+    assert out == ".include $ROOT/spice/id_cell_cc.spice\n.include $ROOT/spice/id_array_cc.spice\n.include $ROOT/build/v/etaprint_analog.spice\n"
 
 
 def test_write_refuses_a_folder_outside_the_project():

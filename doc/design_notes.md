@@ -495,3 +495,44 @@ of the plan's sizing intent, and VDDI droops by 63 to 65 mV at the release. One 
 to 3 CPU minutes on a loaded machine, four fifths of its time points in the eight reads, against the 1.5
 minutes of the plan's budget. Trapezoidal integration gave the same bits on die 1 with 10 to 20% less CPU
 at tt and slow_cold and was not adopted.
+
+## Sizing the common-centroid cell
+
+The common-centroid cell splits each pair device into two minimum fingers, so the pair's area doubles and
+its offset sigma falls by about the square root of 2, which doubles every other device's share of the
+variance. Each sizing below was measured with the offset finder on the schematic cc array, dies 1 and 2,
+with mismatch on every device and on the pair alone (31 finds, about 260 CPU minutes in all).
+
+| sizing | die, corner | offset sigma | pair alone | share of the other devices |
+|---|---|---|---|---|
+| id_cell's sizes | 1, tt | 32.63 mV | 31.12 mV | 6.06% |
+| id_cell's sizes | 2, tt | 29.18 mV | 28.15 mV | 9.53% |
+| twice the area of every other device, switch 2 x 0.26 um | 1, tt | 30.64 mV | 29.79 mV | 3.70% |
+| the same | 2, tt | 27.45 mV | 26.67 mV | 5.38% |
+| present: switch 0.5 x 0.13 um | 1, tt | 34.34 mV | 33.56 mV | 1.59% |
+| present | 2, tt | 30.41 mV | 30.18 mV | 3.16% |
+| present | 1, slow_cold | 28.01 mV | 27.57 mV | 1.15% |
+| present | 2, slow_cold | 25.10 mV | 24.84 mV | 2.13% |
+| present | 1, fast_hot | 31.19 mV | 30.36 mV | 2.97% |
+| present | 2, fast_hot | 27.66 mV | 26.88 mV | 5.55% |
+
+Doubling every area was not enough, because the kit's width and length mismatch is absolute (about 4 nm
+and 2 nm whatever the size) and does not shrink with area. It set most of the cross-coupled switch's
+share, which moved the offset by about 3 mV a sigma at both 1 x 0.13 and 2 x 0.26 um. The switch is now
+narrow (0.5 x 0.13 um), where it adds about a quarter of that. The reset nMOS is 0.6 x 2 um and the RST
+pMOS 1 x 3.2 um, each at the W/L of id_cell. Die 2 still misses the 5% target at fast_hot, where the RST
+pMOS gives 3.43% and the reset nMOS 1.57%. A single-cell budget had predicted 1.4% there because its
+stand-in for the other cells' RST load was id_cell's, so the heavier RST line of the cc array (66.5 fF a
+cell against 26.5 fF, extracted) slows the release more than the budget assumed. A wider RST pMOS, or a
+reset driver sized for the cc array's load, are the candidates. Neither was tried, and the miss stays
+listed. The single-cell benches now take each cell's own RST load from a charge run on its extracted
+array, where they had used 15.5 fF, the load of the first cell.
+
+## The offset finder and split devices
+
+Magic keeps each finger of a device as a device of its own, so the finder found two QB-gated nMOS with a
+diffusion on Q in every cell of the common-centroid array and refused it. It now groups a gate's input
+devices by gate net and unordered diffusion nets and rewires a group as one input. A second pMOS on the
+same nets as the first is therefore one input drawn as two fingers, and the test of a doubled pMOS became a
+test of a pMOS that bypasses the stack on other nets, which must still fail. The finder, the noise bench
+and the cell bench now take the array and the unit cell that the netlist defines, by their ports.
