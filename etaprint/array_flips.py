@@ -49,14 +49,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=LIMITS, help="limits file that holds the typical corner")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"array flips needs {error.args[0]} from signoff", file=sys.stderr)
-        return 1
-
-    try:
+        folder, header_path, netlist = measure.signoff_paths("array flips")
         with open(header_path) as handle:
             header = handle.read()
         vdd, temp = typical_corner(args.limits)

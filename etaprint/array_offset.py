@@ -11,9 +11,9 @@ import os
 import re
 import sys
 
-from . import offset_finder
+from . import measure, offset_finder
 from .cell_offset import cpu_seconds
-from .measure import COLUMNS, ROWS
+from .measure import COLUMNS, ROWS, MeasureError
 from .offset_finder import CORE_CELL, SUFFIXES, OffsetError, Session, logical_lines
 
 ROOT = offset_finder.ROOT
@@ -150,23 +150,12 @@ def main(argv=None):
     parser.add_argument("deck", nargs="?", default=DECK, help="the array's release deck")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"array offset needs {error.args[0]} from signoff", file=sys.stderr)
-        return 1
-
-    try:
-        with open(header_path) as handle:
-            header_text = handle.read()
-        with open(netlist_path) as handle:
-            netlist_text = handle.read()
+        folder, header_text, netlist_text = measure.signoff_texts("array offset")
         if "_mismatch" in header_text:
             raise OffsetError("the header loads mismatch models; this bench measures the array without mismatch")
         bench = run(os.path.join(folder, "finder"), header_text, netlist_text, args.deck)
         found = report(os.path.join(folder, "finder", "offsets.txt"))
-    except (OSError, OffsetError) as error:
+    except (OSError, OffsetError, MeasureError) as error:
         print(f"array offset failed: {error}", file=sys.stderr)
         return 1
 

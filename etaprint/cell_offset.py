@@ -88,18 +88,7 @@ def cpu_seconds():
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"cell offset needs {error.args[0]} from signoff", file=sys.stderr)
-        return 1
-
-    try:
-        with open(header_path) as handle:
-            header_text = handle.read()
-        with open(netlist_path) as handle:
-            netlist_text = handle.read()
+        folder, header_text, netlist_text = measure.signoff_texts("cell offset")
         if "_mismatch" in header_text:
             raise OffsetError("the header loads mismatch models; this bench measures a cell without mismatch")
         offset, resolve, tau, fall, bench = run(os.path.join(folder, "finder"), header_text, netlist_text)

@@ -107,14 +107,7 @@ def simulate(folder, deck):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"corner flips needs {error.args[0]} from signoff", file=sys.stderr)
-        return 1
-
-    try:
+        folder, header_path, netlist = measure.signoff_paths("corner flips")
         with open(header_path) as handle:
             header = handle.read()
         vdd, temp = typical_corner()

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import cell_offset, offset_finder
-from .measure import MeasureError
+from .measure import MeasureError, signoff_texts
 from .offset_finder import OffsetError
 
 GATE_INPUT = "qb_in"
@@ -373,18 +373,7 @@ def measure(folder, header_text, netlist_text, lower=LOWER_HZ):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"latch noise needs {error.args[0]} from signoff", file=sys.stderr)
-        return 1
-
-    try:
-        with open(header_path) as handle:
-            header_text = handle.read()
-        with open(netlist_path) as handle:
-            netlist_text = handle.read()
+        folder, header_text, netlist_text = signoff_texts("latch noise")
         result = measure(folder, header_text, netlist_text)
     except (OSError, OffsetError, MeasureError, NoiseError) as error:
         print(f"latch noise failed: {error}", file=sys.stderr)

@@ -13,6 +13,23 @@ class MeasureError(Exception):
     pass
 
 
+def signoff_paths(who):
+    """The run folder, header and netlist that signoff gives a command bench."""
+    try:
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasureError(f"{who} needs {error.args[0]} from signoff") from error
+
+
+def signoff_texts(who):
+    """The run folder, and the texts of the header and the netlist, of a command bench."""
+    folder, header_path, netlist_path = signoff_paths(who)
+    with open(header_path) as handle:
+        header_text = handle.read()
+    with open(netlist_path) as handle:
+        return folder, header_text, handle.read()
+
+
 def crossings(time, signal, level, rising=True):
     """Times at which signal crosses level in the given direction, linearly interpolated."""
     time = np.asarray(time, dtype=float)
