@@ -114,3 +114,21 @@ def test_operating_point_log_missing_or_empty_fails(tmp_path):
     empty.write_text("")
     with pytest.raises(MeasureError, match="empty"):
         measure.check_operating_point(str(empty))
+
+
+def test_signoff_texts_reads_the_header_and_netlist(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text(".subckt a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert measure.signoff_texts("x") == (str(tmp_path), ".param vdd=1.2\n", ".subckt a\n.ends\n")
+
+
+def test_signoff_paths_name_the_missing_variable(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "here")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(measure.MeasureError, match="bench x needs SIGNOFF_NETLIST from signoff"):
+        measure.signoff_paths("bench x")
