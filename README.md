@@ -175,12 +175,14 @@ and `signoff`, the project's sign-off command. The Python measurements need nump
 script the klayout module, the datasheet's plots matplotlib, and the tests pytest; `.ci/run` installs them
 from PyPI.
 
+    make            # the controller for d_cosim and the GDS of both arrays and both unit cells (build/gds/)
     make read       # one start-up of the whole circuit at typical, then the eight words and masks of die 1
-    make            # the controller for d_cosim and the GDS of the array and of the unit cell (build/gds/)
+    make read ARRAY=cc  # the same with the common-centroid array in place of the symmetric one
     make test       # what CI runs: unit tests, then `signoff run` on every configuration in signoff/
     make memory     # the memory of the last evaluation at three corners (outside CI, about 3 CPU minutes)
     make crossings  # each block's shortest bench at five crossings into doc/crossings.md (outside CI, about 21 CPU minutes)
     make noisy-reads  # one cell read under seeded trrandom noise against the model (outside CI, about 8 CPU minutes)
+    make tradeoff   # the symmetric and common-centroid arrays compared, into doc/tradeoff.md (outside CI)
     make logic      # the controller's testbench on the hand-written stand-in cells, and its reset test
     make flow       # the controller through the kit's stock OpenROAD flow into build/flow (about 4 minutes)
     make datasheet PASS=build/signoff LABEL="..."  # the datasheet's tables and plots from a finished pass
@@ -233,13 +235,13 @@ between passes of the same design comes mostly from the start-up runs and was no
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and `etaprint_analog.spice`, which connects them with the kit cells that meet the controller's pins |
-| layout/ | the klayout.db script that draws the array and its unit cell; `make` writes build/gds/id_array.gds and build/gds/id_cell.gds |
+| spice/ | one hand-written subcircuit a block (both cells and both arrays among them), and `etaprint_analog.spice`, which connects them with the kit cells that meet the controller's pins |
+| layout/ | the klayout.db script that draws both arrays and their unit cells from one set of rules and one placement; `make` writes build/gds/id_array.gds, id_cell.gds, id_array_cc.gds and id_cell_cc.gds |
 | rtl/ | the start-up controller and its d_cosim wrapper |
 | tb/ | the controller's self-checking testbench with its stand-in array, and its reset test, both for Icarus |
 | flow/ | the controller's configuration, constraints and script for the kit's stock OpenROAD flow |
 | bench/ | the testbenches, plain ngspice decks |
 | etaprint/ | measurements that turn waveforms into figures, the offset finder, the latch noise bench, the model and the datasheet's generator |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| signoff/ | the three configurations, the locked limits and the list of open items |
 | tests/ | unit tests of the measurements, their input cases and the planted faults |
-| doc/ | the datasheet with its generated plots, the design review, the design notes and the crossings |
+| doc/ | the datasheet with its generated plots, the design review, the design notes, the crossings and the trade study of the two arrays |
