@@ -985,8 +985,7 @@ def share(every, pair):
 def run_die(args):
     netlist = schematic(args.cells or CELL_FILES) + schematic([args.array])
     header_text = header(args.corner, None if args.without_mismatch else args.seed)
-    bench = Bench(args.folder, header_text, netlist, single=False, keep=args.keep.split(","),
-                  top=array_top(array_name(args.array)))
+    bench = Bench(args.folder, header_text, netlist, single=False, keep=args.keep.split(","))
     offsets = find(bench, span=args.span_mv * 1e-3, resolution=args.resolution_mv * 1e-3)
     write_offsets(os.path.join(args.folder, "offsets.txt"), bench, offsets)
     if not args.without_mismatch:
