@@ -46,6 +46,14 @@ SOURCES = {
     "flow": "routed controller, OpenSTA",
 }
 
+# Benches without a process corner. signoff files their figures under tt, which they are not.
+CORNERLESS = {
+    "flow": "worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, 5% derate; "
+            "energy and leakage at the typical Liberty corner",
+    "logic_bench": "logic simulation, no corner",
+    "logic_reset": "logic simulation, no corner",
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -122,6 +130,11 @@ def electrical_table(rows, values, label):
         title = name + (" (stretch)" if row.get("stretch") else "")
         if not found:
             lines.append(f"| {title} | {limit_text(row)} | not measured in {label} | | | | | | {SOURCES.get(bench, bench)} |")
+            continue
+        if bench in CORNERLESS:
+            shown = ", ".join(number(value) for _, value in sorted(found.items(), key=str))
+            lines.append(f"| {title} | {limit_text(row)} | {shown} | | {shown} | {CORNERLESS[bench]} | | | "
+                         f"{SOURCES.get(bench, bench)} |")
             continue
         low = min(found, key=found.get)
         high = max(found, key=found.get)

@@ -56,3 +56,12 @@ def test_datasheet_without_markers_fails(tmp_path):
     page.write_text("# no markers\n")
     with pytest.raises(DatasheetError, match="needs one"):
         datasheet.write(str(page), "| a |")
+
+
+def test_flow_rows_name_their_liberty_corners_not_tt():
+    values = {"flow_hold_slack": {("tt", None, ""): 0.0959}}
+    row = {"flow_hold_slack": {"figure": "flow.hold_slack_ns", "min": 0}}
+    line = datasheet.electrical_table(row, values, "a pass").splitlines()[2]
+    assert "Liberty" in line and "5% derate" in line
+    assert "(tt)" not in line and "not a corner" not in line
+    assert line.split("|")[3].strip() == "0.0959"

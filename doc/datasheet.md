@@ -47,8 +47,10 @@ id_word   ================ ... ============= ... =X w0X w1X ... X w7X=====
 
 A host captures id_word, id_mask and id_row at the rising clock edge that ends each cycle of id_valid. The
 outputs change shortly after the rising edge. After the last word the controller releases the header and
-the domain goes dark within a few microseconds. A new rising edge of enable starts a new start-up; an
-enable held high does not. Asserting rst_n, or a domain that drops during a start-up, restarts the
+the domain goes dark within a few microseconds. A new rising edge of enable after the last word starts a
+new start-up; an enable held high does not. A rising edge of enable during a start-up is absorbed: the
+request is already set and only the controller's done clears it, so the running start-up completes and no
+second one follows. Asserting rst_n, or a domain that drops during a start-up, restarts the
 controller from its reset, so a host should wait for the eight words and not for busy alone.
 
 ## How the bits are made
