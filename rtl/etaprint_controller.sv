@@ -116,8 +116,7 @@ module etaprint_controller #(
   assign read_row_next = ROW_BITS'(phase_next - PHASE_BITS'(FIRST_READ));
   assign hold_cells_next = (mode_next != EVALUATE) || preset_next;
 
-  logic preset, reading, first_evaluation;
-  logic [ROW_BITS-1:0] read_row;
+  logic preset, first_evaluation;
   logic [ROWS-1:0] read_rise;
 
   always_ff @(posedge clk or negedge rst_int_n) begin
@@ -128,8 +127,6 @@ module etaprint_controller #(
       phase <= '0;
       row <= '0;
       preset <= 1'b0;
-      reading <= 1'b0;
-      read_row <= '0;
       read_rise <= '0;
       first_evaluation <= 1'b0;
       cell_rst <= 1'b1;
@@ -143,8 +140,6 @@ module etaprint_controller #(
       phase <= phase_next;
       row <= row_next;
       preset <= preset_next;
-      reading <= read_next;
-      read_row <= read_row_next;
       read_rise <= read_next ? ROWS'(1) << read_row_next : '0;
       first_evaluation <= (evaluation_next == '0);
       cell_rst <= hold_cells_next;
@@ -155,35 +150,23 @@ module etaprint_controller #(
   end
 
   // second half of each cycle
-  // Timing exception: these flops take the falling edge. The row line drops and the precharge returns
-  // half a cycle after they rose, and col is sampled at that same edge, so the read is a half-cycle path.
-  // Each output pulse is the AND of its own rising-edge flop and the falling-edge copy, so only one flop
-  // moves at each edge and no output glitches. A row is never read in two cycles in a row.
+  // Timing exception: these flops take the falling edge, and so does the store below. The row line drops
+  // and the precharge returns half a cycle after they rose, and col is captured at that same edge, so the
+  // read is a half-cycle path. Each output pulse is the AND of its own rising-edge flop and the
+  // falling-edge copy, so only one flop moves at each edge and no output glitches. A row is never read in
+  // two cycles in a row.
   logic preset_late, reset_late;
   logic [ROWS-1:0] read_late;
-  logic sample_valid, sample_first;
-  logic [ROW_BITS-1:0] sample_row;
-  logic [COLUMNS-1:0] sample;
 
   always_ff @(negedge clk or negedge rst_int_n) begin
     if (!rst_int_n) begin
       preset_late <= 1'b0;
       reset_late <= 1'b1;
       read_late <= '0;
-      sample_valid <= 1'b0;
-      sample_first <= 1'b0;
-      sample_row <= '0;
-      sample <= '0;
     end else begin
       preset_late <= preset;
       reset_late <= cell_rst;
       read_late <= read_rise;
-      sample_valid <= reading;
-      if (reading) begin
-        sample_first <= first_evaluation;
-        sample_row <= read_row;
-        sample <= col;
-      end
     end
   end
 
@@ -200,44 +183,58 @@ module etaprint_controller #(
   assign row_sel = row_up | {ROWS{preset_up}};
   assign pre_n = cell_rst | reset_late | (|row_up);
 
-  // reference and agreement, from the sample of the last falling edge
+  // store clocks, one pair a row
+  // A row's clocks are held high except in the cycle that reads it, and fall only at the falling edge of
+  // that read, where the row captures col directly. Their enables come from rising-edge flops and change
+  // while clk is high, which the OR masks, so the gated clocks cannot glitch. The reference clock runs
+  // in the first evaluation alone.
+  logic [ROWS-1:0] reference_clk, agreement_clk;
+
+  assign agreement_clk = {ROWS{clk}} | ~read_rise;
+  assign reference_clk = {ROWS{clk}} | ~(read_rise & {ROWS{first_evaluation}});
+
+  // reference and agreement
+  // No reset: the first evaluation writes every bit before the stream reads any. No store flop moves at a
+  // rising edge, so the release of the array (cell_rst falling at the rising edge that starts the
+  // resolve cycle) never coincides with a store write. The cycle before that edge is the reset cycle, in
+  // which no row is read, so every store clock also stays high through it.
   logic [COLUMNS-1:0] reference [ROWS];
   logic [COLUMNS-1:0] agreement [ROWS];
 
-  always_ff @(posedge clk or negedge rst_int_n) begin
-    if (!rst_int_n) begin
-      for (int r = 0; r < ROWS; r++) begin
-        reference[r] <= '0;
-        agreement[r] <= '0;
-      end
-    end else if (sample_valid) begin
-      if (sample_first) begin
-        reference[sample_row] <= sample;
-        agreement[sample_row] <= '1;
-      end else begin
-        agreement[sample_row] <= agreement[sample_row] & ~(sample ^ reference[sample_row]);
-      end
+  for (genvar r = 0; r < ROWS; r++) begin : store_row
+    always_ff @(negedge reference_clk[r]) reference[r] <= col;
+
+    always_ff @(negedge agreement_clk[r]) begin
+      if (first_evaluation) agreement[r] <= '1;
+      else agreement[r] <= agreement[r] & ~(col ^ reference[r]);
     end
   end
 
   // word stream
+  // The word registers are clocked only while they load a word or clear the last one.
+  logic stream_load, stream_clk;
+
+  assign stream_load = (mode_next == STREAM);
+  assign stream_clk = clk | ~(stream_load | id_valid);
+
   always_ff @(posedge clk or negedge rst_int_n) begin
+    if (!rst_int_n) id_valid <= 1'b0;
+    else id_valid <= stream_load;
+  end
+
+  always_ff @(posedge stream_clk or negedge rst_int_n) begin
     if (!rst_int_n) begin
       id_word <= '0;
       id_mask <= '0;
       id_row <= '0;
-      id_valid <= 1'b0;
+    end else if (stream_load) begin
+      id_word <= reference[row_next];
+      id_mask <= agreement[row_next];
+      id_row <= row_next;
     end else begin
-      id_valid <= (mode_next == STREAM);
-      if (mode_next == STREAM) begin
-        id_word <= reference[row_next];
-        id_mask <= agreement[row_next];
-        id_row <= row_next;
-      end else begin
-        id_word <= '0;
-        id_mask <= '0;
-        id_row <= '0;
-      end
+      id_word <= '0;
+      id_mask <= '0;
+      id_row <= '0;
     end
   end
 
