@@ -198,8 +198,8 @@ module etaprint_controller #(
   // rising edge, so the release of the array (cell_rst falling at the rising edge that starts the
   // resolve cycle) never coincides with a store write. The cycle before that edge is the reset cycle, in
   // which no row is read, so every store clock also stays high through it.
-  logic [COLUMNS-1:0] reference [ROWS];
-  logic [COLUMNS-1:0] agreement [ROWS];
+  logic [ROWS-1:0][COLUMNS-1:0] reference;
+  logic [ROWS-1:0][COLUMNS-1:0] agreement;
 
   for (genvar r = 0; r < ROWS; r++) begin : store_row
     always_ff @(negedge reference_clk[r]) reference[r] <= col;
