@@ -427,9 +427,26 @@ With activity from a simulation of the routed netlist over one start-up, the con
 typical, 2.84 nJ a start-up, about fifteen times the analog blocks' 0.18 nJ. Two thirds of it is the
 registers and a quarter the clock tree, because every register is clocked in every cycle. Gating the
 clock of the store row by row is the obvious lever, but the platform lists the kit's clock-gating cells
-as cells not to use, so it is left for a later version and the figure is given in the datasheet. Its
+as cells not to use, so the store's clocks are now built from plain OR cells (next section). Its
 leakage while the domain is lit is 0.38 uA at typical and 1.9 uA at the slow Liberty's 125 C; the domain
 is dark between start-ups, so none of it counts in standby.
+
+## A store written only when needed
+
+Each store row now has its own clocks, `clk | ~enable`, built from plain OR cells. The enables come from
+rising-edge flops and change only while clk is high, which the OR masks, so the gated clocks cannot glitch.
+A row's agreement clock falls only at the falling edge of a cycle that reads that row (seven times a
+start-up), and its reference clock only in the first evaluation (once). The store captures col directly at
+that falling edge, so the sample register is gone, and the store has no reset because the first evaluation
+writes every bit before the stream reads any. The array is released at the rising edge that starts the
+resolve cycle, at which no store flop moves.
+
+The first flow run of this store failed in Yosys's `check -assert`, because the unpacked store arrays
+were inferred as memories ($mem_v2) that the flow cannot map. Declared as packed arrays, they map to
+flops. The flow (`signoff sim signoff/etaprint.toml flow` on the branch's commit 62f701a) then gave 1.063
+nJ a start-up against 2.844 nJ before, 31,300 um2 in 1,591 cells, no route violation, setup slack 13.07
+ns and hold slack 0.115 ns (fast corner, 5% derate), and leakage of 358 nA at typical. That first attempt
+misses the 1 nJ aimed at by 6%, so the store's energy stays an open item.
 
 ## A crossing of Q and QB with the same rail beside both runs
 
