@@ -90,6 +90,9 @@ hold=$(calc "min($slow_hold_slack_ns, $fast_hold_slack_ns)")
 
 # energy and leakage at typical (1.2 V, 25 C), leakage also at fast (1.32 V, -40 C) and slow (1.08 V, 125 C)
 energy=$(calc "$typ_total_w * $vcd_ns * 1e3")
+energy_nj=$(calc "$energy / 1e3")
+# charge a 20 MHz cycle at 1.2 V, for the stand-in load on VDDI in the whole-circuit benches
+charge=$(calc "$energy / 1.2 / ($startup_ns / 50)")
 leakage=$(calc "$typ_leakage_w / 1.2 * 1e9")
 leakage_fast=$(calc "$fast_leakage_w / 1.32 * 1e9")
 leakage_slow=$(calc "$slow_leakage_w / 1.08 * 1e9")
@@ -113,6 +116,8 @@ echo "cell_count = $cell_count"
 echo "area_um2 = $area"
 echo "startup_ns = $startup_ns"
 echo "energy_pj = $energy"
+echo "energy_nj = $energy_nj"
+echo "charge_per_cycle_pc = $charge"
 echo "leakage_na = $leakage"
 echo "leakage_fast_na = $leakage_fast"
 echo "leakage_slow_na = $leakage_slow"
