@@ -12,6 +12,7 @@ etaprint array evaluation: one release of the array from the end of a reset
 .include ../spice/power_header.spice
 .include ../spice/power_control.spice
 .include ../spice/output_clamp.spice
+.include ../spice/controller_load.spice
 .include $ROOT/spice/id_array.spice
 .include $ROOT/spice/etaprint_analog.spice
 .param vdd=1.2
@@ -44,18 +45,22 @@ VRST_N rst_n_src 0 {vdd}
 RRST_N rst_n_src rst_n 2k
 VENABLE enable_src 0 0
 RENABLE enable_src enable 2k
-VCLK clk 0 0
+* The clock falls at 5 ns and rises at 30 ns, so the controller's load draws its charge at the
+* release edge as it does in a start-up.
+VCLK clk_src 0 pulse({vdd} 0 5n 200p 200p 24.8n 50n)
+RCLK clk_src clk 500
 
 * controller pins
-* Hold keeps the header on. The rows drop at 5 ns, and at 30 ns the cells are released as the clear
-* turns off, as at the end of the controller's reset cycle. The precharge follows half a cycle later.
+* Hold keeps the header on. The rows drop on the falling edge at 5 ns, and the cells are released on
+* the rising edge at 30 ns, one d_cosim delay (200 ps) after it, as at the end of the controller's
+* reset cycle. The precharge follows on the next falling edge.
 VHOLD hold_src 0 {vdd}
 RCTL_HOLD hold_src ctl_hold 1k
-VCELL_RST cell_rst_src 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+VCELL_RST cell_rst_src 0 pwl(0 {vdd} 30.3n {vdd} 30.38n 0)
 RCELL_RST cell_rst_src ctl_cell_rst 1k
-VPRE_N pre_n_src 0 pwl(0 {vdd} 55n {vdd} 55.1n 0)
+VPRE_N pre_n_src 0 pwl(0 {vdd} 55.3n {vdd} 55.38n 0)
 RCTL_PRE_N pre_n_src ctl_pre_n 1k
-VROWS rows_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+VROWS rows_src 0 pwl(0 {vdd} 5.3n {vdd} 5.38n 0)
 RROW_SEL0 rows_src ctl_row_sel0 1k
 RROW_SEL1 rows_src ctl_row_sel1 1k
 RROW_SEL2 rows_src ctl_row_sel2 1k
@@ -166,6 +171,10 @@ tran 20p 45n 0 1n
 
 let half = v(vdd)[0] / 2
 meas tran vddi_at_release_v find v(xip.vddi) when v(xip.rst)=$&half fall=1
+meas tran t_release when v(xip.rst)=$&half fall=1
+meas tran vddi_min_v min v(xip.vddi) from=$&t_release to=45n
+let vddi_droop_pct = 100 * (v(vdd)[0] - vddi_min_v) / v(vdd)[0]
+echo "vddi_droop_pct = $&vddi_droop_pct"
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,7 @@ etaprint standby: the whole IP with the ID domain dark
 .include ../spice/power_header.spice
 .include ../spice/power_control.spice
 .include ../spice/output_clamp.spice
+.include ../spice/controller_load.spice
 .include $ROOT/spice/id_array.spice
 .include $ROOT/spice/etaprint_analog.spice
 .param vdd=1.2

@@ -12,6 +12,7 @@ etaprint start-up: whole circuit with the controller in d_cosim
 .include ../spice/power_header.spice
 .include ../spice/power_control.spice
 .include ../spice/output_clamp.spice
+.include ../spice/controller_load.spice
 .include $ROOT/spice/id_array.spice
 .include $ROOT/spice/etaprint_analog.spice
 .param vdd=1.2
@@ -99,7 +100,7 @@ AOUT [d_hold d_done d_cell_rst d_row_sel7 d_row_sel6 d_row_sel5 d_row_sel4 d_row
 + [ctl_hold ctl_done ctl_cell_rst ctl_row_sel7 ctl_row_sel6 ctl_row_sel5 ctl_row_sel4 ctl_row_sel3 ctl_row_sel2 ctl_row_sel1 ctl_row_sel0 ctl_pre_n ctl_row2 ctl_row1 ctl_row0 ctl_valid ctl_busy ctl_word15 ctl_word14 ctl_word13 ctl_word12 ctl_word11 ctl_word10 ctl_word9 ctl_word8 ctl_word7 ctl_word6 ctl_word5 ctl_word4 ctl_word3 ctl_word2 ctl_word1 ctl_word0 ctl_mask15 ctl_mask14 ctl_mask13 ctl_mask12 ctl_mask11 ctl_mask10 ctl_mask9 ctl_mask8 ctl_mask7 ctl_mask6 ctl_mask5 ctl_mask4 ctl_mask3 ctl_mask2 ctl_mask1 ctl_mask0] to_analog
 
 .control
-save vdd vdd#branch xip.vddi xip.hdr_gate xip.ready xip.rst xip.bl0 xip.blb0 xip.pre_n ctl_cell_rst ctl_done
+save vdd vdd#branch v.xip.xload.vsupply#branch xip.vddi xip.hdr_gate xip.ready xip.rst xip.bl0 xip.blb0 xip.pre_n ctl_cell_rst ctl_done
 save ctl_clk ctl_col0 ctl_col1 ctl_col2 ctl_col3 ctl_col4 ctl_col5 ctl_col6 ctl_col7 ctl_col8 ctl_col9 ctl_col10 ctl_col11 ctl_col12 ctl_col13 ctl_col14 ctl_col15
 save
 + enable clk id_valid busy id_row0 id_row1 id_row2 id_word0 id_word1 id_word2 id_word3 id_word4
@@ -133,11 +134,25 @@ meas tran t_last when v(id_valid)=$&half fall=1
 meas tran t_done when v(ctl_done)=$&half rise=1
 meas tran vddi_at_release_v find v(xip.vddi) when v(ctl_cell_rst)=$&half fall=1
 meas tran supply_charge integ vdd#branch from=$&t_enable to=$&t_last
+meas tran load_charge integ v.xip.xload.vsupply#branch from=$&t_enable to=$&t_last
 let enable_to_valid_us = (t_last - t_enable) * 1e6
-let energy_nj = -supply_charge * v(vdd)[0] * 1e9
+* the analog blocks alone: the controller's stand-in is taken out of the header's charge
+let energy_nj = (-supply_charge - load_charge) * v(vdd)[0] * 1e9
+let load_energy_nj = load_charge * v(vdd)[0] * 1e9
+
+* average drop through the header over the seven evaluations
+meas tran t_first_release when v(ctl_cell_rst)=$&half fall=1
+meas tran t_last_release when v(ctl_cell_rst)=$&half fall=7
+* the seventh evaluation ends nine cycles after its release
+let t_last_evaluation = t_last_release + 450e-9
+let header_drop = v(vdd) - v(xip.vddi)
+meas tran header_drop_v avg header_drop from=$&t_first_release to=$&t_last_evaluation
+let header_drop_pct = 100 * header_drop_v / v(vdd)[0]
+meas tran vddi_min_v min v(xip.vddi) from=$&t_first_release to=$&t_last_evaluation
+let vddi_droop_pct = 100 * (v(vdd)[0] - vddi_min_v) / v(vdd)[0]
 let t_check = t_done + 0.2e-6
 meas tran header_gate_after_done_v find v(xip.hdr_gate) at=$&t_check
-print enable_to_valid_us energy_nj
+print enable_to_valid_us energy_nj load_energy_nj header_drop_pct vddi_droop_pct
 
 * column inputs at the simulator's own time points, for the capture margins
 set wr_singlescale

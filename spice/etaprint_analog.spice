@@ -166,6 +166,19 @@ XOUT_BUSY DOM_BUSY CTL_BUSY VDDI VSS sg13g2_buf_2
 * estimated wiring
 * pre_n runs along all 16 columns, about 120 um
 CW_PRE_N PRE_N VSS 25f
+* cell_rst, about 60 um from the controller and 120 um along the column buffers
+CW_CELL_RST CELL_RST VSS 36f
+* row_sel, about 60 um each from the controller to the row drivers
+CW_ROW_SEL0 ROW_SEL0 VSS 12f
+CW_ROW_SEL1 ROW_SEL1 VSS 12f
+CW_ROW_SEL2 ROW_SEL2 VSS 12f
+CW_ROW_SEL3 ROW_SEL3 VSS 12f
+CW_ROW_SEL4 ROW_SEL4 VSS 12f
+CW_ROW_SEL5 ROW_SEL5 VSS 12f
+CW_ROW_SEL6 ROW_SEL6 VSS 12f
+CW_ROW_SEL7 ROW_SEL7 VSS 12f
+* RST, about 40 um from the reset driver to the array's port
+CW_RST RST VSS 8f
 * host outputs, about 60 um each from the ID domain to the clamps
 CW_WORD0 DOM_WORD0 VSS 12f
 CW_WORD1 DOM_WORD1 VSS 12f
@@ -204,4 +217,9 @@ CW_ROW1 DOM_ROW1 VSS 12f
 CW_ROW2 DOM_ROW2 VSS 12f
 CW_VALID DOM_VALID VSS 12f
 CW_BUSY DOM_BUSY VSS 12f
+
+* controller supply current
+* A stand-in of kit devices, because d_cosim draws nothing. It is switched by the gated clock, so
+* it draws only once READY is high, as the controller does.
+XLOAD CTL_CLK VDDI VSS controller_load
 .ends etaprint_analog

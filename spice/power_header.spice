@@ -13,8 +13,9 @@ XM1 VDDI GATE VDD VDD sg13_hv_pmos w=160u l=0.4u ng=16 as=3.34e-11 ad=3.04e-11 p
 XC1 GATE VDDI cap_cmim w=20u l=20u
 
 * domain decoupling
-* About 15 pF, so that with the domain's own capacitance the 1 pC of an evaluation burst droops
-* VDDI by under 5%. Thin oxide for density, and its gate leakage of a few uA flows only while lit.
-XM2 VSS VDDI VSS VSS sg13_lv_nmos w=240u l=5u ng=24 as=4.86e-11 ad=4.56e-11 ps=269.72u pd=249.12u
+* About 100 pF. The controller draws about 9.5 pC at the rising edge that releases the array and
+* the cells about 1.7 pC more, faster than the header can follow, so this holds the droop under 10%.
+* Thin oxide for density. Its gate leakage (about 3 uA at tt, 38 uA at fast_hot) flows only while lit.
+XM2 VSS VDDI VSS VSS sg13_lv_nmos w=1520u l=5u ng=152 as=2.918e-10 ad=2.888e-10 ps=1598.36u pd=1577.76u
 
 .ends power_header
