@@ -28,7 +28,7 @@ Rreset reset_source rst_n 1k
 
 * always-on blocks
 Xheader hdr_gate vdd_header vddi 0 power_header
-Xcontrol enable rst_n hold done hdr_gate ready vdd_control 0 power_control
+Xcontrol enable rst_n hold done hdr_gate ready discharge vdd_control 0 power_control
 
 * stand-in for the rest of the dark domain
 Cdomain vddi 0 5p

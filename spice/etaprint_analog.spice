@@ -16,7 +16,7 @@
 
 * header and always-on control
 XHEADER HDR_GATE VDD VDDI VSS power_header
-XCONTROL ENABLE RST_N HOLD DONE HDR_GATE READY VDD VSS power_control
+XCONTROL ENABLE RST_N HOLD DONE HDR_GATE READY DISCHARGE VDD VSS power_control
 
 * host output clamps
 XCLAMP_WORD0 DOM_WORD0 READY ID_WORD0 VDD VSS output_clamp
@@ -222,4 +222,10 @@ CW_BUSY DOM_BUSY VSS 12f
 * A stand-in of kit devices, because d_cosim draws nothing. It is switched by the gated clock, so
 * it draws only once READY is high, as the controller does.
 XLOAD CTL_CLK VDDI VSS controller_load
+
+* domain discharge
+* Thick oxide, on from the always-on side whenever the header is off. It empties the 100 pF in about
+* a microsecond after done, and it takes the charge that the ramp capacitor couples into VDDI when
+* the header gate snaps back, which otherwise lifts VDDI above VDD.
+XDISCHARGE VDDI DISCHARGE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4e-12 ad=1.9e-12 ps=21.36u pd=10.76u
 .ends etaprint_analog

@@ -1,6 +1,6 @@
 * Start-up request, header ramp and ready detection on the always-on supply
 
-.subckt power_control ENABLE RST_N HOLD DONE HDR_GATE READY VDD VSS
+.subckt power_control ENABLE RST_N HOLD DONE HDR_GATE READY DISCHARGE VDD VSS
 
 * Thick oxide throughout, because thin-oxide devices leak several nA per um at fast_hot. The sink
 * mirror is the one thin-oxide part, and a thick-oxide switch cuts it off in standby.
@@ -79,15 +79,16 @@ XN21 HDR_GATE ON SINK_STACK VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=1.25e-13 ad=3.
 XN27 SINK_STACK BIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=3.4e-13 ad=1.25e-13 ps=2.68u pd=1.25u
 
 * sink reference
-XP25 REFERENCE_TOP ON_B VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u
+XP25 REFERENCE_TOP DISCHARGE VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u
 * rppd for its small tempco, about 125 kohm and 6 uA at tt
 XR1 REFERENCE_TOP BIAS VSS rppd w=0.5u l=240u
 * Four fingers of the sink's own width give 4:1. One wider device would shift the ratio by 2x
 * over corners through its narrow-width effect.
 XN28 BIAS BIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12u pd=5.52u
 
-XP26 ON_B ON VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
-XN29 ON_B ON VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68u pd=1.68u
+* ON_B also drives the domain's discharge device, gate-only
+XP26 DISCHARGE ON VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u
+XN29 DISCHARGE ON VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68u pd=1.68u
 
 * ready detector
 * A small copy of the header against a fixed 1.6 uA sink trips at about 3 uA/um at tt, several
@@ -114,6 +115,8 @@ XN26 SNAP_STACK ON VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=3.4e-13 ad=1.25e-13
 CW1 HDR_GATE VSS 20f
 * READY, about 1 mm along the clamps and into the domain
 CW2 READY VSS 200f
+* DISCHARGE, about 100 um to the discharge device
+CW5 DISCHARGE VSS 20f
 * HOLD and DONE, about 200 um each from the controller
 CW3 HOLD VSS 40f
 CW4 DONE VSS 40f

@@ -536,3 +536,86 @@ devices by gate net and unordered diffusion nets and rewires a group as one inpu
 same nets as the first is therefore one input drawn as two fingers, and the test of a doubled pMOS became a
 test of a pMOS that bypasses the stack on other nets, which must still fail. The finder, the noise bench
 and the cell bench now take the array and the unit cell that the netlist defines, by their ports.
+
+## The ID domain under the controller's load
+
+### The controller's load
+
+d_cosim draws no current, so spice/controller_load.spice stands in for the controller on VDDI. A kit
+sg13g2_buf_2 and sg13g2_buf_16 on the gated clock charge a MIM capacitor at every rising edge, and
+one off thin-oxide nMOS leaks like the controller. We sized it for the store's limit of 1 nJ a
+start-up: 87.5 cycles from ready to done give 9.5 pC a cycle at 1.2 V (the first controller's
+2.844 nJ was 27.1 pC a cycle). The value `charge_per_cycle` in that file is the only thing to change
+when the store's new figures arrive. We put all of a cycle's charge on the rising edge, which is
+pessimistic at the release, where the store does not switch.
+
+| quantity, stand-in alone with an ideal 1.2 V supply | tt | slow_cold model, 1.08 V | fast_hot model, 1.32 V | ss, 125 C, 1.08 V |
+|---|---|---|---|---|
+| charge a cycle (pC) | 9.68 | 9.54 | 13.2 (3.6 of it leakage) | 9.68 |
+| leakage (nA) | 366 | 38 | 72,000 | 2,640 |
+
+The flow's leakage was 376 nA at typical and 1874 nA at the slow Liberty corner, so the kit's models
+are within a factor of 1.4 there. The fast_hot figure has no Liberty counterpart.
+
+The load is switched by CTL_CLK, the clock after the and2 with READY, so it draws nothing but
+leakage while the header ramps. This is also how the real controller behaves, since its whole clock
+tree sits behind that gate.
+
+### Header and decap
+
+The load's 9.5 pC arrives within about 3 ns of the edge that releases the array, much faster than
+the header (90 ohm with 15.8 pF is 1.4 ns, but the charge is six times the release's own), so the
+droop is set by the decap. We raised the thin-oxide decap from 240 x 5 um (15.8 pF) to 1520 x 5 um
+(about 100 pF) and kept the 160 um header. array_eval now runs its clock from a bench source through
+500 ohm, falls at 5 ns and releases the cells 300 ps after the rising edge at 30 ns.
+
+| array_eval, seeds 1 and 2 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vddi_droop_pct (limit 10) | 8.03 to 8.18 | 8.28 to 8.36 | 8.70 to 8.84 |
+| vddi_at_release_v | 1.173 | 1.059 | 1.276 |
+| ones_fraction | 0.484, 0.531 | 0.500, 0.531 | 0.484, 0.539 |
+| resolve_ps | 1775 to 2079 | 3295 to 4361 | 1479 to 1684 |
+
+Each release took about 35 CPU s. The average drop through the header during the evaluations is
+printed by the start-up bench (header_drop_pct), but no start-up run has been made with the load yet.
+
+### Ready detector
+
+On the plateau the header carries the decap's charging current, which grew six-fold with the decap.
+The clock gate keeps the load's switching current out of the plateau, which leaves the decap and the
+leakage. With the load and decap in the power_control bench, READY rose at these VDDI levels:
+
+| power_control | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ready_us (limit 1.5) | 0.897 | 1.469 | 0.564 |
+| VDDI at READY (V) | 1.192 | 1.077 | 1.233 |
+| vddi_rise_ns (200 to 1000) | 451 | 666 | 324 |
+
+At fast_hot READY rises at 93.4% of VDD, then the load starts and the domain settles under it. We
+have not yet re-argued the trip point against the plateau current at fast_hot, so ready-detector
+stays open.
+
+### Dark domain
+
+The old bench discharged VDDI through a 40 kohm resistor that does not exist in the design. With
+the real decap VDDI stayed up for microseconds after done. A thick-oxide nMOS (10/0.45 um, in
+etaprint_analog after the other instances) now pulls VDDI to ground whenever the header is off. Its
+gate is ON_B of power_control, brought out as DISCHARGE, so the signal enters the domain at a gate
+only. It also takes the charge that the ramp capacitor couples into VDDI when the header gate snaps
+back, which lifted VDDI 32 mV above VDD at slow_cold.
+
+The power_control bench now holds the header's own decap, the load on a clock gated by READY and
+5 pF for the array and drivers, with no resistor, and it has a restart case: done at 12.05 us and a
+new enable at 12.15 us while VDDI decays.
+
+| power_control, every enable case | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dark_after_done | 1 | 1 | 1 |
+| highest VDDI above VDD after done, no restart (mV) | -31.9 | -27.4 | -51.4 |
+| VDDI at the second enable (V) | 0.701 | 0.821 | 0.585 |
+| restart_ready_us (limit 1.5) | 0.628 | 0.934 | 0.419 |
+| VDDI at the second READY (V) | 1.192 | 1.078 | 1.236 |
+
+These twelve runs took 17.4 CPU minutes (about 87 s each, against about 20 s before), because the
+bench now runs 31 us with the load. The array is still a capacitor in this bench, and the start-up
+restarted during the decay has not been compared with a fresh one, so dark-domain stays open.
