@@ -116,9 +116,29 @@ def band_rms(frequency, density, lower, upper):
 
 
 def noise_bandwidth(tau):
+    """Top of the sweep: 1/(4 tau) lies above the gate's unity-gain frequency."""
     if not (math.isfinite(tau) and tau > 0):
         raise NoiseError(f"a regeneration time constant of {tau!r} s gives no noise bandwidth")
     return 1 / (4 * tau)
+
+
+def unity_gain(frequency, gain):
+    """Frequency at which the open gate's gain first falls through 1, interpolated on log scales.
+
+    The latch amplifies its input noise only while the gate has gain, so the band ends here.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.shape != gain.shape or frequency.size < 2 or not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise NoiseError("the gate's gain is not a positive value at every frequency")
+    if gain[0] <= 1:
+        raise NoiseError(f"the gate's gain is {gain[0]:.4g} at {frequency[0]:g} Hz, below 1 from the start")
+    below = np.nonzero(gain <= 1)[0]
+    if below.size == 0:
+        raise NoiseError(f"the gate's gain stays above 1 up to {frequency[-1]:g} Hz")
+    i = below[0]
+    share = math.log(gain[i - 1]) / (math.log(gain[i - 1]) - math.log(gain[i]))
+    return float(math.exp(math.log(frequency[i - 1]) + share * math.log(frequency[i] / frequency[i - 1])))
 
 
 def both_gates(gate_rms):
@@ -126,9 +146,8 @@ def both_gates(gate_rms):
     return math.sqrt(2) * gate_rms
 
 
-def integrated_noise(frequency, density, tau, lower=LOWER_HZ):
+def integrated_noise(frequency, density, upper, lower=LOWER_HZ):
     """One gate's rms noise over the latch's band, the latch's own, and the top of the band."""
-    upper = noise_bandwidth(tau)
     gate_rms = band_rms(frequency, density, lower, upper)
     return gate_rms, both_gates(gate_rms), upper
 
@@ -361,11 +380,11 @@ def measure(folder, header_text, netlist_text, lower=LOWER_HZ):
     with offset_finder.Session(bench) as session:
         offset = offset_finder.bisect(session.decide, ["xr0c0"], span=SPAN, resolution=RESOLUTION)["xr0c0"]
     _, tau, _ = cell_offset.release_figures(bench, offset.value, offset_finder.header_supply(header_text))
-    upper = noise_bandwidth(tau)
 
-    gate = gate_spectrum(os.path.join(folder, "gate"), header_text, gate_text, ports, lower, upper)
+    gate = gate_spectrum(os.path.join(folder, "gate"), header_text, gate_text, ports, lower, noise_bandwidth(tau))
     check_spectrum(gate)
-    gate_rms, noise, _ = integrated_noise(gate.frequency, gate.density, tau, lower)
+    upper = unity_gain(gate.frequency, gate.gain)
+    gate_rms, noise, _ = integrated_noise(gate.frequency, gate.density, upper, lower)
     return LatchNoise(noise_v=noise, gate_noise_v=gate_rms, tau_s=tau, trip_v=gate.trip_v, lower_hz=lower,
                       upper_hz=upper, gain=float(gate.gain[0]), runs=bench.runs + bench.retries + GATE_RUNS,
                       offset_v=offset.value)
@@ -386,7 +405,7 @@ def main():
     print(f"trip_v = {result.trip_v:.5f}")
     print(f"gain = {result.gain:.3f}")
     print(f"lower_hz = {result.lower_hz:.6g}")
-    print(f"upper_hz = {result.upper_hz:.6g}")
+    print(f"unity_gain_hz = {result.upper_hz:.6g}")
     print(f"runs = {result.runs}")
     print(f"cpu_s = {cell_offset.cpu_seconds():.1f}")
     return 0

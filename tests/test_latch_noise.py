@@ -39,8 +39,8 @@ def test_density_rising_with_frequency_gives_a_cube():
     assert rms == pytest.approx(1e-17 * math.sqrt((3.1e9 ** 3 - 2.9e5 ** 3) / 3), rel=1e-9)
 
 
-def test_latch_sees_both_gates_over_a_quarter_of_the_inverse_tau():
-    gate, both, upper = latch_noise.integrated_noise(FREQUENCY, np.full(FREQUENCY.size, 20e-9), TAU)
+def test_latch_sees_both_gates_up_to_the_band_end():
+    gate, both, upper = latch_noise.integrated_noise(FREQUENCY, np.full(FREQUENCY.size, 20e-9), 3.125e9)
     assert upper == pytest.approx(3.125e9)
     assert gate == pytest.approx(20e-9 * math.sqrt(3.125e9 - 1 / 3.5e-6), rel=1e-9)
     assert both == pytest.approx(math.sqrt(2) * gate, rel=1e-12)
@@ -104,7 +104,7 @@ def test_missing_or_garbled_spectrum_fails(name, message):
 def test_spectrum_that_stops_below_the_band_fails():
     frequency, density, _ = latch_noise.read_spectrum(case("noise_spectrum_good.txt"))
     with pytest.raises(NoiseError, match="reaches outside the spectrum"):
-        latch_noise.integrated_noise(frequency, density, TAU)
+        latch_noise.integrated_noise(frequency, density, latch_noise.noise_bandwidth(TAU))
 
 
 @pytest.mark.parametrize("log, message", [
@@ -258,3 +258,28 @@ def test_schematic_gate_at_its_trip_point(tmp_path):
     assert 5 < gate.gain[0] < 50
     rms = latch_noise.band_rms(gate.frequency, gate.density, 1 / 3.5e-6, 3e9)
     assert 0.2e-3 < rms < 5e-3
+
+
+# band end at the open gate's unity-gain frequency
+
+def single_pole(dc_gain, pole):
+    return dc_gain / np.sqrt(1 + (FREQUENCY / pole) ** 2)
+
+
+@pytest.mark.parametrize("dc_gain, pole", [(10.0, 2e8), (4.0, 5e8)])
+def test_unity_gain_of_a_single_pole(dc_gain, pole):
+    expected = pole * math.sqrt(dc_gain ** 2 - 1)
+    assert latch_noise.unity_gain(FREQUENCY, single_pole(dc_gain, pole)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_unity_gain_moves_with_the_gain():
+    low = latch_noise.unity_gain(FREQUENCY, single_pole(5.0, 2e8))
+    high = latch_noise.unity_gain(FREQUENCY, single_pole(10.0, 2e8))
+    assert high / low == pytest.approx(math.sqrt(99 / 24), rel=2e-3)
+
+
+@pytest.mark.parametrize("gain", [np.full(FREQUENCY.size, 0.5), np.full(FREQUENCY.size, 3.0),
+                                  np.full(FREQUENCY.size, math.nan)])
+def test_gain_without_a_crossing_fails(gain):
+    with pytest.raises(NoiseError, match="gain"):
+        latch_noise.unity_gain(FREQUENCY, gain)
