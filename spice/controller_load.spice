@@ -5,12 +5,13 @@
 .subckt controller_load CLK VDDI VSS
 
 * charge a cycle at 1.2 V
-* The store's limit is 1 nJ a start-up. The flow's start-up takes 4374 ns from ready to done, 87.5
-* cycles at 20 MHz, so 1 nJ is 11.4 pJ or 9.5 pC a cycle at 1.2 V. The first controller, clocked in
-* every cycle, gave 2.844 nJ, which is 27.1 pC a cycle. Resize the load here alone.
-.param charge_per_cycle=9.5p
+* The flow's start-up takes 4374 ns from ready to done, 87.5 cycles at 20 MHz. The store on gated
+* clocks gives 1.063 nJ a start-up by the flow's report, 10.13 pC a cycle at 1.2 V (the first
+* controller, clocked in every cycle, gave 27.1 pC). Resize the load here alone, from the flow's
+* charge_per_cycle_pc.
 * cap_cmim gives 1.50 fF/um2 at cap_typ (7.94 pF measured for 72.7 um square). The buffers add
-* about 0.2 pC, so the stand-in draws 9.7 pC a cycle at tt.
+* about 0.2 pC, so the capacitor takes the rest and the stand-in draws about 10.1 pC a cycle at tt.
+.param charge_per_cycle=9.93p
 .param load_side={sqrt(charge_per_cycle / 1.2 / 1.5e-3)}
 
 * supply path, for current measurements
