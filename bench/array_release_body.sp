@@ -5,6 +5,7 @@
 .include $ROOT/spice/row_driver.spice
 .include $ROOT/spice/column_buffer.spice
 .include $ROOT/spice/power_header.spice
+.include $ROOT/spice/controller_load.spice
 
 * always-on supply and header
 * The header gate is held on through 10 kOhm, about the on-resistance of power_control's snap
@@ -70,6 +71,27 @@ XOUT_ROW_SEL6 row_sel6 ctl_row_sel6 vddi 0 sg13g2_buf_2
 VROW_SEL7 row_sel7_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 126n 0 126.1n {vdd} 131n {vdd} 131.1n 0)
 RROW_SEL7 row_sel7_source ctl_row_sel7 1k
 XOUT_ROW_SEL7 row_sel7 ctl_row_sel7 vddi 0 sg13g2_buf_2
+
+* controller clock and its load on VDDI
+* A 20 MHz clock whose rising edge comes 300 ps before the release, as in a start-up. The load is the
+* stand-in for the controller's supply current and draws its charge at every rising edge, so it also
+* lands 0.3 ns before the reads of rows 2 and 7, where the product launches a row at a rising edge.
+VCLK clk_source 0 pulse({vdd} 0 0.7n 200p 200p 24.8n 50n)
+RCLK clk_source clk 500
+XIN_CLK ctl_clk clk vddi 0 sg13g2_buf_2
+XLOAD ctl_clk vddi 0 controller_load
+
+* wire loads, estimated as in etaprint_analog
+CW_CELL_RST cell_rst 0 36f
+CW_ROW_SEL0 row_sel0 0 12f
+CW_ROW_SEL1 row_sel1 0 12f
+CW_ROW_SEL2 row_sel2 0 12f
+CW_ROW_SEL3 row_sel3 0 12f
+CW_ROW_SEL4 row_sel4 0 12f
+CW_ROW_SEL5 row_sel5 0 12f
+CW_ROW_SEL6 row_sel6 0 12f
+CW_ROW_SEL7 row_sel7 0 12f
+CW_RST rst 0 8f
 
 * drivers
 XRESET cell_rst rst vddi 0 reset_driver

@@ -89,6 +89,8 @@ echo "ready_us = $&ready_us"
 
 meas tran vddi_at_ready_v find v(vddi) when v(ready)=$&half rise=1
 echo "vddi_at_ready_v = $&vddi_at_ready_v"
+let vddi_at_ready_pct = 100*vddi_at_ready_v/supply
+echo "vddi_at_ready_pct = $&vddi_at_ready_pct"
 
 meas tran clamp_rise_s trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
 meas tran clamp_fall_s trig v(in) val=$&half fall=1 targ v(out) val=$&half fall=1

@@ -41,8 +41,18 @@ VDD vdd 0 {vdd}
 * the host's rst_n and enable come from logic with a few kilohms of output resistance
 VRST_N rst_n_src 0 pwl(0 0 100n 0 100.2n {vdd})
 RRST_N rst_n_src rst_n 2k
-VENABLE enable_src 0 pwl(0 0 200n 0 200.2n {vdd})
+VENABLE enable_host 0 pwl(0 0 200n 0 200.2n {vdd})
 RENABLE enable_src enable 2k
+
+* restart
+* With restart=1 the host drops enable at 2 us and raises it again at t_restart, 100 ns after done
+* at tt, while VDDI still decays, and the run goes on through a second start-up of the same die.
+* The source sits in series with VENABLE and draws no mismatch, so the die is the same.
+.param restart=0
+.param t_restart=5.4u
+.csparam tstop={6.5u + restart * 5.6u}
+VENABLE_RESTART enable_src enable_host pwl(0 0 2u 0 2.0002u {-vdd * restart} {t_restart} {-vdd * restart}
++ {t_restart + 0.2n} 0)
 VCLK clk_src 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
 RCLK clk_src clk 500
 * host input on every output: a kit cell input (3 fF) and 20 fF of wire
@@ -124,7 +134,7 @@ save
 + xip.xarray.xr6c0_qb xip.xarray.xr6c1_qb xip.xarray.xr6c2_qb xip.xarray.xr6c3_qb xip.xarray.xr6c4_qb xip.xarray.xr6c5_qb xip.xarray.xr6c6_qb xip.xarray.xr6c7_qb xip.xarray.xr6c8_qb xip.xarray.xr6c9_qb xip.xarray.xr6c10_qb xip.xarray.xr6c11_qb xip.xarray.xr6c12_qb xip.xarray.xr6c13_qb xip.xarray.xr6c14_qb xip.xarray.xr6c15_qb
 + xip.xarray.xr7c0_q xip.xarray.xr7c1_q xip.xarray.xr7c2_q xip.xarray.xr7c3_q xip.xarray.xr7c4_q xip.xarray.xr7c5_q xip.xarray.xr7c6_q xip.xarray.xr7c7_q xip.xarray.xr7c8_q xip.xarray.xr7c9_q xip.xarray.xr7c10_q xip.xarray.xr7c11_q xip.xarray.xr7c12_q xip.xarray.xr7c13_q xip.xarray.xr7c14_q xip.xarray.xr7c15_q
 + xip.xarray.xr7c0_qb xip.xarray.xr7c1_qb xip.xarray.xr7c2_qb xip.xarray.xr7c3_qb xip.xarray.xr7c4_qb xip.xarray.xr7c5_qb xip.xarray.xr7c6_qb xip.xarray.xr7c7_qb xip.xarray.xr7c8_qb xip.xarray.xr7c9_qb xip.xarray.xr7c10_qb xip.xarray.xr7c11_qb xip.xarray.xr7c12_qb xip.xarray.xr7c13_qb xip.xarray.xr7c14_qb xip.xarray.xr7c15_qb
-tran 10n 6.5u uic
+tran 10n $&tstop uic
 rusage trantime tranpoints
 
 * timing and energy

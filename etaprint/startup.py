@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 from .measure import COLUMNS, EVALUATIONS_PER_START, ROWS, MeasureError
-from .waveforms import WaveformError, read
+from .waveforms import WaveformError, Waveforms, read
 
 # samples are taken this long before an edge, clear of the edge's own delay
 SETTLED_S = 10e-9
@@ -123,6 +123,32 @@ def run_cost(log_text):
     return seconds / 60, points
 
 
+def start_ups(waves, half):
+    """The run cut at each rising edge of enable after the first, one table a start-up."""
+    rises = measure.crossings(waves.time, waves["enable"], half, rising=True)
+    if rises.size == 0:
+        raise MeasureError("enable never rose")
+    cuts = [waves.time[0], *rises[1:], np.inf]
+    parts = []
+    for start, end in zip(cuts[:-1], cuts[1:]):
+        keep = (waves.time >= start) & (waves.time < end)
+        parts.append(Waveforms(waves.names, waves.data[keep]))
+    return parts
+
+
+def read_start_up(waves, half):
+    words, masks = streamed(waves, half)
+    errors = measure.read_errors(latch_states(waves, half), words, masks)
+    return words, masks, errors
+
+
+def same_id(first, second):
+    """Bits that differ between two start-ups, and whether any of them is unmasked in both."""
+    (words_a, masks_a), (words_b, masks_b) = first, second
+    differ = words_a != words_b
+    return int(np.sum(differ)), not np.any(differ & masks_a & masks_b)
+
+
 def supply_half(waves):
     vdd = os.environ.get("SIGNOFF_VDD")
     return float(vdd) / 2 if vdd else float(np.max(waves["clk"])) / 2
@@ -138,9 +164,8 @@ def main(argv=None):
     try:
         waves = read(os.path.join(folder, "startup.txt"))
         half = supply_half(waves)
-        words, masks = streamed(waves, half)
-        states = latch_states(waves, half)
-        errors = measure.read_errors(states, words, masks)
+        runs = [read_start_up(part, half) for part in start_ups(waves, half)]
+        words, masks, errors = runs[0]
         capture = read(os.path.join(folder, "capture.txt"))
         columns = [capture[f"ctl_col{i}"] for i in range(COLUMNS)]
         setup, hold = capture_margins(capture.time, capture["ctl_clk"], columns, half)
@@ -160,6 +185,14 @@ def main(argv=None):
     print(f"read_errors = {errors}")
     print(f"setup_margin_ns = {setup * 1e9:.3f}")
     print(f"hold_margin_ns = {hold * 1e9:.3f}")
+    if len(runs) > 1:
+        for number, (words_again, masks_again, errors_again) in enumerate(runs[1:], start=2):
+            for row in range(ROWS):
+                print(f"start-up {number} row {row}  word {as_hex(words_again[row])}  mask {as_hex(masks_again[row])}")
+            differ, same = same_id((words, masks), (words_again, masks_again))
+            print(f"restart_read_errors = {errors_again}")
+            print(f"restart_bits_differ = {differ}")
+            print(f"restart_same_id = {int(same)}")
     print(f"transient_cpu_min = {cpu_minutes:.2f}")
     print(f"time_points = {points}")
     return 0

@@ -170,3 +170,52 @@ def test_an_evaluation_that_never_ends_fails(monkeypatch):
     waves.data[waves.time > STREAM_START - 3 * PERIOD, column] = 0.0
     with pytest.raises(MeasureError, match="never rose again"):
         startup.evaluation_ends(waves, VDD / 2)
+
+
+def with_enable(waves, rise):
+    enable = np.where(waves.time >= rise, VDD, 0.0)
+    return Waveforms(waves.names + ["enable"], np.column_stack([waves.data, enable]))
+
+
+def two_start_ups(first_words, second_words):
+    first = with_enable(start_table(np.repeat(first_words[np.newaxis], EVALUATIONS_PER_START, axis=0)), 50e-9)
+    second = with_enable(start_table(np.repeat(second_words[np.newaxis], EVALUATIONS_PER_START, axis=0)), 50e-9)
+    # the second start-up follows the first, with enable low in between
+    offset = first.time[-1] + 1e-9
+    shifted = second.data.copy()
+    shifted[:, 0] += offset
+    return Waveforms(first.names, np.vstack([first.data, shifted]))
+
+
+def test_a_restart_is_cut_at_the_second_enable_and_reads_its_own_words():
+    other = ~pattern()
+    parts = startup.start_ups(two_start_ups(pattern(), other), VDD / 2)
+    assert len(parts) == 2
+    first = startup.read_start_up(parts[0], VDD / 2)
+    second = startup.read_start_up(parts[1], VDD / 2)
+    assert np.array_equal(first[0], pattern()) and first[2] == 0
+    assert np.array_equal(second[0], other) and second[2] == 0
+
+
+def test_one_start_up_gives_one_part():
+    states = np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0)
+    assert len(startup.start_ups(with_enable(start_table(states), 50e-9), VDD / 2)) == 1
+
+
+def test_a_run_without_enable_is_refused():
+    states = np.repeat(pattern()[np.newaxis], EVALUATIONS_PER_START, axis=0)
+    with pytest.raises(MeasureError):
+        startup.start_ups(with_enable(start_table(states), 1.0), VDD / 2)
+
+
+def test_same_id_ignores_a_bit_masked_in_either_start_up_only():
+    words = pattern()
+    masks = np.ones((ROWS, COLUMNS), dtype=bool)
+    again = words.copy()
+    again[2, 5] = ~again[2, 5]
+    assert startup.same_id((words, masks), (again, masks)) == (1, False)
+    masked = masks.copy()
+    masked[2, 5] = False
+    assert startup.same_id((words, masks), (again, masked)) == (1, True)
+    assert startup.same_id((again, masked), (words, masks)) == (1, True)
+    assert startup.same_id((words, masks), (words, masks)) == (0, True)
