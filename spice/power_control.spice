@@ -91,9 +91,10 @@ XP26 DISCHARGE ON VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=3.4e-13 ad=3.4e-13 ps
 XN29 DISCHARGE ON VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68u pd=1.68u
 
 * ready detector
-* A small copy of the header against a fixed 1.6 uA sink trips at about 3 uA/um at tt, several
-* times the header's current density on its plateau, so READY waits until VDDI is up and the
-* gate has fallen further.
+* A small copy of the header against a fixed 1.6 uA sink trips at about 3 uA/um at tt. The clock
+* into the domain is held low until READY, so on the plateau the header carries only the decap's
+* charging current and the load's leakage, about 2 uA/um at fast_hot where the ramp is fastest.
+* READY therefore waits until VDDI is up (93% of VDD at fast_hot) and the gate has fallen further.
 XP22 DETECT HDR_GATE VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68u pd=1.68u
 XN22 DETECT VDD VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
 

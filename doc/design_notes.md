@@ -608,9 +608,14 @@ leakage. With the load and decap in the power_control bench, READY rose at these
 | VDDI at READY (V) | 1.192 | 1.077 | 1.233 |
 | vddi_rise_ns (200 to 1000) | 451 | 666 | 324 |
 
-At fast_hot READY rises at 93.4% of VDD, then the load starts and the domain settles under it. We
-have not yet re-argued the trip point against the plateau current at fast_hot, so ready-detector
-stays open.
+The plateau current is largest at fast_hot, where the ramp is fastest: 100 pF charging by about
+1.06 V in 324 ns is 0.33 mA, about 2 uA/um of header width, against the detector's trip at about
+3 uA/um. The clock gate keeps the controller and its load still until READY, so no switching
+current adds to it, and READY waits for the end of the ramp at every corner. The project row
+ready_once_header_on now holds VDDI at READY at 90% of VDD or more. A rerun at fast_hot with the
+row in place (power_control bench, four runs, 10.2 CPU minutes) gave 93.44% for both enable
+cases, and the table above gives 99.3% at tt and 99.7% at slow_cold. We kept the detector as it
+is, since the margin at fast_hot is set by the ramp's speed, not by the load.
 
 ### Dark domain
 
