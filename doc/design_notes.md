@@ -513,6 +513,12 @@ to 3 CPU minutes on a loaded machine, four fifths of its time points in the eigh
 minutes of the plan's budget. Trapezoidal integration gave the same bits on die 1 with 10 to 20% less CPU
 at tt and slow_cold and was not adopted.
 
+The drawn arrays' bench now also carries the controller's stand-in load on a 20 MHz clock whose rising
+edge comes 300 ps before the release, as in array_eval, and the wire capacitors of CELL_RST, ROW_SEL and
+RST. At tt on dies 1 and 2 of the symmetric array (`signoff sim signoff/id_array.toml array_release
+--corner tt`) it read 0.461 and 0.500 ones, VDDI drooped 71 mV (5.9%) at the release, RST fell in 491
+ps, and a release took 141 CPU s in the transient.
+
 ## Sizing the common-centroid cell
 
 The common-centroid cell splits each pair device into two minimum fingers, so the pair's area doubles and
