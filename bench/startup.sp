@@ -49,7 +49,7 @@ RENABLE enable_src enable 2k
 * at tt, while VDDI still decays, and the run goes on through a second start-up of the same die.
 * The source sits in series with VENABLE and draws no mismatch, so the die is the same.
 .param restart=0
-.param t_restart=5.4u
+.param t_restart=5.55u
 .csparam tstop={6.5u + restart * 5.6u}
 VENABLE_RESTART enable_src enable_host pwl(0 0 2u 0 2.0002u {-vdd * restart} {t_restart} {-vdd * restart}
 + {t_restart + 0.2n} 0)
