@@ -602,6 +602,18 @@ droop is set by the decap. We raised the thin-oxide decap from 240 x 5 um (15.8 
 Each release took about 35 CPU s. The average drop through the header during the evaluations is
 printed by the start-up bench (header_drop_pct), but no start-up run has been made with the load yet.
 
+### A start-up with the load
+
+One start-up run at tt with the load, the 100 pF decap and the wire loads (`signoff sim
+signoff/etaprint.toml startup --corner tt --seed 1`, dies 1 and 2, on commit 5d4476d) read the ID with no
+error on both dies. Enable to the last valid word took 5.25 us (5.10 us before), because the larger decap
+delays ready. The analog blocks took 0.306 to 0.308 nJ a start-up (0.202 nJ before, the difference being
+mostly the decap's own charge) and the load 1.052 nJ, close to the flow's 1.063 nJ. The header dropped
+1.81% on average over the seven evaluations and VDDI fell at most 8.4% below VDD. The transient took 35.2
+to 35.4 CPU minutes and 22,780 time points, against 33.8 to 36.1 minutes and 15,270 to 16,130 points in
+the CI pass on 7c5a40e. Both figures were taken on a machine shared with six other simulations, so the load
+costs about half again as many time points and no more CPU a point that we can tell apart.
+
 ### Ready detector
 
 On the plateau the header carries the decap's charging current, which grew six-fold with the decap.
