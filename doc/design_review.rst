@@ -186,8 +186,11 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
        it, so the header and the 15.8 pF decap were sized without it. A 5 pC burst at the launching edge
        moved VDDI at the release from 1.163 to 1.030 V and changed 4 of 128 bits of a die.
      - A controller load of kit devices on VDDI in every whole-circuit bench and the finder's bench, the
-       header and decap sized with it, the release on an edge where the store does not switch.
-     - Pending (``controller-load``).
+       header and decap sized with it, the release on an edge where the store does not switch. The load
+       (``spice/controller_load.spice``) is sized from the flow's charge a cycle, the decap grew to about
+       100 pF, and the array is released 300 ps after a rising edge.
+     - ``vddi_droop_at_release`` (array_eval) and ``header_drop`` (startup) at every corner on both dies,
+       ``id_read`` with the load in place, and the drawn arrays' rows, whose bench carries the load too.
    * - LR2
      - high
      - The finder's bench feeds the array from an ideal VDDI and draws another die than array_eval and
@@ -230,28 +233,35 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
        stood at 1.107 V 5 us after done, and at turn-off at slow_cold VDDI jumps 32 mV above VDD when the
        header gate snaps back.
      - The row taken on the real domain, with a discharge of VDDI or a row redefined to what the host needs.
-     - Pending (``dark-domain``).
+       A thick-oxide nMOS on VDDI, gated by power_control when the header is off, discharges the domain,
+       and the power_control bench carries the header's decap and the controller's load.
+     - ``dark_after_boot``, ``vddi_below_vdd_at_turn_off`` and ``restart_starts`` in the power_control
+       bench at every corner; the restart of the whole circuit is pending (``dark-domain``).
    * - LR8
      - medium
      - No estimated wire load on CELL_RST, ROW_SEL0 to 7 and RST, and the notes gave 31 fF of RST load a cell
        over 180 cells where a charge run gives 16 fF over the 128 that switch.
      - The RST load is corrected in the design notes (15.5 fF a core cell with the old RST pMOS, 24.1 fF
        with 0.7 x 2.24 um), and the larger pMOS is adopted in both cells: the other devices give 1.7 to
-       3.0% of the offset variance at every corner on both dies. The wire loads are not added yet.
-     - Offset shares by the finder (design notes, RST pMOS at 0.7 x 2.24 um); ``startup_energy``. Wire
-       loads pending (``wire-loads``).
+       3.0% of the offset variance at every corner on both dies. CELL_RST (36 fF), each ROW_SEL (12 fF)
+       and RST (8 fF) carry estimated wire capacitance in the level netlist and the drawn arrays' bench.
+     - Offset shares by the finder (design notes, RST pMOS at 0.7 x 2.24 um); ``startup_energy``; every
+       bench of the whole circuit through ``spice/etaprint_analog.spice``.
    * - LR9
      - medium
      - Every one of the controller's 358 flops is clocked in every cycle, 2.84 nJ a start-up against 0.18 nJ
        for the analog blocks.
-     - The store is clocked or opened only in the cycles that write it.
-     - Pending (``store-energy``).
+     - The store is clocked or opened only in the cycles that write it: per-row gated clocks from plain OR
+       cells, agreement clocked seven times a start-up and reference once.
+     - ``controller_energy`` (the flow's report, 1 nJ at most), ``logic_bench``, ``logic_reset`` and the
+       flow's rows.
    * - LR10
      - low
      - The datasheet shows the flow's slack under tt and does not say that a second enable during a start-up
        is absorbed.
      - Label the flow's corners and state the enable behaviour.
-     - Pending (``datasheet-flow-corners``).
+     - ``tests/test_datasheet.py`` (the flow's rows under their Liberty corners); the datasheet's enable
+       section.
    * - PR1
      - high
      - A noise check sized from the model's own figure, with the offset in units of it, cannot see that
@@ -281,8 +291,11 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - medium
      - The ready detector trips at about 0.51 mA of header current, which the controller's load and a larger
        decap would reach on the plateau at fast_hot.
-     - The detector re-argued with the load and the decap, or moved onto VDDI.
-     - Pending (``ready-detector``), with the controller load.
+     - The detector re-argued with the load and the decap, or moved onto VDDI. The controller's clock is
+       gated by ready, so only the decap's charging current and the load's leakage flow on the plateau,
+       about 2 uA/um at fast_hot against the trip's 3 uA/um, and the detector is kept.
+     - ``ready_once_header_on`` (VDDI at ready 90% of VDD at least) and ``short_enable_starts`` at every
+       corner.
    * - PR6
      - medium
      - An imposed linear gradient cannot show the bit-balance trade: mirrored columns alternate the symmetric
