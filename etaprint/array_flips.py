@@ -9,14 +9,14 @@ import argparse
 import os
 import sys
 
-from . import array_offset, array_release, measure, offset_finder
+from . import array_offset, array_release, bench_copy, measure, ngspice_session
 from .cell_offset import cpu_seconds
 from .corner_flips import LIMITS, FlipError, typical_corner, typical_header
 from .measure import MeasureError
-from .offset_finder import OffsetError
+from .netlist import OffsetError
 from .waveforms import WaveformError
 
-ROOT = offset_finder.ROOT
+ROOT = bench_copy.ROOT
 DECK = os.path.join(ROOT, "bench", "array_release.sp")
 
 
@@ -27,7 +27,7 @@ def write_deck(folder, header, netlist, deck=DECK):
         top, body = array_offset.release_deck(deck)
     except OffsetError as error:
         raise FlipError(str(error)) from error
-    includes = [header, netlist, os.path.expandvars(offset_finder.STANDARD_CELLS)]
+    includes = [header, netlist, os.path.expandvars(bench_copy.STANDARD_CELLS)]
     text = "* etaprint array flips, one release\n"
     text += "".join(f".include {path}\n" for path in includes)
     return text + top + body + ".end\n"
@@ -36,7 +36,7 @@ def write_deck(folder, header, netlist, deck=DECK):
 def simulate(folder, deck_text, vdd):
     """One release; its bits and read times, or an error for a failed run."""
     try:
-        offset_finder.run_ngspice(folder, "run", deck_text)
+        ngspice_session.run_ngspice(folder, "run", deck_text)
     except OffsetError as error:
         raise FlipError(str(error)) from error
     measure.check_operating_point(os.path.join(folder, "run.log"))
@@ -59,7 +59,7 @@ def main(argv=None):
 
         corner_folder, typical_folder = os.path.join(folder, "corner"), os.path.join(folder, "typical")
         corner_bits, corner_times = simulate(corner_folder, write_deck(corner_folder, header_path, netlist, args.deck),
-                                             offset_finder.header_supply(header))
+                                             bench_copy.header_supply(header))
         typical_bits, _ = simulate(typical_folder, write_deck(typical_folder, typical_path, netlist, args.deck), vdd)
         flips = measure.flip_fraction(corner_bits, typical_bits)
     except (OSError, FlipError, OffsetError, WaveformError, MeasureError) as error:

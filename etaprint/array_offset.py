@@ -11,12 +11,13 @@ import os
 import re
 import sys
 
-from . import measure, offset_finder
+from . import bench_copy, bisection, measure, ngspice_session
 from .cell_offset import cpu_seconds
 from .measure import COLUMNS, ROWS, MeasureError
-from .offset_finder import CORE_CELL, SUFFIXES, OffsetError, Session, logical_lines
+from .netlist import CORE_CELL, SUFFIXES, OffsetError, logical_lines
+from .ngspice_session import Session
 
-ROOT = offset_finder.ROOT
+ROOT = bench_copy.ROOT
 DECK = os.path.join(ROOT, "bench", "array_release.sp")
 
 # A bracket of 4 mV either side holds the edge cells (about 1.4 mV at tt) and still fails the 1 mV
@@ -123,25 +124,25 @@ def figures(offsets, span=SPAN):
 
 
 def bisect_cells(decide, keys, span=SPAN, resolution=RESOLUTION):
-    return offset_finder.bisect(decide, keys, span=span, resolution=resolution, open_ends=True)
+    return bisection.bisect(decide, keys, span=span, resolution=resolution, open_ends=True)
 
 
 def run(folder, header_text, netlist_text, deck=DECK, span=SPAN, resolution=RESOLUTION):
     top, body = release_deck(deck)
     stimulus = circuit_only(body)
-    end = release_time(stimulus) + offset_finder.SETTLE
-    bench = offset_finder.Bench(folder, header_text, netlist_text, single=False, stimulus=stimulus, end=end,
+    end = release_time(stimulus) + bench_copy.SETTLE
+    bench = ngspice_session.Bench(folder, header_text, netlist_text, single=False, stimulus=stimulus, end=end,
                                 max_step=MAX_STEP, top=top)
     keys = [cell.key for cell in bench.cells]
     with Session(bench) as session:
         found = bisect_cells(session.decide, keys, span, resolution)
-    offset_finder.write_offsets(os.path.join(folder, "offsets.txt"), bench, found)
+    bisection.write_offsets(os.path.join(folder, "offsets.txt"), bench, found)
     return bench
 
 
 def report(table, span=SPAN):
     """Figures from the offsets table that run() wrote."""
-    offsets = offset_finder.read_offsets(table)
+    offsets = bisection.read_offsets(table)
     return figures(offsets, span)
 
 

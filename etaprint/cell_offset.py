@@ -4,9 +4,9 @@ import math
 import os
 import sys
 
-from . import measure, offset_finder
+from . import bench_copy, bisection, measure, netlist, ngspice_session
 from .measure import MeasureError
-from .offset_finder import OffsetError
+from .netlist import OffsetError
 
 SPAN = 0.2
 RESOLUTION = 5e-6
@@ -42,9 +42,9 @@ def release_figures(bench, offset, vdd):
 
 
 def run(folder, header_text, netlist_text):
-    bench = offset_finder.Bench(folder, header_text, netlist_text, single=True)
-    offset = offset_finder.find(bench, span=SPAN, resolution=RESOLUTION)["xr0c0"]
-    resolve, tau, fall = release_figures(bench, offset.value, offset_finder.header_supply(header_text))
+    bench = ngspice_session.Bench(folder, header_text, netlist_text, single=True)
+    offset = bisection.find(bench, span=SPAN, resolution=RESOLUTION)["xr0c0"]
+    resolve, tau, fall = release_figures(bench, offset.value, bench_copy.header_supply(header_text))
     return offset, resolve, tau, fall, bench
 
 
@@ -55,11 +55,11 @@ def insert_name(volts):
 def returned_offsets(folder, header_text, netlist_text, systematic):
     """The offset that the finder returns for each inserted one, less the systematic offset, and the benches used."""
     returned, benches = {}, []
-    cell = offset_finder.defined(offset_finder.Netlist(netlist_text), offset_finder.CELL_PORTS, "the unit cell")
+    cell = netlist.defined(netlist.Netlist(netlist_text), netlist.CELL_PORTS, "the unit cell")
     for volts in INSERTED:
-        text = offset_finder.with_series_source(netlist_text, cell, "qb", "q", volts)
-        bench = offset_finder.Bench(os.path.join(folder, insert_name(volts)), header_text, text, single=True)
-        found = offset_finder.find(bench, centre={"xr0c0": systematic}, span=INSERT_SPAN, resolution=INSERT_RESOLUTION)
+        text = netlist.with_series_source(netlist_text, cell, "qb", "q", volts)
+        bench = ngspice_session.Bench(os.path.join(folder, insert_name(volts)), header_text, text, single=True)
+        found = bisection.find(bench, centre={"xr0c0": systematic}, span=INSERT_SPAN, resolution=INSERT_RESOLUTION)
         returned[volts] = found["xr0c0"].value - systematic
         benches.append(bench)
     return returned, benches

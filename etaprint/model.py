@@ -16,11 +16,11 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize, stats
 
-from . import cell_offset, corner_flips, latch_noise, offset_finder
+from . import bisection, cell_offset, corner_flips, latch_noise, netlist, ngspice_session
 from .corner_flips import FlipError
 from .latch_noise import NoiseError
 from .measure import MeasureError
-from .offset_finder import OffsetError
+from .netlist import OffsetError
 from .waveforms import WaveformError
 
 READS = 7
@@ -226,7 +226,7 @@ def figures(die, corner_bits, typical_bits, window):
         "noise_typical_mv": die.noise_typical * 1e3,
     }
     if len(both) >= 3:
-        found["change_sigma_mv"] = offset_finder.sigma([middles["corner"][key] - middles["typical"][key]
+        found["change_sigma_mv"] = bisection.sigma([middles["corner"][key] - middles["typical"][key]
                                                         for key in both]) * 1e3
     return found
 
@@ -234,27 +234,26 @@ def figures(die, corner_bits, typical_bits, window):
 # Simulations
 
 def offsets(folder, header_text, netlist_text, noise, first=None):
-    """Offsets of every core cell, exact within WINDOW noise sigmas, and the bench that found them.
+    """Offsets of every core cell, exact within WINDOW noise sigmas, the bench that found them, and its bits at zero.
 
-    first gives the decisions without test sources where the plain array has already made them.
+    The bench is array_eval's whole circuit, so the bisection draws the die that array_eval draws from the
+    same seed. first gives the decisions at zero offset where array_eval has already made them.
     """
-    bench = offset_finder.Bench(folder, header_text, netlist_text, single=False, max_step=MAX_STEP)
+    bench = ngspice_session.release_bench(folder, header_text, netlist_text, max_step=MAX_STEP)
     keys = [cell.key for cell in bench.cells]
-    with offset_finder.Session(bench) as session:
+    with ngspice_session.Session(bench) as session:
+        zero = first if first is not None else session.decide({key: 0.0 for key in keys})
         span = WINDOW * noise
-        found = offset_finder.bisect(session.decide, keys, span=span, resolution=span / 2 ** STEPS * (1 + 1e-9),
-                                     open_ends=True, first=first)
-    return {key: (offset.low, offset.high) for key, offset in found.items()}, bench
+        found = bisection.bisect(session.decide, keys, span=span, resolution=span / 2 ** STEPS * (1 + 1e-9),
+                                 open_ends=True, first=zero)
+    return {key: (offset.low, offset.high) for key, offset in found.items()}, bench, zero
 
 
-def plain_bits(folder, header_text, netlist_text):
-    """Decisions of the extracted array without test sources, in the finder's bench.
-
-    The same bench and device order draw the same die as the bisection, which a deck of the whole
-    analog circuit would not: there the seed draws other numbers for the array.
-    """
-    bench = offset_finder.Bench(folder, header_text, netlist_text, single=False, max_step=MAX_STEP, plain=True)
-    return bench.decide({cell.key: 0.0 for cell in bench.cells})
+def array_bits(folder, header_path, netlist_path):
+    """array_eval's bits of the die, one release of its deck as corner_flips runs it, by cell."""
+    bits, _ = corner_flips.simulate(folder, corner_flips.write_deck(folder, header_path, netlist_path))
+    return {f"xr{row}c{column}": bool(bits[row, column]) for row in range(bits.shape[0])
+            for column in range(bits.shape[1])}
 
 
 def without_mismatch(header_text):
@@ -301,7 +300,7 @@ def read_cells(path):
         if (row, column) in cells:
             raise ModelError(f"{path} line {number}: row {row} column {column} appears twice")
         cells[row, column] = one
-    expected = {(row, column) for row in range(offset_finder.ROWS) for column in range(offset_finder.COLUMNS)}
+    expected = {(row, column) for row in range(netlist.ROWS) for column in range(netlist.COLUMNS)}
     if set(cells) != expected:
         missing = sorted(expected - set(cells))
         raise ModelError(f"{path} does not hold every cell of the array once (first missing: {missing[:1]})")
@@ -336,23 +335,26 @@ def run(folder, header_path, netlist_path, corner):
     noise_typical = noise_corner if at_typical else latch_noise.measure(
         os.path.join(folder, "noise_typical"), without_mismatch(typical_text), netlist_text)
 
-    # offsets and the plain extracted array at each, same die
-    # At the corner the bisection makes its own decisions at zero, and they must equal the plain array's.
-    # At typical it starts from the plain array's, which the run at tt checks in the same way.
-    corner_offsets, corner_bench = offsets(os.path.join(folder, "offsets_corner"), header_text, netlist_text,
-                                           noise_corner.noise_v)
-    corner_bits = plain_bits(os.path.join(folder, "plain_corner"), header_text, netlist_text)
+    # array_eval's bits and the offsets at each, one die
+    # At the corner the bisection makes its own decisions at zero, which must equal array_eval's. At typical
+    # it starts from array_eval's, which the run at tt checks in the same way.
+    corner_bits = array_bits(os.path.join(folder, "array_corner"), header_path, netlist_path)
+    corner_offsets, corner_bench, zero_bits = offsets(os.path.join(folder, "offsets_corner"), header_text,
+                                                      netlist_text, noise_corner.noise_v)
+    if set(corner_bits) != set(zero_bits):
+        raise ModelError("array_eval and the offset finder's bench hold different core cells")
     # A cell within one bracket of balance may be decided by the solver, whose tolerance moves offsets by
     # tenths of a millivolt, so only a cell that lies further out counts as a difference of the copy. Any
     # difference also reaches flip_gap_pp, through the transistor flips.
-    differ = [key for key, (low, high) in corner_offsets.items() if corner_bits[key] != (low >= 0)]
+    differ = [key for key in corner_offsets if corner_bits[key] != zero_bits[key]]
     copy_differs = sum(1 for key in differ if 0.0 not in corner_offsets[key])
     if at_typical:
         typical_offsets, typical_bench, typical_bits = corner_offsets, corner_bench, corner_bits
     else:
-        typical_bits = plain_bits(os.path.join(folder, "plain_typical"), typical_text, netlist_text)
-        typical_offsets, typical_bench = offsets(os.path.join(folder, "offsets_typical"), typical_text,
-                                                 netlist_text, noise_typical.noise_v, first=typical_bits)
+        typical_path = os.path.join(folder, "typical_header.spice")
+        typical_bits = array_bits(os.path.join(folder, "array_typical"), typical_path, netlist_path)
+        typical_offsets, typical_bench, _ = offsets(os.path.join(folder, "offsets_typical"), typical_text,
+                                                    netlist_text, noise_typical.noise_v, first=typical_bits)
 
     die = Die(typical_offsets, corner_offsets, noise_typical.noise_v, noise_corner.noise_v)
     write_cells(os.path.join(folder, "cells.txt"), die, corner_bench)
@@ -363,6 +365,7 @@ def run(folder, header_path, netlist_path, corner):
     found["decisions"] = corner_bench.runs + (0 if at_typical else typical_bench.runs)
     found["copy_differs"] = copy_differs
     found["copy_differs_at_balance"] = len(differ) - copy_differs
+    found["copy_agrees"] = len(corner_bits) - len(differ)
     return found
 
 

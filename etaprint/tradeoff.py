@@ -214,7 +214,7 @@ def rst_load_step(variant):
         ".endc", ".end", ""])
     with open(os.path.join(folder, "rst_load.sp"), "w") as handle:
         handle.write(deck)
-    from .offset_finder import environment
+    from .ngspice_session import environment
     log = subprocess.run(["ngspice", "-b", "rst_load.sp"], cwd=folder, env=environment(folder),
                          capture_output=True, text=True)
     found = re.search(r"(?m)^abs\(charge\)\s*/\s*1\.2\s*/\s*\d+\s*=\s*(\S+)", log.stdout)
@@ -344,9 +344,9 @@ def gradient_alters(bench, roles, axis, volts_per_um, groups=None):
 
 def finder_bench(variant, folder, roles=None, axis=None, volts_per_um=0.0, groups=None):
     """The offset finder's bench on the extracted array at tt without mismatch, with a gradient if asked."""
-    from . import offset_finder
-    netlist = offset_finder.schematic(DRIVERS) + open(extracted(variant)).read()
-    bench = offset_finder.Bench(folder, offset_finder.header("tt"), netlist, single=False)
+    from . import bench_copy, ngspice_session
+    netlist = bench_copy.schematic(DRIVERS) + open(extracted(variant)).read()
+    bench = ngspice_session.Bench(folder, bench_copy.header("tt"), netlist, single=False)
     if volts_per_um:
         extra = gradient_alters(bench, roles, axis, volts_per_um, groups)
         plain = bench.alters
@@ -355,9 +355,9 @@ def finder_bench(variant, folder, roles=None, axis=None, volts_per_um=0.0, group
 
 
 def bisected(bench, centre, span):
-    from . import offset_finder
-    with offset_finder.Session(bench) as session:
-        offsets = offset_finder.bisect(session.decide, [cell.key for cell in bench.cells], centre=centre,
+    from . import bisection, ngspice_session
+    with ngspice_session.Session(bench) as session:
+        offsets = bisection.bisect(session.decide, [cell.key for cell in bench.cells], centre=centre,
                                        span=span, resolution=RESOLUTION)
     return {key: offset.value for key, offset in offsets.items()}
 

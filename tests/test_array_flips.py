@@ -99,7 +99,7 @@ def test_either_failed_run_fails_the_bench(failing, monkeypatch, tmp_path, capsy
 
 
 def test_run_without_a_table_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(array_flips.offset_finder, "run_ngspice", lambda folder, name, deck: "")
+    monkeypatch.setattr(array_flips.ngspice_session, "run_ngspice", lambda folder, name, deck: "")
     with open(tmp_path / "run.log", "w") as handle:
         handle.write("Initial Transient Solution\n")
     with pytest.raises(WaveformError, match="cannot read"):
@@ -107,7 +107,7 @@ def test_run_without_a_table_fails(monkeypatch, tmp_path):
 
 
 def test_run_with_a_garbled_table_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(array_flips.offset_finder, "run_ngspice", lambda folder, name, deck: "")
+    monkeypatch.setattr(array_flips.ngspice_session, "run_ngspice", lambda folder, name, deck: "")
     folder = os.path.join(CASES, "array_release_garbled")
     with pytest.raises(WaveformError, match="not a number"):
         array_flips.simulate(folder, "deck", 1.2)
@@ -117,7 +117,7 @@ def test_failed_ngspice_run_is_a_flip_error(monkeypatch, tmp_path):
     def failing(folder, name, deck):
         raise array_flips.OffsetError("ngspice in run.log: Timestep too small")
 
-    monkeypatch.setattr(array_flips.offset_finder, "run_ngspice", failing)
+    monkeypatch.setattr(array_flips.ngspice_session, "run_ngspice", failing)
     with pytest.raises(FlipError, match="Timestep too small"):
         array_flips.simulate(str(tmp_path), "deck", 1.2)
 

@@ -5,7 +5,8 @@ import pytest
 
 from etaprint import array_offset
 from etaprint.measure import COLUMNS, ROWS
-from etaprint.offset_finder import Offset, OffsetError
+from etaprint.bisection import Offset
+from etaprint.netlist import OffsetError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -79,7 +80,7 @@ def test_table_round_trip_keeps_a_cell_beyond_the_bracket(tmp_path):
     found = {key: Offset(0.0, 0.25e-3) for key in flat()}
     found["xr1c1"] = Offset(1.75e-3, math.inf)
     table = tmp_path / "offsets.txt"
-    array_offset.offset_finder.write_offsets(table, Bench, found)
+    array_offset.bisection.write_offsets(table, Bench, found)
     figures = array_offset.report(table)
     assert figures["beyond"] == 1
     assert figures["core"] == pytest.approx(array_offset.SPAN)

@@ -4,8 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from etaprint import cell_offset, offset_finder
-from etaprint.offset_finder import OffsetError
+from etaprint import bench_copy, bisection, cell_offset, netlist
+from etaprint.netlist import OffsetError
 from etaprint.waveforms import Waveforms
 
 VDD = 1.2
@@ -55,9 +55,9 @@ def test_cell_that_reads_the_wrong_side_is_refused():
 
 
 def test_header_supply_is_read_and_a_missing_one_refused():
-    assert offset_finder.header_supply(".temp -40\n.param vdd=1.08\n") == pytest.approx(1.08)
+    assert bench_copy.header_supply(".temp -40\n.param vdd=1.08\n") == pytest.approx(1.08)
     with pytest.raises(OffsetError, match="sets no vdd"):
-        offset_finder.header_supply(".temp 25\n")
+        bench_copy.header_supply(".temp 25\n")
 
 
 def signoff_environment(monkeypatch, tmp_path, header_text, netlist_text):
@@ -77,29 +77,29 @@ def test_missing_signoff_variables_fail(monkeypatch, capsys):
 
 
 def test_mismatch_header_is_refused(monkeypatch, tmp_path, capsys):
-    signoff_environment(monkeypatch, tmp_path, offset_finder.header("tt", seed=1), offset_finder.schematic())
+    signoff_environment(monkeypatch, tmp_path, bench_copy.header("tt", seed=1), bench_copy.schematic())
     assert cell_offset.main() == 1
     assert "mismatch" in capsys.readouterr().err
 
 
 def test_netlist_without_the_cell_fails(monkeypatch, tmp_path, capsys):
-    signoff_environment(monkeypatch, tmp_path, offset_finder.header("tt"),
-                        offset_finder.schematic(offset_finder.CELL_FILES[1:]))
+    signoff_environment(monkeypatch, tmp_path, bench_copy.header("tt"),
+                        bench_copy.schematic(bench_copy.CELL_FILES[1:]))
     assert cell_offset.main() == 1
     assert "0 subcircuits with the ports of the unit cell" in capsys.readouterr().err
 
 
 def test_bench_returns_an_inserted_offset(tmp_path):
-    cell = offset_finder.with_series_source(offset_finder.schematic(["spice/id_cell.spice"]), "id_cell", "qb", "q", 0.005)
-    offset, _, tau, _, _ = cell_offset.run(str(tmp_path), offset_finder.header("tt"),
-                                           cell + offset_finder.schematic(offset_finder.CELL_FILES[1:]))
+    cell = netlist.with_series_source(bench_copy.schematic(["spice/id_cell.spice"]), "id_cell", "qb", "q", 0.005)
+    offset, _, tau, _, _ = cell_offset.run(str(tmp_path), bench_copy.header("tt"),
+                                           cell + bench_copy.schematic(bench_copy.CELL_FILES[1:]))
     assert offset.value * 1e3 == pytest.approx(5.0, rel=0.1)
     assert 50e-12 < tau < 1000e-12
 
 
 def test_bench_prints_its_figures_on_the_schematic_cell(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(cell_offset, "INSERTED", (-0.005,))
-    signoff_environment(monkeypatch, tmp_path, offset_finder.header("tt"), offset_finder.schematic())
+    signoff_environment(monkeypatch, tmp_path, bench_copy.header("tt"), bench_copy.schematic())
     assert cell_offset.main() == 0
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
     assert abs(figures["systematic_mv"]) < 0.1
@@ -139,15 +139,15 @@ def finder_returning(scale):
         volts = float(re.search(r"(?m)^vseries \S+ \S+ dc (\S+)$", bench.copy.text().lower())[1])
         value = centre["xr0c0"] + scale * volts
         assert abs(scale * volts) < span
-        return {"xr0c0": offset_finder.Offset(value, value)}
+        return {"xr0c0": bisection.Offset(value, value)}
 
     return find
 
 
 @pytest.mark.parametrize("scale, error", [(1, 0.0), (2, 1.0), (-1, 2.0)])
 def test_returned_offsets_are_taken_from_the_systematic_one(scale, error, monkeypatch, tmp_path):
-    monkeypatch.setattr(offset_finder, "find", finder_returning(scale))
-    returned, benches = cell_offset.returned_offsets(str(tmp_path), ".param vdd=1.2\n", offset_finder.schematic(), 0.0004)
+    monkeypatch.setattr(bisection, "find", finder_returning(scale))
+    returned, benches = cell_offset.returned_offsets(str(tmp_path), ".param vdd=1.2\n", bench_copy.schematic(), 0.0004)
     assert list(returned) == list(cell_offset.INSERTED) and len(benches) == 4
     for inserted, found in returned.items():
         assert found == pytest.approx(scale * inserted)
@@ -157,4 +157,4 @@ def test_returned_offsets_are_taken_from_the_systematic_one(scale, error, monkey
 
 def test_netlist_without_the_cell_cannot_take_an_inserted_offset(tmp_path):
     with pytest.raises(OffsetError, match="0 subcircuits with the ports of the unit cell"):
-        cell_offset.returned_offsets(str(tmp_path), ".param vdd=1.2\n", offset_finder.schematic(offset_finder.CELL_FILES[1:]), 0.0)
+        cell_offset.returned_offsets(str(tmp_path), ".param vdd=1.2\n", bench_copy.schematic(bench_copy.CELL_FILES[1:]), 0.0)

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from etaprint import model, offset_finder
+from etaprint import bisection, model
 from etaprint.model import Die, ModelError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -178,7 +178,7 @@ def bisected(values, noise, window=model.WINDOW, steps=model.STEPS):
     def decide(sources):
         return {key: sources[key] < values[key] for key in sources}
     span = window * noise
-    found = offset_finder.bisect(decide, list(values), span=span, resolution=span / 2 ** steps * (1 + 1e-9),
+    found = bisection.bisect(decide, list(values), span=span, resolution=span / 2 ** steps * (1 + 1e-9),
                                  open_ends=True)
     return {key: (offset.low, offset.high) for key, offset in found.items()}
 

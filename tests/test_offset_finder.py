@@ -5,12 +5,12 @@ import re
 import numpy as np
 import pytest
 
-from etaprint import memory_run, offset_finder
-from etaprint.offset_finder import OffsetError
+from etaprint import bench_copy, bisection, memory_run, netlist, ngspice_session, offset_finder
+from etaprint.netlist import OffsetError
 from etaprint.waveforms import Waveforms
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-PERIPHERY = offset_finder.CELL_FILES[1:]
+PERIPHERY = bench_copy.CELL_FILES[1:]
 CC_CELL = "spice/id_cell_cc.spice"
 CC_ARRAY = "spice/id_array_cc.spice"
 PAIR_FINGERS = ("xmn1a", "xmn1b", "xmn2a", "xmn2b")
@@ -22,12 +22,12 @@ def case(name):
 
 
 def cell_subcircuit(text, name="id_cell"):
-    return offset_finder.Netlist(text).subcircuits[name]
+    return netlist.Netlist(text).subcircuits[name]
 
 
 def cc_cell_text(swapped):
     """The two-finger cell, with drain and source of XMN1B the other way round if swapped."""
-    text = offset_finder.schematic([CC_CELL])
+    text = bench_copy.schematic([CC_CELL])
     if swapped:
         assert text.count("XMN1B Q QB VSS VSS") == 1
         text = text.replace("XMN1B Q QB VSS VSS", "XMN1B VSS QB Q VSS")
@@ -39,8 +39,8 @@ def with_inserted_source(volts):
 
     Positive volts push QB down, so the cell leans to 1 and its offset rises by volts.
     """
-    cell = offset_finder.with_series_source(offset_finder.schematic(["spice/id_cell.spice"]), "id_cell", "qb", "q", volts)
-    return cell + offset_finder.schematic(PERIPHERY)
+    cell = netlist.with_series_source(bench_copy.schematic(["spice/id_cell.spice"]), "id_cell", "qb", "q", volts)
+    return cell + bench_copy.schematic(PERIPHERY)
 
 
 def known_offsets(offsets):
@@ -56,8 +56,8 @@ def known_offsets(offsets):
 # connectivity
 
 def test_schematic_cell_gives_the_pair_and_switch_on_the_q_side():
-    cell = cell_subcircuit(offset_finder.schematic(["spice/id_cell.spice"]))
-    [(prefix, nmos, pmos, groups)] = offset_finder.cells_in(cell)
+    cell = cell_subcircuit(bench_copy.schematic(["spice/id_cell.spice"]))
+    [(prefix, nmos, pmos, groups)] = netlist.cells_in(cell)
     assert prefix == ""
     assert (nmos.name, pmos.name) == ("xmn1", "xmp1")
     assert groups["xmn1"] == groups["xmn2"] == "pair"
@@ -68,15 +68,15 @@ def test_schematic_cell_gives_the_pair_and_switch_on_the_q_side():
 
 
 def test_flat_netlist_with_unordered_diffusions_gives_every_cell():
-    netlist = offset_finder.Netlist(case("offset_flat_array.spice"))
+    flat = netlist.Netlist(case("offset_flat_array.spice"))
     found = {prefix: (nmos.name, pmos.name) for prefix, nmos, pmos, _ in
-             offset_finder.cells_in(netlist.subcircuits["id_array"])}
+             netlist.cells_in(flat.subcircuits["id_array"])}
     assert found == {"xr0c0_": ("x0", "x4"), "xr0c1_": ("x12", "x16"), "xdt0_": ("x24", "x28")}
 
 
 def test_flat_copy_gets_a_source_per_cell_and_a_parameter_per_core_cell():
     top = "XARRAY rst rwl0 bl0 bl1 blb0 blb1 vddi 0 id_array\n"
-    copy = offset_finder.BenchCopy(case("offset_flat_array.spice"), top)
+    copy = bench_copy.BenchCopy(case("offset_flat_array.spice"), top)
     text = copy.text().lower()
     assert [cell.key for cell in copy.selected] == ["xr0c0", "xr0c1"]
     assert "vtest_xr0c0 xr0c0_qb_test xr0c0_qb dc {offset_xr0c0}" in text
@@ -88,8 +88,8 @@ def test_flat_copy_gets_a_source_per_cell_and_a_parameter_per_core_cell():
 
 
 def test_hierarchical_copy_passes_each_core_cell_its_own_value():
-    netlist = offset_finder.schematic(offset_finder.CELL_FILES + [offset_finder.ARRAY_LEVEL])
-    copy = offset_finder.BenchCopy(netlist, offset_finder.array_top())
+    netlist = bench_copy.schematic(bench_copy.CELL_FILES + [bench_copy.ARRAY_LEVEL])
+    copy = bench_copy.BenchCopy(netlist, bench_copy.array_top())
     text = copy.text().lower()
     assert len(copy.selected) == 128 and len(copy.cells) == 180
     assert ".subckt id_cell rst rwl bl blb vddi vss offset_test=0" in text
@@ -101,25 +101,25 @@ def test_hierarchical_copy_passes_each_core_cell_its_own_value():
 
 def test_missing_nmos_fails_clearly():
     with pytest.raises(OffsetError, match=r"found 0 QB-gated nMOS with a diffusion on Q \(none\)"):
-        offset_finder.cells_in(cell_subcircuit(case("offset_cell_missing_nmos.spice")))
+        netlist.cells_in(cell_subcircuit(case("offset_cell_missing_nmos.spice")))
 
 
 def test_doubled_pmos_on_the_same_nets_is_one_input():
-    [(_, nmos, pmos, _)] = offset_finder.cells_in(cell_subcircuit(case("offset_cell_doubled_pmos.spice")))
+    [(_, nmos, pmos, _)] = netlist.cells_in(cell_subcircuit(case("offset_cell_doubled_pmos.spice")))
     assert nmos.name == "xmn1"
     assert [device.name for device in pmos.fingers] == ["xmp1", "xmp1b"]
 
 
 def test_second_pmos_on_other_diffusions_fails_clearly():
     with pytest.raises(OffsetError, match=r"2 QB-gated pMOS in the pull-up of Q \(xmp1, xmp1b\)"):
-        offset_finder.cells_in(cell_subcircuit(case("offset_cell_bypass_pmos.spice")))
+        netlist.cells_in(cell_subcircuit(case("offset_cell_bypass_pmos.spice")))
 
 
 # two-finger pair
 
 @pytest.mark.parametrize("swapped", [False, True])
 def test_pair_fingers_are_one_input_in_either_diffusion_order(swapped):
-    [(prefix, nmos, pmos, groups)] = offset_finder.cells_in(cell_subcircuit(cc_cell_text(swapped), "id_cell_cc"))
+    [(prefix, nmos, pmos, groups)] = netlist.cells_in(cell_subcircuit(cc_cell_text(swapped), "id_cell_cc"))
     assert prefix == ""
     assert [device.name for device in nmos.fingers] == ["xmn1a", "xmn1b"]
     assert nmos.name == "xmn1a+xmn1b" and pmos.name == "xmp1"
@@ -132,7 +132,7 @@ def test_pair_fingers_are_one_input_in_either_diffusion_order(swapped):
 
 @pytest.mark.parametrize("swapped", [False, True])
 def test_series_source_reaches_both_fingers(swapped):
-    text = offset_finder.with_series_source(cc_cell_text(swapped), "id_cell_cc", "q", "qb", 0.002).lower()
+    text = netlist.with_series_source(cc_cell_text(swapped), "id_cell_cc", "q", "qb", 0.002).lower()
     first = "xmn1b vss qb_series q vss" if swapped else "xmn1b q qb_series vss vss"
     assert "xmn1a q qb_series vss vss" in text and first in text
     assert "xmp1 pq qb_series vddi vddi" in text
@@ -141,12 +141,12 @@ def test_series_source_reaches_both_fingers(swapped):
 
 def test_pair_fingers_on_different_sources_fail_clearly():
     with pytest.raises(OffsetError, match=r"found 2 QB-gated nMOS with a diffusion on Q \(xmn1a, xmn1b\)"):
-        offset_finder.cells_in(cell_subcircuit(case("offset_cell_cc_fingers_apart.spice"), "id_cell_cc"))
+        netlist.cells_in(cell_subcircuit(case("offset_cell_cc_fingers_apart.spice"), "id_cell_cc"))
 
 
 def test_extracted_fingers_in_either_order_share_the_test_source():
     top = "XARRAY rst rwl0 bl0 bl1 blb0 blb1 vddi 0 id_array_cc\n"
-    copy = offset_finder.BenchCopy(case("offset_flat_array_cc.spice"), top)
+    copy = bench_copy.BenchCopy(case("offset_flat_array_cc.spice"), top)
     text = copy.text().lower()
     assert [cell.key for cell in copy.selected] == ["xr0c0", "xr0c1"]
     assert [cell.nmos.name for cell in copy.selected] == ["x0+x1", "x12+x13"]
@@ -158,8 +158,8 @@ def test_extracted_fingers_in_either_order_share_the_test_source():
 
 
 def test_hierarchical_cc_copy_rewires_both_fingers():
-    netlist = offset_finder.schematic([CC_CELL] + PERIPHERY + [CC_ARRAY])
-    copy = offset_finder.BenchCopy(netlist, offset_finder.array_top(offset_finder.array_name(CC_ARRAY)))
+    netlist = bench_copy.schematic([CC_CELL] + PERIPHERY + [CC_ARRAY])
+    copy = bench_copy.BenchCopy(netlist, bench_copy.array_top(bench_copy.array_name(CC_ARRAY)))
     text = copy.text().lower()
     assert len(copy.selected) == 128 and len(copy.cells) == 180
     assert "xmn1a q qb_test vss vss" in text and "xmn1b q qb_test vss vss" in text
@@ -168,9 +168,9 @@ def test_hierarchical_cc_copy_rewires_both_fingers():
 
 
 def test_pair_alone_leaves_every_pair_finger_drawn(tmp_path):
-    netlist = offset_finder.schematic([CC_CELL] + PERIPHERY + [CC_ARRAY])
-    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt", seed=1), netlist, single=False,
-                                keep=("pair",), top=offset_finder.array_top("id_array_cc"))
+    netlist = bench_copy.schematic([CC_CELL] + PERIPHERY + [CC_ARRAY])
+    bench = ngspice_session.Bench(str(tmp_path), bench_copy.header("tt", seed=1), netlist, single=False,
+                                keep=("pair",), top=bench_copy.array_top("id_array_cc"))
     touched = {line.split("@n.")[1].split("[")[0] for line in bench.alters()}
     names = {path.split(".")[-2] for path in touched}
     assert names == {"xmr1", "xmr2", "xmp1", "xmp2", "xmp3", "xmp4", "xma1", "xms1", "xma2", "xms2"}
@@ -178,15 +178,15 @@ def test_pair_alone_leaves_every_pair_finger_drawn(tmp_path):
 
 
 def test_array_file_names_its_subcircuit():
-    assert offset_finder.array_name(CC_ARRAY) == "id_array_cc"
-    assert offset_finder.single_top(CC_ARRAY).startswith("XR0C0 rst rwl0 bl0 blb0 vddi 0 id_cell_cc\n")
+    assert bench_copy.array_name(CC_ARRAY) == "id_array_cc"
+    assert bench_copy.single_top(CC_ARRAY).startswith("XR0C0 rst rwl0 bl0 blb0 vddi 0 id_cell_cc\n")
     with pytest.raises(OffsetError, match="defines 0 subcircuits"):
-        offset_finder.array_name(os.path.join(CASES, "offset_table_tt.txt"))
+        bench_copy.array_name(os.path.join(CASES, "offset_table_tt.txt"))
 
 
 def test_netlist_without_cells_fails():
     with pytest.raises(OffsetError, match="no subcircuit holds nodes Q and QB"):
-        offset_finder.BenchCopy(offset_finder.schematic(PERIPHERY), "XRESET a b c d reset_driver\n")
+        bench_copy.BenchCopy(bench_copy.schematic(PERIPHERY), "XRESET a b c d reset_driver\n")
 
 
 def test_series_source_goes_on_the_other_gate():
@@ -198,7 +198,7 @@ def test_series_source_goes_on_the_other_gate():
 
 def test_unclosed_subcircuit_fails():
     with pytest.raises(OffsetError, match="has no .ends"):
-        offset_finder.Netlist(".subckt id_cell a b\nXMN1 a b 0 0 sg13_lv_nmos w=1u l=1u\n")
+        netlist.Netlist(".subckt id_cell a b\nXMN1 a b 0 0 sg13_lv_nmos w=1u l=1u\n")
 
 
 # bisection
@@ -206,7 +206,7 @@ def test_unclosed_subcircuit_fails():
 @pytest.mark.parametrize("truth", [{"a": 0.0123, "b": -0.0456}, {"a": -0.0456, "b": 0.0123}])
 def test_bisection_finds_known_offsets_with_their_signs(truth):
     decide, calls = known_offsets(truth)
-    found = offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
+    found = bisection.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
     for key, volts in truth.items():
         assert found[key].value == pytest.approx(volts, abs=5e-5)
         assert found[key].high - found[key].low <= 1e-4
@@ -215,13 +215,13 @@ def test_bisection_finds_known_offsets_with_their_signs(truth):
 
 def test_bisection_around_a_centre():
     decide, _ = known_offsets({"a": 0.0211})
-    found = offset_finder.bisect(decide, ["a"], centre={"a": 0.02}, span=0.004, resolution=1e-6)
+    found = bisection.bisect(decide, ["a"], centre={"a": 0.02}, span=0.004, resolution=1e-6)
     assert found["a"].value == pytest.approx(0.0211, abs=1e-6)
 
 
 def test_offset_at_the_edge_of_the_span_is_confirmed_once():
     decide, calls = known_offsets({"a": 0.1279999, "b": 0.001})
-    found = offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
+    found = bisection.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
     assert found["a"].value == pytest.approx(0.128, abs=1e-4)
     assert len(calls) == 2 + math.ceil(math.log2(0.128 / 1e-4))
 
@@ -230,13 +230,13 @@ def test_offset_at_the_edge_of_the_span_is_confirmed_once():
 def test_bisection_that_never_brackets_fails(outside):
     decide, _ = known_offsets({"a": 0.01, "b": outside})
     with pytest.raises(OffsetError, match="never brackets b"):
-        offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
+        bisection.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4)
 
 
 @pytest.mark.parametrize("outside", [0.2, -0.2])
 def test_open_ended_bisection_keeps_the_side_of_a_far_cell(outside):
     decide, calls = known_offsets({"a": 0.01, "b": outside})
-    found = offset_finder.bisect(decide, ["a", "b"], span=0.032, resolution=1e-3, open_ends=True)
+    found = bisection.bisect(decide, ["a", "b"], span=0.032, resolution=1e-3, open_ends=True)
     assert found["a"].value == pytest.approx(0.01, abs=5e-4)
     assert found["b"].value == math.copysign(math.inf, outside)
     assert len(calls) == 1 + 5
@@ -246,7 +246,7 @@ def test_bisection_from_known_first_decisions_saves_one_release():
     truth = {"a": 0.0123, "b": -0.0456}
     decide, calls = known_offsets(truth)
     first = {key: 0.0 < volts for key, volts in truth.items()}
-    found = offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4, first=first)
+    found = bisection.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4, first=first)
     for key, volts in truth.items():
         assert found[key].value == pytest.approx(volts, abs=5e-5)
     assert len(calls) == math.ceil(math.log2(0.128 / 1e-4))
@@ -255,81 +255,81 @@ def test_bisection_from_known_first_decisions_saves_one_release():
 def test_first_decisions_for_other_cells_fail():
     decide, _ = known_offsets({"a": 0.01, "b": 0.02})
     with pytest.raises(OffsetError, match="do not cover"):
-        offset_finder.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4, first={"a": True})
+        bisection.bisect(decide, ["a", "b"], span=0.128, resolution=1e-4, first={"a": True})
 
 
 def test_garbled_offset_table_fails():
     with pytest.raises(OffsetError, match="line 3 is not a cell"):
-        offset_finder.read_offsets(os.path.join(CASES, "offset_table_garbled.txt"))
+        bisection.read_offsets(os.path.join(CASES, "offset_table_garbled.txt"))
 
 
 def test_missing_offset_table_fails(tmp_path):
     with pytest.raises(OffsetError, match="cannot read"):
-        offset_finder.read_offsets(str(tmp_path / "absent.txt"))
+        bisection.read_offsets(str(tmp_path / "absent.txt"))
 
 
 # one cell in simulation, without mismatch
 
 @pytest.fixture(scope="module")
 def systematic(tmp_path_factory):
-    bench = offset_finder.Bench(str(tmp_path_factory.mktemp("systematic")), offset_finder.header("tt"),
-                                offset_finder.schematic(), single=True)
-    return offset_finder.find(bench, span=0.005, resolution=1e-5)["xr0c0"].value
+    bench = ngspice_session.Bench(str(tmp_path_factory.mktemp("systematic")), bench_copy.header("tt"),
+                                bench_copy.schematic(), single=True)
+    return bisection.find(bench, span=0.005, resolution=1e-5)["xr0c0"].value
 
 
 def test_session_finds_the_offset_of_separate_runs(systematic, tmp_path):
-    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), with_inserted_source(0.005), single=True)
-    with offset_finder.Session(bench) as session:
-        found = offset_finder.bisect(session.decide, ["xr0c0"], span=0.008, resolution=2.5e-4)["xr0c0"]
+    bench = ngspice_session.Bench(str(tmp_path), bench_copy.header("tt"), with_inserted_source(0.005), single=True)
+    with ngspice_session.Session(bench) as session:
+        found = bisection.bisect(session.decide, ["xr0c0"], span=0.008, resolution=2.5e-4)["xr0c0"]
     assert found.low <= systematic + 0.005 <= found.high + 5e-4
     assert bench.runs == 6
 
 
 def test_plain_copy_has_no_test_source():
-    plain = offset_finder.BenchCopy(offset_finder.schematic(), offset_finder.single_top(), plain=True)
+    plain = bench_copy.BenchCopy(bench_copy.schematic(), bench_copy.single_top(), plain=True)
     assert "vtest" not in plain.text().lower()
     assert [cell.key for cell in plain.selected] == ["xr0c0"]
 
 
 @pytest.mark.parametrize("inserted_mv", [5, -5, 20, -20])
 def test_inserted_offset_comes_back_within_ten_percent(inserted_mv, systematic, tmp_path):
-    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), with_inserted_source(inserted_mv * 1e-3),
+    bench = ngspice_session.Bench(str(tmp_path), bench_copy.header("tt"), with_inserted_source(inserted_mv * 1e-3),
                                 single=True)
-    found = offset_finder.find(bench, span=0.032, resolution=5e-5)["xr0c0"].value
+    found = bisection.find(bench, span=0.032, resolution=5e-5)["xr0c0"].value
     assert (found - systematic) * 1e3 == pytest.approx(inserted_mv, rel=0.1)
 
 
 @pytest.fixture(scope="module")
 def cc_systematic(tmp_path_factory):
-    bench = offset_finder.Bench(str(tmp_path_factory.mktemp("cc_systematic")), offset_finder.header("tt"),
-                                offset_finder.schematic([CC_CELL] + PERIPHERY), single=True,
-                                top=offset_finder.single_top(CC_ARRAY))
-    return offset_finder.find(bench, span=0.005, resolution=1e-5)["xr0c0"].value
+    bench = ngspice_session.Bench(str(tmp_path_factory.mktemp("cc_systematic")), bench_copy.header("tt"),
+                                bench_copy.schematic([CC_CELL] + PERIPHERY), single=True,
+                                top=bench_copy.single_top(CC_ARRAY))
+    return bisection.find(bench, span=0.005, resolution=1e-5)["xr0c0"].value
 
 
 @pytest.mark.parametrize("inserted_mv", [10, -10])
 def test_offset_inserted_at_both_fingers_comes_back_within_ten_percent(inserted_mv, cc_systematic, tmp_path):
-    text = offset_finder.with_series_source(offset_finder.schematic([CC_CELL]), "id_cell_cc", "qb", "q",
+    text = netlist.with_series_source(bench_copy.schematic([CC_CELL]), "id_cell_cc", "qb", "q",
                                             inserted_mv * 1e-3)
-    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), text + offset_finder.schematic(PERIPHERY),
-                                single=True, top=offset_finder.single_top(CC_ARRAY))
-    found = offset_finder.find(bench, span=0.032, resolution=5e-5)["xr0c0"].value
+    bench = ngspice_session.Bench(str(tmp_path), bench_copy.header("tt"), text + bench_copy.schematic(PERIPHERY),
+                                single=True, top=bench_copy.single_top(CC_ARRAY))
+    found = bisection.find(bench, span=0.032, resolution=5e-5)["xr0c0"].value
     assert (found - cc_systematic) * 1e3 == pytest.approx(inserted_mv, rel=0.1)
 
 
 def test_cell_that_never_flips_inside_the_span_fails(tmp_path):
-    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), with_inserted_source(0.02), single=True)
+    bench = ngspice_session.Bench(str(tmp_path), bench_copy.header("tt"), with_inserted_source(0.02), single=True)
     with pytest.raises(OffsetError, match="never brackets xr0c0"):
-        offset_finder.find(bench, span=0.008, resolution=0.004)
+        bisection.find(bench, span=0.008, resolution=0.004)
 
 
 def test_pair_alone_keeps_the_pair_draw(tmp_path):
     draws = {}
-    for keep in (offset_finder.GROUPS, ("pair",)):
-        bench = offset_finder.Bench(str(tmp_path / "_".join(keep)), offset_finder.header("tt", seed=3),
-                                    offset_finder.schematic(), single=True, keep=keep)
+    for keep in (netlist.GROUPS, ("pair",)):
+        bench = ngspice_session.Bench(str(tmp_path / "_".join(keep)), bench_copy.header("tt", seed=3),
+                                    bench_copy.schematic(), single=True, keep=keep)
         _, draws[len(keep)] = bench.decide({"xr0c0": 0.0}, draws=True)
-    every, pair = draws[len(offset_finder.GROUPS)], draws[1]
+    every, pair = draws[len(netlist.GROUPS)], draws[1]
     assert set(every) == set(pair) and len(every) == 12
     for path, volts in every.items():
         if ".xmn1." in path or ".xmn2." in path:
@@ -343,14 +343,14 @@ def test_pair_alone_keeps_the_pair_draw(tmp_path):
 def test_share_of_a_known_split():
     pair = {"a": 1.0, "b": -1.0, "c": 1.0, "d": -1.0}
     every = {"a": 1.5, "b": -0.5, "c": 0.5, "d": -1.5}
-    assert offset_finder.share(every, pair) == pytest.approx(0.2)
-    assert offset_finder.share(pair, every) == pytest.approx(0.25)
-    assert offset_finder.share(pair, pair) == 0
+    assert bisection.share(every, pair) == pytest.approx(0.2)
+    assert bisection.share(pair, every) == pytest.approx(0.25)
+    assert bisection.share(pair, pair) == 0
 
 
 def test_share_of_different_cells_fails():
     with pytest.raises(OffsetError, match="different cells"):
-        offset_finder.share({"a": 1.0, "b": 2.0, "c": 3.0}, {"a": 1.0, "b": 2.0, "x": 3.0})
+        bisection.share({"a": 1.0, "b": 2.0, "c": 3.0}, {"a": 1.0, "b": 2.0, "x": 3.0})
 
 
 def test_controller_waves_follow_the_sequence():
@@ -369,7 +369,7 @@ def test_forced_source_switches_while_the_cell_is_in_reset():
 
 @pytest.mark.parametrize("force, first_q", [(-0.1, 0.0), (0.1, 1.2)])
 def test_memory_run_refuses_an_evaluation_that_was_not_forced(force, first_q, tmp_path, monkeypatch):
-    bench = memory_run.ForcedBench(str(tmp_path), offset_finder.header("tt"), offset_finder.schematic(), force)
+    bench = memory_run.ForcedBench(str(tmp_path), bench_copy.header("tt"), bench_copy.schematic(), force)
     time = np.array([0.0, 1e-9])
     waves = Waveforms(["time", "xr0c0.q", "xr0c0.qb"],
                       np.column_stack([time, [first_q, 1.2], [1.2 - first_q, 0.0]]))
@@ -381,13 +381,13 @@ def test_memory_run_refuses_an_evaluation_that_was_not_forced(force, first_q, tm
 def test_log_with_a_transient_operating_point_fails(tmp_path):
     deck = "* transient op\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho Transient op started\n.endc\n.end\n"
     with pytest.raises(OffsetError, match="Transient op"):
-        offset_finder.run_ngspice(str(tmp_path), "op", deck)
+        ngspice_session.run_ngspice(str(tmp_path), "op", deck)
 
 
 def test_log_with_an_error_fails(tmp_path):
     deck = "* unknown model\nV1 a 0 1\nX1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(OffsetError, match="ngspice"):
-        offset_finder.run_ngspice(str(tmp_path), "bad", deck)
+        ngspice_session.run_ngspice(str(tmp_path), "bad", deck)
 
 
 def figures(text):
@@ -414,17 +414,17 @@ def test_share_command_fails_on_a_garbled_table(capsys):
 
 def stalled_runs(failures, tmp_path, monkeypatch):
     """A single-cell bench whose first runs stop with timestep too small; returns it and the step limits tried."""
-    bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), offset_finder.schematic(), single=True)
+    bench = ngspice_session.Bench(str(tmp_path), bench_copy.header("tt"), bench_copy.schematic(), single=True)
     steps = []
 
     def run(folder, name, deck):
         steps.append(float(re.search(r"(?m)^tran \S+ \S+ \S+ (\S+)$", deck)[1]))
         if len(steps) <= failures:
-            raise offset_finder.TimestepError("ngspice: Timestep too small")
+            raise netlist.TimestepError("ngspice: Timestep too small")
         (tmp_path / "final.txt").write_text("time v(xr0c0.q) v(xr0c0.qb)\n4.05e-08 1.2 0.0\n4.1e-08 1.2 0.0\n")
         return ""
 
-    monkeypatch.setattr(offset_finder, "run_ngspice", run)
+    monkeypatch.setattr(ngspice_session, "run_ngspice", run)
     return bench, steps
 
 
@@ -436,6 +436,6 @@ def test_stalled_run_is_repeated_with_half_the_step(tmp_path, monkeypatch):
 
 def test_run_that_stalls_three_times_fails(tmp_path, monkeypatch):
     bench, steps = stalled_runs(3, tmp_path, monkeypatch)
-    with pytest.raises(offset_finder.TimestepError, match="Timestep too small"):
+    with pytest.raises(netlist.TimestepError, match="Timestep too small"):
         bench.decide({"xr0c0": 0.0})
     assert len(steps) == 3

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from etaprint import tradeoff
-from etaprint.offset_finder import Device
+from etaprint.netlist import Device
 
 
 def die(ones):
