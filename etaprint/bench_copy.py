@@ -330,3 +330,27 @@ def deck_circuit(netlist_text, deck=ARRAY_DECK):
     max_step = spice_number(tran[3]) if len(tran) > 3 else min(step, end / 50)
     return DeckCircuit(netlist_text.rstrip() + "\n" + "\n".join(added) + "\n", "\n".join(top) + "\n",
                        includes, step, end, max_step)
+
+
+def device_order(text):
+    """Path and model of every MOS and kit instance that a netlist's top level expands to, in order.
+
+    The kit draws each device's mismatch in this order, so two circuits that give the same list draw the
+    same die from one seed.
+    """
+    netlist = Netlist(text)
+    order = []
+
+    def walk(lines, path):
+        for line in lines:
+            element = parse_element(line)
+            if element is None:
+                continue
+            here = f"{path}.{element.name}" if path else element.name
+            if isinstance(element, Instance) and element.subcircuit in netlist.subcircuits:
+                walk(netlist.subcircuits[element.subcircuit].body, here)
+            else:
+                order.append((here, element.subcircuit if isinstance(element, Instance) else element.model))
+
+    walk([item for item in netlist.items if isinstance(item, str)], "")
+    return order
