@@ -306,6 +306,8 @@ def deck_circuit(netlist_text, deck=ARRAY_DECK):
             inside_control = True
         elif first == ".include":
             path = include_path(words[1], folder)
+            if not os.path.isfile(path):
+                raise OffsetError(f"{deck} includes {words[1]}, which is not a file ({path})")
             if not path.startswith(ROOT + os.sep):
                 includes.append(path)
                 continue
@@ -352,5 +354,12 @@ def device_order(text):
             else:
                 order.append((here, element.subcircuit if isinstance(element, Instance) else element.model))
 
-    walk([item for item in netlist.items if isinstance(item, str)], "")
+    top, inside_control = [], False
+    for item in netlist.items:
+        if isinstance(item, str):
+            first = item.split()[0].lower()
+            if not inside_control and first != ".control":
+                top.append(item)
+            inside_control = first == ".control" or (inside_control and first != ".endc")
+    walk(top, "")
     return order
