@@ -636,3 +636,46 @@ new enable at 12.15 us while VDDI decays.
 These twelve runs took 17.4 CPU minutes (about 87 s each, against about 20 s before), because the
 bench now runs 31 us with the load. The array is still a capacitor in this bench, and the start-up
 restarted during the decay has not been compared with a fresh one, so dark-domain stays open.
+
+## One die a seed
+
+The kit draws every device's mismatch inside the device's own subcircuit, in the order in which ngspice
+expands the netlist, so two decks draw the same die from one seed only if they hold the same devices in
+the same order. The offset finder used to build its own bench around the array, with drivers and an ideal
+VDDI, and so drew another die than array_eval and corner_flips from the same seed. The model then had to
+take its transistor flips from plain releases in the finder's bench, a die that no other bench saw.
+
+The finder's array bench is now copied at run time from the text of bench/array_eval.sp
+(ngspice_session.release_bench). The deck's top level is kept line for line with its stimulus, its .ic
+and its tran step and end, and the models, the supply parameter and the control block are left out. The
+cells come from the bench's netlist (signoff's, with the extracted array), and each project file that the
+deck includes adds the subcircuits that the netlist lacks, which today is the analog level. The test
+sources are voltage sources and the rewired gates keep their devices, so neither draws anything. A test
+compares the expanded device list of the copy with that of the deck as corner_flips writes it, and checks
+that an element added to the deck is carried and that two swapped lines are told apart.
+
+On the model bench at tt (seeds 1 and 2), the finder's release at zero offset, array_eval's bits from
+signoff and the model's own release of array_eval's deck agree in 128 of 128 cells on both dies
+(copy_differs = 0). copy_differs now compares the finder's release at zero with array_eval's bits, and
+the model's transistor flips are the bits of array_eval at the corner against typical, as in
+corner_flips, a figure that the bisection did not produce. The model, corner_flips and array_eval benches
+therefore carry the header, the decap, the controller's load and the output clamps, and the model's cell
+list names them.
+
+The command line's `find` bisects the same circuit by default. An array that the analog level does not
+place (id_array_cc) needs `--ideal-supply`, the old bench on an ideal VDDI, which draws another die.
+The single-cell bench of cell_offset, the drawn arrays' array_offset and the tradeoff study keep their
+own benches, since they run without mismatch.
+
+Two things had to change on the way:
+- signoff's netlist repeats the kit cells that each library cell uses (sg13g2_buf_2 for the pins and
+  again for the controller's load), and the finder's netlist reader refused a subcircuit defined twice.
+  It now keeps the first of two identical definitions and still refuses two different ones.
+- An include that the deck names and that is not a file fails the bench, since it would otherwise be
+  passed on as a file outside the project.
+
+The finder was also split into modules that each read on their own: netlist (reading and finding the
+cells by connectivity), bench_copy (the copy with its test sources, the corner headers and the benches
+around a single cell or the array), ngspice_session (batch runs, the pipe-mode session and the array
+bench from a deck) and bisection (the bisection and the offset tables). offset_finder keeps the command
+line and the names that the noise, memory and noisy-read benches import.
