@@ -101,7 +101,7 @@ class BenchCopy:
         return self.netlist.text()
 
 
-# Bench decks
+# Corners, and the benches around a cell or the array
 
 def corner(name, limits=LIMITS):
     with open(limits, "rb") as handle:
