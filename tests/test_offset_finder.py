@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -439,3 +440,21 @@ def test_run_that_stalls_three_times_fails(tmp_path, monkeypatch):
     with pytest.raises(netlist.TimestepError, match="Timestep too small"):
         bench.decide({"xr0c0": 0.0})
     assert len(steps) == 3
+
+
+def test_die_of_an_array_that_the_analog_level_does_not_place_needs_the_ideal_supply(tmp_path):
+    args = argparse.Namespace(keep=",".join(netlist.GROUPS), ideal_supply=False, array=CC_ARRAY)
+    text = bench_copy.schematic([CC_CELL] + PERIPHERY + [CC_ARRAY])
+    with pytest.raises(OffsetError, match="--ideal-supply"):
+        offset_finder.die_bench(str(tmp_path), args, bench_copy.header("tt", seed=1), text)
+    args.ideal_supply = True
+    bench = offset_finder.die_bench(str(tmp_path), args, bench_copy.header("tt", seed=1), text)
+    assert len(bench.cells) == 128 and bench.stimulus.startswith("* lit domain")
+
+
+def test_die_of_the_array_runs_in_array_evals_circuit(tmp_path):
+    args = argparse.Namespace(keep="pair", ideal_supply=False, array=bench_copy.ARRAY_LEVEL)
+    text = bench_copy.schematic(bench_copy.CELL_FILES + [bench_copy.ARRAY_LEVEL])
+    bench = offset_finder.die_bench(str(tmp_path), args, bench_copy.header("tt", seed=1), text)
+    assert bench.cells[0].probe("q") == "xip.xarray.xr0c0.q" and bench.keep == {"pair"}
+    assert bench.end == pytest.approx(45e-9)
