@@ -654,13 +654,36 @@ sources are voltage sources and the rewired gates keep their devices, so neither
 compares the expanded device list of the copy with that of the deck as corner_flips writes it, and checks
 that an element added to the deck is carried and that two swapped lines are told apart.
 
-On the model bench at tt (seeds 1 and 2), the finder's release at zero offset, array_eval's bits from
-signoff and the model's own release of array_eval's deck agree in 128 of 128 cells on both dies
-(copy_differs = 0). copy_differs now compares the finder's release at zero with array_eval's bits, and
+The model bench was run at tt and slow_cold and corner_flips at slow_cold, each on dies 1 and 2 (seeds 1
+and 2, `signoff sim`). On every die the finder's release at zero offset, array_eval's bits from signoff
+and the model's own release of array_eval's deck agree in 128 of 128 cells at both corners, the typical
+release of corner_flips equals array_eval's at tt, and the model's transistor flips equal corner_flips'
+flip fraction.
+
+| | die 1 tt | die 2 tt | die 1 slow_cold | die 2 slow_cold |
+|---|---|---|---|---|
+| cells where the finder at zero equals array_eval | 128 | 128 | 128 | 128 |
+| copy_differs | 0 | 0 | 0 | 0 |
+| transistor flips, model bench (%) | 0 | 0 | 0 | 4.69 |
+| corner_flips flip_fraction (%) | | | 0 | 4.69 |
+| model flips (%) | 0.15 | 1.08 | 0.10 | 4.04 |
+| model_agreement, flip_gap_pp (limit 3) | 0.15 | 1.08 | 0.10 | 0.65 |
+| masked_fraction | 0.0044 | 0.0267 | 0.0009 | 0.0174 |
+| model CPU (s) | 196 | 206 | 360 | 357 |
+
+The model's CPU is the noise runs, one release of array_eval's deck at each of the corner and typical,
+and the bisection's 4 (tt) or 7 decisions, about 42 s each on the whole circuit against 33 s on the old
+bench. fast_hot was not run.
+
+copy_differs now compares the finder's release at zero with array_eval's bits, and
 the model's transistor flips are the bits of array_eval at the corner against typical, as in
 corner_flips, a figure that the bisection did not produce. The model, corner_flips and array_eval benches
 therefore carry the header, the decap, the controller's load and the output clamps, and the model's cell
 list names them.
+
+The drawn arrays' release deck (bench/array_release.sp) is another circuit and still draws another die
+than array_eval from the same seed. Its benches compare it only with itself at typical (array_flips) or
+run without mismatch (array_offset), so no figure mixes the two.
 
 The command line's `find` bisects the same circuit by default. An array that the analog level does not
 place (id_array_cc) needs `--ideal-supply`, the old bench on an ideal VDDI, which draws another die.
