@@ -672,8 +672,8 @@ flip fraction.
 | model CPU (s) | 196 | 206 | 360 | 357 |
 
 The model's CPU is the noise runs, one release of array_eval's deck at each of the corner and typical,
-and the bisection's 4 (tt) or 7 decisions, about 42 s each on the whole circuit against 33 s on the old
-bench. fast_hot was not run.
+and the bisection's 4 (tt) or 7 decisions. One session that read the whole circuit and made the decision
+at zero took 42 CPU s at tt on die 1. fast_hot was not run.
 
 copy_differs now compares the finder's release at zero with array_eval's bits, and
 the model's transistor flips are the bits of array_eval at the corner against typical, as in
