@@ -132,7 +132,7 @@ def run(folder, header_text, netlist_text, deck=DECK, span=SPAN, resolution=RESO
     stimulus = circuit_only(body)
     end = release_time(stimulus) + bench_copy.SETTLE
     bench = ngspice_session.Bench(folder, header_text, netlist_text, single=False, stimulus=stimulus, end=end,
-                                max_step=MAX_STEP, top=top)
+                                  max_step=MAX_STEP, top=top)
     keys = [cell.key for cell in bench.cells]
     with Session(bench) as session:
         found = bisect_cells(session.decide, keys, span, resolution)

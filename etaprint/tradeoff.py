@@ -358,7 +358,7 @@ def bisected(bench, centre, span):
     from . import bisection, ngspice_session
     with ngspice_session.Session(bench) as session:
         offsets = bisection.bisect(session.decide, [cell.key for cell in bench.cells], centre=centre,
-                                       span=span, resolution=RESOLUTION)
+                                   span=span, resolution=RESOLUTION)
     return {key: offset.value for key, offset in offsets.items()}
 
 
