@@ -10,17 +10,18 @@ import math
 import os
 import sys
 
-from .bench_copy import (ARRAY_LEVEL, CELL_FILES, CYCLE, EDGE, SETTLE, array_name, header, header_supply, periphery,
-                         schematic, single_top)
+from .bench_copy import (ARRAY_LEVEL, CELL_FILES, CONFIGURATION, CYCLE, EDGE, RELEASE, SETTLE, array_name, header,
+                         header_supply, periphery, schematic, single_top)
 from .bisection import bisect, find, read_offsets, share, sigma, write_offsets
 from .netlist import (CELL_PORTS, GROUPS, ROWS, Instance, Netlist, OffsetError, defined, parse_element, rewire_gates,
                       the_input_devices)
 from .ngspice_session import Bench, Session, release_bench, run_ngspice
 
-# names that the noise, memory and noisy-read benches import from here
-__all__ = ["CELL_FILES", "CELL_PORTS", "CYCLE", "EDGE", "ROWS", "SETTLE", "Bench", "Instance", "Netlist",
-           "OffsetError", "Session", "bisect", "defined", "find", "header", "header_supply", "parse_element",
-           "periphery", "rewire_gates", "run_ngspice", "schematic", "single_top", "the_input_devices"]
+# names that the noise, noise-check, memory and noisy-read benches import from here
+__all__ = ["CELL_FILES", "CELL_PORTS", "CONFIGURATION", "CYCLE", "EDGE", "RELEASE", "ROWS", "SETTLE", "Bench",
+           "Instance", "Netlist", "OffsetError", "Session", "bisect", "defined", "find", "header", "header_supply",
+           "parse_element", "periphery", "rewire_gates", "run_ngspice", "schematic", "single_top",
+           "the_input_devices"]
 
 
 def die_bench(folder, args, header_text, netlist, plain=False):
