@@ -654,26 +654,24 @@ sources are voltage sources and the rewired gates keep their devices, so neither
 compares the expanded device list of the copy with that of the deck as corner_flips writes it, and checks
 that an element added to the deck is carried and that two swapped lines are told apart.
 
-The model bench was run at tt and slow_cold and corner_flips at slow_cold, each on dies 1 and 2 (seeds 1
-and 2, `signoff sim`). On every die the finder's release at zero offset, array_eval's bits from signoff
-and the model's own release of array_eval's deck agree in 128 of 128 cells at both corners, the typical
-release of corner_flips equals array_eval's at tt, and the model's transistor flips equal corner_flips'
-flip fraction.
+The model bench and corner_flips were run at every corner on dies 1 and 2 (seeds 1 and 2, `signoff sim`,
+corner_flips at slow_cold and fast_hot). On every die the finder's release at zero offset, array_eval's
+bits from signoff and the model's own release of array_eval's deck agree in 128 of 128 cells at every
+corner, the typical release of corner_flips equals array_eval's at tt, and the model's transistor flips
+equal corner_flips' flip fraction.
 
-| | die 1 tt | die 2 tt | die 1 slow_cold | die 2 slow_cold |
-|---|---|---|---|---|
-| cells where the finder at zero equals array_eval | 128 | 128 | 128 | 128 |
-| copy_differs | 0 | 0 | 0 | 0 |
-| transistor flips, model bench (%) | 0 | 0 | 0 | 4.69 |
-| corner_flips flip_fraction (%) | | | 0 | 4.69 |
-| model flips (%) | 0.15 | 1.08 | 0.10 | 4.04 |
-| model_agreement, flip_gap_pp (limit 3) | 0.15 | 1.08 | 0.10 | 0.65 |
-| masked_fraction | 0.0044 | 0.0267 | 0.0009 | 0.0174 |
-| model CPU (s) | 196 | 206 | 360 | 357 |
+| die, corner | finder at zero = array_eval | copy_differs | transistor flips (%) | corner_flips (%) | model flips (%) | model_agreement (pp) | masked_fraction | model CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1, tt | 128 | 0 | 0 | | 0.15 | 0.15 | 0.0044 | 196 |
+| 2, tt | 128 | 0 | 0 | | 1.08 | 1.08 | 0.0267 | 206 |
+| 1, slow_cold | 128 | 0 | 0 | 0 | 0.10 | 0.10 | 0.0009 | 360 |
+| 2, slow_cold | 128 | 0 | 4.69 | 4.69 | 4.04 | 0.65 | 0.0174 | 357 |
+| 1, fast_hot | 128 | 0 | 0.78 | 0.78 | 1.06 | 0.28 | 0.0144 | 369 |
+| 2, fast_hot | 128 | 0 | 1.56 | 1.56 | 3.09 | 1.53 | 0.0638 | 366 |
 
 The model's CPU is the noise runs, one release of array_eval's deck at each of the corner and typical,
 and the bisection's 4 (tt) or 7 decisions. One session that read the whole circuit and made the decision
-at zero took 42 CPU s at tt on die 1. fast_hot was not run.
+at zero took 42 CPU s at tt on die 1.
 
 copy_differs now compares the finder's release at zero with array_eval's bits, and
 the model's transistor flips are the bits of array_eval at the corner against typical, as in
