@@ -58,6 +58,7 @@ class LatchNoise:
     gain: float
     runs: int
     offset_v: float
+    gate: "GateSpectrum" = None
 
 
 @dataclass
@@ -150,6 +151,15 @@ def integrated_noise(frequency, density, upper, lower=LOWER_HZ):
     """One gate's rms noise over the latch's band, the latch's own, and the top of the band."""
     gate_rms = band_rms(frequency, density, lower, upper)
     return gate_rms, both_gates(gate_rms), upper
+
+
+def latch_rms(frequency, density, gain, lower=LOWER_HZ):
+    """What the latch makes of one gate's input density: the model's band and path in one place.
+
+    The noise check sends its own source through here, so an error in the band or the path reaches its
+    prediction as it reaches the model.
+    """
+    return integrated_noise(frequency, density, unity_gain(frequency, gain), lower)
 
 
 # Netlists
@@ -383,11 +393,10 @@ def measure(folder, header_text, netlist_text, lower=LOWER_HZ):
 
     gate = gate_spectrum(os.path.join(folder, "gate"), header_text, gate_text, ports, lower, noise_bandwidth(tau))
     check_spectrum(gate)
-    upper = unity_gain(gate.frequency, gate.gain)
-    gate_rms, noise, _ = integrated_noise(gate.frequency, gate.density, upper, lower)
+    gate_rms, noise, upper = latch_rms(gate.frequency, gate.density, gate.gain, lower)
     return LatchNoise(noise_v=noise, gate_noise_v=gate_rms, tau_s=tau, trip_v=gate.trip_v, lower_hz=lower,
                       upper_hz=upper, gain=float(gate.gain[0]), runs=bench.runs + bench.retries + GATE_RUNS,
-                      offset_v=offset.value)
+                      offset_v=offset.value, gate=gate)
 
 
 def main():

@@ -231,6 +231,64 @@ def figures(die, corner_bits, typical_bits, window):
     return found
 
 
+# Flips without noise, and dies that flip too many bits
+
+FLIP_LIMIT = 0.10
+
+
+def noiseless_flips(die):
+    """Fraction of cells whose offset lies on the other side of balance at the corner than at typical."""
+    sides = [(sum(bracket(die.typical[key])) > 0) != (sum(bracket(die.corner[key])) > 0) for key in die.corner]
+    return sum(sides) / len(sides)
+
+
+def cell_flip_chance(mean, sigma, shift, change_sigma):
+    """Chance that a cell drawn from the die's offsets changes side between typical and the corner.
+
+    The offset at typical is normal (mean, sigma), and the change to the corner is normal (shift,
+    change_sigma) and independent of it, the same for every cell.
+    """
+    if not (sigma > 0 and change_sigma >= 0 and all(map(math.isfinite, (mean, sigma, shift, change_sigma)))):
+        raise ModelError(f"an offset sigma of {sigma!r} V and a change sigma of {change_sigma!r} V give no flips")
+    if change_sigma == 0 and shift == 0:
+        return 0.0
+    corner_sigma = math.hypot(sigma, change_sigma)
+    both_low = stats.multivariate_normal(mean=[mean, mean + shift],
+                                         cov=[[sigma ** 2, sigma ** 2], [sigma ** 2, corner_sigma ** 2]]).cdf([0.0, 0.0])
+    low_typical = stats.norm.cdf(-mean / sigma)
+    low_corner = stats.norm.cdf(-(mean + shift) / corner_sigma)
+    return float(max(low_typical + low_corner - 2 * both_low, 0.0))
+
+
+def flips_over(chance, bits=BITS, limit=FLIP_LIMIT):
+    """Chance that more than limit of a die's bits flip, each bit on its own with the same chance."""
+    if not 0.0 <= chance <= 1.0:
+        raise ModelError(f"the chance of a flip must lie between 0 and 1, not {chance!r}")
+    return float(stats.binom.sf(math.floor(limit * bits), bits, chance))
+
+
+def flip_figures(die, found, systematic_typical, systematic_corner):
+    """Noiseless flips, the noise's share of the model's flips, and the chance of a die past the flip limit.
+
+    The die's offsets scatter about the cell's systematic offset at typical with the sigma fitted at the
+    corner, the common shift is the change of the systematic offset, and the random change has the sigma
+    that the die's cells near balance show.
+    """
+    noiseless = noiseless_flips(die)
+    if "change_sigma_mv" not in found:
+        raise ModelError("too few cells lie near balance at both corners for a change sigma")
+    shift = systematic_corner - systematic_typical
+    chance = cell_flip_chance(systematic_typical, found["offset_sigma_mv"] * 1e-3, shift,
+                              found["change_sigma_mv"] * 1e-3)
+    return {
+        "noiseless_flip_pct": noiseless * 100,
+        "noise_flip_share_pp": (die.model_flips - noiseless) * 100,
+        "common_shift_mv": shift * 1e3,
+        "cell_flip_chance_pct": chance * 100,
+        "dies_over_flip_limit": flips_over(chance),
+    }
+
+
 # Simulations
 
 def offsets(folder, header_text, netlist_text, noise, first=None):
@@ -358,6 +416,7 @@ def run(folder, header_path, netlist_path, corner):
     write_cells(os.path.join(folder, "cells.txt"), die, corner_bench)
     found = figures(die, corner_bits, typical_bits, WINDOW * noise_corner.noise_v)
     found["ones_outside"] = ones_outside(float(stats.norm.cdf(noise_corner.offset_v * 1e3 / found["offset_sigma_mv"])))
+    found.update(flip_figures(die, found, noise_typical.offset_v, noise_corner.offset_v))
     found["systematic_mv"] = noise_corner.offset_v * 1e3
     found["tau_ps"] = noise_corner.tau_s * 1e12
     found["decisions"] = corner_bench.runs + (0 if at_typical else typical_bench.runs)
