@@ -30,10 +30,11 @@ READS = 400
 STEP_TAUS = 0.25
 
 # Noise runs from just before the controller's reset edge until the read is taken. Every held value is a
-# breakpoint, so the noise window sets the CPU time, and a read that has not resolved by then fails.
+# breakpoint, so the noise window sets the CPU time. The read is taken 12 tau after the release at 1 mV
+# has resolved, which covers every drive down to 6 nV, and a read that has not resolved by then fails.
 NOISE_LEAD = 0.2e-9
-SETTLE = 3e-9
-END = RELEASE + SETTLE
+RST_DELAY = 1e-9
+SETTLE_TAUS = 12
 MAX_STEP = 2e-10
 
 READ_LINE = re.compile(r"(?m)^read_difference = (\S+)\s*$")
@@ -95,14 +96,21 @@ def deck(bench, mean, sigma, step, reads, vdd, title="noise check"):
     lines = bench.circuit({bench.cells[0].key: mean}, f"{title}: {reads} reads, source sigma {sigma * 1e3:.4f} mV "
                                                       f"held {step * 1e12:.2f} ps")
     lines += [".control", *bench.alters(), f"repeat {reads}",
-              f"tran 100p {END:g} {END - 0.5e-9:g} {MAX_STEP:g}",
-              f"meas tran q_end find v({q}) at={END - 0.1e-9:g}",
-              f"meas tran qb_end find v({qb}) at={END - 0.1e-9:g}",
+              f"tran 100p {bench.end:g} {bench.end - 0.5e-9:g} {MAX_STEP:g}",
+              f"meas tran q_end find v({q}) at={bench.end - 0.1e-9:g}",
+              f"meas tran qb_end find v({qb}) at={bench.end - 0.1e-9:g}",
               "let difference = q_end - qb_end",
               "echo read_difference = $&difference",
               "destroy all",
               "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_end(resolve, tau):
+    """When the reads are taken: after the reset edge's delay, the resolution at 1 mV and SETTLE_TAUS more."""
+    if not (resolve > 0 and tau > 0 and math.isfinite(resolve) and math.isfinite(tau)):
+        raise CheckError(f"a resolution time of {resolve!r} s and a tau of {tau!r} s give no read time")
+    return RELEASE + RST_DELAY + resolve + SETTLE_TAUS * tau
 
 
 def read_differences(log, reads, vdd):
@@ -137,7 +145,8 @@ def run(folder, header_text, netlist_text, reads=READS):
 
     source = lambda parameter: f"trrandom(2 {step:.6g} {RELEASE - NOISE_LEAD:g} {sigma:.6g} {{{parameter}}})"
     bench = offset_finder.Bench(os.path.join(folder, "reads"), header_text,
-                                latch_noise.release_cells(netlist_text), single=True, source=source, end=END)
+                                latch_noise.release_cells(netlist_text), single=True, source=source,
+                                end=read_end(noise.resolve_s, noise.tau_s))
     log = offset_finder.run_ngspice(bench.folder, DECK[:-3], deck(bench, noise.offset_v - OFFSET_V, sigma, step,
                                                                   reads, vdd))
     differing = sum(1 for value in read_differences(log, reads, vdd) if value < 0)
@@ -153,6 +162,7 @@ def run(folder, header_text, netlist_text, reads=READS):
         "source_sigma_mv": sigma * 1e3,
         "step_ps": step * 1e12,
         "tau_ps": noise.tau_s * 1e12,
+        "read_at_ns": (bench.end - RELEASE) * 1e9,
         "unity_gain_hz": upper,
         "systematic_mv": noise.offset_v * 1e3,
         "cell_noise_mv": noise.noise_v * 1e3,

@@ -1,28 +1,29 @@
 """Seven reads of one cell with noise from a seeded trrandom source, against the model's read error.
 
-The cell is the schematic one without mismatch. Its test source holds it one latch-noise sigma from
-balance on the side of a one, plus Gaussian noise of that sigma that changes every two regeneration
-time constants, so that its band is about the 1/(4 tau) over which the noise bench integrates. Each
-evaluation is the controller's reset and resolve cycles; the row reads are left out, since they come
-after the decision and the memory run shows no memory of them.
+The cell is the schematic one without mismatch. Its test source holds it noise_check.OFFSET_V from
+balance on the side of a one, plus white noise of twice the gate's density floor from .noise, held for a
+quarter of tau as in the noise_check bench, so that neither the source nor the offset scales with the
+model's own figure. Each evaluation is the controller's reset and resolve cycles; the row reads are left
+out, since they come after the decision and the memory run shows no memory of them.
 """
 
 import argparse
+import math
 import os
 import sys
 
 from scipy import stats
 
-from . import latch_noise, model, offset_finder
+from . import latch_noise, model, noise_check, offset_finder
 from .latch_noise import NoiseError
+from .noise_check import CheckError
 from .measure import MeasureError
 from .offset_finder import CYCLE, OffsetError
 
 READS = model.READS
 EVALUATION = 2 * CYCLE
 SEEDS = range(1, 41)
-MARGIN = 1.0
-STEP_TAUS = 2.0
+STEP_TAUS = noise_check.STEP_TAUS
 
 
 def waves(reads=READS):
@@ -79,7 +80,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, nargs="*", default=list(SEEDS))
     parser.add_argument("--step-taus", type=float, default=STEP_TAUS,
-                        help="time between noise values, in regeneration time constants")
+                        help="time between noise values, in regeneration time constants, a quarter or less")
     args = parser.parse_args(argv)
     os.makedirs(args.folder, exist_ok=True)
 
@@ -87,24 +88,31 @@ def main(argv=None):
         header_text = offset_finder.header(args.corner)
         netlist = offset_finder.schematic()
         noise = latch_noise.measure(os.path.join(args.folder, "noise"), header_text, netlist)
-        offset = noise.offset_v - MARGIN * noise.noise_v
+        floor = noise_check.density_floor(noise.gate.density)
+        step = args.step_taus * noise.tau_s
+        sigma = noise_check.source_sigma(math.sqrt(2) * floor, step)
+        expected, model_noise, _ = noise_check.predicted(noise.gate.frequency, noise.gate.gain, floor, step)
+        offset = noise.offset_v - noise_check.OFFSET_V
         groups = []
         for seed in args.seeds:
             groups.append(reads_of(os.path.join(args.folder, f"seed{seed}"), seeded(header_text, seed), netlist,
-                                   offset, noise.noise_v, args.step_taus * noise.tau_s))
-    except (OSError, OffsetError, NoiseError, MeasureError) as error:
+                                   offset, sigma, step))
+    except (OSError, OffsetError, NoiseError, MeasureError, CheckError) as error:
         print(f"noisy reads failed: {error}", file=sys.stderr)
         return 1
 
     reads = sum(len(group) for group in groups)
     wrong = sum(1 for group in groups for bit in group if not bit)
     masked = sum(1 for group in groups if len(set(group)) > 1)
-    expected = model.read_error(MARGIN * noise.noise_v, noise.noise_v)
     interval = stats.binomtest(wrong, reads).proportion_ci(0.95)
     inside = interval.low <= expected <= interval.high
     lines = [
         f"corner = {args.corner}",
         f"noise_mv = {noise.noise_v * 1e3:.4f}",
+        f"offset_mv = {noise_check.OFFSET_V * 1e3:.4f}",
+        f"floor_nv = {floor * 1e9:.3f}",
+        f"source_sigma_mv = {sigma * 1e3:.4f}",
+        f"model_noise_mv = {model_noise * 1e3:.4f}",
         f"tau_ps = {noise.tau_s * 1e12:.2f}",
         f"noise_step_ps = {args.step_taus * noise.tau_s * 1e12:.2f}",
         f"systematic_mv = {noise.offset_v * 1e3:.4f}",
