@@ -59,6 +59,7 @@ class LatchNoise:
     runs: int
     offset_v: float
     resolve_s: float = math.nan
+    rst_fall_s: float = math.nan
     gate: "GateSpectrum" = None
 
 
@@ -390,14 +391,14 @@ def measure(folder, header_text, netlist_text, lower=LOWER_HZ):
     bench = offset_finder.Bench(os.path.join(folder, "release"), header_text, release_cells(netlist_text), single=True)
     with offset_finder.Session(bench) as session:
         offset = offset_finder.bisect(session.decide, ["xr0c0"], span=SPAN, resolution=RESOLUTION)["xr0c0"]
-    resolve, tau, _ = cell_offset.release_figures(bench, offset.value, offset_finder.header_supply(header_text))
+    resolve, tau, fall = cell_offset.release_figures(bench, offset.value, offset_finder.header_supply(header_text))
 
     gate = gate_spectrum(os.path.join(folder, "gate"), header_text, gate_text, ports, lower, noise_bandwidth(tau))
     check_spectrum(gate)
     gate_rms, noise, upper = latch_rms(gate.frequency, gate.density, gate.gain, lower)
     return LatchNoise(noise_v=noise, gate_noise_v=gate_rms, tau_s=tau, trip_v=gate.trip_v, lower_hz=lower,
                       upper_hz=upper, gain=float(gate.gain[0]), runs=bench.runs + bench.retries + GATE_RUNS,
-                      offset_v=offset.value, resolve_s=resolve, gate=gate)
+                      offset_v=offset.value, resolve_s=resolve, rst_fall_s=fall, gate=gate)
 
 
 def main():

@@ -30,8 +30,9 @@ READS = 400
 STEP_TAUS = 0.25
 
 # Noise runs from just before the controller's reset edge until the read is taken. Every held value is a
-# breakpoint, so the noise window sets the CPU time. The read is taken 12 tau after the release at 1 mV
-# has resolved, which covers every drive down to 6 nV, and a read that has not resolved by then fails.
+# breakpoint, so the noise window sets the CPU time. The read is taken after the edge's delay, RST's fall
+# and the resolution at 1 mV, and 12 tau more, which covers every drive down to 6 nV. A read that has not
+# resolved by then fails.
 NOISE_LEAD = 0.2e-9
 RST_DELAY = 1e-9
 SETTLE_TAUS = 12
@@ -106,11 +107,12 @@ def deck(bench, mean, sigma, step, reads, vdd, title="noise check"):
     return "\n".join(lines) + "\n"
 
 
-def read_end(resolve, tau):
-    """When the reads are taken: after the reset edge's delay, the resolution at 1 mV and SETTLE_TAUS more."""
-    if not (resolve > 0 and tau > 0 and math.isfinite(resolve) and math.isfinite(tau)):
-        raise CheckError(f"a resolution time of {resolve!r} s and a tau of {tau!r} s give no read time")
-    return RELEASE + RST_DELAY + resolve + SETTLE_TAUS * tau
+def read_end(fall, resolve, tau):
+    """When the reads are taken, from RST's fall time, the resolution time at 1 mV and tau."""
+    if not all(value > 0 and math.isfinite(value) for value in (fall, resolve, tau)):
+        raise CheckError(f"a fall of {fall!r} s, a resolution time of {resolve!r} s and a tau of {tau!r} s "
+                         f"give no read time")
+    return RELEASE + RST_DELAY + fall + resolve + SETTLE_TAUS * tau
 
 
 def read_differences(log, reads, vdd):
@@ -146,7 +148,7 @@ def run(folder, header_text, netlist_text, reads=READS):
     source = lambda parameter: f"trrandom(2 {step:.6g} {RELEASE - NOISE_LEAD:g} {sigma:.6g} {{{parameter}}})"
     bench = offset_finder.Bench(os.path.join(folder, "reads"), header_text,
                                 latch_noise.release_cells(netlist_text), single=True, source=source,
-                                end=read_end(noise.resolve_s, noise.tau_s))
+                                end=read_end(noise.rst_fall_s, noise.resolve_s, noise.tau_s))
     log = offset_finder.run_ngspice(bench.folder, DECK[:-3], deck(bench, noise.offset_v - OFFSET_V, sigma, step,
                                                                   reads, vdd))
     differing = sum(1 for value in read_differences(log, reads, vdd) if value < 0)
@@ -162,6 +164,7 @@ def run(folder, header_text, netlist_text, reads=READS):
         "source_sigma_mv": sigma * 1e3,
         "step_ps": step * 1e12,
         "tau_ps": noise.tau_s * 1e12,
+        "rst_fall_ps": noise.rst_fall_s * 1e12,
         "read_at_ns": (bench.end - RELEASE) * 1e9,
         "unity_gain_hz": upper,
         "systematic_mv": noise.offset_v * 1e3,

@@ -15,7 +15,7 @@ FREQUENCY = np.logspace(5, 10, 5 * 50 + 1)
 # run, copied to the case) and its count.
 TT_SPECTRUM = os.path.join(CASES, "noise_check_spectrum_tt.txt")
 TT_TAU = 133.31e-12
-TT_READS, TT_DIFFERING, TT_RATIO = 400, 15, 0.49586
+TT_READS, TT_DIFFERING, TT_RATIO = 400, 14, 0.46280
 
 
 def row_limits():
@@ -162,7 +162,7 @@ def test_deck_reads_the_cell_with_seeded_noise(tmp_path):
     source = lambda parameter: f"trrandom(2 {step:.6g} 2.58e-08 {sigma:.6g} {{{parameter}}})"
     netlist = offset_finder.schematic()
     bench = offset_finder.Bench(str(tmp_path), offset_finder.header("tt"), netlist, single=True, source=source,
-                                end=noise_check.read_end(1e-9, 130e-12))
+                                end=noise_check.read_end(0.3e-9, 1e-9, 130e-12))
     text = noise_check.deck(bench, 0.1e-3, sigma, step, 7, 1.2)
     assert "trrandom(2 3.3e-11 2.58e-08 0.0024 {offset_test})" in open(tmp_path / "copy.spice").read()
     assert ".param offset_xr0c0=0.0001" in text
@@ -171,11 +171,13 @@ def test_deck_reads_the_cell_with_seeded_noise(tmp_path):
 
 
 def test_reads_are_taken_after_the_slowest_drive_has_resolved():
-    assert noise_check.read_end(1e-9, 100e-12) == pytest.approx(offset_finder.RELEASE + 3.2e-9)
+    assert noise_check.read_end(0.3e-9, 1e-9, 100e-12) == pytest.approx(offset_finder.RELEASE + 3.5e-9)
     with pytest.raises(CheckError, match="no read time"):
-        noise_check.read_end(math.nan, 100e-12)
+        noise_check.read_end(0.3e-9, math.nan, 100e-12)
     with pytest.raises(CheckError, match="no read time"):
-        noise_check.read_end(1e-9, 0.0)
+        noise_check.read_end(0.3e-9, 1e-9, 0.0)
+    with pytest.raises(CheckError, match="no read time"):
+        noise_check.read_end(-0.3e-9, 1e-9, 100e-12)
 
 
 def test_header_with_mismatch_fails(tmp_path):
