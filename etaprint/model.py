@@ -250,8 +250,8 @@ def cell_flip_chance(mean, sigma, shift, change_sigma):
     """
     if not (sigma > 0 and change_sigma >= 0 and all(map(math.isfinite, (mean, sigma, shift, change_sigma)))):
         raise ModelError(f"an offset sigma of {sigma!r} V and a change sigma of {change_sigma!r} V give no flips")
-    if change_sigma == 0 and shift == 0:
-        return 0.0
+    if change_sigma == 0:
+        return float(abs(stats.norm.cdf(-mean / sigma) - stats.norm.cdf(-(mean + shift) / sigma)))
     corner_sigma = math.hypot(sigma, change_sigma)
     both_low = stats.multivariate_normal(mean=[mean, mean + shift],
                                          cov=[[sigma ** 2, sigma ** 2], [sigma ** 2, corner_sigma ** 2]]).cdf([0.0, 0.0])

@@ -330,3 +330,52 @@ def test_model_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# flips without noise, and dies past the flip limit
+
+def test_noiseless_flips_count_cells_that_change_side_in_both_orders():
+    first = die([1e-3, -1e-3, 5e-3, (0.0, math.inf)], [-1e-3, -1e-3, 5e-3, (2e-3, 3e-3)])
+    second = die([-1e-3, -1e-3, 5e-3, (2e-3, 3e-3)], [1e-3, -1e-3, 5e-3, (0.0, math.inf)])
+    assert model.noiseless_flips(first) == pytest.approx(0.25)
+    assert model.noiseless_flips(second) == pytest.approx(0.25)
+
+
+def test_flip_chance_of_a_random_change_is_an_angle():
+    assert model.cell_flip_chance(0.0, 40e-3, 0.0, 4e-3) == pytest.approx(math.atan(0.1) / math.pi, rel=1e-4)
+    assert model.cell_flip_chance(0.0, 40e-3, 0.0, 4e-3) == pytest.approx(0.0317, abs=1e-4)
+
+
+def test_flip_chance_of_a_common_shift_in_both_directions():
+    up = model.cell_flip_chance(0.0, 40e-3, 3e-3, 0.0)
+    down = model.cell_flip_chance(0.0, 40e-3, -3e-3, 0.0)
+    assert up == pytest.approx(down)
+    assert up == pytest.approx(0.029893, abs=1e-6)
+    assert model.cell_flip_chance(1e-3, 40e-3, 0.0, 0.0) == 0.0
+    both = model.cell_flip_chance(0.0, 40e-3, 3e-3, 4e-3)
+    assert both > model.cell_flip_chance(0.0, 40e-3, 0.0, 4e-3)
+
+
+@pytest.mark.parametrize("sigma, change", [(0.0, 4e-3), (40e-3, -1e-3), (math.nan, 4e-3)])
+def test_flip_chance_without_a_spread_fails(sigma, change):
+    with pytest.raises(ModelError, match="give no flips"):
+        model.cell_flip_chance(0.0, sigma, 0.0, change)
+
+
+def test_dies_over_the_flip_limit():
+    expected = sum(math.comb(128, k) * 0.1 ** k * 0.9 ** (128 - k) for k in range(13, 129))
+    assert model.flips_over(0.1) == pytest.approx(expected, rel=1e-9)
+    assert model.flips_over(0.0) == 0.0
+    assert model.flips_over(0.03) < 1e-3 < model.flips_over(0.06)
+    with pytest.raises(ModelError, match="between 0 and 1"):
+        model.flips_over(1.5)
+
+
+def test_flip_figures_need_a_change_sigma():
+    cells = die([1e-3, -1e-3, 5e-3], [1e-3, -1e-3, 5e-3])
+    with pytest.raises(ModelError, match="change sigma"):
+        model.flip_figures(cells, {"offset_sigma_mv": 40.0}, 0.0, 0.0)
+    found = model.flip_figures(cells, {"offset_sigma_mv": 40.0, "change_sigma_mv": 0.0}, 0.2e-3, 0.2e-3)
+    assert found["noiseless_flip_pct"] == 0.0
+    assert found["dies_over_flip_limit"] == 0.0
+    assert found["noise_flip_share_pp"] == pytest.approx(cells.model_flips * 100)
