@@ -636,3 +636,105 @@ new enable at 12.15 us while VDDI decays.
 These twelve runs took 17.4 CPU minutes (about 87 s each, against about 20 s before), because the
 bench now runs 31 us with the load. The array is still a capacitor in this bench, and the start-up
 restarted during the decay has not been compared with a fresh one, so dark-domain stays open.
+
+## The noise check
+
+### The bench
+
+The noise_check bench (etaprint/noise_check.py) measures the extracted unit cell without mismatch as the
+noise bench does: it bisects the cell's balance through the schematic reset driver and takes tau from two
+releases, then runs .noise on the opened gate. It then holds the test source 1 mV from balance on the side
+of a one and releases the cell 400 times in one deck, each time with fresh values from a seeded trrandom
+source in series. The source is white noise of sqrt(2) times the gate's density floor, the lowest
+input-referred density of the .noise sweep (14.1 nV/sqrt(Hz) at tt), so one source stands for both gates.
+Each value holds for a quarter of tau (33 ps at tt), so the source's density stays flat within 0.7% up
+to the gate's unity-gain frequency and the latch, not the source, sets the band. The noise starts 0.2 ns
+before the controller's reset edge, and Q - QB is read after RST's fall, the resolution time at 1 mV and
+12 tau more.
+
+The prediction sends the same source through the model's own code: `latch_noise.latch_rms` (the band,
+which the model's noise figure also goes through), `both_gates` and `model.read_error` at 1 mV. Neither
+the source nor the offset is scaled by the model's noise figure, so an error there moves the prediction
+and not the reads. The bench prints the ratio of the observed fraction of differing reads to that
+probability, with both counts. The density floor itself comes from the kit's noise models through .noise
+and is not checked here.
+
+To rerun it: `signoff sim signoff/etaprint.toml noise_check --corner tt --out build/noise_check`. The
+reads deck is `reads/noise_check.sp` in the run folder, and `ngspice -b noise_check.sp` reruns it there.
+
+### Why 400 reads and 0.65 to 1.5
+
+At tt the model expects 30.3 differing reads of 400 (a read error of 0.076, 1.4 sigmas out). The count
+scatters by about 5.3, so the log of the ratio scatters by about 0.17. The row's limits of 0.65 and 1.5
+lie about 2.5 of those either side of 1. With the expected count, a band twice too wide gives a ratio of
+0.50, a band half as wide 3.5, a noise path twice too large 0.33 and one half as large about 35.
+`tests/test_noise_check.py` computes these from the tt run's spectrum with the model's band or path
+altered, against the recorded count and against the expected one, and each falls outside the row. A band
+twice too wide sits only 1.6 sigmas of the count below 0.65, so at one corner it fails about 95% of the
+time. A tighter row needs more reads, and 400 reads already cost 4 CPU minutes a corner.
+
+### The model's band misses the transient at every corner
+
+| corner | tau (ps) | unity-gain frequency (GHz) | source through the model's band (mV) | expected | differing reads | ratio | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 133 | 1.22 | 0.697 | 30.3 | 14 | 0.46 | 243 |
+| slow_cold | 596 | 0.21 | 0.514 | 10.3 | 41 | 3.98 | 195 |
+| fast_hot | 98 | 1.84 | 1.254 | 85.1 | 62 | 0.73 | 250 |
+
+An earlier draw, with the reads taken at a fixed 3 ns after the edge at tt and fast_hot and without
+RST's fall at slow_cold, gave 15 of 400 at tt (0.50), 44 of 400 at fast_hot (0.52) and 59 of 400 at
+slow_cold (5.7). Working back from both draws together, the latch behaves as if it integrated the white
+source up to about 0.78 GHz at tt, 0.94 GHz at fast_hot and 0.61 GHz at slow_cold: 0.64, 0.51 and 2.9
+times the gate's unity-gain frequency, which is only 0.21 GHz at slow_cold. So the model's noise, and
+with it the masked fraction, the residual error and the noise share of the flips, is too large at tt
+and fast_hot (by 1.25 and 1.4 in sigma) and too small at slow_cold (by 1.7). The row misses at tt and
+slow_cold, and fast_hot passes on one draw and misses on the other.
+
+A second band was tried: the decision's step sensitivity, measured by releases at balance with a 0.2 mV
+step in the test source at 40 times from 1 ns before the reset edge to the time when a steady step has
+split Q and QB by 60 mV, and its Fourier transform used as the band's weight. Steps within the last
+nanosecond before the edge counted 1.00 to 1.40 times a steady step between neighbouring times, because
+the 1 ps edge kicks Q and QB through the gate's capacitance and the long reset devices drain that
+charge slowly, and the model's noise came out at 7.3 mV at tt. That kernel is not usable as measured,
+and the code was not kept. A fix of the band is still open, so noise-check stays in signoff/pending.
+
+### CPU
+
+noise_check costs 4 CPU minutes a corner at tt and fast_hot and 195_MIN at slow_cold, about 12 CPU minutes
+a pass. Nothing in this part pays for it: the fault that it takes over from the model bench is dearer
+here than there (below). The cost is set by the breakpoints of the held noise, about 30 a nanosecond over
+the 4 to 11 ns from the reset edge to the read.
+
+### The model's fault, moved to the noise check
+
+With the band at the unity-gain frequency, the slow-release slip (the reset driver's output nMOS at
+2.4 um for 24 um) no longer moves the model's noise, so masked_fraction cannot see it. The slip slows
+RST's fall from 0.42 to 4.07 ns at tt, and the latch then averages its input noise over the slow edge,
+while the model's band stays where it was. The noise_check bench at tt gave 7 of 400 differing reads
+against the 30.3 expected (0.23), against 14 of 400 (0.46) without the slip, so tests/faults/slow_release.patch
+now aims at the noise_check row. The row misses without the slip as well, so the faults stage cannot
+count the slip as caught until the band is fixed, and model-fault stays in signoff/pending. The run with
+the slip took 512 CPU s at tt, because its tau of 83 ps shortens the noise step and the slow edge delays
+the read. Over three corners that is about 25 CPU minutes a pass, more than the 16 of the model bench's
+rerun that it replaces. Note also that a band taken from the release (such as the kernel above) would
+follow the slow edge, and the check would then no longer see this slip.
+
+### Flips without noise and dies past the flip limit
+
+The model now prints its noiseless flips (`noiseless_flip_pct`, cells whose bracket lies on the other
+side of balance at the corner than at typical) and the noise's share of its flips
+(`noise_flip_share_pp`, its flips less the noiseless ones) apart. Beside the die yield of the ones
+fraction it prints `dies_over_flip_limit`, the chance that a die flips more than 10% of its bits at the
+corner. We assume that each cell's offset at typical is normal about the cell's systematic offset with
+the sigma fitted at the corner, that the change to the corner is normal with the change of the
+systematic offset as its mean (`common_shift_mv`) and the die's `change_sigma_mv` as its sigma,
+independent of the offset, and that the 128 bits flip on their own with the same chance
+(`cell_flip_chance_pct`). These prints are checked by the tests in tests/test_model.py; a model run at slow_cold was started for them.
+
+### Noisy reads
+
+`make noisy-reads` now sizes its source as noise_check does (white noise of twice the density floor,
+held a quarter of tau) and holds the cell 1 mV from balance, so neither scales with the model's figure.
+Its table in "Noisy reads against the model" above was taken with the old sizing. It has not been run
+since the change; with the noise held 33 ps over seven 100 ns evaluations, each seed will take about a
+minute and a half.
