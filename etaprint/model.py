@@ -267,23 +267,42 @@ def flips_over(chance, bits=BITS, limit=FLIP_LIMIT):
     return float(stats.binom.sf(math.floor(limit * bits), bits, chance))
 
 
+def change_from_flips(mean, sigma, shift, flips):
+    """The change sigma that gives a cell the chance flips of changing side, zero where the shift alone does."""
+    if cell_flip_chance(mean, sigma, shift, 0.0) >= flips:
+        return 0.0
+    high = sigma
+    while cell_flip_chance(mean, sigma, shift, high) < flips:
+        high *= 2
+        if high > 1e3 * sigma:
+            raise ModelError(f"no change sigma gives {flips:.4g} of the cells a flip")
+    return optimize.brentq(lambda change: cell_flip_chance(mean, sigma, shift, change) - flips, 0.0, high,
+                           xtol=1e-9 * sigma)
+
+
 def flip_figures(die, found, systematic_typical, systematic_corner):
     """Noiseless flips, the noise's share of the model's flips, and the chance of a die past the flip limit.
 
     The die's offsets scatter about the cell's systematic offset at typical with the sigma fitted at the
     corner, the common shift is the change of the systematic offset, and the random change has the sigma
-    that the die's cells near balance show.
+    that the die's cells near balance show. Where fewer than three cells lie near balance at both corners
+    (at slow_cold the window is under 3 mV), the change sigma is the one that gives the die's own
+    noiseless flips.
     """
     noiseless = noiseless_flips(die)
-    if "change_sigma_mv" not in found:
-        raise ModelError("too few cells lie near balance at both corners for a change sigma")
     shift = systematic_corner - systematic_typical
-    chance = cell_flip_chance(systematic_typical, found["offset_sigma_mv"] * 1e-3, shift,
-                              found["change_sigma_mv"] * 1e-3)
+    sigma = found["offset_sigma_mv"] * 1e-3
+    if "change_sigma_mv" in found:
+        change, source = found["change_sigma_mv"] * 1e-3, 0
+    else:
+        change, source = change_from_flips(systematic_typical, sigma, shift, noiseless), 1
+    chance = cell_flip_chance(systematic_typical, sigma, shift, change)
     return {
         "noiseless_flip_pct": noiseless * 100,
         "noise_flip_share_pp": (die.model_flips - noiseless) * 100,
         "common_shift_mv": shift * 1e3,
+        "flip_change_sigma_mv": change * 1e3,
+        "change_from_flips": source,
         "cell_flip_chance_pct": chance * 100,
         "dies_over_flip_limit": flips_over(chance),
     }

@@ -371,11 +371,21 @@ def test_dies_over_the_flip_limit():
         model.flips_over(1.5)
 
 
-def test_flip_figures_need_a_change_sigma():
+def test_flip_figures_of_a_die_without_flips():
     cells = die([1e-3, -1e-3, 5e-3], [1e-3, -1e-3, 5e-3])
-    with pytest.raises(ModelError, match="change sigma"):
-        model.flip_figures(cells, {"offset_sigma_mv": 40.0}, 0.0, 0.0)
     found = model.flip_figures(cells, {"offset_sigma_mv": 40.0, "change_sigma_mv": 0.0}, 0.2e-3, 0.2e-3)
     assert found["noiseless_flip_pct"] == 0.0
     assert found["dies_over_flip_limit"] == 0.0
+    assert found["change_from_flips"] == 0
     assert found["noise_flip_share_pp"] == pytest.approx(cells.model_flips * 100)
+
+
+def test_change_sigma_from_the_die_own_flips():
+    flips = math.atan(0.1) / math.pi
+    assert model.change_from_flips(0.0, 40e-3, 0.0, flips) == pytest.approx(4e-3, rel=1e-6)
+    assert model.change_from_flips(0.0, 40e-3, 3e-3, 0.01) == 0.0
+    cells = die([1e-3, -1e-3, 5e-3, 6e-3], [1e-3, 1e-3, 5e-3, 6e-3])
+    found = model.flip_figures(cells, {"offset_sigma_mv": 40.0}, 0.0, 0.0)
+    assert found["change_from_flips"] == 1
+    assert found["cell_flip_chance_pct"] == pytest.approx(25.0, rel=1e-6)
+    assert found["dies_over_flip_limit"] > 0.99
