@@ -729,7 +729,26 @@ corner. We assume that each cell's offset at typical is normal about the cell's 
 the sigma fitted at the corner, that the change to the corner is normal with the change of the
 systematic offset as its mean (`common_shift_mv`) and the die's `change_sigma_mv` as its sigma,
 independent of the offset, and that the 128 bits flip on their own with the same chance
-(`cell_flip_chance_pct`). These prints are checked by the tests in tests/test_model.py; a model run at slow_cold was started for them.
+(`cell_flip_chance_pct`).
+
+The first model run with these prints failed at slow_cold on both dies, because the change sigma came
+only from cells near balance at both corners and only 5 cells lay in the 2.8 mV window there. Where fewer
+than three such cells exist, the change sigma is now the one that gives the die's own noiseless flips
+(`change_from_flips = 1`), which the bisection knows for all 128 cells. The rerun on two dies at
+slow_cold took 224 and 219 CPU s:
+
+| figure, slow_cold | die 1 | die 2 |
+|---|---|---|
+| noiseless flips (%) | 3.91 | 2.34 |
+| model's flips (%) | 3.40 | 2.53 |
+| noise share of the model's flips (pp) | -0.50 | +0.19 |
+| common shift (mV) | -0.03 | -0.03 |
+| change sigma from the flips (mV) | 6.27 | 3.75 |
+| chance that a die flips more than 10% | 1.6e-3 | 1.1e-5 |
+| masked fraction | 0.016 | 0.011 |
+
+The noise share can be negative: noise turns some certain flips of cells far from balance into
+probable ones, and at slow_cold the model's noise is small against the changes.
 
 ### Noisy reads
 
