@@ -692,11 +692,13 @@ slow_cold, and fast_hot passes on one draw and misses on the other.
 
 A second band was tried: the decision's step sensitivity, measured by releases at balance with a 0.2 mV
 step in the test source at 40 times from 1 ns before the reset edge to the time when a steady step has
-split Q and QB by 60 mV, and its Fourier transform used as the band's weight. Steps within the last
-nanosecond before the edge counted 1.00 to 1.40 times a steady step between neighbouring times, because
-the 1 ps edge kicks Q and QB through the gate's capacitance and the long reset devices drain that
-charge slowly, and the model's noise came out at 7.3 mV at tt. That kernel is not usable as measured,
-and the code was not kept. A fix of the band is still open, so noise-check stays in signoff/pending.
+split Q and QB by 60 mV, and its Fourier transform used as the band's weight. With the releases' usual
+step limit of 0.2 ns, steps within the last nanosecond before the edge counted 1.00 to 1.44 times a
+steady step, jumping between neighbouring times, and the model's noise came out at 7.3 mV at tt. This
+is the solver's doing and not the cell's: with a 20 ps limit the same steps at eight times from 0.8 to
+0.2 ns before the edge all counted 1.000. The noise check itself is not touched by it, because every
+held value of its source is a breakpoint: with a 20 ps limit it gave the same 14 of 400 at tt, at 520
+CPU s instead of 243.
 
 ### CPU
 
