@@ -10,7 +10,7 @@ import numpy as np
 
 from . import cell_offset, offset_finder
 from .measure import MeasureError, signoff_texts
-from .offset_finder import OffsetError
+from .offset_finder import RELEASE, OffsetError
 
 GATE_INPUT = "qb_in"
 GATE_CELL = "gate_cell"
@@ -33,6 +33,18 @@ FINE_STEP = 1e-5
 FINE_STEPS = 2
 POINTS_PER_DECADE = 50
 GATE_RUNS = 3
+
+# Step sensitivity of the decision. A step of SENSE_STEP at the gate input goes in at each of KERNEL_POINTS
+# times from 1 ns before the controller's reset edge, and its share of the split that a steady step of
+# the same size gives is read where that split reaches SENSE_SPLIT, still small enough to be linear.
+# These releases run with a 20 ps step limit: with the usual 0.2 ns a lone step before the edge counted
+# anywhere from 1.00 to 1.44 times a steady one at tt, from the solver alone.
+SENSE_STEP = 2e-4
+SENSE_SPLIT = 0.06
+KERNEL_POINTS = 40
+KERNEL_LEAD = 1e-9
+KERNEL_MAX_STEP = 2e-11
+STEADY_TOLERANCE = 0.02
 
 # agreement of our own integral with ngspice's total, and of the AC gain with the DC slope
 TOTAL_TOLERANCE = 1e-3
@@ -153,6 +165,80 @@ def integrated_noise(frequency, density, upper, lower=LOWER_HZ):
     """One gate's rms noise over the latch's band, the latch's own, and the top of the band."""
     gate_rms = band_rms(frequency, density, lower, upper)
     return gate_rms, both_gates(gate_rms), upper
+
+
+@dataclass
+class Kernel:
+    """Share of a steady input step that a step starting at each time still gives the decision."""
+    times: np.ndarray
+    shares: np.ndarray
+
+
+def decision_weight(frequency, kernel):
+    """|W(f)|, the decision's response to an input at each frequency against its response at DC.
+
+    The share falls from 1 before the release to 0 at the time of the read, and its slope is the
+    decision's impulse response, taken as constant between the times of the kernel.
+    """
+    times = np.asarray(kernel.times, dtype=float)
+    shares = np.asarray(kernel.shares, dtype=float)
+    if times.ndim != 1 or times.size < 3 or shares.shape != times.shape:
+        raise NoiseError("a decision kernel needs three or more times with a share each")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(shares))) or np.any(np.diff(times) <= 0):
+        raise NoiseError("the decision kernel's times do not increase or hold a value that is not finite")
+    if abs(shares[0] - 1) > STEADY_TOLERANCE or shares[-1] != 0:
+        raise NoiseError(f"the decision kernel runs from {shares[0]:.4g} to {shares[-1]:.4g}, not from 1 to 0")
+    frequency = np.asarray(frequency, dtype=float)[:, np.newaxis]
+    drops = (shares[:-1] - shares[1:]) / shares[0]
+    middles = (times[:-1] + times[1:]) / 2
+    response = np.sum(drops * np.exp(-2j * np.pi * frequency * middles) * np.sinc(frequency * np.diff(times)), axis=1)
+    return np.abs(response)
+
+
+def kernel_rms(frequency, density, kernel, lower=LOWER_HZ):
+    """Both gates' noise through the decision kernel, and the kernel's noise bandwidth for a white input."""
+    frequency = np.asarray(frequency, dtype=float)
+    weight = np.maximum(decision_weight(frequency, kernel), 1e-9)
+    gate_rms = band_rms(frequency, np.asarray(density, dtype=float) * weight, lower, frequency[-1])
+    return both_gates(gate_rms), band_rms(frequency, weight, lower, frequency[-1]) ** 2
+
+
+def split_at(waves, cell, when):
+    return float(np.interp(when, waves.time, waves[cell.probe("q")] - waves[cell.probe("qb")]))
+
+
+def step_source(at, size):
+    """A test source that steps by size at a time, on top of its own parameter."""
+    return lambda parameter: (f"pwl(0 {{{parameter}}} {at:.6g} {{{parameter}}} {at + 1e-12:.6g} "
+                              f"{{{parameter}+{size:.6g}}})")
+
+
+def decision_kernel(folder, header_text, cells_text, offset):
+    """The decision's step sensitivity at a cell's balance, from single releases of it, and the runs taken."""
+    values = {"xr0c0": offset}
+    start = RELEASE - KERNEL_LEAD
+    balanced = offset_finder.Bench(os.path.join(folder, "balanced"), header_text, cells_text, single=True,
+                                   max_step=KERNEL_MAX_STEP)
+    steady = offset_finder.Bench(os.path.join(folder, "steady"), header_text, cells_text, single=True,
+                                 source=lambda parameter: f"dc {{{parameter}+{SENSE_STEP:g}}}",
+                                 max_step=KERNEL_MAX_STEP)
+    reference, full = (bench.table(values, start)[0] for bench in (balanced, steady))
+    cell = balanced.cells[0]
+    grown = np.abs(full[cell.probe("q")] - full[cell.probe("qb")]) >= SENSE_SPLIT
+    if not grown.any():
+        raise NoiseError(f"a steady step of {SENSE_STEP * 1e3:g} mV never splits Q and QB by {SENSE_SPLIT} V")
+    read_at = float(full.time[np.argmax(grown)])
+    whole = split_at(full, cell, read_at) - split_at(reference, cell, read_at)
+
+    times = np.linspace(start, read_at, KERNEL_POINTS + 1)[:-1]
+    shares = []
+    for number, at in enumerate(times):
+        bench = offset_finder.Bench(os.path.join(folder, f"step{number}"), header_text, cells_text, single=True,
+                                    source=step_source(at, SENSE_STEP), end=read_at + 0.05e-9,
+                                    max_step=KERNEL_MAX_STEP)
+        waves, _ = bench.table(values, read_at - 0.05e-9)
+        shares.append((split_at(waves, cell, read_at) - split_at(reference, cell, read_at)) / whole)
+    return Kernel(np.append(times, read_at), np.append(shares, 0.0)), KERNEL_POINTS + 2
 
 
 def latch_rms(frequency, density, gain, lower=LOWER_HZ):

@@ -172,7 +172,64 @@ def run(folder, header_text, netlist_text, reads=READS):
     }
 
 
-def main():
+def logged(log, name):
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise CheckError(f"the run's log prints {name} {len(found)} times, once was expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise CheckError(f"the run's log prints {name} = {found[0]}, not a number")
+    return value
+
+
+def through_kernel(run_folder):
+    """A finished run's count against the prediction through the decision kernel in place of the band.
+
+    The kernel is measured again at the run's balance, and nothing of the reads is rerun.
+    """
+    with open(os.path.join(run_folder, "command.log")) as handle:
+        log = handle.read()
+    with open(os.path.join(run_folder, "header.spice")) as handle:
+        header_text = handle.read()
+    with open(os.path.join(run_folder, "cells.spice")) as handle:
+        cells = latch_noise.release_cells(handle.read())
+    reads, differing = int(logged(log, "reads")), int(logged(log, "differing_reads"))
+    offset, tau = logged(log, "systematic_mv") * 1e-3, logged(log, "tau_ps") * 1e-12
+    frequency, density, _ = latch_noise.read_spectrum(os.path.join(run_folder, "noise", "gate", "spectrum.txt"))
+    kernel, _ = latch_noise.decision_kernel(os.path.join(run_folder, "kernel"), header_text, cells, offset)
+    floor = density_floor(density)
+    source, band = latch_noise.kernel_rms(frequency, held_density(frequency, floor, STEP_TAUS * tau), kernel)
+    noise, _ = latch_noise.kernel_rms(frequency, density, kernel)
+    probability = float(model.read_error(OFFSET_V, source))
+    return {
+        "kernel_ratio": ratio(differing, reads, probability),
+        "kernel_read_error": probability,
+        "kernel_source_mv": source * 1e3,
+        "kernel_band_hz": band,
+        "kernel_noise_mv": noise * 1e3,
+        "sweep_top_hz": frequency[-1],
+        "read_at_ps": (kernel.times[-1] - RELEASE) * 1e12,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        if len(argv) != 2 or argv[0] != "kernel":
+            print("usage: python3 -m etaprint.noise_check [kernel RUN_FOLDER]", file=sys.stderr)
+            return 2
+        try:
+            found = through_kernel(argv[1])
+        except (OSError, OffsetError, NoiseError, CheckError, model.ModelError) as error:
+            print(f"noise check kernel failed: {error}", file=sys.stderr)
+            return 1
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
     try:
         folder, header_text, netlist_text = signoff_texts("noise check")
         found = run(folder, header_text, netlist_text)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from etaprint import latch_noise, noise_check, offset_finder
+from etaprint.latch_noise import NoiseError
 from etaprint.noise_check import CheckError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -187,5 +188,48 @@ def test_header_with_mismatch_fails(tmp_path):
 
 def test_missing_signoff_variables_fail(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert noise_check.main() == 1
+    assert noise_check.main([]) == 1
     assert "needs SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_kernel_command_needs_a_finished_run(tmp_path, capsys):
+    assert noise_check.main(["kernel"]) == 2
+    assert noise_check.main(["kernel", str(tmp_path)]) == 1
+    assert "noise check kernel failed" in capsys.readouterr().err
+    (tmp_path / "command.log").write_text("reads = 400\ndiffering_reads = 14\n")
+    (tmp_path / "header.spice").write_text(offset_finder.header("tt"))
+    (tmp_path / "cells.spice").write_text(offset_finder.schematic())
+    assert noise_check.main(["kernel", str(tmp_path)]) == 1
+    assert "prints systematic_mv 0 times" in capsys.readouterr().err
+
+
+# the decision kernel
+
+def exponential_kernel(tau, step=1e-12):
+    times = np.arange(-100e-12, 25 * tau, step)
+    shares = np.where(times < 0, 1.0, np.exp(-np.maximum(times, 0) / tau))
+    shares[-1] = 0.0
+    return latch_noise.Kernel(times, shares)
+
+
+def test_exponential_kernel_passes_white_noise_up_to_a_quarter_over_tau():
+    tau = 100e-12
+    frequency = np.logspace(5, 12, 7 * 40 + 1)
+    kernel = exponential_kernel(tau)
+    weight = latch_noise.decision_weight(frequency, kernel)
+    assert weight[0] == pytest.approx(1.0, abs=1e-6)
+    pole = latch_noise.decision_weight(np.array([1 / (2 * math.pi * tau)]), kernel)[0]
+    assert pole == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    noise, band = latch_noise.kernel_rms(frequency, np.full(frequency.size, 10e-9), kernel)
+    assert band == pytest.approx(1 / (4 * tau), rel=0.02)
+    assert noise == pytest.approx(math.sqrt(2) * 10e-9 * math.sqrt(1 / (4 * tau)), rel=0.02)
+    _, twice = latch_noise.kernel_rms(frequency, np.full(frequency.size, 10e-9), exponential_kernel(tau / 2))
+    assert twice == pytest.approx(2 * band, rel=0.02)
+
+
+@pytest.mark.parametrize("shares, message", [([1.0, 0.5, 0.1], "not from 1 to 0"), ([1.3, 0.5, 0.0], "not from 1 to 0"),
+                                             ([1.0, math.nan, 0.0], "not finite"), ([1.0, 0.0], "three or more")])
+def test_kernel_that_does_not_fall_from_one_to_zero_fails(shares, message):
+    times = np.arange(len(shares)) * 1e-10
+    with pytest.raises(NoiseError, match=message):
+        latch_noise.decision_weight(np.array([1e6, 1e9]), latch_noise.Kernel(times, np.array(shares)))

@@ -700,6 +700,28 @@ is the solver's doing and not the cell's: with a 20 ps limit the same steps at e
 held value of its source is a breakpoint: with a 20 ps limit it gave the same 14 of 400 at tt, at 520
 CPU s instead of 243.
 
+The third attempt is the same kernel with a 20 ps step limit on its releases. The shares then fall
+smoothly from 1.000, through a shoulder of about 0.8 while RST falls, to 0 (at tt they leave 1 about
+0.5 ns after the reset edge, and the read comes 2.06 ns after it). Sent through this kernel in place of
+the band, the same white source predicts these ratios against the counts in the table, with nothing of
+the reads rerun (`python3 -m etaprint.noise_check kernel RUN_FOLDER`, about 50 CPU s a corner):
+
+| corner | kernel's noise bandwidth, white input (GHz) | source through the kernel (mV) | expected reads of 400 | ratio | model's noise through the kernel (mV), against the band's |
+|---|---|---|---|---|---|
+| tt | 0.85 | 0.581 | 17.0 | 0.82 | 1.14, against 1.04 |
+| slow_cold | 0.47 | 0.759 | 37.6 | 1.09 | 2.33, against 0.71 |
+| fast_hot | 0.95 | 0.899 | 53.2 | 1.17 | 1.06, against 1.41 |
+
+All three lie inside the row, and so do the earlier draws (0.88 at tt, 1.57 at slow_cold, which is just
+outside, and 0.83 at fast_hot). The kernel's bandwidths agree with the ones worked back from the counts
+above. At slow_cold the gate's sweep ends at 1 GHz, where its input-referred density is still rising
+steeply above the 0.21 GHz unity-gain frequency, so the 2.33 mV there depends on the sweep's end and
+would come close to the latch_noise row's 2.5 mV. The kernel is not yet the model's band: that change
+moves every noise figure of the model, needs the sweep taken to 10 GHz at every corner, adds about 50
+CPU s to each noise measurement (two in each model run away from tt), and has to be followed by the
+noise, noise_check and model benches at every corner, which this part had no time left to run. So
+noise-check stays in signoff/pending, with the kernel as its fix.
+
 ### CPU
 
 noise_check costs 4 CPU minutes a corner at tt and fast_hot and 195_MIN at slow_cold, about 12 CPU minutes
