@@ -779,5 +779,5 @@ probable ones, and at slow_cold the model's noise is small against the changes.
 `make noisy-reads` now sizes its source as noise_check does (white noise of twice the density floor,
 held a quarter of tau) and holds the cell 1 mV from balance, so neither scales with the model's figure.
 Its table in "Noisy reads against the model" above was taken with the old sizing. It has not been run
-since the change; with the noise held 33 ps over seven 100 ns evaluations, each seed will take about a
-minute and a half.
+since the change. With the noise held 33 ps over seven 100 ns evaluations, each seed should take about a
+minute and a half, going by the time points of the noise_check runs.
