@@ -1,11 +1,4 @@
-"""Reads of one cell at a known offset with seeded wide-band noise, against the model's read error.
-
-The cell is the extracted unit cell without mismatch, released through the schematic reset driver as in
-the cell_offset bench. A trrandom source in series with the offset finder's test source holds it OFFSET_V
-from balance on the side of a one and adds white noise of twice the gate's measured density floor, which
-stands for both gates. The model's band and path (latch_noise.latch_rms, then model.read_error) turn that
-same source into a read error, and the bench prints the ratio of the observed fraction of zeros to it.
-"""
+"""Reads of one cell at a fixed offset with seeded wide-band noise, against the model's read error."""
 
 import math
 import os

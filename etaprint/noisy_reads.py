@@ -1,11 +1,4 @@
-"""Seven reads of one cell with noise from a seeded trrandom source, against the model's read error.
-
-The cell is the schematic one without mismatch. Its test source holds it noise_check.OFFSET_V from
-balance on the side of a one, plus white noise of twice the gate's density floor from .noise, held for a
-quarter of tau as in the noise_check bench, so that neither the source nor the offset scales with the
-model's own figure. Each evaluation is the controller's reset and resolve cycles; the row reads are left
-out, since they come after the decision and the memory run shows no memory of them.
-"""
+"""Seven reads of one cell with seeded wide-band noise, against the model's read error and mask."""
 
 import argparse
 import math

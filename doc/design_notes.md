@@ -670,7 +670,7 @@ lie about 2.5 of those either side of 1. With the expected count, a band twice t
 0.50, a band half as wide 3.5, a noise path twice too large 0.33 and one half as large about 35.
 `tests/test_noise_check.py` computes these from the tt run's spectrum with the model's band or path
 altered, against the recorded count and against the expected one, and each falls outside the row. A band
-twice too wide sits only 1.6 sigmas of the count below 0.65, so at one corner it fails about 95% of the
+twice too wide sits only about 1.5 sigmas of the count below 0.65, so at one corner it fails about 95% of the
 time. A tighter row needs more reads, and 400 reads already cost 4 CPU minutes a corner.
 
 ### The model's band misses the transient at every corner
@@ -724,8 +724,8 @@ noise-check stays in signoff/pending, with the kernel as its fix.
 
 ### CPU
 
-noise_check costs 4 CPU minutes a corner at tt and fast_hot and 195_MIN at slow_cold, about 12 CPU minutes
-a pass. Nothing in this part pays for it: the fault that it takes over from the model bench is dearer
+noise_check costs about 4 CPU minutes a corner at tt and fast_hot and 3.3 at slow_cold, about 12 CPU
+minutes a pass. Nothing in this part pays for it: the fault that it takes over from the model bench is dearer
 here than there (below). The cost is set by the breakpoints of the held noise, about 30 a nanosecond over
 the 4 to 11 ns from the reset edge to the read.
 
@@ -771,13 +771,13 @@ slow_cold took 224 and 219 CPU s:
 | chance that a die flips more than 10% | 1.6e-3 | 1.1e-5 |
 | masked fraction | 0.016 | 0.011 |
 
-The noise share can be negative: noise turns some certain flips of cells far from balance into
-probable ones, and at slow_cold the model's noise is small against the changes.
+The noise share can be negative: noise turns the certain flip of a cell that lies near balance at one
+side into a probable one, and at slow_cold the model's noise is small against the changes.
 
 ### Noisy reads
 
-`make noisy-reads` now sizes its source as noise_check does (white noise of twice the density floor,
-held a quarter of tau) and holds the cell 1 mV from balance, so neither scales with the model's figure.
+`make noisy-reads` now sizes its source as noise_check does (white noise of sqrt(2) times the density
+floor, held a quarter of tau) and holds the cell 1 mV from balance, so neither scales with the model's figure.
 Its table in "Noisy reads against the model" above was taken with the old sizing. It has not been run
 since the change. With the noise held 33 ps over seven 100 ns evaluations, each seed should take about a
 minute and a half, going by the time points of the noise_check runs.
