@@ -715,12 +715,21 @@ the reads rerun (`python3 -m etaprint.noise_check kernel RUN_FOLDER`, about 50 C
 All three lie inside the row, and so do the earlier draws (0.88 at tt, 1.57 at slow_cold, which is just
 outside, and 0.83 at fast_hot). The kernel's bandwidths agree with the ones worked back from the counts
 above. At slow_cold the gate's sweep ends at 1 GHz, where its input-referred density is still rising
-steeply above the 0.21 GHz unity-gain frequency, so the 2.33 mV there depends on the sweep's end and
-would come close to the latch_noise row's 2.5 mV. The kernel is not yet the model's band: that change
-moves every noise figure of the model, needs the sweep taken to 10 GHz at every corner, adds about 50
-CPU s to each noise measurement (two in each model run away from tt), and has to be followed by the
-noise, noise_check and model benches at every corner, which this part had no time left to run. So
-noise-check stays in signoff/pending, with the kernel as its fix.
+steeply above the 0.21 GHz unity-gain frequency. A kernel measured again there with the sweep taken to
+10 GHz gave these (about 65 CPU s):
+
+| sweep ends at, slow_cold | 1 GHz | 3 GHz | 10 GHz |
+|---|---|---|---|
+| kernel's noise bandwidth (GHz) | 0.475 | 0.633 | 0.657 |
+| source through the kernel (mV) | 0.759 | 0.860 | 0.864 |
+| model's noise through the kernel (mV) | 2.33 | 3.61 | 3.73 |
+
+With the 10 GHz sweep the ratios at slow_cold become 0.83 and 1.19 on the two draws, but the latch noise
+there becomes 3.73 mV, over the latch_noise row's 2.5 mV. So the kernel is not yet the model's band:
+adopting it fails latch_noise at slow_cold, moves every noise figure of the model, adds about 50 CPU s to
+each noise measurement (two in each model run away from tt), and has to be followed by the noise,
+noise_check and model benches at every corner, which this part had no time left to run. noise-check
+stays in signoff/pending, with the kernel as its likely fix and the slow_cold noise as the next question.
 
 ### CPU
 
