@@ -231,6 +231,83 @@ def figures(die, corner_bits, typical_bits, window):
     return found
 
 
+# Flips without noise, and dies that flip too many bits
+
+FLIP_LIMIT = 0.10
+
+
+def noiseless_flips(die):
+    """Fraction of cells whose offset lies on the other side of balance at the corner than at typical."""
+    sides = [(sum(bracket(die.typical[key])) > 0) != (sum(bracket(die.corner[key])) > 0) for key in die.corner]
+    return sum(sides) / len(sides)
+
+
+def cell_flip_chance(mean, sigma, shift, change_sigma):
+    """Chance that a cell drawn from the die's offsets changes side between typical and the corner.
+
+    The offset at typical is normal (mean, sigma), and the change to the corner is normal (shift,
+    change_sigma) and independent of it, the same for every cell.
+    """
+    if not (sigma > 0 and change_sigma >= 0 and all(map(math.isfinite, (mean, sigma, shift, change_sigma)))):
+        raise ModelError(f"an offset sigma of {sigma!r} V and a change sigma of {change_sigma!r} V give no flips")
+    if change_sigma == 0:
+        return float(abs(stats.norm.cdf(-mean / sigma) - stats.norm.cdf(-(mean + shift) / sigma)))
+    corner_sigma = math.hypot(sigma, change_sigma)
+    both_low = stats.multivariate_normal(mean=[mean, mean + shift],
+                                         cov=[[sigma ** 2, sigma ** 2], [sigma ** 2, corner_sigma ** 2]]).cdf([0.0, 0.0])
+    low_typical = stats.norm.cdf(-mean / sigma)
+    low_corner = stats.norm.cdf(-(mean + shift) / corner_sigma)
+    return float(max(low_typical + low_corner - 2 * both_low, 0.0))
+
+
+def flips_over(chance, bits=BITS, limit=FLIP_LIMIT):
+    """Chance that more than limit of a die's bits flip, each bit on its own with the same chance."""
+    if not 0.0 <= chance <= 1.0:
+        raise ModelError(f"the chance of a flip must lie between 0 and 1, not {chance!r}")
+    return float(stats.binom.sf(math.floor(limit * bits), bits, chance))
+
+
+def change_from_flips(mean, sigma, shift, flips):
+    """The change sigma that gives a cell the chance flips of changing side, zero where the shift alone does."""
+    if cell_flip_chance(mean, sigma, shift, 0.0) >= flips:
+        return 0.0
+    high = sigma
+    while cell_flip_chance(mean, sigma, shift, high) < flips:
+        high *= 2
+        if high > 1e3 * sigma:
+            raise ModelError(f"no change sigma gives {flips:.4g} of the cells a flip")
+    return optimize.brentq(lambda change: cell_flip_chance(mean, sigma, shift, change) - flips, 0.0, high,
+                           xtol=1e-9 * sigma)
+
+
+def flip_figures(die, found, systematic_typical, systematic_corner):
+    """Noiseless flips, the noise's share of the model's flips, and the chance of a die past the flip limit.
+
+    The die's offsets scatter about the cell's systematic offset at typical with the sigma fitted at the
+    corner, the common shift is the change of the systematic offset, and the random change has the sigma
+    that the die's cells near balance show. Where fewer than three cells lie near balance at both corners
+    (at slow_cold the window is under 3 mV), the change sigma is the one that gives the die's own
+    noiseless flips.
+    """
+    noiseless = noiseless_flips(die)
+    shift = systematic_corner - systematic_typical
+    sigma = found["offset_sigma_mv"] * 1e-3
+    if "change_sigma_mv" in found:
+        change, source = found["change_sigma_mv"] * 1e-3, 0
+    else:
+        change, source = change_from_flips(systematic_typical, sigma, shift, noiseless), 1
+    chance = cell_flip_chance(systematic_typical, sigma, shift, change)
+    return {
+        "noiseless_flip_pct": noiseless * 100,
+        "noise_flip_share_pp": (die.model_flips - noiseless) * 100,
+        "common_shift_mv": shift * 1e3,
+        "flip_change_sigma_mv": change * 1e3,
+        "change_from_flips": source,
+        "cell_flip_chance_pct": chance * 100,
+        "dies_over_flip_limit": flips_over(chance),
+    }
+
+
 # Simulations
 
 def offsets(folder, header_text, netlist_text, noise, first=None):
@@ -360,6 +437,7 @@ def run(folder, header_path, netlist_path, corner):
     write_cells(os.path.join(folder, "cells.txt"), die, corner_bench)
     found = figures(die, corner_bits, typical_bits, WINDOW * noise_corner.noise_v)
     found["ones_outside"] = ones_outside(float(stats.norm.cdf(noise_corner.offset_v * 1e3 / found["offset_sigma_mv"])))
+    found.update(flip_figures(die, found, noise_typical.offset_v, noise_corner.offset_v))
     found["systematic_mv"] = noise_corner.offset_v * 1e3
     found["tau_ps"] = noise_corner.tau_s * 1e12
     found["decisions"] = corner_bench.runs + (0 if at_typical else typical_bench.runs)

@@ -723,3 +723,157 @@ cells by connectivity), bench_copy (the copy with its test sources, the corner h
 around a single cell or the array), ngspice_session (batch runs, the pipe-mode session and the array
 bench from a deck) and bisection (the bisection and the offset tables). offset_finder keeps the command
 line and the names that the noise, memory and noisy-read benches import.
+
+## The noise check
+
+### The bench
+
+The noise_check bench (etaprint/noise_check.py) measures the extracted unit cell without mismatch as the
+noise bench does: it bisects the cell's balance through the schematic reset driver and takes tau from two
+releases, then runs .noise on the opened gate. It then holds the test source 1 mV from balance on the side
+of a one and releases the cell 400 times in one deck, each time with fresh values from a seeded trrandom
+source in series. The source is white noise of sqrt(2) times the gate's density floor, the lowest
+input-referred density of the .noise sweep (14.1 nV/sqrt(Hz) at tt), so one source stands for both gates.
+Each value holds for a quarter of tau (33 ps at tt), so the source's density stays flat within 0.7% up
+to the gate's unity-gain frequency and the latch, not the source, sets the band. The noise starts 0.2 ns
+before the controller's reset edge, and Q - QB is read after RST's fall, the resolution time at 1 mV and
+12 tau more.
+
+The prediction sends the same source through the model's own code: `latch_noise.latch_rms` (the band,
+which the model's noise figure also goes through), `both_gates` and `model.read_error` at 1 mV. Neither
+the source nor the offset is scaled by the model's noise figure, so an error there moves the prediction
+and not the reads. The bench prints the ratio of the observed fraction of differing reads to that
+probability, with both counts. The density floor itself comes from the kit's noise models through .noise
+and is not checked here.
+
+To rerun it: `signoff sim signoff/etaprint.toml noise_check --corner tt --out build/noise_check`. The
+reads deck is `reads/noise_check.sp` in the run folder, and `ngspice -b noise_check.sp` reruns it there.
+
+### Why 400 reads and 0.65 to 1.5
+
+At tt the model expects 30.3 differing reads of 400 (a read error of 0.076, 1.4 sigmas out). The count
+scatters by about 5.3, so the log of the ratio scatters by about 0.17. The row's limits of 0.65 and 1.5
+lie about 2.5 of those either side of 1. With the expected count, a band twice too wide gives a ratio of
+0.50, a band half as wide 3.5, a noise path twice too large 0.33 and one half as large about 35.
+`tests/test_noise_check.py` computes these from the tt run's spectrum with the model's band or path
+altered, against the recorded count and against the expected one, and each falls outside the row. A band
+twice too wide sits only about 1.5 sigmas of the count below 0.65, so at one corner it fails about 95% of the
+time. A tighter row needs more reads, and 400 reads already cost 4 CPU minutes a corner.
+
+### The model's band misses the transient at every corner
+
+| corner | tau (ps) | unity-gain frequency (GHz) | source through the model's band (mV) | expected | differing reads | ratio | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 133 | 1.22 | 0.697 | 30.3 | 14 | 0.46 | 243 |
+| slow_cold | 596 | 0.21 | 0.514 | 10.3 | 41 | 3.98 | 195 |
+| fast_hot | 98 | 1.84 | 1.254 | 85.1 | 62 | 0.73 | 250 |
+
+An earlier draw, with the reads taken at a fixed 3 ns after the edge at tt and fast_hot and without
+RST's fall at slow_cold, gave 15 of 400 at tt (0.50), 44 of 400 at fast_hot (0.52) and 59 of 400 at
+slow_cold (5.7). Working back from both draws together, the latch behaves as if it integrated the white
+source up to about 0.78 GHz at tt, 0.94 GHz at fast_hot and 0.61 GHz at slow_cold: 0.64, 0.51 and 2.9
+times the gate's unity-gain frequency, which is only 0.21 GHz at slow_cold. So the model's noise, and
+with it the masked fraction, the residual error and the noise share of the flips, is too large at tt
+and fast_hot (by 1.25 and 1.4 in sigma) and too small at slow_cold (by 1.7). The row misses at tt and
+slow_cold, and fast_hot passes on one draw and misses on the other.
+
+A second band was tried: the decision's step sensitivity, measured by releases at balance with a 0.2 mV
+step in the test source at 40 times from 1 ns before the reset edge to the time when a steady step has
+split Q and QB by 60 mV, and its Fourier transform used as the band's weight. With the releases' usual
+step limit of 0.2 ns, steps within the last nanosecond before the edge counted 1.00 to 1.44 times a
+steady step, jumping between neighbouring times, and the model's noise came out at 7.3 mV at tt. This
+is the solver's doing and not the cell's: with a 20 ps limit the same steps at eight times from 0.8 to
+0.2 ns before the edge all counted 1.000. The noise check itself is not touched by it, because every
+held value of its source is a breakpoint: with a 20 ps limit it gave the same 14 of 400 at tt, at 520
+CPU s instead of 243.
+
+The third attempt is the same kernel with a 20 ps step limit on its releases. The shares then fall
+smoothly from 1.000, through a shoulder of about 0.8 while RST falls, to 0 (at tt they leave 1 about
+0.5 ns after the reset edge, and the read comes 2.06 ns after it). Sent through this kernel in place of
+the band, the same white source predicts these ratios against the counts in the table, with nothing of
+the reads rerun (`python3 -m etaprint.noise_check kernel RUN_FOLDER`, about 50 CPU s a corner):
+
+| corner | kernel's noise bandwidth, white input (GHz) | source through the kernel (mV) | expected reads of 400 | ratio | model's noise through the kernel (mV), against the band's |
+|---|---|---|---|---|---|
+| tt | 0.85 | 0.581 | 17.0 | 0.82 | 1.14, against 1.04 |
+| slow_cold | 0.47 | 0.759 | 37.6 | 1.09 | 2.33, against 0.71 |
+| fast_hot | 0.95 | 0.899 | 53.2 | 1.17 | 1.06, against 1.41 |
+
+All three lie inside the row, and so do the earlier draws (0.88 at tt, 1.57 at slow_cold, which is just
+outside, and 0.83 at fast_hot). The kernel's bandwidths agree with the ones worked back from the counts
+above. At slow_cold the gate's sweep ends at 1 GHz, where its input-referred density is still rising
+steeply above the 0.21 GHz unity-gain frequency. A kernel measured again there with the sweep taken to
+10 GHz gave these (about 65 CPU s):
+
+| sweep ends at, slow_cold | 1 GHz | 3 GHz | 10 GHz |
+|---|---|---|---|
+| kernel's noise bandwidth (GHz) | 0.475 | 0.633 | 0.657 |
+| source through the kernel (mV) | 0.759 | 0.860 | 0.864 |
+| model's noise through the kernel (mV) | 2.33 | 3.61 | 3.73 |
+
+With the 10 GHz sweep the ratios at slow_cold become 0.83 and 1.19 on the two draws, but the latch noise
+there becomes 3.73 mV, over the latch_noise row's 2.5 mV. So the kernel is not yet the model's band:
+adopting it fails latch_noise at slow_cold, moves every noise figure of the model, adds about 50 CPU s to
+each noise measurement (two in each model run away from tt), and has to be followed by the noise,
+noise_check and model benches at every corner, which this part had no time left to run. noise-check
+stays in signoff/pending, with the kernel as its likely fix and the slow_cold noise as the next question.
+
+### CPU
+
+noise_check costs about 4 CPU minutes a corner at tt and fast_hot and 3.3 at slow_cold, about 12 CPU
+minutes a pass. Nothing in this part pays for it: the fault that it takes over from the model bench is dearer
+here than there (below). The cost is set by the breakpoints of the held noise, about 30 a nanosecond over
+the 4 to 11 ns from the reset edge to the read.
+
+### The model's fault, moved to the noise check
+
+With the band at the unity-gain frequency, the slow-release slip (the reset driver's output nMOS at
+2.4 um for 24 um) no longer moves the model's noise, so masked_fraction cannot see it. The slip slows
+RST's fall from 0.42 to 4.07 ns at tt, and the latch then averages its input noise over the slow edge,
+while the model's band stays where it was. The noise_check bench at tt gave 7 of 400 differing reads
+against the 30.3 expected (0.23), against 14 of 400 (0.46) without the slip, so tests/faults/slow_release.patch
+now aims at the noise_check row. The row misses without the slip as well, so the faults stage cannot
+count the slip as caught until the band is fixed, and model-fault stays in signoff/pending. The run with
+the slip took 512 CPU s at tt, because its tau of 83 ps shortens the noise step and the slow edge delays
+the read. Over three corners that is about 25 CPU minutes a pass, more than the 16 of the model bench's
+rerun that it replaces. Note also that a band taken from the release (such as the kernel above) would
+follow the slow edge, and the check would then no longer see this slip.
+
+### Flips without noise and dies past the flip limit
+
+The model now prints its noiseless flips (`noiseless_flip_pct`, cells whose bracket lies on the other
+side of balance at the corner than at typical) and the noise's share of its flips
+(`noise_flip_share_pp`, its flips less the noiseless ones) apart. Beside the die yield of the ones
+fraction it prints `dies_over_flip_limit`, the chance that a die flips more than 10% of its bits at the
+corner. We assume that each cell's offset at typical is normal about the cell's systematic offset with
+the sigma fitted at the corner, that the change to the corner is normal with the change of the
+systematic offset as its mean (`common_shift_mv`) and the die's `change_sigma_mv` as its sigma,
+independent of the offset, and that the 128 bits flip on their own with the same chance
+(`cell_flip_chance_pct`).
+
+The first model run with these prints failed at slow_cold on both dies, because the change sigma came
+only from cells near balance at both corners and only 5 cells lay in the 2.8 mV window there. Where fewer
+than three such cells exist, the change sigma is now the one that gives the die's own noiseless flips
+(`change_from_flips = 1`), which the bisection knows for all 128 cells. The rerun on two dies at
+slow_cold took 224 and 219 CPU s:
+
+| figure, slow_cold | die 1 | die 2 |
+|---|---|---|
+| noiseless flips (%) | 3.91 | 2.34 |
+| model's flips (%) | 3.40 | 2.53 |
+| noise share of the model's flips (pp) | -0.50 | +0.19 |
+| common shift (mV) | -0.03 | -0.03 |
+| change sigma from the flips (mV) | 6.27 | 3.75 |
+| chance that a die flips more than 10% | 1.6e-3 | 1.1e-5 |
+| masked fraction | 0.016 | 0.011 |
+
+The noise share can be negative: noise turns the certain flip of a cell that lies near balance at one
+side into a probable one, and at slow_cold the model's noise is small against the changes.
+
+### Noisy reads
+
+`make noisy-reads` now sizes its source as noise_check does (white noise of sqrt(2) times the density
+floor, held a quarter of tau) and holds the cell 1 mV from balance, so neither scales with the model's figure.
+Its table in "Noisy reads against the model" above was taken with the old sizing. It has not been run
+since the change. With the noise held 33 ps over seven 100 ns evaluations, each seed should take about a
+minute and a half, going by the time points of the noise_check runs.
