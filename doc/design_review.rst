@@ -196,19 +196,26 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - The finder's bench feeds the array from an ideal VDDI and draws another die than array_eval and
        corner_flips with the same seed.
      - The finder's bench copy becomes the whole analog circuit of array_eval with the device order kept.
-     - Pending (``one-die-a-seed``).
+       It is built at run time from array_eval's deck and its includes, and the model compares its flips
+       with array_eval's bits of the same die at the corner and at typical.
+     - ``tests/test_bench_copy.py`` (same devices in the same order); the finder's release at zero
+       offset equal to array_eval's bits, 128 of 128 on both dies at every corner (design notes, one die
+       a seed); ``copy_differs`` and ``copy_agrees`` in every model run.
    * - LR3
      - high
      - model_agreement cannot fail on a model whose noise is too small: with the noise cut a thousandfold the
        gap stayed 0.00 pp.
      - A seeded trrandom transient checks the model's read-error probability at every corner.
-     - Pending (``noise-check``).
+     - ``noise_check`` at every corner, and ``tests/test_noise_check.py`` (a band or a noise path off by
+       2x fails the row). The row misses at tt and slow_cold with the present band, so it stands in
+       ``signoff/pending``.
    * - LR4
      - medium
      - The noise band ends at 1/(4 tau), 1.57 times the gate's unity-gain frequency, so the estimate is up to
        1.76x the white floor over the same band.
      - The band ends at the unity-gain frequency, checked as in LR3.
-     - Pending (``noise-check``).
+     - ``latch_noise`` prints the band's end (unity_gain_hz) at every corner; ``noise_check`` shows the
+       band still off (read-error ratio 0.46 at tt and 3.98 at slow_cold), pending.
    * - LR5
      - medium
      - The crossing of Q and QB had VSS beside Q and VDDI beside QB (Q 308.6 aF to VSS and 247.5 aF to VDDI,
@@ -267,13 +274,15 @@ part which covers the case is not built yet, and the case stands in ``signoff/pe
      - A noise check sized from the model's own figure, with the offset in units of it, cannot see that
        figure being wrong.
      - Wide-band noise of the gate's measured density, the offset in millivolts.
-     - Pending (``noise-check``).
+     - ``etaprint/noise_check.py``: 400 reads 1 mV from balance with white noise at the gate's density
+       floor; the row's misses stand in ``signoff/pending``.
    * - PR2
      - high
      - With the band at the unity-gain frequency the slow-release fault no longer moves masked_fraction, so
        the faults stage would fail.
      - The fault is re-aimed at the row that then sees it.
-     - Pending (``model-fault``), with the band change.
+     - Aimed at ``noise_check`` (the ratio at tt falls from 0.46 to 0.23 with the fault), which misses
+       without it too, so the faults stage does not count it; pending.
    * - PR3
      - high
      - The finder wanted exactly one QB-gated nMOS with a diffusion on Q in a cell, so a pair device drawn as
