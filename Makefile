@@ -61,9 +61,13 @@ memory:
 
 # a new enable 100 ns after done, while VDDI decays: both start-ups of dies 1 and 2 at tt, compared
 # (outside CI, about 70 CPU minutes a die)
+# Two start-ups in one run need twice the start-up bench's time-out, so the run takes a copy of the
+# configuration with that one figure changed.
 restart: all
-	signoff sim signoff/etaprint.toml restart --corner tt --seed 1 --at restart=1 --out $(BUILD)/restart > $(BUILD)/restart.log 2>&1 || { tail -20 $(BUILD)/restart.log; exit 1; }
-	for die in $(BUILD)/restart/spec/restart/tt_restart_1.0_sample_*; do echo "== $$die"; $(PYTHON) -m etaprint.startup $$die || exit 1; done
+	mkdir -p $(BUILD)/restart_config
+	sed '/^name = "startup"$$/,/^minutes = /s/^minutes = .*/minutes = 90/' signoff/etaprint.toml > $(BUILD)/restart_config/etaprint.toml
+	signoff sim $(BUILD)/restart_config/etaprint.toml startup --corner tt --seed 1 --at restart=1 --out $(BUILD)/restart > $(BUILD)/restart.log 2>&1 || { tail -20 $(BUILD)/restart.log; exit 1; }
+	for die in $(BUILD)/restart/spec/startup/tt_restart_1.0_sample_*; do echo "== $$die"; $(PYTHON) -m etaprint.startup $$die || exit 1; done
 
 # each block's shortest bench at the crossings of the supply and temperature ranges (outside CI, about 21 CPU minutes)
 # The runs are recorded in doc/crossings.md, failures too, so the loop goes on past a failed bench.
