@@ -27,10 +27,29 @@ READ_CONFIG := signoff/etaprint.toml
 endif
 READ_OUT := $(BUILD)/signoff/read_$(ARRAY)
 
+READ_PROGRESS := $(BUILD)/read_$(ARRAY).progress
+PROGRESS_LINE := ^(evaluation [0-9]+ of [0-9]+ done|last word out)
+
+# The controller's wrapper prints a line as each evaluation ends and when the last word has gone. The
+# run logs of both dies grow as ngspice goes, so they are read every 10 s while signoff runs, and each
+# line is printed once, with its die.
 read: all
 	test "$(ARRAY)" = symmetric || test "$(ARRAY)" = cc
 	test "$(ARRAY)" = symmetric || $(PYTHON) -m etaprint.variant $(BUILD)/variant_cc
-	signoff sim $(READ_CONFIG) startup --corner tt --out $(READ_OUT) > $(BUILD)/read_$(ARRAY).log 2>&1 || { tail -20 $(BUILD)/read_$(ARRAY).log; exit 1; }
+	rm -rf $(READ_OUT) && : > $(READ_PROGRESS)
+	signoff sim $(READ_CONFIG) startup --corner tt --out $(READ_OUT) > $(BUILD)/read_$(ARRAY).log 2>&1 & run=$$!; \
+	progress() { \
+	  for log in $(READ_OUT)/spec/startup/*/run.log; do \
+	    test -f $$log || continue; \
+	    die=$$(basename $$(dirname $$log)); \
+	    grep -E '$(PROGRESS_LINE)' $$log | sed "s/^/die $${die##*_}: /"; \
+	  done > $(READ_PROGRESS).new; \
+	  awk 'NR == FNR { seen[$$0]; next } !($$0 in seen)' $(READ_PROGRESS) $(READ_PROGRESS).new; \
+	  mv $(READ_PROGRESS).new $(READ_PROGRESS); \
+	}; \
+	while kill -0 $$run 2> /dev/null; do sleep 10; progress; done; \
+	progress; \
+	wait $$run || { tail -20 $(BUILD)/read_$(ARRAY).log; exit 1; }
 	$(PYTHON) -m etaprint.startup $(READ_OUT)/spec/startup/tt_sample_1
 
 # what CI runs: unit tests, then every configuration's sign-off, then the open items
