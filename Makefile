@@ -44,7 +44,7 @@ read: all
 	    die=$$(basename $$(dirname $$log)); \
 	    grep -E '$(PROGRESS_LINE)' $$log | sed "s/^/die $${die##*_}: /"; \
 	  done > $(READ_PROGRESS).new; \
-	  awk 'NR == FNR { seen[$$0]; next } !($$0 in seen)' $(READ_PROGRESS) $(READ_PROGRESS).new; \
+	  awk 'FILENAME == ARGV[1] { seen[$$0]; next } !($$0 in seen)' $(READ_PROGRESS) $(READ_PROGRESS).new; \
 	  mv $(READ_PROGRESS).new $(READ_PROGRESS); \
 	}; \
 	while kill -0 $$run 2> /dev/null; do sleep 10; progress; done; \
