@@ -155,17 +155,19 @@ module etaprint_controller #(
   // read is a half-cycle path. Each output pulse is the AND of its own rising-edge flop and the
   // falling-edge copy, so only one flop moves at each edge and no output glitches. A row is never read in
   // two cycles in a row.
-  logic preset_late, reset_late;
+  logic preset_late, reset_late, resolve_late;
   logic [ROWS-1:0] read_late;
 
   always_ff @(negedge clk or negedge rst_int_n) begin
     if (!rst_int_n) begin
       preset_late <= 1'b0;
       reset_late <= 1'b1;
+      resolve_late <= 1'b0;
       read_late <= '0;
     end else begin
       preset_late <= preset;
       reset_late <= cell_rst;
+      resolve_late <= reset_late & ~cell_rst;
       read_late <= read_rise;
     end
   end
@@ -184,14 +186,18 @@ module etaprint_controller #(
   assign pre_n = cell_rst | reset_late | (|row_up);
 
   // store clocks, one pair a row
-  // A row's clocks are held high except in the cycle that reads it, and fall only at the falling edge of
-  // that read, where the row captures col directly. Their enables come from rising-edge flops and change
-  // while clk is high, which the OR masks, so the gated clocks cannot glitch. The reference clock runs
-  // in the first evaluation alone.
-  logic [ROWS-1:0] reference_clk, agreement_clk;
+  // A row's clocks run from the falling edge before its read to the rising edge that ends it, so they
+  // give two falling edges: the first keeps the row as it is, and the second, at the end of the read,
+  // captures col. The enable opens at a falling edge (the previous row's read_late, or resolve_late
+  // before row 0) and closes with read_rise at a rising edge. Neither can make a clock edge while the
+  // row is read. An enable that rose at a rising edge, as read_rise alone does, races the gated clock
+  // there: at slow corner the routed netlist gave it no margin at all, and the gate-level start-up
+  // caught a second write of row 5. The reference clock runs in the first evaluation alone.
+  logic [ROWS-1:0] store_armed, reference_clk, agreement_clk;
 
-  assign agreement_clk = {ROWS{clk}} | ~read_rise;
-  assign reference_clk = {ROWS{clk}} | ~(read_rise & {ROWS{first_evaluation}});
+  assign store_armed = {read_late[ROWS-2:0], resolve_late} | read_rise;
+  assign agreement_clk = {ROWS{clk}} | ~store_armed;
+  assign reference_clk = {ROWS{clk}} | ~(store_armed & {ROWS{first_evaluation}});
 
   // reference and agreement
   // No reset: the first evaluation writes every bit before the stream reads any. No store flop moves at a
@@ -200,13 +206,22 @@ module etaprint_controller #(
   // which no row is read, so every store clock also stays high through it.
   logic [ROWS-1:0][COLUMNS-1:0] reference;
   logic [ROWS-1:0][COLUMNS-1:0] agreement;
+  logic [ROWS-1:0][COLUMNS-1:0] row_col;
 
   for (genvar r = 0; r < ROWS; r++) begin : store_row
-    always_ff @(negedge reference_clk[r]) reference[r] <= col;
+    // A row sees col only in the cycle that reads it. col moves in every cycle of an evaluation, and
+    // fanned out to all eight rows it cost more in the store's data pins and compare gates than the
+    // store's clocks did.
+    assign row_col[r] = col & {COLUMNS{read_rise[r]}};
+
+    always_ff @(negedge reference_clk[r]) begin
+      if (read_rise[r]) reference[r] <= row_col[r];
+    end
 
     always_ff @(negedge agreement_clk[r]) begin
-      if (first_evaluation) agreement[r] <= '1;
-      else agreement[r] <= agreement[r] & ~(col ^ reference[r]);
+      if (!read_rise[r]) agreement[r] <= agreement[r];
+      else if (first_evaluation) agreement[r] <= '1;
+      else agreement[r] <= agreement[r] & ~(row_col[r] ^ reference[r]);
     end
   end
 
