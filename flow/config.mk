@@ -29,7 +29,7 @@ export MAKE_TRACKS = $(here)/tracks.tcl
 # alone, which at 20 MHz only costs power.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(here)/post_cts.tcl
 
