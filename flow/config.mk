@@ -26,7 +26,8 @@ export MAKE_TRACKS = $(here)/tracks.tcl
 
 # clock tree
 # The Liberty fanout limit of 8 holds in the tree too. Left to itself, the tree builder uses buf_16
-# alone, which at 20 MHz only costs power.
+# alone, and given buf_8 it took buf_8 throughout. At 20 MHz buf_2 and buf_4 are enough, and they cut
+# the clock power over a start-up from 67 to 41 uW.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
