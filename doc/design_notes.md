@@ -448,6 +448,47 @@ nJ a start-up against 2.844 nJ before, 31,300 um2 in 1,591 cells, no route viola
 ns and hold slack 0.115 ns (fast corner, 5% derate), and leakage of 358 nA at typical. That first attempt
 misses the 1 nJ aimed at by 6%, so the store's energy stays an open item.
 
+### Energy of the store, attempts
+
+Per-instance power of the first attempt (1.063 nJ, 243 uW over the 4.37 us start-up at typical) showed
+where the energy went. The 256 store flops drew 57 uW although each is clocked at most seven times,
+because col reached all eight rows' data pins and 128 compare gates (xnor and a21o, another 34 uW) and
+moves in every cycle of an evaluation. The clock tree drew 59 uW, built of buf_8 alone, with a tree of its
+own for each of the 16 gated clocks. Each flop on the free-running clock costs about 1.1 uW.
+
+| Attempt | Change | Flow result |
+|---|---|---|
+| 1 | store clocked only when written | 1.063 nJ, 10.13 pC a cycle, 1,591 cells |
+| 2 | col gated into each row by its read_rise | the routed netlist streamed one wrong mask, no figure |
+| 3 | store clocks opened at the falling edge before the read | 1.035 nJ, 9.859 pC a cycle, 2,118 cells |
+| 4 | clock trees from buf_2 and buf_4 | 0.920 nJ, 8.768 pC a cycle, 2,115 cells |
+
+Attempts 2 to 4 are `signoff sim signoff/etaprint.toml flow --out build/flow_try` on this branch. In
+attempt 2 the gate-level start-up gave row 5 the mask 5b4a where ffff was due, the complement of its word,
+so row 5 had been written a second time with col at 0. The cause was a race, present in attempt 1 too.
+A store clock's enable (read_rise) rose at the same rising edge at which the gated clock closes, so it had
+to arrive after the inverted clock at the gating cell. On the routed netlists that margin was 0.06 ns
+(attempt 1) and 0.000 ns (attempt 2) at the slow corner, for row 5 in both. The timer's inferred clock-gating
+check pairs the enable with the clock edge one cycle earlier and reported about 50 ns of slack, so the flow
+never flagged it.
+
+The fix in attempt 3 opens a row's clocks at the falling edge that ends the previous read (read_late of
+the row before, or resolve_late before row 0) and closes them with read_rise at the rising edge that ends
+the row's own read. The first falling edge keeps the row as it is (the store holds its value unless
+read_rise is set), and the second captures col. An enable that rises at a falling edge can at worst
+delay or shorten that first edge, and one that falls at a rising edge can only end a clock pulse early, so
+neither race can add a write. The remaining inferred gating checks, on id_valid into the word registers'
+clock and first_evaluation into the reference clocks, have 0.06 to 0.33 ns. Those enables rise only while
+the other term already holds the clock, or fall at a closing edge, so a race there cannot add an edge either.
+The extra keep edge doubles the store's clock pulses, and together with the gated col the store fell from
+57 to 38 uW.
+
+Attempt 4 lets the tree builder use buf_2 and buf_4 only, which cut the clock power from 67 to 41 uW. The
+flow then gave 0.920 nJ a start-up, 8.768 pC a 20 MHz cycle at 1.2 V, 34,664 um2, no route violation, setup
+slack 12.65 and 13.93 ns and hold slack 0.335 and 0.110 ns (slow and fast, 5% derate), and leakage of 361,
+727 and 1,770 nA at typical, fast and slow. The flow reported 480 CPU s for that run (588 s for attempt 3).
+The controller's stand-in load on VDDI is still sized from attempt 1's 10.13 pC.
+
 ## A crossing of Q and QB with the same rail beside both runs
 
 The first drawn cell crossed Q and QB point-symmetrically, with the VSS bar beside Q's run and the VDDI
