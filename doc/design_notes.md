@@ -478,7 +478,7 @@ the row's own read. The first falling edge keeps the row as it is (the store hol
 read_rise is set), and the second captures col. An enable that rises at a falling edge can at worst
 delay or shorten that first edge, and one that falls at a rising edge can only end a clock pulse early, so
 neither race can add a write. The remaining inferred gating checks, on id_valid into the word registers'
-clock and first_evaluation into the reference clocks, have 0.06 to 0.33 ns. Those enables rise only while
+clock and first_evaluation into the reference clocks, leave as little as 0.06 ns (fast corner). Those enables rise only while
 the other term already holds the clock, or fall at a closing edge, so a race there cannot add an edge either.
 The extra keep edge doubles the store's clock pulses, and together with the gated col the store fell from
 57 to 38 uW.
