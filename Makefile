@@ -32,7 +32,8 @@ PROGRESS_LINE := ^(evaluation [0-9]+ of [0-9]+ done|last word out)
 
 # The controller's wrapper prints a line as each evaluation ends and when the last word has gone. The
 # run logs of both dies grow as ngspice goes, so they are read every 10 s while signoff runs, and each
-# line is printed once, with its die.
+# line is printed once, with its die. ngspice can end its progress counter with a bare carriage return,
+# which would put the wrapper's line in the middle of a log line.
 read: all
 	test "$(ARRAY)" = symmetric || test "$(ARRAY)" = cc
 	test "$(ARRAY)" = symmetric || $(PYTHON) -m etaprint.variant $(BUILD)/variant_cc
@@ -42,7 +43,7 @@ read: all
 	  for log in $(READ_OUT)/spec/startup/*/run.log; do \
 	    test -f $$log || continue; \
 	    die=$$(basename $$(dirname $$log)); \
-	    grep -E '$(PROGRESS_LINE)' $$log | sed "s/^/die $${die##*_}: /"; \
+	    tr '\r' '\n' < $$log | grep -a -E '$(PROGRESS_LINE)' | sed "s/^/die $${die##*_}: /"; \
 	  done > $(READ_PROGRESS).new; \
 	  awk 'FILENAME == ARGV[1] { seen[$$0]; next } !($$0 in seen)' $(READ_PROGRESS) $(READ_PROGRESS).new; \
 	  mv $(READ_PROGRESS).new $(READ_PROGRESS); \
