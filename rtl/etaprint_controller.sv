@@ -188,9 +188,9 @@ module etaprint_controller #(
   // store clocks, one pair a row
   // A row's clocks run from the falling edge before its read to the rising edge that ends it, so they
   // give two falling edges: the first keeps the row as it is, and the second, at the end of the read,
-  // captures col. The enable opens at a falling edge (the previous row's read_late, or resolve_late
-  // before row 0) and closes with read_rise at a rising edge. Neither can make a clock edge while the
-  // row is read. An enable that rose at a rising edge, as read_rise alone does, races the gated clock
+  // captures col. The enable opens at a falling edge (the previous row's read_late, as rows are read in
+  // order, or resolve_late before row 0) and closes with read_rise at a rising edge. Neither can add a
+  // clock edge while the row is read. An enable that rose at a rising edge, as read_rise alone does, races the gated clock
   // there: at slow corner the routed netlist gave it no margin at all, and the gate-level start-up
   // caught a second write of row 5. The reference clock runs in the first evaluation alone.
   logic [ROWS-1:0] store_armed, reference_clk, agreement_clk;

@@ -489,6 +489,16 @@ slack 12.65 and 13.93 ns and hold slack 0.335 and 0.110 ns (slow and fast, 5% de
 727 and 1,770 nA at typical, fast and slow. The flow reported 480 CPU s for that run (588 s for attempt 3).
 The controller's stand-in load on VDDI is still sized from attempt 1's 10.13 pC.
 
+### Progress of a start-up
+
+The co-simulation wrapper prints a line as each evaluation ends (where cell_rst rises again after a
+release) and when id_valid falls after the last word, and `make read` prints those lines from both dies'
+run logs as they grow. The first try on a plain-ngspice copy of the start-up bench ran to 1.95 us and
+printed nothing, because the first release comes at 1.55 us and its evaluation ends at 2.00 us. A run to
+2.1 us printed `evaluation 1 of 7 done at 2.00 us`, but in the middle of a log line, after ngspice's
+progress counter, which ends each step with a bare carriage return. The follower splits the logs at
+carriage returns before it looks for the lines.
+
 ## A crossing of Q and QB with the same rail beside both runs
 
 The first drawn cell crossed Q and QB point-symmetrically, with the VSS bar beside Q's run and the VDDI
