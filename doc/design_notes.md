@@ -497,7 +497,10 @@ run logs as they grow. The first try on a plain-ngspice copy of the start-up ben
 printed nothing, because the first release comes at 1.55 us and its evaluation ends at 2.00 us. A run to
 2.1 us printed `evaluation 1 of 7 done at 2.00 us`, but in the middle of a log line, after ngspice's
 progress counter, which ends each step with a bare carriage return. The follower splits the logs at
-carriage returns before it looks for the lines.
+carriage returns before it looks for the lines. `make read` on commit 0365f76 then printed all seven
+evaluations and the last word for both dies as they came (the last word at 5.40 and 5.50 us), in 40
+minutes of wall time, with 2,362 and 2,393 s of transient. Die 1 read back with no error and no masked
+bit, with the controller's load still sized at 10.13 pC a cycle.
 
 ## A crossing of Q and QB with the same rail beside both runs
 
