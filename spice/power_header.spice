@@ -13,7 +13,7 @@ XM1 VDDI GATE VDD VDD sg13_hv_pmos w=160u l=0.4u ng=16 as=3.34e-11 ad=3.04e-11 p
 XC1 GATE VDDI cap_cmim w=20u l=20u
 
 * domain decoupling
-* About 100 pF. The controller draws about 10.1 pC at the rising edge that releases the array and
+* About 100 pF. The controller draws about 8.8 pC at the rising edge that releases the array and
 * the cells about 1.7 pC more, faster than the header can follow, so this holds the droop under 10%.
 * Thin oxide for density. Its gate leakage (about 3 uA at tt, 38 uA at fast_hot) flows only while lit.
 XM2 VSS VDDI VSS VSS sg13_lv_nmos w=1520u l=5u ng=152 as=2.918e-10 ad=2.888e-10 ps=1598.36u pd=1577.76u

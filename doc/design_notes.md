@@ -634,6 +634,10 @@ pessimistic at the release, where the store does not switch.
 The flow's leakage was 376 nA at typical and 1874 nA at the slow Liberty corner, so the kit's models
 are within a factor of 1.4 there. The fast_hot figure has no Liberty counterpart.
 
+The load has since been resized twice from the flow's charge_per_cycle_pc, to 10.13 pC a cycle for
+the store on gated clocks and then to 8.77 pC for the controller with a clock tree of small buffers
+(0.920 nJ a start-up). The table above is of the first sizing.
+
 The load is switched by CTL_CLK, the clock after the and2 with READY, so it draws nothing but
 leakage while the header ramps. This is also how the real controller behaves, since its whole clock
 tree sits behind that gate.
