@@ -718,6 +718,22 @@ These twelve runs took 17.4 CPU minutes (about 87 s each, against about 20 s bef
 bench now runs 31 us with the load. The array is still a capacitor in this bench, and the start-up
 restarted during the decay has not been compared with a fresh one, so dark-domain stays open.
 
+The power_control rows now share four runs a corner (enable pulse and restart, both ways) where they took
+six, because the rows without a restart case also read the runs with one: the restart comes after the
+first start-up's figures.
+
+### A restart of the whole circuit
+
+The start-up bench takes `restart=1` to drop enable at 2 us and raise it again at t_restart, and its post
+script then cuts the run at the second rising edge of enable, reads both start-ups and compares their IDs
+(restart_bits_differ, restart_same_id). `make restart` runs it at tt on dies 1 and 2. Three runs were lost
+on the way. The first set t_restart to 5.4 us, 100 ns after done in the CI pass on 7c5a40e, but with the
+100 pF decap ready comes later and done fell at 5.45 us, so the second enable arrived while the controller
+still held the domain and was absorbed; we stopped that run and moved t_restart to 5.55 us. The second
+reached the start-up bench's 40-minute time-out, since it simulates two start-ups, and `make restart` now
+runs from a copy of the configuration with a 100-minute time-out for that bench. The third was stopped
+after 15 minutes to leave the machine to a CI pass.
+
 ## One die a seed
 
 The kit draws every device's mismatch inside the device's own subcircuit, in the order in which ngspice
