@@ -672,6 +672,18 @@ to 35.4 CPU minutes and 22,780 time points, against 33.8 to 36.1 minutes and 15,
 the CI pass on 7c5a40e. Both figures were taken on a machine shared with six other simulations, so the load
 costs about half again as many time points and no more CPU a point that we can tell apart.
 
+The CI pass on 62a8e73, with the load resized to 8.77 pC, read 68 and 62 ones on dies 1 and 2 at tt in
+both the start-up bench and array_eval, where the run above (10.13 pC, and the controller before its
+clock tree of small buffers) had streamed 59 and 54. d_cosim's outputs keep their timing across those
+controller changes, so the load's size is the likely cause: about a tenth of the bits move with 1.4 pC
+more charge at the release edge. We have not run the two loads side by side to confirm it. Every bench of
+the whole circuit carries the same load, so they agree with each other, but the ID of a real die will
+depend on its controller's actual current at the release, which the stand-in only approximates.
+
+In that pass the two slow_cold start-up runs reached the bench's 40-minute time-out at 5.9 of 6.5 us
+(38.5 to 39.4 CPU minutes at tt and fast_hot, with nothing else on the machine), and the pass failed on
+them. The time-out now stands at 50 minutes. The plan's 35 CPU minutes a run is missed and listed.
+
 ### Ready detector
 
 On the plateau the header carries the decap's charging current, which grew six-fold with the decap.
