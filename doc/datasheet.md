@@ -84,39 +84,53 @@ from the CI pass on 53f23ae (`.ci/run` in a fresh clone).
 
 | Row | Limit | Min | Typ (tt) | Max | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|---|---|
-| latch_noise | 2.50 mV at most | 1.50 (slow_cold) | 1.65 | 1.74 (fast_hot) | 1.65 | 1.50 | 1.74 | extracted cell, estimate from .noise |
+| vddi_droop_at_release | 10.0 % at most | 7.75 (tt die 1) | 7.75, 7.87 | 8.50 (fast_hot die 2) | 7.75, 7.87 | 7.96, 8.03 | 8.38, 8.50 | extracted array, other blocks schematic |
+| header_drop | 3.00 % at most | 1.59 (tt die 2) | 1.59, 1.59 | 2.70 (slow_cold die 1) | 1.59, 1.59 | 2.70, 2.69 | 1.80, 1.80 | extracted array, other blocks schematic, controller in d_cosim |
+| latch_noise | 2.50 mV at most | 0.712 (slow_cold) | 1.04 | 1.41 (fast_hot) | 1.04 | 0.712 | 1.41 | extracted cell, estimate from .noise |
+| noise_check | 0.650 to 1.50 | 0.463 (tt) | 0.463 | 3.98 (slow_cold) | 0.463 | 3.98 | 0.729 | noise_check |
 | cell_systematic_offset | -1.00 to 1.00 mV | 0.160 (slow_cold) | 0.191 | 0.206 (fast_hot) | 0.191 | 0.160 | 0.206 | extracted cell |
 | finder_insert_error | 10.0 % at most | 0.312 (tt) | 0.312 | 0.312 (tt) | 0.312 | 0.312 | 0.312 | extracted cell |
-| vddi_rise | 200 to 1000 ns | 294 (fast_hot enable_pulse=0) | 412, 412 | 622 (slow_cold enable_pulse=1) | 412, 412 | 622, 622 | 294, 294 | schematic |
-| short_enable_starts | 1.50 us at most | 0.589 (fast_hot enable_pulse=0) | 0.894, 0.894 | 1.46 (slow_cold enable_pulse=1) | 0.894, 0.894 | 1.46, 1.46 | 0.589, 0.589 | schematic |
-| dark_after_boot | 1.00 at least | 1.00 (tt enable_pulse=0) | 1.00, 1.00 | 1.00 (tt enable_pulse=0) | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 | schematic |
+| vddi_rise | 200 to 1000 ns | 324 (fast_hot enable_pulse=0 restart=0) | 451, 451, 451, 451 | 666 (slow_cold enable_pulse=0 restart=0) | 451, 451, 451, 451 | 666, 666, 666, 666 | 324, 324, 324, 324 | schematic |
+| short_enable_starts | 1.50 us at most | 0.564 (fast_hot enable_pulse=0 restart=0) | 0.897, 0.897, 0.897, 0.897 | 1.47 (slow_cold enable_pulse=0 restart=0) | 0.897, 0.897, 0.897, 0.897 | 1.47, 1.47, 1.47, 1.47 | 0.564, 0.564, 0.564, 0.564 | schematic |
+| ready_once_header_on | 90.0 % at least | 93.4 (fast_hot enable_pulse=0 restart=0) | 99.3, 99.3, 99.3, 99.3 | 99.8 (slow_cold enable_pulse=0 restart=0) | 99.3, 99.3, 99.3, 99.3 | 99.8, 99.8, 99.8, 99.8 | 93.4, 93.4, 93.4, 93.4 | schematic |
+| dark_after_boot | 1.00 at least | 1.00 (tt enable_pulse=0 restart=0) | 1.00, 1.00, 1.00, 1.00 | 1.00 (tt enable_pulse=0 restart=0) | 1.00, 1.00, 1.00, 1.00 | 1.00, 1.00, 1.00, 1.00 | 1.00, 1.00, 1.00, 1.00 | schematic |
+| vddi_below_vdd_at_turn_off | 0 mV at most | -50.1 (fast_hot enable_pulse=0 restart=0) | -32.3, -0.899, -32.3, -0.899 | -0.899 (tt enable_pulse=0 restart=1) | -32.3, -0.899, -32.3, -0.899 | -26.2, -1.47, -26.2, -1.47 | -50.1, -8.16, -50.1, -8.16 | schematic |
+| restart_starts | 1.50 us at most | 0.419 (fast_hot enable_pulse=1 restart=1) | 0.626, 0.626 | 0.930 (slow_cold enable_pulse=0 restart=1) | 0.626, 0.626 | 0.930, 0.930 | 0.419, 0.419 | schematic |
+| controller_energy | 1.00 nJ at most | 0.920 | | 0.920 | worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, 5% derate; energy and leakage at the typical Liberty corner | | | routed controller, OpenSTA |
 | id_read_tt | 0 at most | 0 (tt die 1) | 0, 0 | 0 (tt die 1) | 0, 0 | not a corner of this row | not a corner of this row | extracted array, other blocks schematic, controller in d_cosim |
 | id_read | 0 at most | 0 (tt die 1) | 0, 0 | 0 (tt die 1) | 0, 0 | 0, 0 | 0, 0 | extracted array, other blocks schematic, controller in d_cosim |
-| ones_fraction | 0.400 to 0.600 | 0.477 (fast_hot die 2) | 0.531, 0.492 | 0.539 (fast_hot die 1) | 0.531, 0.492 | 0.531, 0.500 | 0.539, 0.477 | extracted array, other blocks schematic |
-| corner_flips | 0.100 at most | 0 (slow_cold die 1) | none | 0.0391 (slow_cold die 2) | not a corner of this row | 0, 0.0391 | 0.00781, 0.0156 | extracted array, other blocks schematic |
-| startup_time | 15.0 us at most | 4.80 (fast_hot die 1) | 5.10, 5.20 | 5.70 (slow_cold die 2) | 5.10, 5.20 | 5.55, 5.70 | 4.80, 4.85 | extracted array, other blocks schematic, controller in d_cosim |
-| startup_energy | 0.500 nJ at most | 0.202 (tt die 1) | 0.202, 0.202 | 0.202 (tt die 2) | 0.202, 0.202 | not a corner of this row | not a corner of this row | extracted array, other blocks schematic, controller in d_cosim |
-| standby_current | 200 nA at most | 28.5 (fast_hot) | none | 28.5 (fast_hot) | not a corner of this row | not a corner of this row | 28.5 | extracted array, other blocks schematic |
-| masked_fraction | 0.150 at most | 0.0199 (fast_hot die 1) | 0.0363, 0.0252 | 0.0370 (slow_cold die 1) | 0.0363, 0.0252 | 0.0370, 0.0341 | 0.0199, 0.0325 | model, on offsets of the extracted array |
-| model_agreement | 3.00 pp at most | 0.184 (slow_cold die 1) | 1.58, 0.965 | 1.58 (tt die 1) | 1.58, 0.965 | 0.184, 0.414 | 1.09, 1.35 | model, on offsets of the extracted array |
-| logic_bench | 0 at most | 0 (tt) | 0 | 0 (tt) | 0 | not a corner of this row | not a corner of this row | RTL in Icarus |
-| logic_reset | 0 at most | 0 (tt) | 0 | 0 (tt) | 0 | not a corner of this row | not a corner of this row | RTL in Icarus |
-| flow_violations | 0 at most | 0 (tt) | 0 | 0 (tt) | 0 | not a corner of this row | not a corner of this row | routed controller, OpenSTA |
-| flow_setup_slack | 0 ns at least | 13.5 (tt) | 13.5 | 13.5 (tt) | 13.5 | not a corner of this row | not a corner of this row | routed controller, OpenSTA |
-| flow_hold_slack | 0 ns at least | 0.0959 (tt) | 0.0959 | 0.0959 (tt) | 0.0959 | not a corner of this row | not a corner of this row | routed controller, OpenSTA |
-| corner_flips_stretch (stretch) | 0.0500 at most | 0 (slow_cold die 1) | none | 0.0391 (slow_cold die 2) | not a corner of this row | 0, 0.0391 | 0.00781, 0.0156 | extracted array, other blocks schematic |
-| residual_error_stretch (stretch) | 0.0002 at most | 4.94e-07 (fast_hot die 1) | 4.02e-05, 9.85e-07 | 4.02e-05 (tt die 1) | 4.02e-05, 9.85e-07 | 3.98e-05, 2.06e-05 | 4.94e-07, 2.05e-05 | model, on offsets of the extracted array |
+| ones_fraction | 0.400 to 0.600 | 0.484 (tt die 2) | 0.531, 0.484 | 0.539 (fast_hot die 1) | 0.531, 0.484 | 0.531, 0.500 | 0.539, 0.484 | extracted array, other blocks schematic |
+| corner_flips | 0.100 at most | 0 (slow_cold die 1) | none | 0.0469 (slow_cold die 2) | not a corner of this row | 0, 0.0469 | 0.00781, 0.0156 | extracted array, other blocks schematic |
+| startup_time | 15.0 us at most | 4.90 (fast_hot die 1) | 5.20, 5.30 | 5.90 (slow_cold die 2) | 5.20, 5.30 | 5.70, 5.90 | 4.90, 4.95 | extracted array, other blocks schematic, controller in d_cosim |
+| startup_energy | 0.500 nJ at most | 0.310 (tt die 2) | 0.310, 0.310 | 0.310 (tt die 1) | 0.310, 0.310 | not a corner of this row | not a corner of this row | extracted array, other blocks schematic, controller in d_cosim |
+| standby_current | 200 nA at most | 28.8 (fast_hot) | none | 28.8 (fast_hot) | not a corner of this row | not a corner of this row | 28.8 | extracted array, other blocks schematic |
+| masked_fraction | 0.150 at most | 0.000889 (slow_cold die 1) | 0.00438, 0.0256 | 0.0638 (fast_hot die 2) | 0.00438, 0.0256 | 0.000889, 0.0174 | 0.0131, 0.0638 | model, on offsets of the extracted array |
+| model_agreement | 3.00 pp at most | 0.0974 (slow_cold die 1) | 0.155, 0.980 | 1.39 (fast_hot die 2) | 0.155, 0.980 | 0.0974, 0.513 | 0.301, 1.39 | model, on offsets of the extracted array |
+| logic_bench | 0 at most | 0 | | 0 | logic simulation, no corner | | | RTL in Icarus |
+| logic_reset | 0 at most | 0 | | 0 | logic simulation, no corner | | | RTL in Icarus |
+| flow_violations | 0 at most | 0 | | 0 | worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, 5% derate; energy and leakage at the typical Liberty corner | | | routed controller, OpenSTA |
+| flow_setup_slack | 0 ns at least | 12.7 | | 12.7 | worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, 5% derate; energy and leakage at the typical Liberty corner | | | routed controller, OpenSTA |
+| flow_hold_slack | 0 ns at least | 0.110 | | 0.110 | worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, 5% derate; energy and leakage at the typical Liberty corner | | | routed controller, OpenSTA |
+| corner_flips_stretch (stretch) | 0.0500 at most | 0 (slow_cold die 1) | none | 0.0469 (slow_cold die 2) | not a corner of this row | 0, 0.0469 | 0.00781, 0.0156 | extracted array, other blocks schematic |
+| residual_error_stretch (stretch) | 0.0002 at most | 2.78e-15 (slow_cold die 1) | 3.48e-09, 9.86e-07 | 6.31e-05 (fast_hot die 2) | 3.48e-09, 9.86e-07 | 2.78e-15, 9.71e-07 | 1.92e-05, 6.31e-05 | model, on offsets of the extracted array |
 
-Runs, under build/signoff/etaprint/ of the CI pass on 7c5a40e:
+Runs, under build/signoff/etaprint/ of CI pass on 53f23ae:
 
 | Row | Runs |
 |---|---|
+| vddi_droop_at_release | spec/array_eval/fast_hot_sample_1, spec/array_eval/fast_hot_sample_2, spec/array_eval/slow_cold_sample_1, spec/array_eval/slow_cold_sample_2, spec/array_eval/tt_sample_1, spec/array_eval/tt_sample_2 |
+| header_drop | spec/startup/fast_hot_sample_1, spec/startup/fast_hot_sample_2, spec/startup/slow_cold_sample_1, spec/startup/slow_cold_sample_2, spec/startup/tt_sample_1, spec/startup/tt_sample_2 |
 | latch_noise | spec/noise/fast_hot, spec/noise/slow_cold, spec/noise/tt |
+| noise_check | spec/noise_check/fast_hot, spec/noise_check/slow_cold, spec/noise_check/tt |
 | cell_systematic_offset | spec/cell_offset/fast_hot, spec/cell_offset/slow_cold, spec/cell_offset/tt |
 | finder_insert_error | spec/cell_offset/fast_hot, spec/cell_offset/slow_cold, spec/cell_offset/tt |
-| vddi_rise | spec/power_control/fast_hot_enable_pulse_0, spec/power_control/fast_hot_enable_pulse_1, spec/power_control/slow_cold_enable_pulse_0, spec/power_control/slow_cold_enable_pulse_1, spec/power_control/tt_enable_pulse_0, spec/power_control/tt_enable_pulse_1 |
-| short_enable_starts | spec/power_control/fast_hot_enable_pulse_0, spec/power_control/fast_hot_enable_pulse_1, spec/power_control/slow_cold_enable_pulse_0, spec/power_control/slow_cold_enable_pulse_1, spec/power_control/tt_enable_pulse_0, spec/power_control/tt_enable_pulse_1 |
-| dark_after_boot | spec/power_control/fast_hot_enable_pulse_0, spec/power_control/fast_hot_enable_pulse_1, spec/power_control/slow_cold_enable_pulse_0, spec/power_control/slow_cold_enable_pulse_1, spec/power_control/tt_enable_pulse_0, spec/power_control/tt_enable_pulse_1 |
+| vddi_rise | spec/power_control/fast_hot_enable_pulse_0_restart_0, spec/power_control/fast_hot_enable_pulse_0_restart_1, spec/power_control/fast_hot_enable_pulse_1_restart_0, spec/power_control/fast_hot_enable_pulse_1_restart_1, spec/power_control/slow_cold_enable_pulse_0_restart_0, spec/power_control/slow_cold_enable_pulse_0_restart_1, spec/power_control/slow_cold_enable_pulse_1_restart_0, spec/power_control/slow_cold_enable_pulse_1_restart_1, spec/power_control/tt_enable_pulse_0_restart_0, spec/power_control/tt_enable_pulse_0_restart_1, spec/power_control/tt_enable_pulse_1_restart_0, spec/power_control/tt_enable_pulse_1_restart_1 |
+| short_enable_starts | spec/power_control/fast_hot_enable_pulse_0_restart_0, spec/power_control/fast_hot_enable_pulse_0_restart_1, spec/power_control/fast_hot_enable_pulse_1_restart_0, spec/power_control/fast_hot_enable_pulse_1_restart_1, spec/power_control/slow_cold_enable_pulse_0_restart_0, spec/power_control/slow_cold_enable_pulse_0_restart_1, spec/power_control/slow_cold_enable_pulse_1_restart_0, spec/power_control/slow_cold_enable_pulse_1_restart_1, spec/power_control/tt_enable_pulse_0_restart_0, spec/power_control/tt_enable_pulse_0_restart_1, spec/power_control/tt_enable_pulse_1_restart_0, spec/power_control/tt_enable_pulse_1_restart_1 |
+| ready_once_header_on | spec/power_control/fast_hot_enable_pulse_0_restart_0, spec/power_control/fast_hot_enable_pulse_0_restart_1, spec/power_control/fast_hot_enable_pulse_1_restart_0, spec/power_control/fast_hot_enable_pulse_1_restart_1, spec/power_control/slow_cold_enable_pulse_0_restart_0, spec/power_control/slow_cold_enable_pulse_0_restart_1, spec/power_control/slow_cold_enable_pulse_1_restart_0, spec/power_control/slow_cold_enable_pulse_1_restart_1, spec/power_control/tt_enable_pulse_0_restart_0, spec/power_control/tt_enable_pulse_0_restart_1, spec/power_control/tt_enable_pulse_1_restart_0, spec/power_control/tt_enable_pulse_1_restart_1 |
+| dark_after_boot | spec/power_control/fast_hot_enable_pulse_0_restart_0, spec/power_control/fast_hot_enable_pulse_0_restart_1, spec/power_control/fast_hot_enable_pulse_1_restart_0, spec/power_control/fast_hot_enable_pulse_1_restart_1, spec/power_control/slow_cold_enable_pulse_0_restart_0, spec/power_control/slow_cold_enable_pulse_0_restart_1, spec/power_control/slow_cold_enable_pulse_1_restart_0, spec/power_control/slow_cold_enable_pulse_1_restart_1, spec/power_control/tt_enable_pulse_0_restart_0, spec/power_control/tt_enable_pulse_0_restart_1, spec/power_control/tt_enable_pulse_1_restart_0, spec/power_control/tt_enable_pulse_1_restart_1 |
+| vddi_below_vdd_at_turn_off | spec/power_control/fast_hot_enable_pulse_0_restart_0, spec/power_control/fast_hot_enable_pulse_0_restart_1, spec/power_control/fast_hot_enable_pulse_1_restart_0, spec/power_control/fast_hot_enable_pulse_1_restart_1, spec/power_control/slow_cold_enable_pulse_0_restart_0, spec/power_control/slow_cold_enable_pulse_0_restart_1, spec/power_control/slow_cold_enable_pulse_1_restart_0, spec/power_control/slow_cold_enable_pulse_1_restart_1, spec/power_control/tt_enable_pulse_0_restart_0, spec/power_control/tt_enable_pulse_0_restart_1, spec/power_control/tt_enable_pulse_1_restart_0, spec/power_control/tt_enable_pulse_1_restart_1 |
+| restart_starts | spec/power_control/fast_hot_enable_pulse_0_restart_1, spec/power_control/fast_hot_enable_pulse_1_restart_1, spec/power_control/slow_cold_enable_pulse_0_restart_1, spec/power_control/slow_cold_enable_pulse_1_restart_1, spec/power_control/tt_enable_pulse_0_restart_1, spec/power_control/tt_enable_pulse_1_restart_1 |
+| controller_energy | spec/flow/tt |
 | id_read_tt | spec/startup/tt_sample_1, spec/startup/tt_sample_2 |
 | id_read | spec/startup/fast_hot_sample_1, spec/startup/fast_hot_sample_2, spec/startup/slow_cold_sample_1, spec/startup/slow_cold_sample_2, spec/startup/tt_sample_1, spec/startup/tt_sample_2 |
 | ones_fraction | spec/array_eval/fast_hot_sample_1, spec/array_eval/fast_hot_sample_2, spec/array_eval/slow_cold_sample_1, spec/array_eval/slow_cold_sample_2, spec/array_eval/tt_sample_1, spec/array_eval/tt_sample_2 |
@@ -138,11 +152,11 @@ Runs, under build/signoff/etaprint/ of the CI pass on 7c5a40e:
 
 | Row | Limit | Min | Typ (tt) | Max | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|---|---|
-| drawn_ones_fraction_corners | 0.400 to 0.600 | 0.453 (fast_hot die 1) | none | 0.500 (fast_hot die 2) | not a corner of this row | 0.477, 0.469 | 0.453, 0.500 | extracted array, other blocks schematic |
+| drawn_ones_fraction_corners | 0.400 to 0.600 | 0.453 (fast_hot die 1) | none | 0.500 (fast_hot die 2) | not a corner of this row | 0.484, 0.477 | 0.453, 0.500 | extracted array, other blocks schematic |
 | drawn_systematic_offset | 1.00 mV at most | 0.156 (slow_cold) | 0.219 | 0.219 (tt) | 0.219 | 0.156 | 0.219 | extracted array, other blocks schematic |
-| drawn_ones_fraction | 0.400 to 0.600 | 0.453 (tt die 1) | 0.453, 0.500 | 0.500 (tt die 2) | 0.453, 0.500 | not a corner of this row | not a corner of this row | extracted array, other blocks schematic |
+| drawn_ones_fraction | 0.400 to 0.600 | 0.461 (tt die 1) | 0.461, 0.500 | 0.500 (tt die 2) | 0.461, 0.500 | not a corner of this row | not a corner of this row | extracted array, other blocks schematic |
 
-Runs, under build/signoff/id_array/ of the CI pass on 7c5a40e:
+Runs, under build/signoff/id_array/ of CI pass on 53f23ae:
 
 | Row | Runs |
 |---|---|
@@ -154,10 +168,10 @@ Runs, under build/signoff/id_array/ of the CI pass on 7c5a40e:
 
 | Row | Limit | Min | Typ (tt) | Max | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|---|---|
-| cc_ones_fraction | 0.400 to 0.600 | 0.477 (tt die 1) | 0.477, 0.539 | 0.547 (slow_cold die 2) | 0.477, 0.539 | 0.500, 0.547 | 0.477, 0.523 | extracted array, other blocks schematic |
-| cc_corner_flips | 0.100 at most | 0 (fast_hot die 1) | none | 0.0703 (slow_cold die 1) | not a corner of this row | 0.0703, 0.00781 | 0, 0.0156 | extracted array, other blocks schematic |
+| cc_ones_fraction | 0.400 to 0.600 | 0.469 (tt die 1) | 0.469, 0.539 | 0.539 (tt die 2) | 0.469, 0.539 | 0.477, 0.539 | 0.469, 0.523 | extracted array, other blocks schematic |
+| cc_corner_flips | 0.100 at most | 0 (fast_hot die 1) | none | 0.0391 (slow_cold die 1) | not a corner of this row | 0.0391, 0.0156 | 0, 0.0156 | extracted array, other blocks schematic |
 
-Runs, under build/signoff/id_array_cc/ of the CI pass on 7c5a40e:
+Runs, under build/signoff/id_array_cc/ of CI pass on 53f23ae:
 
 | Row | Runs |
 |---|---|

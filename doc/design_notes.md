@@ -744,7 +744,9 @@ on the way. The first set t_restart to 5.4 us, 100 ns after done in the CI pass 
 still held the domain and was absorbed; we stopped that run and moved t_restart to 5.55 us. The second
 reached the start-up bench's 40-minute time-out, since it simulates two start-ups, and `make restart` now
 runs from a copy of the configuration with a 100-minute time-out for that bench. The third was stopped
-after 15 minutes to leave the machine to a CI pass.
+after 15 minutes to leave the machine to a CI pass. The fourth ran at the lowest priority beside the
+next CI pass and was stopped at 4.05 of 12.1 us, when that pass's slow_cold start-ups came near their
+time-out, so no restart of the whole circuit has been compared yet.
 
 ## One die a seed
 
