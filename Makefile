@@ -80,9 +80,8 @@ memory:
 	$(PYTHON) -m etaprint.memory_run $(BUILD)/memory
 
 # a new enable 100 ns after done, while VDDI decays: both start-ups of dies 1 and 2 at tt, compared
-# (outside CI, about 70 CPU minutes a die)
-# Two start-ups in one run need twice the start-up bench's time-out, so the run takes a copy of the
-# configuration with that one figure changed.
+# (outside CI, about 80 CPU minutes a die). Two start-ups in one run need twice the start-up bench's
+# time-out, so the run takes a copy of the configuration with that one figure changed.
 restart: all
 	mkdir -p $(BUILD)/restart_config
 	sed '/^name = "startup"$$/,/^minutes = /s/^minutes = .*/minutes = 100/' signoff/etaprint.toml > $(BUILD)/restart_config/etaprint.toml
