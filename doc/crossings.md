@@ -31,25 +31,25 @@ id_array and id_cell are simulated from the extracted layout, and every other bl
 
 | block | testbench | figure | limit | slow_hot | fast_cold | fast_hot_low | sf | fs | status |
 |---|---|---|---|---|---|---|---|---|---|
-| id_cell | cell_offset | systematic_mv | -1 to 1 mV (cell_systematic_offset) | 0.34332 | 0.3952 | 0.31891 | 0.34332 | 0.40131 | met |
-| id_cell | cell_offset | insert_error_pct | at most 10 % (finder_insert_error) | 0.312 | 0.312 | 0.312 | 0.312 | 0.313 | met |
+| id_cell | cell_offset | systematic_mv | -1 to 1 mV (cell_systematic_offset) | 0.17242 | 0.20294 | 0.16937 | 0.16632 | 0.21515 | met |
+| id_cell | cell_offset | insert_error_pct | at most 10 % (finder_insert_error) | 0.313 | 0.313 | 0.312 | 0.312 | 0.312 | met |
 | id_cell | cell_offset | bracket_mv | no row | 0.00305 | 0.00305 | 0.00305 | 0.00305 | 0.00305 | recorded |
-| id_cell | cell_offset | resolve_ps | no row | 1909.9 | 728.49 | 1245.6 | 1185.5 | 1053.4 | recorded |
-| id_cell | cell_offset | tau_ps | no row | 180.02 | 47.49 | 82.48 | 91.75 | 81.68 | recorded |
-| id_cell | cell_offset | rst_fall_ps | no row | 400.79 | 175.12 | 288.87 | 269.33 | 231.78 | recorded |
+| id_cell | cell_offset | resolve_ps | no row | 2746.5 | 998.92 | 1693.2 | 1741.5 | 1446.2 | recorded |
+| id_cell | cell_offset | tau_ps | no row | 291.09 | 79.03 | 122.92 | 148.23 | 107.45 | recorded |
+| id_cell | cell_offset | rst_fall_ps | no row | 678.13 | 292.25 | 486.45 | 453.91 | 389.18 | recorded |
 | id_cell | cell_offset | runs | no row | 19 | 19 | 19 | 19 | 19 | recorded |
 | id_cell | cell_offset | returned_plus5_mv | no row | 5.0156 | 5.0156 | 5.0156 | 5.0156 | 5.0156 | recorded |
-| id_cell | cell_offset | returned_minus5_mv | no row | -5.0156 | -4.9844 | -4.9844 | -5.0156 | -5.0156 | recorded |
-| id_cell | cell_offset | returned_plus20_mv | no row | 20.016 | 20.016 | 20.016 | 20.016 | 19.984 | recorded |
-| id_cell | cell_offset | returned_minus20_mv | no row | -20.016 | -20.047 | -20.016 | -20.016 | -20.016 | recorded |
+| id_cell | cell_offset | returned_minus5_mv | no row | -5.0156 | -5.0156 | -5.0156 | -5.0156 | -5.0156 | recorded |
+| id_cell | cell_offset | returned_plus20_mv | no row | 20.016 | 20.016 | 20.016 | 20.016 | 20.016 | recorded |
+| id_cell | cell_offset | returned_minus20_mv | no row | -20.016 | -20.016 | -20.016 | -20.016 | -20.016 | recorded |
 | id_cell | cell_offset | insert_runs | no row | 48 | 48 | 48 | 48 | 48 | recorded |
 | id_cell | cell_offset | retries | no row | 0 | 0 | 0 | 0 | 0 | recorded |
-| reset_driver | reset_driver | rst_fall | no row | 4.5294e-10 to 4.5794e-10 | 2.3541e-10 to 2.3712e-10 | 3.7966e-10 to 3.861e-10 | 3.3125e-10 to 3.3472e-10 | 2.7795e-10 to 2.8099e-10 | recorded |
-| reset_driver | reset_driver | release | no row | 2.5994e-09 to 2.6022e-09 | 2.3446e-09 to 2.3463e-09 | 2.4507e-09 to 2.4539e-09 | 2.4491e-09 to 2.4515e-09 | 2.4299e-09 to 2.4319e-09 | recorded |
-| reset_driver | reset_driver | rst_fall_ps | no row | 452.94 to 457.94 | 235.41 to 237.12 | 379.66 to 386.1 | 331.25 to 334.72 | 277.95 to 280.99 | recorded |
-| reset_driver | reset_driver | ones_fraction | no row | 0.51562 to 0.53125 | 0.52344 to 0.53125 | 0.52344 to 0.53906 | 0.51562 to 0.52344 | 0.50781 to 0.53906 | recorded |
-| reset_driver | reset_driver | resolve_ps | no row | 2275.2 to 2322.8 | 899.53 to 915.78 | 1305.8 to 1489.2 | 1532.4 to 1594.8 | 1211.1 to 1334.8 | recorded |
-| reset_driver | reset_driver | latch_kick_v | no row | -0.2701 to -0.2689 | -0.24166 to -0.24065 | -0.24683 to -0.24371 | -0.26721 to -0.2653 | -0.27582 to -0.27448 | recorded |
+| reset_driver | reset_driver | rst_fall | no row | 7.1862e-10 to 7.2628e-10 | 3.7264e-10 to 3.7566e-10 | 6.0185e-10 to 6.1146e-10 | 5.2857e-10 to 5.3368e-10 | 4.3654e-10 to 4.4101e-10 | recorded |
+| reset_driver | reset_driver | release | no row | 2.688e-09 to 2.6913e-09 | 2.3891e-09 to 2.391e-09 | 2.5246e-09 to 2.5287e-09 | 2.5171e-09 to 2.5201e-09 | 2.4777e-09 to 2.4801e-09 | recorded |
+| reset_driver | reset_driver | rst_fall_ps | no row | 718.62 to 726.28 | 372.64 to 375.66 | 601.85 to 611.46 | 528.57 to 533.68 | 436.54 to 441.01 | recorded |
+| reset_driver | reset_driver | ones_fraction | no row | 0.51562 to 0.53125 | 0.52344 to 0.53125 | 0.52344 to 0.53125 | 0.51562 to 0.53906 | 0.51562 to 0.53906 | recorded |
+| reset_driver | reset_driver | resolve_ps | no row | 2925 to 3452.9 | 1177.6 to 1215.8 | 1811.2 to 1833.5 | 1921.7 to 1926.8 | 1601.7 to 1785.9 | recorded |
+| reset_driver | reset_driver | latch_kick_v | no row | -0.28031 to -0.27752 | -0.24572 to -0.24393 | -0.24857 to -0.24652 | -0.27656 to -0.27399 | -0.28213 to -0.27941 | recorded |
 | row_driver | row_driver | rwl_rise_ns | no row | 0.30957 | 0.12981 | 0.19479 | 0.18665 | 0.20997 | recorded |
 | row_driver | row_driver | rwl_fall_ns | no row | 0.31794 | 0.13659 | 0.2136 | 0.20747 | 0.1917 | recorded |
 | row_driver | row_driver | rwl_settle_ns | no row | 0.31794 | 0.13659 | 0.2136 | 0.20747 | 0.20997 | recorded |
@@ -59,37 +59,49 @@ id_array and id_cell are simulated from the extracted layout, and every other bl
 | column_buffer | column_buffer | read1_ns | no row | 0.93288 | 0.35665 | 0.54533 | 0.55698 | 0.55922 | recorded |
 | column_buffer | column_buffer | read0_margin_v | no row | 0.53823 | 0.66644 | 0.49268 | 0.56868 | 0.63794 | recorded |
 | column_buffer | column_buffer | precharge_ns | no row | 0.43587 | 0.18316 | 0.27731 | 0.2575 | 0.30638 | recorded |
-| power_header, power_control, output_clamp | power_control | vddi_rise_ns | 200 to 1000 ns (vddi_rise) | 403.06 | 419.74 | 458.68 | 428.83 | 398.51 | met |
-| power_header, power_control, output_clamp | power_control | ready_us | at most 1.5 us (short_enable_starts) | 0.85483 | 0.91169 | 0.89993 | 0.90011 | 0.89214 | met |
+| power_header, power_control, output_clamp | power_control | vddi_rise_ns | 200 to 1000 ns (vddi_rise) | 435.54 | 455.46 | 481.33 | 465.57 | 440.21 | met |
+| power_header, power_control, output_clamp | power_control | ready_us | at most 1.5 us (short_enable_starts) | 0.78052 | 0.91759 | 0.8092 | 0.89893 | 0.90108 | met |
+| power_header, power_control, output_clamp | power_control | vddi_at_ready_pct | at least 90 % (ready_once_header_on) | 85.822 | 99.814 | 83.881 | 99.074 | 99.481 | missed at fast_hot_low enable_pulse=0.0, fast_hot_low enable_pulse=1.0, slow_hot enable_pulse=0.0, slow_hot enable_pulse=1.0 |
 | power_header, power_control, output_clamp | power_control | dark_after_done | at least 1 (dark_after_boot) | 1 | 1 | 1 | 1 | 1 | met |
+| power_header, power_control, output_clamp | power_control | vddi_over_vdd_mv | at most 0 mV (vddi_below_vdd_at_turn_off) | -23.865 | -46.922 | -37.394 | -38.536 | -30.03 | met |
 | power_header, power_control, output_clamp | power_control | supply | no row | 1.08 | 1.32 | 1.08 | 1.2 | 1.2 | recorded |
-| power_header, power_control, output_clamp | power_control | vddi_at_ready_v | no row | 1.07 | 1.3146 | 1.0696 | 1.1925 | 1.193 | recorded |
-| power_header, power_control, output_clamp | power_control | clamp_delay_ns | no row | 2.1801 / 2.1715 | 0.66117 / 0.66196 | 1.3022 / 1.2918 | 1.1435 | 1.2383 | recorded |
-| power_header, power_control, output_clamp | power_control | vddi_before_burst | no row | 1.0763 | 1.318 | 1.0772 | 1.1975 | 1.197 | recorded |
-| power_header, power_control, output_clamp | power_control | vddi_burst_min | no row | 1.0395 | 1.2916 | 1.0448 | 1.1665 | 1.1648 | recorded |
-| power_header, power_control, output_clamp | power_control | vddi_droop_pct | no row | 3.4033 | 1.9962 | 2.9937 | 2.5873 | 2.685 | recorded |
-| power_header, power_control, output_clamp | power_control | ready_off_ns | no row | 24.57 / 24.577 | 8.4436 / 8.4618 | 17.816 / 17.872 | 14.362 / 14.405 | 13.7 / 13.729 | recorded |
-| power_header, power_control, output_clamp | power_control | vddi_late | no row | 9.9628e-05 / 9.964e-05 | 2.5184e-05 | 0.00065685 / 0.00065681 | 2.252e-05 | 2.4703e-05 / 2.4706e-05 | recorded |
-| power_header, power_control, output_clamp | power_control | out_late | no row | 6.1413e-07 / 3.5652e-07 | 1.2145e-07 / -9.3564e-07 | 1.1208e-06 / 1.5175e-06 | 2.2535e-07 / -1.612e-07 | 1.2187e-07 / 5.9968e-09 | recorded |
-| id_array | array_release | ones_fraction | 0.4 to 0.6 (drawn_ones_fraction, drawn_ones_fraction_corners) | 0.54688 to 0.5625 | 0.54688 to 0.55469 | 0.54688 to 0.5625 | 0.54688 to 0.57031 | 0.53906 to 0.57031 | met |
-| id_array | array_release | read_ps | no row | 341.2 to 345.54 | 151.03 to 151.16 | 215.7 to 216.34 | 238.62 to 241.31 | 193.23 to 194.37 | recorded |
+| power_header, power_control, output_clamp | power_control | vddi_at_ready_v | no row | 0.92688 | 1.3175 | 0.90592 | 1.1889 | 1.1938 | recorded |
+| power_header, power_control, output_clamp | power_control | clamp_delay_ns | no row | 2.2528 | 0.67681 | 1.3119 | 1.2187 | 1.2368 | recorded |
+| power_header, power_control, output_clamp | power_control | vddi_before_burst | no row | 1.0741 | 1.319 | 1.0699 | 1.1987 | 1.1967 | recorded |
+| power_header, power_control, output_clamp | power_control | vddi_burst_min | no row | 1.0183 | 1.2437 | 1.006 | 1.1316 | 1.1324 | recorded |
+| power_header, power_control, output_clamp | power_control | vddi_droop_pct | no row | 5.1697 | 5.6997 | 5.9176 | 5.5884 | 5.3647 | recorded |
+| power_header, power_control, output_clamp | power_control | ready_off_ns | no row | 25.12 / 25.173 | 8.8924 / 8.9034 | 18.51 / 18.534 | 14.837 / 14.839 | 14.41 / 14.421 | recorded |
+| power_header, power_control, output_clamp | power_control | t_last_done | no row | 1.2051e-05 | 1.2051e-05 | 1.2051e-05 | 1.2051e-05 | 1.2051e-05 | recorded |
+| power_header, power_control, output_clamp | power_control | vddi_late | no row | 3.0876e-05 | 4.8219e-05 | 3.2824e-05 | 4.3086e-05 | 4.2979e-05 | recorded |
+| power_header, power_control, output_clamp | power_control | out_late | no row | 3.2842e-07 | 1.128e-07 | 2.232e-06 | 1.5298e-07 | 6.0586e-08 | recorded |
+| power_header, power_control, output_clamp | power_control | t_first_done | no row | 1.2051e-05 | 1.2051e-05 | 1.2051e-05 | 1.2051e-05 | 1.2051e-05 | recorded |
+| power_header, power_control, output_clamp | power_control | vddi_after_off_max | no row | 1.0561 | 1.2731 | 1.0426 | 1.1615 | 1.17 | recorded |
+| power_header, power_control, output_clamp | power_control | vdd_after_off | no row | 1.08 | 1.32 | 1.08 | 1.2 | 1.2 | recorded |
+| id_array | array_release | ones_fraction | 0.4 to 0.6 (drawn_ones_fraction, drawn_ones_fraction_corners, cc_ones_fraction) | 0.46875 to 0.48438 | 0.45312 to 0.5 | 0.46094 to 0.5 | 0.46875 to 0.48438 | 0.46094 to 0.5 | met |
+| id_array | array_release | read_ps | no row | 461.69 to 481.04 | 156.5 to 161.92 | 250.31 to 261.67 | 276.55 to 288.25 | 241.01 to 249.64 | recorded |
+| id_array | array_release | rst_fall_ps | no row | 737.42 to 740.47 | 379.17 to 380.73 | 616.77 to 623.25 | 543.7 to 546.59 | 442.36 to 444.65 | recorded |
+| id_array | array_release | vddi_at_release_v | no row | 1.0556 to 1.0557 | 1.2834 | 1.0441 to 1.0442 | 1.1681 | 1.1741 to 1.1742 | recorded |
+| id_array | array_release | vddi_droop_mv | no row | 59.17 to 59.5 | 70.64 to 71 | 63.77 to 64.1 | 65.17 to 65.47 | 65.65 to 66.02 | recorded |
 
 ## Misses and failures
 
-Every testbench ran at every crossing, and every figure that has a row met it.
+- power_control.vddi_at_ready_pct at slow_hot enable_pulse=0.0 is 85.822, outside row ready_once_header_on (at least 90 %, signoff/etaprint.toml)
+- power_control.vddi_at_ready_pct at slow_hot enable_pulse=1.0 is 85.822, outside row ready_once_header_on (at least 90 %, signoff/etaprint.toml)
+- power_control.vddi_at_ready_pct at fast_hot_low enable_pulse=0.0 is 83.881, outside row ready_once_header_on (at least 90 %, signoff/etaprint.toml)
+- power_control.vddi_at_ready_pct at fast_hot_low enable_pulse=1.0 is 83.881, outside row ready_once_header_on (at least 90 %, signoff/etaprint.toml)
 
 ## Runs
 
-The runs were made on commit 29744ba, with these files changed in the working tree: .ci/run, Makefile, README.md, bench/array_eval.sp, bench/array_release.sp, bench/column_buffer.sp, bench/crossings.toml, bench/reset_driver.sp, bench/row_driver.sp, doc/design_notes.md, doc/design_review.rst, etaprint/cell_offset.py, etaprint/crossings.py, etaprint/memory_run.py, etaprint/offset_finder.py, layout/id_array.py, rtl/etaprint_controller.sv, signoff/etaprint.toml, signoff/id_array.toml, tests/cases/crossings/, tests/cases/crossings_garbled/, tests/cases/crossings_truncated/, tests/faults/short_reset_device.patch, tests/faults/uncleared_bit_line.patch, tests/test_cell_offset.py, tests/test_crossings.py, tests/test_offset_finder.py.
+The runs were made on commit f410e08, with a clean working tree.
 CPU is the user and system time of each `signoff sim` call and everything it started.
 
 | testbench | command | CPU |
 |---|---|---|
-| cell_offset | `signoff sim bench/crossings.toml cell_offset --corner slow_hot,fast_cold,fast_hot_low,sf,fs -j 3 --out build/signoff/crossings/cell_offset` | 2.6 min |
-| reset_driver | `signoff sim bench/crossings.toml reset_driver --corner slow_hot,fast_cold,fast_hot_low,sf,fs -j 3 --out build/signoff/crossings/reset_driver` | 5.4 min |
-| row_driver | `signoff sim bench/crossings.toml row_driver --corner slow_hot,fast_cold,fast_hot_low,sf,fs -j 3 --out build/signoff/crossings/row_driver` | 0.3 min |
-| column_buffer | `signoff sim bench/crossings.toml column_buffer --corner slow_hot,fast_cold,fast_hot_low,sf,fs -j 3 --out build/signoff/crossings/column_buffer` | 0.9 min |
-| power_control | `signoff sim bench/crossings.toml power_control --corner slow_hot,fast_cold,fast_hot_low,sf,fs --at enable_pulse=0,1 -j 3 --out build/signoff/crossings/power_control` | 1.6 min |
-| array_release | `signoff sim bench/crossings.toml array_release --corner slow_hot,fast_cold,fast_hot_low,sf,fs -D method=gear -j 3 --out build/signoff/crossings/array_release` | 9.9 min |
+| cell_offset | `signoff sim bench/crossings.toml cell_offset --corner slow_hot,fast_cold,fast_hot_low,sf,fs -j 3 --out build/signoff/crossings/cell_offset` | 5.4 min |
+| reset_driver | `signoff sim bench/crossings.toml reset_driver --corner slow_hot,fast_cold,fast_hot_low,sf,fs -j 3 --out build/signoff/crossings/reset_driver` | 12.2 min |
+| row_driver | `signoff sim bench/crossings.toml row_driver --corner slow_hot,fast_cold,fast_hot_low,sf,fs -j 3 --out build/signoff/crossings/row_driver` | 0.6 min |
+| column_buffer | `signoff sim bench/crossings.toml column_buffer --corner slow_hot,fast_cold,fast_hot_low,sf,fs -j 3 --out build/signoff/crossings/column_buffer` | 2.2 min |
+| power_control | `signoff sim bench/crossings.toml power_control --corner slow_hot,fast_cold,fast_hot_low,sf,fs --at enable_pulse=0,1 -j 3 --out build/signoff/crossings/power_control` | 23.8 min |
+| array_release | `signoff sim bench/crossings.toml array_release --corner slow_hot,fast_cold,fast_hot_low,sf,fs -D method=gear -j 3 --out build/signoff/crossings/array_release` | 37.6 min |
 
-The CPU time of all runs adds up to 20.8 min.
+The CPU time of all runs adds up to 81.9 min.
