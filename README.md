@@ -53,7 +53,7 @@ and in every bench. Corners are tt (1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C) 
 | enable to last valid word (startup_time) | 15 us at most | 5.20 / 5.30 us | 5.70 / 5.90 us | 4.90 / 4.95 us | met |
 | energy per start-up of the analog blocks, controller's stand-in taken out (startup_energy) | 0.5 nJ at most | 0.310 / 0.310 nJ | | | met |
 | fraction of ones, extracted array (ones_fraction) | 0.40 to 0.60 | 0.531 / 0.484 | 0.531 / 0.500 | 0.539 / 0.484 | met |
-| bits differing from typical, extracted array (corner_flips) | 10% at most, stretch 5% | reference | 0% / 4.7% | 0.8% / 1.6% | met, stretch met |
+| bits differing from typical, extracted array (corner_flips) | 10% at most, stretch 5% | reference | 0% / 4.7% | 0.8% / 1.6% | met, stretch met on dies 1 and 2 (another die was seen over 5%) |
 | powered-down supply current (standby_current) | 200 nA at most | | | 28.8 nA | met |
 | masked fraction, model (masked_fraction) | 15% at most | 0.4% / 2.6% | 0.1% / 1.7% | 1.3% / 6.4% | met |
 | model flips against corner_flips of the same die (model_agreement) | 3 pp at most | 0.15 / 0.98 pp | 0.10 / 0.51 pp | 0.30 / 1.39 pp | met |
@@ -181,7 +181,7 @@ Every open item, with its reason, is listed in `signoff/pending`.
 |---|---|---|
 | VDD, VSS | supply | always-on 1.08 to 1.32 V and ground |
 | clk | in | start-up clock, 20 MHz in the testbenches |
-| rst_n | in | asynchronous reset of the controller and of the start-up request, active low |
+| rst_n | in | asynchronous reset of the controller and of the start-up request, active low. Hold it low until VDD is up, because the request has no power-on reset (with rst_n high at power-up the domain was seen to light with no enable). |
 | enable | in | a rising edge requests one start-up |
 | id_word[15:0] | out | one row of the identifier |
 | id_mask[15:0] | out | 1 where all seven reads of that bit agreed |
@@ -196,7 +196,7 @@ clock edge that ends its cycle of id_valid.
 
 The host raises enable, and power_control latches the rising edge as a start-up request. Its ramp driver pulls
 the header gate down slowly through a Miller capacitor, so VDDI rises 10 to 90% in 0.32 to 0.67 us over the corners. A
-ready detector on the header gate raises ready only once the header is fully on, and ready releases the
+ready detector on the header gate raises ready once the header is on, and ready releases the
 controller's reset. The controller holds the domain lit, waits eight cycles and runs seven evaluations of 10
 cycles each:
 

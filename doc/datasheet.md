@@ -14,7 +14,7 @@ identifiers should compare only the bits whose mask is 1 in both.
 |---|---|---|
 | VDD, VSS | supply | always-on supply, 1.08 to 1.32 V, and ground |
 | clk | in | start-up clock, 20 MHz (all figures below are at 20 MHz) |
-| rst_n | in | asynchronous reset of the controller and of the start-up request, active low |
+| rst_n | in | asynchronous reset of the controller and of the start-up request, active low. Hold it low until VDD is up, because the request has no power-on reset (with rst_n high at power-up the domain was seen to light with no enable). |
 | enable | in | a rising edge requests one start-up; the level does not matter |
 | id_word[15:0] | out | one row of the identifier |
 | id_mask[15:0] | out | 1 where all seven reads of that bit agreed |
@@ -23,6 +23,8 @@ identifiers should compare only the bits whose mask is 1 in both.
 | busy | out | high while a start-up runs, low from the clock after the last word |
 
 Every output is held low by a clamp while the domain is dark, so the host sees defined levels at all times.
+Each output drives one host gate and about 20 fF of wire. A host further away needs a buffer near the IP,
+because a load of about 1 pF was seen too slow for a 20 MHz capture at slow_cold.
 
 ## Host interface
 
@@ -38,7 +40,7 @@ id_word   ================ ... ============= ... =X w0X w1X ... X w7X=====
 
 | event | when |
 |---|---|
-| enable rises to the domain being ready (header fully on, VDDI at 93% of VDD or more) | 0.56 to 1.47 us over the corners (power_control bench) |
+| enable rises to the domain being ready (header on, VDDI at 93% of VDD or more at the three corners; at 1.08 V and 125 C, with slow or fast transistors, ready can rise before VDDI reaches 90%) | 0.56 to 1.47 us over the corners (power_control bench) |
 | ready to busy high | 3 clock cycles (two synchronise the reset release) |
 | busy high to the first valid word | 77 clock cycles: 7 of settle and 70 for seven evaluations of 10 cycles |
 | words | id_valid high for 8 cycles in a row, rows 0 to 7 in order, one word and mask a cycle |
@@ -50,8 +52,9 @@ outputs change shortly after the rising edge. After the last word the controller
 the domain goes dark within a few microseconds. A new rising edge of enable after the last word starts a
 new start-up, also while VDDI still decays; an enable held high does not. A rising edge of enable during a start-up is absorbed: the
 request is already set and only the controller's done clears it, so the running start-up completes and no
-second one follows. Asserting rst_n, or a domain that drops during a start-up, restarts the
-controller from its reset, so a host should wait for the eight words and not for busy alone.
+second one follows. Asserting rst_n during a start-up ends it. The domain goes dark, no words follow, and
+a new rising edge of enable is needed. A domain that drops during a start-up restarts the controller from
+its reset, so a host should wait for the eight words and not for busy alone.
 
 ## How the bits are made
 

@@ -965,3 +965,54 @@ floor, held a quarter of tau) and holds the cell 1 mV from balance, so neither s
 Its table in "Noisy reads against the model" above was taken with the old sizing. It has not been run
 since the change. With the noise held 33 ps over seven 100 ns evaluations, each seed should take about a
 minute and a half, going by the time points of the noise_check runs.
+
+## The documents against the current design
+
+### Ready before VDDI is up at 1.08 V and 125 C
+
+`make crossings` on f410e08 (doc/crossings.md) gives vddi_at_ready_pct = 85.8 at slow_hot and 83.9 at
+fast_hot_low in the power_control bench, for both enable cases, against ready_once_header_on's 90. The
+crossings of the earlier design, on 29744ba, came before the controller's load and the 100 pF decap, and
+had no such row. A whole start-up at fast_hot_low (extracted array, every other block as its schematic, the
+controller in d_cosim, die 1, 20 MHz) showed the cause. Ready rose with VDDI at 82.9% of VDD while the
+header gate still sat on its Miller plateau at 0.44 V. The detector compares a copy of the header with a
+fixed sink. At 125 C the domain's leakage (the controller's stand-in, the decap's gate and the array) makes
+the header carry the detector's trip current while VDDI still rises, so ready trips early. The snap then
+turns the header fully on: VDDI was at 97.3% of VDD 50 ns after ready and at 99.1% at the first release.
+That start-up read all 128 bits with 0 errors and full masks, and its last word came 5.12 us after enable,
+so no row of the specification is missed there. No start-up was run at slow_hot. The "Ready detector"
+section above argued the plateau current from fast_hot at 1.32 V alone. The design is unchanged. The miss
+is listed in doc/crossings.md, and the datasheet's host interface says that ready can rise before VDDI
+reaches 90% at 1.08 V and 125 C.
+
+### rst_n at power-up
+
+The request latch has no power-on reset. With rst_n tied high while VDD came up (10 ns and 10 us ramps at
+tt, 10 ns at fast_hot, enable low), the request latch came up set, the header turned on and ready rose with
+no enable. With rst_n held low until VDD was up, the domain stayed dark at tt, slow_cold and fast_hot. The
+pin tables of the datasheet and the README now ask the host to hold rst_n low until VDD is up.
+
+### rst_n during a start-up
+
+The datasheet said that asserting rst_n during a start-up restarts the controller. In power_control, CLEAR
+follows rst_n low and empties the request, and the controller's reset drops hold, so the header turns off.
+In a tt run of the whole analog top, with hold driven as the controller drives it and rst_n pulsed low for
+100 ns in the middle of a start-up, VDDI went from 1.20 V to zero and the domain stayed dark with request
+and ready low. The datasheet now says that rst_n ends a start-up and that a new rising edge of enable is
+needed.
+
+### The load on the host outputs
+
+The clamp's driver, a 1.5 um thick-oxide pMOS, is sized for one host gate and about 20 fF of wire. At
+slow_cold an output clamp loaded with a kit buffer's input and 20 fF rose to half supply 2.2 ns after its
+input, with 0.5 pF in 29 ns and with 1 pF in 57 ns, longer than the 50 ns cycle. The datasheet now gives
+the load and asks a host further away for a buffer near the IP.
+
+### Corner flips of a third die
+
+A third mismatch die (seed 3) flipped 8 of its 128 bits (6.3%) between tt and slow_cold in one release of
+the extracted array, over the 5% stretch of corner_flips and within its 10% row. The README now says that
+the stretch is met on dies 1 and 2.
+
+The decks of the runs in the four notes above, and of the start-up at fast_hot_low, are not kept in the
+project, and no bench of CI repeats them.
