@@ -88,7 +88,7 @@ restart: all
 	signoff sim $(BUILD)/restart_config/etaprint.toml startup --corner tt --seed 1 --at restart=1 --out $(BUILD)/restart > $(BUILD)/restart.log 2>&1 || { tail -20 $(BUILD)/restart.log; exit 1; }
 	for die in $(BUILD)/restart/spec/startup/tt_restart_1.0_sample_*; do echo "== $$die"; $(PYTHON) -m etaprint.startup $$die || exit 1; done
 
-# each block's shortest bench at the crossings of the supply and temperature ranges (outside CI, about 21 CPU minutes)
+# each block's shortest bench at the crossings of the supply and temperature ranges (outside CI, about 82 CPU minutes)
 # The runs are recorded in doc/crossings.md, failures too, so the loop goes on past a failed bench.
 CROSSINGS := $(BUILD)/signoff/crossings
 CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,sf,fs

@@ -149,8 +149,10 @@ current, only its charge a cycle and its leakage, all of it drawn at the rising 
 the stand-in's charge out, since the flow reports the controller's energy.
 
 Each block's shortest bench has also been run at five crossings of the supply and temperature ranges
-(`make crossings`, outside CI, on the design before the model was added). Every figure with a row met it;
-the results are in doc/crossings.md.
+(`make crossings`, outside CI, on commit f410e08, 81.9 CPU minutes). Every figure with a row met it but
+one: VDDI at ready (ready_once_header_on, 90% of VDD at least) failed at slow_hot (ss, 1.08 V, 125 C) with
+85.8% and at fast_hot_low (ff, 1.08 V, 125 C) with 83.9%, for both enable cases (doc/design_notes.md gives
+the cause). The results are in doc/crossings.md.
 
 The start-up bench also measures the falling-edge capture of col at the controller (CI pass on 62a8e73,
 slow_cold from the pass on 53f23ae, the smaller of the two dies):
@@ -236,7 +238,7 @@ from PyPI.
     make read ARRAY=cc  # the same with the common-centroid array in place of the symmetric one
     make test       # what CI runs: unit tests, then `signoff run` on every configuration in signoff/
     make memory     # the memory of the last evaluation at three corners (outside CI, about 3 CPU minutes)
-    make crossings  # each block's shortest bench at five crossings into doc/crossings.md (outside CI, about 21 CPU minutes)
+    make crossings  # each block's shortest bench at five crossings into doc/crossings.md (outside CI, about 82 CPU minutes)
     make noisy-reads  # one cell read under seeded trrandom noise at the gate's density against the model (outside CI)
     make tradeoff   # the symmetric and common-centroid arrays compared, into doc/tradeoff.md (outside CI)
     make logic      # the controller's testbench on the hand-written stand-in cells, and its reset test
@@ -255,8 +257,7 @@ shunt and `set xtrtol=7` for the whole circuit, gear integration for the drawn a
 configurations) are kept in the configurations alone. The times come from the CI pass on 62a8e73, on a
 machine that ran nothing else: the transient's CPU time for startup, cpu_s for the commands that print
 it, ngspice's analysis time for array_release, and for the other benches the wall time of each
-single-threaded run from its folder's file times. The block benches come from `make crossings` on the
-design before the model was added.
+single-threaded run from its folder's file times. The block benches come from `make crossings` on f410e08.
 
 | testbench | what it runs | prints | time per run |
 |---|---|---|---|
@@ -275,7 +276,7 @@ design before the model was added.
 | array_release | a drawn array from the end of a reset through the schematic reset driver, row drivers, column buffers and header with its decap and the controller's stand-in load, one release, then every row read through its bit lines (signoff/id_array.toml, signoff/id_array_cc.toml) | ones_fraction, read_ps, rst_fall_ps, vddi_at_release_v, vddi_droop_mv | 173 to 447 CPU s |
 | array_flips | command: array_release at the corner and again at typical with the same seed (signoff/id_array_cc.toml) | flip_fraction, ones_fraction_corner, ones_fraction_typical, read_ps, cpu_s | 413 to 465 CPU s |
 | array_offset | command: every core cell of the drawn array bisected without mismatch under array_release's circuit, a 4 mV bracket at 1/16 mV (signoff/id_array.toml) | core_systematic_mv, edge_systematic_mv, column0_mean_mv to column15_mean_mv, beyond_bracket, cpu_s | 272 to 491 CPU s |
-| reset_driver, row_driver, column_buffer | block benches, run by `make crossings` through bench/crossings.toml and not by CI | rst_fall_ps, latch_kick_v, rwl_settle_ns, read0_margin_v and more | 0.3 to 5.4 CPU min for five corners |
+| reset_driver, row_driver, column_buffer | block benches, run by `make crossings` through bench/crossings.toml and not by CI | rst_fall_ps, latch_kick_v, rwl_settle_ns, read0_margin_v and more | 0.6 to 12.2 CPU min for five corners |
 | id_cell, standby_blocks | block benches for design work, run by hand | | 5 s to 15 min |
 
 The plan's budget for a CI pass is 45 minutes of wall time on 8 cores, and 200 CPU minutes in all are
