@@ -4,8 +4,8 @@ Design review
 The plan was broken by reviewers who had no part in it, working concrete cases by hand. A second review of
 the plan and the specification added the cases SR1 to SR3, a review of the revised plan after the first
 cut was measured added RV1 to RV5, a review of the model as built, against the plan, added MR1 to MR6, and a
-review of the drawn design added LR1 to LR10 and, on the plan that answers it, PR1 to PR7, and a
-review of the documents against the current design added DC1. Each finding below names the case that fails,
+review of the drawn design added LR1 to LR10 and, on the plan that answers it, PR1 to PR7, and the cases of
+the current design that its documents misstated added DC1. Each finding below names the case that fails,
 its severity, the fix that the design carries, and the run or test that covers it. "Pending" means that the
 part which covers the case is not built yet, and the case stands in ``signoff/pending``.
 

@@ -152,7 +152,7 @@ Each block's shortest bench has also been run at five crossings of the supply an
 (`make crossings`, outside CI, on commit f410e08, 81.9 CPU minutes). Every figure with a row met it but
 one: VDDI at ready (ready_once_header_on, 90% of VDD at least) failed at slow_hot (ss, 1.08 V, 125 C) with
 85.8% and at fast_hot_low (ff, 1.08 V, 125 C) with 83.9%, for both enable cases (doc/design_notes.md gives
-the cause). The results are in doc/crossings.md.
+the cause seen at fast_hot_low). The results are in doc/crossings.md.
 
 The start-up bench also measures the falling-edge capture of col at the controller (CI pass on 62a8e73,
 slow_cold from the pass on 53f23ae, the smaller of the two dies):

@@ -980,10 +980,11 @@ fixed sink. At 125 C the domain's leakage (the controller's stand-in, the decap'
 the header carry the detector's trip current while VDDI still rises, so ready trips early. The snap then
 turns the header fully on: VDDI was at 97.3% of VDD 50 ns after ready and at 99.1% at the first release.
 That start-up read all 128 bits with 0 errors and full masks, and its last word came 5.12 us after enable,
-so no row of the specification is missed there. No start-up was run at slow_hot. The "Ready detector"
-section above argued the plateau current from fast_hot at 1.32 V alone. The design is unchanged. The miss
-is listed in doc/crossings.md and signoff/pending, and the datasheet's host interface says that ready can rise before VDDI
-reaches 90% at 1.08 V and 125 C.
+so no row of the specification is missed there. No start-up was run at slow_hot, the other crossing at
+1.08 V and 125 C, so its cause is taken to be the same but was not shown. The "Ready detector" section
+above argued the plateau current from fast_hot at 1.32 V alone. The design is unchanged. The miss is
+listed in doc/crossings.md and signoff/pending, and the datasheet's host interface says that ready can
+rise before VDDI reaches 90% at 1.08 V and 125 C.
 
 ### rst_n at power-up
 
