@@ -84,7 +84,7 @@ memory:
 # time-out, so the run takes a copy of the configuration with that one figure changed.
 restart: all
 	mkdir -p $(BUILD)/restart_config
-	sed '/^name = "startup"$$/,/^minutes = /s/^minutes = .*/minutes = 100/' signoff/etaprint.toml > $(BUILD)/restart_config/etaprint.toml
+	sed '/^name = "startup"$$/,/^minutes = /s/^minutes = .*/minutes = 150/' signoff/etaprint.toml > $(BUILD)/restart_config/etaprint.toml
 	signoff sim $(BUILD)/restart_config/etaprint.toml startup --corner tt --seed 1 --at restart=1 --out $(BUILD)/restart > $(BUILD)/restart.log 2>&1 || { tail -20 $(BUILD)/restart.log; exit 1; }
 	for die in $(BUILD)/restart/spec/startup/tt_restart_1.0_sample_*; do echo "== $$die"; $(PYTHON) -m etaprint.startup $$die || exit 1; done
 

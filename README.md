@@ -292,7 +292,11 @@ planted faults, nearly all of it the slow-release fault rerunning the noise chec
 that row misses without the fault. The drawn arrays' configurations took 1,294 s and 1,534 s in their rows.
 The CI pass on 53f23ae took 4,356 s (73 min) of wall time and 435.6 CPU minutes (434.3 user, 1.3 system), with `make
 restart` running at the lowest priority beside it for its first 33 minutes. Both passes miss both figures, and both stand in
-`signoff/pending`.
+`signoff/pending`. The CI pass on 65c77a8, whose changes against f410e08 are documents alone, ran on a
+machine whose benches ran 25 to 35% slower (cell_offset at tt 66 against 52 to 54 CPU s) and failed: it
+took 5,819 s (97 min) of wall time and 585.8 CPU minutes (583.5 user, 2.3 system), and all six start-up
+runs reached the start-up bench's 50-minute time-out at 4.7 to 5.2 of 6.5 us. That time-out is now 75
+minutes.
 
 With the controller's stand-in load a start-up run takes 22,400 to 23,000 time points, against 15,300 to
 16,100 in the pass on 7c5a40e before it, and nothing has paid for that. The noise check costs about 15 CPU minutes a

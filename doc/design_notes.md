@@ -682,7 +682,8 @@ depend on its controller's actual current at the release, which the stand-in onl
 
 In that pass the two slow_cold start-up runs reached the bench's 40-minute time-out at 5.9 of 6.5 us
 (38.5 to 39.4 CPU minutes at tt and fast_hot, with nothing else on the machine), and the pass failed on
-them. The time-out now stands at 50 minutes. The plan's 35 CPU minutes a run is missed and listed.
+them. The time-out then stood at 50 minutes (see "Start-up runs on a slower machine" below for 75). The
+plan's 35 CPU minutes a run is missed and listed.
 
 ### Ready detector
 
@@ -743,7 +744,7 @@ on the way. The first set t_restart to 5.4 us, 100 ns after done in the CI pass 
 100 pF decap ready comes later and done fell at 5.45 us, so the second enable arrived while the controller
 still held the domain and was absorbed; we stopped that run and moved t_restart to 5.55 us. The second
 reached the start-up bench's 40-minute time-out, since it simulates two start-ups, and `make restart` now
-runs from a copy of the configuration with a 100-minute time-out for that bench. The third was stopped
+runs from a copy of the configuration with twice the start-up bench's time-out (now 150 minutes). The third was stopped
 after 15 minutes to leave the machine to a CI pass. The fourth ran at the lowest priority beside the
 next CI pass and was stopped at 4.05 of 12.1 us, when that pass's slow_cold start-ups came near their
 time-out, so no restart of the whole circuit has been compared yet.
@@ -1017,3 +1018,15 @@ the stretch is met on dies 1 and 2.
 
 The decks of the runs in the four notes above, and of the start-up at fast_hot_low, are not kept in the
 project, and no bench of CI repeats them.
+
+## Start-up runs on a slower machine
+
+The CI pass on 65c77a8, which changed documents alone against f410e08, failed: all six start-up runs
+reached the bench's 50-minute time-out at 4.7 to 5.2 of 6.5 us, so id_read_tt, id_read, startup_time,
+startup_energy and header_drop gave no value. The machine of that pass ran the unchanged benches 25 to
+35% slower than the one of the pass on 62a8e73 (cell_offset at tt 66 against 52 to 54 CPU s, noise 10.7
+to 12.8 against 7.6 to 9.3), and the slow_cold run of die 2 took 44.3 minutes to reach 5.2 us, which puts a
+whole run at about 55 minutes. Of the other rows, all passed but noise_check, which misses as listed. The pass took 5,819
+s of wall time and 585.8 CPU minutes. The time-out now stands at 75 minutes, and `make restart` at twice
+that. The cost of a start-up run is not cut by this; it stays listed as startup-cpu.
+
