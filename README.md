@@ -295,8 +295,15 @@ restart` running at the lowest priority beside it for its first 33 minutes. Both
 `signoff/pending`. The CI pass on 65c77a8, whose changes against f410e08 are documents alone, ran on a
 machine whose benches ran 25 to 35% slower (cell_offset at tt 66 against 52 to 54 CPU s) and failed: it
 took 5,819 s (97 min) of wall time and 585.8 CPU minutes (583.5 user, 2.3 system), and all six start-up
-runs reached the start-up bench's 50-minute time-out at 4.7 to 5.2 of 6.5 us. That time-out is now 75
-minutes.
+runs reached the start-up bench's 50-minute time-out at 4.7 to 5.2 of 6.5 us. The CI pass on e9f6ff8, on
+the same machine with a 75-minute time-out, ran every start-up to its end within 55.7 minutes, but one
+release of the symmetric array at slow_cold (die 2) reached its bench's 10-minute time-out, so
+signoff/id_array.toml ended SIGNOFF FAIL; signoff/etaprint.toml ended SIGNOFF OPEN with only listed items
+open, and signoff/id_array_cc.toml SIGNOFF PASS. That pass took 5,974 s (100 min) of wall time and 598.1
+CPU minutes (595.8 user, 2.2 system). The time-outs of array_release (20 minutes), array_flips (25),
+noise_check (15) and flow (20) were then raised to about twice the longest run seen on that machine. With
+20 minutes, `signoff sim signoff/id_array.toml array_release --corner slow_cold` released dies 1 and 2 in
+4.1 and 9.8 minutes (ones fraction 0.477 and 0.484, met). No whole pass has run with these time-outs.
 
 With the controller's stand-in load a start-up run takes 22,400 to 23,000 time points, against 15,300 to
 16,100 in the pass on 7c5a40e before it, and nothing has paid for that. The noise check costs about 15 CPU minutes a

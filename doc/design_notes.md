@@ -1030,3 +1030,12 @@ whole run at about 55 minutes. Of the other rows, all passed but noise_check, wh
 s of wall time and 585.8 CPU minutes. The time-out now stands at 75 minutes, and `make restart` at twice
 that. The cost of a start-up run is not cut by this; it stays listed as startup-cpu.
 
+The next pass, on e9f6ff8 on the same machine, ran every start-up to its end within 55.7 minutes, but one
+release of the symmetric array at slow_cold (die 2) reached the array_release bench's 10-minute time-out,
+where the pass on 65c77a8 had taken 9.7 minutes for the longest release. array_release now has 20 minutes
+in both drawn arrays' configurations, and the benches that had used more than two thirds of their
+time-out there have about twice their longest run: array_flips 25 (11.3 minutes seen), noise_check 15
+(7.9) and flow 20 (10.0). With 20 minutes, array_release at slow_cold alone released dies 1 and 2 in 4.1
+and 9.8 minutes (582 s of analysis for die 2), with ones fractions 0.477 and 0.484. No whole pass has run
+with these time-outs.
+
