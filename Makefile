@@ -84,8 +84,10 @@ memory:
 # time-out, so the run takes a copy of the configuration with that one figure changed.
 restart: all
 	mkdir -p $(BUILD)/restart_config
-	sed '/^name = "startup"$$/,/^minutes = /s/^minutes = .*/minutes = 150/' signoff/etaprint.toml > $(BUILD)/restart_config/etaprint.toml
-	signoff sim $(BUILD)/restart_config/etaprint.toml startup --corner tt --seed 1 --at restart=1 --out $(BUILD)/restart > $(BUILD)/restart.log 2>&1 || { tail -20 $(BUILD)/restart.log; exit 1; }
+	minutes=$$(awk '/^name = "startup"$$/ { bench = 1 } bench && /^minutes = / { print 2 * $$3; exit }' signoff/etaprint.toml); \
+	test -n "$$minutes" || { echo "restart: no time-out for the startup bench in signoff/etaprint.toml" >&2; exit 1; }; \
+	sed "/^name = \"startup\"$$/,/^minutes = /s/^minutes = .*/minutes = $$minutes/" signoff/etaprint.toml > $(BUILD)/restart_config/etaprint.toml
+	signoff sim $(BUILD)/restart_config/etaprint.toml startup --corner tt --at restart=1 --out $(BUILD)/restart > $(BUILD)/restart.log 2>&1 || { tail -20 $(BUILD)/restart.log; exit 1; }
 	for die in $(BUILD)/restart/spec/startup/tt_restart_1.0_sample_*; do echo "== $$die"; $(PYTHON) -m etaprint.startup $$die || exit 1; done
 
 # each block's shortest bench at the crossings of the supply and temperature ranges (outside CI, about 82 CPU minutes)

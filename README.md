@@ -292,18 +292,16 @@ planted faults, nearly all of it the slow-release fault rerunning the noise chec
 that row misses without the fault. The drawn arrays' configurations took 1,294 s and 1,534 s in their rows.
 The CI pass on 53f23ae took 4,356 s (73 min) of wall time and 435.6 CPU minutes (434.3 user, 1.3 system), with `make
 restart` running at the lowest priority beside it for its first 33 minutes. Both passes miss both figures, and both stand in
-`signoff/pending`. The CI pass on 65c77a8, whose changes against f410e08 are documents alone, ran on a
-machine whose benches ran 25 to 35% slower (cell_offset at tt 66 against 52 to 54 CPU s) and failed: it
-took 5,819 s (97 min) of wall time and 585.8 CPU minutes (583.5 user, 2.3 system), and all six start-up
-runs reached the start-up bench's 50-minute time-out at 4.7 to 5.2 of 6.5 us. The CI pass on e9f6ff8, on
-the same machine with a 75-minute time-out, ran every start-up to its end within 55.7 minutes, but one
-release of the symmetric array at slow_cold (die 2) reached its bench's 10-minute time-out, so
-signoff/id_array.toml ended SIGNOFF FAIL; signoff/etaprint.toml ended SIGNOFF OPEN with only listed items
-open, and signoff/id_array_cc.toml SIGNOFF PASS. That pass took 5,974 s (100 min) of wall time and 598.1
-CPU minutes (595.8 user, 2.2 system). The time-outs of array_release (20 minutes), array_flips (25),
-noise_check (15) and flow (20) were then raised to about twice the longest run seen on that machine. With
-20 minutes, `signoff sim signoff/id_array.toml array_release --corner slow_cold` released dies 1 and 2 in
-4.1 and 9.8 minutes (ones fraction 0.477 and 0.484, met). No whole pass has run with these time-outs.
+`signoff/pending`.
+
+The last CI pass, on e9f6ff8, ran on a machine whose benches ran 25 to 35% slower than the one above and
+took 5,974 s (100 min) of wall time and 598.1 CPU minutes (595.8 user, 2.2 system), about three times
+the 200 CPU minutes within which a 2-core machine can land a pass. It failed: one release of the
+symmetric array at slow_cold reached its bench's 10-minute time-out (signoff/id_array.toml SIGNOFF FAIL;
+signoff/etaprint.toml SIGNOFF OPEN with listed items alone; signoff/id_array_cc.toml SIGNOFF PASS). The
+time-outs now stand at about twice the longest run seen on that machine, and no whole pass has run with
+them; doc/design_notes.md ("Start-up runs on a slower machine") gives both failed passes on that
+machine.
 
 With the controller's stand-in load a start-up run takes 22,400 to 23,000 time points, against 15,300 to
 16,100 in the pass on 7c5a40e before it, and nothing has paid for that. The noise check costs about 15 CPU minutes a

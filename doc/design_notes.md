@@ -744,7 +744,10 @@ on the way. The first set t_restart to 5.4 us, 100 ns after done in the CI pass 
 100 pF decap ready comes later and done fell at 5.45 us, so the second enable arrived while the controller
 still held the domain and was absorbed; we stopped that run and moved t_restart to 5.55 us. The second
 reached the start-up bench's 40-minute time-out, since it simulates two start-ups, and `make restart` now
-runs from a copy of the configuration with twice the start-up bench's time-out (now 150 minutes). The third was stopped
+runs from a copy of the configuration with twice the start-up bench's time-out, read from the
+configuration. It had also passed `--seed 1`, which draws the samples 10001 and 10002 rather than dies 1
+and 2 (a `--seed 2` run of array_release drew 20001 and 20002); it now passes no seed, as `make read`
+does. The third was stopped
 after 15 minutes to leave the machine to a CI pass. The fourth ran at the lowest priority beside the
 next CI pass and was stopped at 4.05 of 12.1 us, when that pass's slow_cold start-ups came near their
 time-out, so no restart of the whole circuit has been compared yet.
@@ -1027,7 +1030,7 @@ startup_energy and header_drop gave no value. The machine of that pass ran the u
 35% slower than the one of the pass on 62a8e73 (cell_offset at tt 66 against 52 to 54 CPU s, noise 10.7
 to 12.8 against 7.6 to 9.3), and the slow_cold run of die 2 took 44.3 minutes to reach 5.2 us, which puts a
 whole run at about 55 minutes. Of the other rows, all passed but noise_check, which misses as listed. The pass took 5,819
-s of wall time and 585.8 CPU minutes. The time-out now stands at 75 minutes, and `make restart` at twice
+s of wall time and 585.8 CPU minutes. The time-out now stands at 75 minutes, and `make restart` takes twice
 that. The cost of a start-up run is not cut by this; it stays listed as startup-cpu.
 
 The next pass, on e9f6ff8 on the same machine, ran every start-up to its end within 55.7 minutes, but one
